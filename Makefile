@@ -1,0 +1,44 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KIT ?= ihp-sg13g2
+
+CELLS := sram6t sram8t
+MAGIC := magic -dnull -noconsole -norcfile
+XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM := xschem --rcfile $(XSCHEM_RC) -n -s -q -x -r \
+	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+
+MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/prims/*.tcl magic/rules/$(KIT).tcl) \
+	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
+
+.PHONY: all views layouts netlists test clean
+.DELETE_ON_ERROR:
+
+all: views
+
+views: layouts netlists
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+netlists: $(CELLS:%=build/spice/%.spice)
+
+# LAYOUTS
+build/gds/%.gds: magic/cells/%.tcl $(MAGIC_SOURCES)
+	@mkdir -p build/log
+	CELL=$* $(MAGIC) magic/build.tcl > build/log/$*.magic.log 2>&1 || { cat build/log/$*.magic.log; exit 1; }
+	@grep '^build:' build/log/$*.magic.log
+
+# SCHEMATICS
+build/spice/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/spice build/log $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/spice -N $*.spice $< > build/log/$*.xschem.log 2>&1 || { cat build/log/$*.xschem.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
+
+# TESTS
+test:
+	@mkdir -p build/test
+	$(MAGIC) tests/run.tcl 2>&1 | tee build/test/tcltest.log | grep -v '^\(Using\|Processing\|Switching\|Loading\|Input style\|The following\|    pblock\|2 Magic\|Warning:  snap\|and may be\|change units\)'
+	@grep -qE '^[0-9]+ passed, 0 failed$$' build/test/tcltest.log
+
+clean:
+	rm -rf build

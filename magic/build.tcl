@@ -1,0 +1,32 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cell $env(CELL)
+set kit [expr {[info exists env(KIT)] ? $env(KIT) : "ihp-sg13g2"}]
+source [file join $root magic lib rules.tcl]
+source [file join $root magic lib draw.tcl]
+rules::load $kit
+foreach file [lsort [glob [file join $root magic prims *.tcl]]] {
+    source $file
+}
+source [file join $root magic cells sizes.tcl]
+source [file join $root magic cells core.tcl]
+source [file join $root magic cells $cell.tcl]
+
+# MAGIC SET-UP
+tech load $::rules::tech
+scalegrid 1 2
+snap internal
+drc off
+file mkdir [file join $root build mag] [file join $root build gds]
+cd [file join $root build mag]
+# Start from an empty cell: load would read a stale .mag left by an earlier build
+file delete -force $cell.mag
+load $cell -silent
+
+if {[catch {build_$cell} result]} {
+    puts stderr "build: $cell: $result\n$::errorInfo"
+    exit 1
+}
+puts "build: $cell [dict get $result span] x [dict get $result height] um"
+save $cell
+gds write [file join $root build gds $cell.gds]
+quit -noprompt

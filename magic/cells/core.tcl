@@ -1,0 +1,159 @@
+proc round_up {value} {
+    set grid [rules::get grid]
+    return [expr {ceil($value / $grid - 1e-6) * $grid}]
+}
+
+# Metal2 landing of a via1 or via2, grown along y to meet the area rule
+proc metal2_landing {x y_low y_high} {
+    set half [expr {[rules::get V1.a] / 2.0 + [rules::get M2.c]}]
+    set end [expr {[rules::get V1.a] / 2.0 + [rules::get M2.c1]}]
+    set bottom [expr {$y_low - $end}]
+    set top [round_up [expr {max($y_high + $end, $bottom + [rules::get M2.d] / (2 * $half))}]]
+    draw::rect metal2 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+    return [list $bottom $top]
+}
+
+# Metal1 landing of a via1
+proc metal1_landing {x y} {
+    set half_x [expr {[rules::get V1.a] / 2.0 + [rules::get V1.c]}]
+    set half_y [expr {[rules::get V1.a] / 2.0 + [rules::get V1.c1]}]
+    draw::rect metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# The 6T core shared by sram6t and sram8t, drawn with its origin at the lower left cell corner
+proc core6t {sizes} {
+    foreach name {pulldown_width access_width pullup_width length} {
+        set $name [dict get $sizes $name]
+    }
+    foreach name {Act.b Gat.b Gat.c Cnt.a Cnt.c Cnt.d Cnt.e Gat.d M1.a M1.b M1.c1 M2.a M2.b M2.c \
+        M3.a M3.b M3.c pSD.c1 pSD.j V1.a V2.a V1.c V1.c1 pSD.c pSD.d1 pSD.i} {
+        set r($name) [rules::get $name]
+    }
+    set c $r(Cnt.a)
+    set region [draw::snap [expr {$c + 2 * $r(Cnt.c)}]]
+    set pad [draw::snap [expr {$c + 2 * $r(Cnt.d)}]]
+
+    # PLAN
+    # Word-line gates sit on the bottom edge contacts, and the pull-down gate ends keep Gat.b above them
+    set probe [access -width $access_width -length $length -dry 1]
+    set gate_bottom [dict get $probe gate_bottom]
+    set gate_top [dict get $probe gate_top]
+    set y0 [expr {$gate_top + $r(Gat.b) + $r(Gat.c)}]
+    set plan [xpair -pulldown_width $pulldown_width -pullup_width $pullup_width -length $length -dry 1]
+    set xq [dict get $plan q_x]
+    set strip [expr {max($access_width, $region) / 2.0}]
+    set landing [expr {$r(V1.a) / 2.0 + $r(M2.c)}]
+    set half [round_up [expr {max( \
+        [dict get $plan span_min] / 2.0, \
+        $xq + $strip + $r(Cnt.e) + $c / 2.0, \
+        $xq + $strip + $r(Gat.d) + $pad / 2.0, \
+        $xq + $r(M2.a) / 2.0 + $r(M2.b) + $landing, \
+        $xq + [dict get $probe pad_half_width] + $r(M1.b) + $r(V1.a) / 2.0 + $r(V1.c))}]]
+    set span [expr {2 * $half}]
+    set xqb [expr {$span - $xq}]
+
+    # DEVICES
+    set pair [xpair -pulldown_width $pulldown_width -pullup_width $pullup_width -length $length \
+        -span $span -origin [list 0 $y0]]
+    foreach x [list $xq $xqb] {
+        access -width $access_width -length $length -reach $y0 -origin [list $x 0]
+    }
+    draw::place {0 0} N
+    set yn [lindex [dict get $pair pins vss_left] 1]
+    set yp [lindex [dict get $pair pins vdd_left] 1]
+    set prow_top [expr {$y0 + [dict get $pair pullup_top]}]
+    set pgate_top [expr {$y0 + [dict get $pair pullup_gate_top]}]
+
+    # HEIGHT
+    # The well tie keeps pSD.c and pSD.d1 from the pull-up diffusion and pSD.i from its gate
+    set tie [expr {$region / 2.0 + $r(pSD.d1)}]
+    set rail [round_up [expr {max($c + 2 * $r(M1.c1), $r(M1.a))}]]
+    set height [expr {max($prow_top + $r(pSD.c) + $tie, $prow_top + $r(Act.b) + $region / 2.0)}]
+    set dx [expr {[dict get $pair gate_x] - $length / 2.0 - $tie}]
+    if {$dx < $r(pSD.i)} {
+        set height [expr {max($height, $pgate_top + sqrt($r(pSD.i) ** 2 - $dx ** 2) + $tie)}]
+    }
+    set height [round_up [expr {max($height, $yp + $c / 2.0 + $r(M1.c1) + $r(M1.b) + $rail / 2.0)}]]
+
+    # TIES
+    # The substrate tie rises along the cell edge and keeps pSD.j from the word-line and pull-down gates
+    set tie_width [expr {2 * ($xq - $strip - $r(pSD.j) - $r(pSD.c1))}]
+    set tie_width [expr {floor($tie_width / [rules::get grid] / 2 + 1e-6) * 2 * [rules::get grid]}]
+    foreach x [list 0 $span] {
+        set tie [tapstrap -kind substrate -width $tie_width -origin [list $x 0] -orient R90]
+        set tie_top [lindex [dict get $tie bbox] 3]
+        if {$tie_top + $r(pSD.c1) + $r(pSD.j) > $y0 + 1e-6} {
+            error "core6t: substrate tie reaches $tie_top um, too close to the pull-down gates (pSD.j)"
+        }
+    }
+    tapstrap -kind well -origin [list 0 $height] -orient N
+    tapstrap -kind well -origin [list $span $height] -orient FN
+    draw::place {0 0} N
+
+    # SUPPLIES
+    set m1 [expr {$c / 2.0}]
+    draw::rect metal1 0 [expr {$height - $rail / 2.0}] $span [expr {$height + $rail / 2.0}]
+    set m3 [expr {max($r(M3.a), $r(V2.a) + 2 * $r(M3.c)) / 2.0}]
+    set m3 [round_up $m3]
+    set overhang [expr {$r(V2.a) / 2.0 + [rules::get M3.c1]}]
+    draw::rect metal3 [expr {-$overhang}] [expr {-$m3}] [expr {$span + $overhang}] $m3
+    foreach x [list 0 $span] {
+        draw::rect metal1 [expr {$x - $m1}] $yp [expr {$x + $m1}] $height
+        draw::rect metal1 [expr {$x - $m1}] 0 [expr {$x + $m1}] $yn
+        metal1_landing $x 0
+        metal2_landing $x 0 0
+        draw::cut via1 $x 0
+        draw::cut via2 $x 0
+    }
+
+    # WORD LINE
+    set wl_y [expr {($gate_bottom + $gate_top) / 2.0}]
+    set reach [dict get $probe gate_reach]
+    draw::rect poly [expr {$xq - $reach}] $gate_bottom [expr {$xqb + $reach}] $gate_top
+    draw::centred poly $half $wl_y $pad $pad
+    draw::cut poly_contact $half $wl_y
+    set wl_m3 [expr {$m3 + $r(M3.b) + $m3}]
+    set pad_y [expr {max($r(V1.a) / 2.0 + $r(V1.c1), [rules::get M1.d] / (2 * ($r(V1.a) / 2.0 + $r(V1.c))) / 2.0)}]
+    set pad_y [round_up $pad_y]
+    draw::rect metal1 [expr {$half - $r(V1.a) / 2.0 - $r(V1.c)}] [expr {$wl_y - $pad_y}] \
+        [expr {$half + $r(V1.a) / 2.0 + $r(V1.c)}] [expr {$wl_y + $pad_y}]
+    draw::cut via1 $half $wl_y
+    metal2_landing $half $wl_y $wl_m3
+    draw::cut via2 $half $wl_m3
+    draw::rect metal3 0 [expr {$wl_m3 - $m3}] $span [expr {$wl_m3 + $m3}]
+
+    # BITLINES
+    set bitline [expr {$r(M2.a) / 2.0}]
+    foreach x [list $xq $xqb] {
+        draw::rect metal2 [expr {$x - $bitline}] [expr {-$r(V1.a) / 2.0 - [rules::get M2.c1]}] \
+            [expr {$x + $bitline}] $height
+    }
+
+    return [dict create span $span height $height y0 $y0 q_x $xq qb_x $xqb node_y $yn \
+        pullup_y $yp rail $rail metal3_half $m3 word_line_y $wl_m3 pair $pair \
+        branch_high [expr {$y0 + [dict get $pair branch_high]}] \
+        pulldown_bottom $y0 pulldown_top [expr {$y0 + [dict get $pair pulldown_top]}] \
+        gate_x [dict get $pair gate_x]]
+}
+
+# Where each port of the core is labelled, on its own metal
+proc core6t_port {core name} {
+    set span [dict get $core span]
+    set middle [expr {([dict get $core height] + [dict get $core pulldown_bottom]) / 2.0}]
+    set node [expr {([dict get $core node_y] + [dict get $core pullup_y]) / 2.0}]
+    switch -- $name {
+        BL  { return [list metal2 [dict get $core q_x] $middle] }
+        BLB { return [list metal2 [dict get $core qb_x] $middle] }
+        WL  { return [list metal3 [expr {$span / 2.0}] [dict get $core word_line_y]] }
+        Q   { return [list metal1 [dict get $core q_x] $node] }
+        QB  { return [list metal1 [dict get $core qb_x] $node] }
+        VDD { return [list metal1 [expr {$span / 2.0}] [dict get $core height]] }
+        VSS { return [list metal3 [expr {$span / 2.0}] 0] }
+    }
+    error "core6t: no port $name"
+}
+
+# Set the abutment box to the tile pitch, so arrays step by it
+proc fix_bbox {width height} {
+    property FIXED_BBOX [list 0 0 [draw::units $width] [draw::units $height]]
+}

@@ -1,0 +1,146 @@
+namespace eval ::draw {
+    variable origin {0 0}
+    variable orient N
+}
+
+# PARAMETER CHECKS
+
+# Stop on a size that is not a number, is below its rule or is off the grid
+proc ::draw::size {prim name value rule {minimum ""}} {
+    if {![string is double -strict $value]} {
+        error "$prim: $name '$value' is not a number in um ($rule)"
+    }
+    if {$minimum eq ""} {
+        set minimum [rules::get $rule]
+    }
+    if {$value < $minimum - 1e-9} {
+        error "$prim: $name $value um is below $minimum um ($rule)"
+    }
+    draw::on_grid $prim $name $value
+    return [draw::snap $value]
+}
+
+# Round a length to the grid, so that sums of rule values compare exactly
+proc ::draw::snap {value} {
+    set grid [rules::get grid]
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc ::draw::on_grid {prim name value} {
+    set grid [rules::get grid]
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$prim: $name $value um is off the [expr {round($grid * 1000)}] nm grid (grid)"
+    }
+}
+
+proc ::draw::point {prim name value} {
+    if {[llength $value] != 2} {
+        error "$prim: $name '$value' is not a point {x y}"
+    }
+    foreach coordinate $value {
+        if {![string is double -strict $coordinate]} {
+            error "$prim: $name '$value' is not a point {x y} in um"
+        }
+        draw::on_grid $prim $name $coordinate
+    }
+    return $value
+}
+
+proc ::draw::orientation {prim value} {
+    if {$value ni {N S FN FS R90 R270}} {
+        error "$prim: orientation '$value' is not one of N S FN FS R90 R270"
+    }
+    return $value
+}
+
+# PLACEMENT
+
+proc ::draw::place {origin orient} {
+    set ::draw::origin $origin
+    set ::draw::orient $orient
+}
+
+# Map a local point to the cell: FN mirrors x, FS mirrors y, S, R90 and R270 turn counter-clockwise
+proc ::draw::map {x y} {
+    lassign $::draw::origin ox oy
+    switch -- $::draw::orient {
+        N  { return [list [expr {$ox + $x}] [expr {$oy + $y}]] }
+        FN { return [list [expr {$ox - $x}] [expr {$oy + $y}]] }
+        FS { return [list [expr {$ox + $x}] [expr {$oy - $y}]] }
+        S  { return [list [expr {$ox - $x}] [expr {$oy - $y}]] }
+        R90  { return [list [expr {$ox - $y}] [expr {$oy + $x}]] }
+        R270 { return [list [expr {$ox + $y}] [expr {$oy - $x}]] }
+    }
+}
+
+proc ::draw::box {x1 y1 x2 y2} {
+    lassign [draw::map $x1 $y1] ax ay
+    lassign [draw::map $x2 $y2] bx by
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] \
+                 [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+}
+
+proc ::draw::units {value} {
+    return [expr {round($value / [rules::get grid])}]
+}
+
+# PAINTING
+
+proc ::draw::rect {role x1 y1 x2 y2} {
+    lassign [draw::box $x1 $y1 $x2 $y2] ax ay bx by
+    magic::box values [draw::units $ax] [draw::units $ay] [draw::units $bx] [draw::units $by]
+    magic::paint [rules::layer $role]
+}
+
+# Paint a cut of its rule width centred on x y, with the border Magic strips
+proc ::draw::cut {role x y} {
+    switch -- $role {
+        via1 { set width [rules::get V1.a] }
+        via2 { set width [rules::get V2.a] }
+        default { set width [rules::get Cnt.a] }
+    }
+    set half [expr {$width / 2.0 + [dict get $::rules::cut_border $role]}]
+    draw::rect $role [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Paint a rectangle given by its centre and size
+proc ::draw::centred {role x y width height} {
+    draw::rect $role [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Paint a list of local shapes {role x1 y1 x2 y2} and cuts {role x y}
+proc ::draw::emit {shapes cuts} {
+    foreach shape $shapes {
+        draw::rect {*}$shape
+    }
+    foreach cut $cuts {
+        draw::cut {*}$cut
+    }
+}
+
+# Parse -name value options against a dict of defaults, refusing unknown names
+proc ::draw::options {prim defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "$prim: options must come in -name value pairs"
+    }
+    set result $defaults
+    foreach {name value} $arguments {
+        set key [string range $name 1 end]
+        if {[string index $name 0] ne "-" || ![dict exists $defaults $key]} {
+            error "$prim: unknown option '$name' (known: [join [dict keys $defaults] {, }])"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+proc ::draw::label {text role x y} {
+    lassign [draw::map $x $y] cx cy
+    set u [draw::units $cx]
+    set v [draw::units $cy]
+    magic::box values $u $v $u $v
+    magic::label $text c [rules::layer $role]
+    magic::port make
+}
