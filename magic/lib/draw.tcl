@@ -14,7 +14,7 @@ proc ::draw::size {prim name value rule {minimum ""}} {
         set minimum [rules::get $rule]
     }
     if {$value < $minimum - 1e-9} {
-        error "$prim: $name $value um is below $minimum um ($rule)"
+        error "$prim: $name [draw::show $value] um is below [draw::show $minimum] um ($rule)"
     }
     draw::on_grid $prim $name $value
     return [draw::snap $value]
@@ -24,6 +24,11 @@ proc ::draw::size {prim name value rule {minimum ""}} {
 proc ::draw::snap {value} {
     set grid [rules::get grid]
     return [expr {round($value / $grid) * $grid}]
+}
+
+# Print a length without the float noise of sums of rule values
+proc ::draw::show {value} {
+    return [format %.6g $value]
 }
 
 proc ::draw::on_grid {prim name value} {

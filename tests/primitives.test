@@ -1,0 +1,136 @@
+# KIT RULES
+test rules-nokit {a kit with no rules file stops with a clear error} -body {
+    refused rules::load nokit
+} -match glob -result {{rules: no rules file for kit 'nokit' (looked for */magic/rules/nokit.tcl)} painted 0}
+
+test rules-unknown {a rule the kit does not give stops} -body {
+    refused rules::get Gat.zz
+} -result {{rules: kit 'ihp-sg13g2' gives no value for rule Gat.zz} painted 0}
+
+# XPAIR
+test xpair-pulldown-below {pull-down width just below Act.a} -body {
+    refused xpair -pulldown_width 0.145
+} -result {{xpair: pulldown_width 0.145 um is below 0.15 um (Act.a)} painted 0}
+
+test xpair-pulldown-at {pull-down width at Act.a draws} -body {
+    drawn xpair -pulldown_width 0.15
+} -result 1
+
+test xpair-pullup-below {pull-up width just below Act.a} -body {
+    refused xpair -pullup_width 0.145
+} -result {{xpair: pullup_width 0.145 um is below 0.15 um (Act.a)} painted 0}
+
+test xpair-length-below {gate length just below Gat.a} -body {
+    refused xpair -length 0.125
+} -result {{xpair: length 0.125 um is below 0.13 um (Gat.a)} painted 0}
+
+test xpair-off-grid {pull-down width off the 5 nm grid} -body {
+    refused xpair -pulldown_width 0.452
+} -result {{xpair: pulldown_width 0.452 um is off the 5 nm grid (grid)} painted 0}
+
+test xpair-not-number {pull-up width that is not a number} -body {
+    refused xpair -pullup_width wide
+} -result {{xpair: pullup_width 'wide' is not a number in um (Act.a)} painted 0}
+
+test xpair-span-below {span just below the least that keeps Act.b between the storage nodes} -body {
+    set least [dict get [xpair -dry 1] span_min]
+    refused xpair -span [expr {$least - 0.005}]
+} -result {{xpair: span 1.865 um is below 1.87 um (Act.b)} painted 0}
+
+test xpair-origin-off-grid {origin off the grid} -body {
+    refused xpair -origin {0.001 0}
+} -result {{xpair: origin 0.001 um is off the 5 nm grid (grid)} painted 0}
+
+test xpair-orientation {unknown orientation} -body {
+    refused xpair -orient E
+} -result {{xpair: orientation 'E' is not one of N S FN FS R90 R270} painted 0}
+
+test xpair-option {unknown option} -body {
+    refused xpair -widht 0.45
+} -match glob -result {{xpair: unknown option '-widht' *} painted 0}
+
+# ACCESS
+test access-width-below {access width just below Act.a} -body {
+    refused access -width 0.145
+} -result {{access: width 0.145 um is below 0.15 um (Act.a)} painted 0}
+
+test access-width-at {access width at Act.a draws} -body {
+    drawn access -width 0.15
+} -result 1
+
+test access-length-below {access length just below Gat.a} -body {
+    refused access -length 0.125
+} -result {{access: length 0.125 um is below 0.13 um (Gat.a)} painted 0}
+
+test access-off-grid {access width off the grid} -body {
+    refused access -width 0.302
+} -result {{access: width 0.302 um is off the 5 nm grid (grid)} painted 0}
+
+test access-not-number {access length that is not a number} -body {
+    refused access -length {}
+} -result {{access: length '' is not a number in um (Gat.a)} painted 0}
+
+test access-reach-below {drain side just shorter than Act.c} -body {
+    set least [dict get [access -dry 1] reach_min]
+    refused access -reach [expr {$least - 0.005}]
+} -result {{access: reach 0.545 um is below 0.55 um (Act.c)} painted 0}
+
+# TAPSTRAP
+test tapstrap-length-below {strap just shorter than its Activ and pSD areas allow} -body {
+    set least [dict get [tapstrap -kind substrate -dry 1] shortest]
+    refused tapstrap -kind substrate -length [expr {$least - 0.005}]
+} -result {{tapstrap: length 0.63 um is below 0.635 um (Act.d, pSD.k)} painted 0}
+
+test tapstrap-well-length-below {well strap just shorter than Act.d allows} -body {
+    refused tapstrap -kind well -length 0.405
+} -result {{tapstrap: length 0.405 um is below 0.41 um (Act.d)} painted 0}
+
+test tapstrap-shortest {the shortest strap draws} -body {
+    drawn tapstrap -kind well
+} -result 1
+
+test tapstrap-width-below {strap narrower than one contact with its enclosure} -body {
+    refused tapstrap -width 0.295
+} -result {{tapstrap: width 0.295 um is below 0.3 um (Cnt.c)} painted 0}
+
+test tapstrap-off-grid {strap length off the grid} -body {
+    refused tapstrap -kind well -length 0.4125
+} -result {{tapstrap: length 0.4125 um is off the 5 nm grid (grid)} painted 0}
+
+test tapstrap-not-number {strap length that is not a number} -body {
+    refused tapstrap -length 1um
+} -result {{tapstrap: length '1um' is not a number in um (Act.d, pSD.k)} painted 0}
+
+test tapstrap-kind {unknown tie kind} -body {
+    refused tapstrap -kind deep
+} -result {{tapstrap: kind 'deep' is not substrate or well} painted 0}
+
+# READSTACK
+test readstack-width-below {read width just below Act.a} -body {
+    refused readstack -width 0.145
+} -result {{readstack: width 0.145 um is below 0.15 um (Act.a)} painted 0}
+
+test readstack-width-at {read width at Act.a draws} -body {
+    drawn readstack -width 0.15
+} -result 1
+
+test readstack-length-below {read length just below Gat.a} -body {
+    refused readstack -length 0.125
+} -result {{readstack: length 0.125 um is below 0.13 um (Gat.a)} painted 0}
+
+test readstack-off-grid {read width off the grid} -body {
+    refused readstack -width 0.3001
+} -result {{readstack: width 0.3001 um is off the 5 nm grid (grid)} painted 0}
+
+test readstack-not-number {read length that is not a number} -body {
+    refused readstack -length short
+} -result {{readstack: length 'short' is not a number in um (Gat.a)} painted 0}
+
+test readstack-rise-below {storage gate contact just low enough to break Gat.b} -body {
+    set least [dict get [readstack -dry 1] rise_min]
+    refused readstack -rise [expr {$least - 0.005}]
+} -result {{readstack: rise 0.995 um is below 1 um (Gat.b)} painted 0}
+
+test readstack-drop-negative {bitline contact above the row} -body {
+    refused readstack -drop -0.1
+} -result {{readstack: drop -0.1 um is below 0 um (grid)} painted 0}
