@@ -29,10 +29,11 @@ build/gds/%.gds: magic/cells/%.tcl $(MAGIC_SOURCES)
 	@grep '^build:' build/log/$*.magic.log
 
 # SCHEMATICS
-build/spice/%.spice: xschem/%.sch xschem/%.sym
+# The schematic must carry the sizes that the layout is drawn with
+build/spice/%.spice: xschem/%.sch xschem/%.sym magic/cells/sizes.tcl checks/schematic_sizes.tcl
 	@mkdir -p build/spice build/log $(HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/spice -N $*.spice $< > build/log/$*.xschem.log 2>&1 || { cat build/log/$*.xschem.log; exit 1; }
-	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
+	tclsh checks/schematic_sizes.tcl $@ magic/cells/sizes.tcl $*
 
 # TESTS
 test:

@@ -70,8 +70,8 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
    * - R12
      - A full tie strap on each rail brings the 8T to 8.0 to 8.6 um2 against the 8 um2 stretch limit.
      - moderate
-     - Each bitcell carries one butted-style substrate tie and one NWell tie at the shared contacts, drawn by tapstrap at its shortest length. This is in place in sram6t and sram8t.
-     - The sign-off's DRC of the lone cells, and the area_8t row on the figure sram8t.area_um2.
+     - Each bitcell carries no full-length strap. Its substrate ties sit on the two bottom corners and its NWell ties on the two top corners, each drawn by tapstrap at its shortest length and shared by the four cells that meet there. A tie butted against the source contacts was not possible, because pSD.j keeps pSD 0.30 um from the pull-down gates, which sit 0.22 um from those contacts.
+     - The sign-off's DRC of the lone cells, and the area_8t row on the figure sram8t.area_um2. The row is still missed, and ``doc/cells.md`` gives the figure and the rules that set it.
 
 Faults
 ------

@@ -42,6 +42,8 @@ proc drawn {args} {
 }
 
 source [file join $root tests primitives.test]
+source [file join $root tests sizes.test]
+source [file join $root tests cells.test]
 
 # SUMMARY
 set passed $::tcltest::numTests(Passed)

@@ -11,7 +11,7 @@ We draw every cell under the kit's ordinary logic rules with no memory marker la
 - `magic/cells/` holds the builders, which place primitives and write `build/mag/CELL.mag` and `build/gds/CELL.gds`.
 - `xschem/` holds the schematic and symbol of each bitcell, netlisted into `build/spice/CELL.spice` for LVS.
 
-The primitives built so far are xpair, access, readstack and tapstrap. Device sizes are parameters of the primitives and are carried to the schematic, so both views change together. Each bitcell carries one substrate tie and one NWell tie, drawn by tapstrap at its shortest length, so a lone cell passes the latch-up rules. Everything under `build/` is made and never committed.
+The primitives built so far are xpair, access, readstack and tapstrap. Device sizes are parameters of the primitives and are carried to the schematic, so both views change together. Each bitcell carries its substrate ties on its bottom corners and its NWell ties on its top corners, drawn by tapstrap at its shortest length and shared by the four cells that meet at a corner, so a lone cell passes the latch-up rules. `doc/cells.md` describes the floor plan of the cells. Everything under `build/` is made and never committed.
 
 ## Cells
 
@@ -47,7 +47,7 @@ make test
 | `make` | builds every layout, netlist and view |
 | `make views` | builds the layouts, netlists and views without the datasheets |
 | `make test` | runs the tcltest cases of the primitives |
-| `make clean` | removes what the build made |
+| `make clean` | removes `build/` |
 
 CI runs `.ci/run`. It installs what it uses, runs `make views`, `make test` and the whole sign-off, then prints `signoff/pending` and the wall time of each step.
 
