@@ -8,6 +8,11 @@ foreach file [lsort [glob [file join $root magic prims *.tcl]]] {
     source $file
 }
 source [file join $root magic cells sizes.tcl]
+# SIZES overrides the drawn sizes for a study variant, as "name value ..."
+if {[info exists env(SIZES)]} {
+    set ::sizes [dict merge $::sizes $env(SIZES)]
+}
+set out [expr {[info exists env(BUILD_DIR)] ? $env(BUILD_DIR) : [file join $root build]}]
 source [file join $root magic cells core.tcl]
 source [file join $root magic cells $cell.tcl]
 
@@ -16,8 +21,8 @@ tech load $::rules::tech
 scalegrid 1 2
 snap internal
 drc off
-file mkdir [file join $root build mag] [file join $root build gds]
-cd [file join $root build mag]
+file mkdir [file join $out mag] [file join $out gds]
+cd [file join $out mag]
 # Start from an empty cell: load would read a stale .mag left by an earlier build
 file delete -force $cell.mag
 load $cell -silent
@@ -28,5 +33,5 @@ if {[catch {build_$cell} result]} {
 }
 puts "build: $cell [dict get $result span] x [dict get $result height] um"
 save $cell
-gds write [file join $root build gds $cell.gds]
+gds write [file join $out gds $cell.gds]
 quit -noprompt

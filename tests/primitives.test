@@ -134,3 +134,20 @@ test readstack-rise-below {storage gate contact just low enough to break Gat.b} 
 test readstack-drop-negative {bitline contact above the row} -body {
     refused readstack -drop -0.1
 } -result {{readstack: drop -0.1 um is below 0 um (grid)} painted 0}
+
+# CENTRING GRID
+test xpair-length-centring {a gate length on the 5 nm grid but not on 10 nm cannot be centred} -body {
+    refused xpair -length 0.135
+} -result {{xpair: length 0.135 um is off the 10 nm grid that centring on a contact needs (grid)} painted 0}
+
+test access-width-centring {an access width that cannot be centred on its bitline contact} -body {
+    refused access -width 0.305
+} -result {{access: width 0.305 um is off the 10 nm grid that centring on a contact needs (grid)} painted 0}
+
+test tapstrap-width-centring {a strap width that cannot be centred on its contact} -body {
+    refused tapstrap -width 0.305
+} -result {{tapstrap: width 0.305 um is off the 10 nm grid that centring on a contact needs (grid)} painted 0}
+
+test xpair-pulldown-odd {a pull-down width of an odd number of grid steps draws} -body {
+    drawn xpair -pulldown_width 0.375
+} -result 1

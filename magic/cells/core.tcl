@@ -13,10 +13,10 @@ proc metal2_landing {x y_low y_high} {
     return [list $bottom $top]
 }
 
-# Metal1 landing of a via1
+# Metal1 landing of a via1, grown along y to meet the area rule
 proc metal1_landing {x y} {
     set half_x [expr {[rules::get V1.a] / 2.0 + [rules::get V1.c]}]
-    set half_y [expr {[rules::get V1.a] / 2.0 + [rules::get V1.c1]}]
+    set half_y [round_up [expr {max([rules::get V1.a] / 2.0 + [rules::get V1.c1], [rules::get M1.d] / (4 * $half_x))}]]
     draw::rect metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
@@ -38,24 +38,33 @@ proc core6t {sizes} {
     set probe [access -width $access_width -length $length -dry 1]
     set gate_bottom [dict get $probe gate_bottom]
     set gate_top [dict get $probe gate_top]
-    set y0 [expr {$gate_top + $r(Gat.b) + $r(Gat.c)}]
     set plan [xpair -pulldown_width $pulldown_width -pullup_width $pullup_width -length $length -dry 1]
     set xq [dict get $plan q_x]
+    # A wide access strip grows toward the cell centre, so the corner tie keeps its room
     set strip [expr {max($access_width, $region) / 2.0}]
+    set xbl [expr {$xq + $strip - $region / 2.0}]
     set landing [expr {$r(V1.a) / 2.0 + $r(M2.c)}]
     set half [round_up [expr {max( \
         [dict get $plan span_min] / 2.0, \
-        $xq + $strip + $r(Cnt.e) + $c / 2.0, \
-        $xq + $strip + $r(Gat.d) + $pad / 2.0, \
-        $xq + $r(M2.a) / 2.0 + $r(M2.b) + $landing, \
-        $xq + [dict get $probe pad_half_width] + $r(M1.b) + $r(V1.a) / 2.0 + $r(V1.c))}]]
+        $xbl + $strip + $r(Cnt.e) + $c / 2.0, \
+        $xbl + $strip + $r(Gat.d) + $pad / 2.0, \
+        $xbl + $r(M2.a) / 2.0 + $r(M2.b) + $landing, \
+        $xbl + [dict get $probe pad_half_width] + $r(M1.b) + $r(V1.a) / 2.0 + $r(V1.c))}]]
     set span [expr {2 * $half}]
     set xqb [expr {$span - $xq}]
+    set xblb [expr {$span - $xbl}]
+
+    # The substrate tie keeps pSD.j from the word-line gates beside it and from the pull-down gates above it
+    set tie_width [expr {2 * ($xq - $region / 2.0 - $r(pSD.j) - $r(pSD.c1))}]
+    set tie_width [expr {floor($tie_width / [rules::get grid] / 2 + 1e-6) * 2 * [rules::get grid]}]
+    set tie [tapstrap -kind substrate -width $tie_width -orient R90 -dry 1]
+    set tie_top [lindex [dict get $tie bbox] 3]
+    set y0 [round_up [expr {max($gate_top + $r(Gat.b) + $r(Gat.c), $tie_top + $r(pSD.c1) + $r(pSD.j))}]]
 
     # DEVICES
     set pair [xpair -pulldown_width $pulldown_width -pullup_width $pullup_width -length $length \
         -span $span -origin [list 0 $y0]]
-    foreach x [list $xq $xqb] {
+    foreach x [list $xbl $xblb] {
         access -width $access_width -length $length -reach $y0 -origin [list $x 0]
     }
     draw::place {0 0} N
@@ -76,15 +85,8 @@ proc core6t {sizes} {
     set height [round_up [expr {max($height, $yp + $c / 2.0 + $r(M1.c1) + $r(M1.b) + $rail / 2.0)}]]
 
     # TIES
-    # The substrate tie rises along the cell edge and keeps pSD.j from the word-line and pull-down gates
-    set tie_width [expr {2 * ($xq - $strip - $r(pSD.j) - $r(pSD.c1))}]
-    set tie_width [expr {floor($tie_width / [rules::get grid] / 2 + 1e-6) * 2 * [rules::get grid]}]
     foreach x [list 0 $span] {
-        set tie [tapstrap -kind substrate -width $tie_width -origin [list $x 0] -orient R90]
-        set tie_top [lindex [dict get $tie bbox] 3]
-        if {$tie_top + $r(pSD.c1) + $r(pSD.j) > $y0 + 1e-6} {
-            error "core6t: substrate tie reaches $tie_top um, too close to the pull-down gates (pSD.j)"
-        }
+        tapstrap -kind substrate -width $tie_width -origin [list $x 0] -orient R90
     }
     tapstrap -kind well -origin [list 0 $height] -orient N
     tapstrap -kind well -origin [list $span $height] -orient FN
@@ -109,7 +111,7 @@ proc core6t {sizes} {
     # WORD LINE
     set wl_y [expr {($gate_bottom + $gate_top) / 2.0}]
     set reach [dict get $probe gate_reach]
-    draw::rect poly [expr {$xq - $reach}] $gate_bottom [expr {$xqb + $reach}] $gate_top
+    draw::rect poly [expr {$xbl - $reach}] $gate_bottom [expr {$xblb + $reach}] $gate_top
     draw::centred poly $half $wl_y $pad $pad
     draw::cut poly_contact $half $wl_y
     set wl_m3 [expr {$m3 + $r(M3.b) + $m3}]
@@ -124,12 +126,12 @@ proc core6t {sizes} {
 
     # BITLINES
     set bitline [expr {$r(M2.a) / 2.0}]
-    foreach x [list $xq $xqb] {
+    foreach x [list $xbl $xblb] {
         draw::rect metal2 [expr {$x - $bitline}] [expr {-$r(V1.a) / 2.0 - [rules::get M2.c1]}] \
             [expr {$x + $bitline}] $height
     }
 
-    return [dict create span $span height $height y0 $y0 q_x $xq qb_x $xqb node_y $yn \
+    return [dict create span $span height $height y0 $y0 q_x $xq qb_x $xqb bl_x $xbl blb_x $xblb node_y $yn \
         pullup_y $yp rail $rail metal3_half $m3 word_line_y $wl_m3 pair $pair \
         branch_high [expr {$y0 + [dict get $pair branch_high]}] \
         pulldown_bottom $y0 pulldown_top [expr {$y0 + [dict get $pair pulldown_top]}] \
@@ -142,8 +144,8 @@ proc core6t_port {core name} {
     set middle [expr {([dict get $core height] + [dict get $core pulldown_bottom]) / 2.0}]
     set node [expr {([dict get $core node_y] + [dict get $core pullup_y]) / 2.0}]
     switch -- $name {
-        BL  { return [list metal2 [dict get $core q_x] $middle] }
-        BLB { return [list metal2 [dict get $core qb_x] $middle] }
+        BL  { return [list metal2 [dict get $core bl_x] $middle] }
+        BLB { return [list metal2 [dict get $core blb_x] $middle] }
         WL  { return [list metal3 [expr {$span / 2.0}] [dict get $core word_line_y]] }
         Q   { return [list metal1 [dict get $core q_x] $node] }
         QB  { return [list metal1 [dict get $core qb_x] $node] }

@@ -5,8 +5,9 @@ namespace eval ::draw {
 
 # PARAMETER CHECKS
 
-# Stop on a size that is not a number, is below its rule or is off the grid
-proc ::draw::size {prim name value rule {minimum ""}} {
+# Stop on a size that is not a number, is below its rule or is off the grid; a size
+# centred on a contact must be on twice the grid, so that both its edges are on the grid
+proc ::draw::size {prim name value rule {minimum ""} {centred 0}} {
     if {![string is double -strict $value]} {
         error "$prim: $name '$value' is not a number in um ($rule)"
     }
@@ -17,6 +18,9 @@ proc ::draw::size {prim name value rule {minimum ""}} {
         error "$prim: $name [draw::show $value] um is below [draw::show $minimum] um ($rule)"
     }
     draw::on_grid $prim $name $value
+    if {$centred} {
+        draw::on_grid $prim $name $value 2
+    }
     return [draw::snap $value]
 }
 
@@ -31,12 +35,19 @@ proc ::draw::show {value} {
     return [format %.6g $value]
 }
 
-proc ::draw::on_grid {prim name value} {
-    set grid [rules::get grid]
+proc ::draw::on_grid {prim name value {times 1}} {
+    set grid [expr {$times * [rules::get grid]}]
     set steps [expr {$value / $grid}]
     if {abs($steps - round($steps)) > 1e-6} {
-        error "$prim: $name $value um is off the [expr {round($grid * 1000)}] nm grid (grid)"
+        set what [expr {$times == 1 ? "grid" : "grid that centring on a contact needs"}]
+        error "$prim: $name $value um is off the [expr {round($grid * 1000)}] nm $what (grid)"
     }
+}
+
+# Round a centre down to the grid
+proc ::draw::floor {value} {
+    set grid [rules::get grid]
+    return [expr {floor($value / $grid + 1e-6) * $grid}]
 }
 
 proc ::draw::point {prim name value} {

@@ -15,7 +15,7 @@ proc tapstrap {args} {
     if {$width eq ""} {
         set width $region
     }
-    set width [draw::size tapstrap width $width Cnt.c $region]
+    set width [draw::size tapstrap width $width Cnt.c $region 1]
 
     # SHORTEST STRAP
     # One contact, grown along the rail until the Activ area and, for a substrate tie, the pSD area are met

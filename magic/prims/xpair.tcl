@@ -3,7 +3,7 @@ proc xpair {args} {
         origin {0 0} orient N dry 0} $args]
     set pd [draw::size xpair pulldown_width [dict get $o pulldown_width] Act.a]
     set pu [draw::size xpair pullup_width [dict get $o pullup_width] Act.a]
-    set l [draw::size xpair length [dict get $o length] Gat.a]
+    set l [draw::size xpair length [dict get $o length] Gat.a {} 1]
     draw::point xpair origin [dict get $o origin]
     draw::orientation xpair [dict get $o orient]
 
@@ -35,12 +35,12 @@ proc xpair {args} {
     # ROWS
     set nrow [expr {max($pd, $region)}]
     set prow [expr {max($pu, $region)}]
-    set yn [expr {$nrow / 2.0}]
+    set yn [draw::floor [expr {$nrow / 2.0}]]
     set riser [expr {max($r(Cnt.e) + $c / 2.0, $r(Gat.d) + $pad / 2.0)}]
     set y1 [expr {$nrow + $riser}]
     set y2 [expr {$y1 + $pad / 2.0 + $r(Gat.b) + $l / 2.0}]
     set ybp [expr {$y2 + $riser}]
-    set yp [expr {$ybp + $prow / 2.0}]
+    set yp [expr {$ybp + [draw::floor [expr {$prow / 2.0}]]}]
     set ytp [expr {$ybp + $prow}]
     set gate_top [expr {$ybp + $pu + $r(Gat.c)}]
 
@@ -55,7 +55,7 @@ proc xpair {args} {
             lappend shapes [list $role $lo $y0 $hi [expr {$y0 + $width}]]
             foreach x [list $xs $xd] {
                 lappend shapes [list $role [expr {$x - $region / 2.0}] $y0 [expr {$x + $region / 2.0}] [expr {$y0 + $rowh}]]
-                lappend cuts [list $contact $x [expr {$y0 + $rowh / 2.0}]]
+                lappend cuts [list $contact $x [expr {$y0 + [draw::floor [expr {$rowh / 2.0}]]}]]
             }
         }
     }
