@@ -1,3 +1,7 @@
+# Sizes of a legal call; each case overrides one of them
+set pair {-pulldown_width 0.45 -pullup_width 0.15 -length 0.13}
+set device {-width 0.30 -length 0.13}
+
 # KIT RULES
 test rules-nokit {a kit with no rules file stops with a clear error} -body {
     refused rules::load nokit
@@ -9,70 +13,78 @@ test rules-unknown {a rule the kit does not give stops} -body {
 
 # XPAIR
 test xpair-pulldown-below {pull-down width just below Act.a} -body {
-    refused xpair -pulldown_width 0.145
+    refused xpair {*}$::pair -pulldown_width 0.145
 } -result {{xpair: pulldown_width 0.145 um is below 0.15 um (Act.a)} painted 0}
 
 test xpair-pulldown-at {pull-down width at Act.a draws} -body {
-    drawn xpair -pulldown_width 0.15
+    drawn xpair {*}$::pair -pulldown_width 0.15
 } -result 1
 
 test xpair-pullup-below {pull-up width just below Act.a} -body {
-    refused xpair -pullup_width 0.145
+    refused xpair {*}$::pair -pullup_width 0.145
 } -result {{xpair: pullup_width 0.145 um is below 0.15 um (Act.a)} painted 0}
 
 test xpair-length-below {gate length just below Gat.a} -body {
-    refused xpair -length 0.125
+    refused xpair {*}$::pair -length 0.125
 } -result {{xpair: length 0.125 um is below 0.13 um (Gat.a)} painted 0}
 
 test xpair-off-grid {pull-down width off the 5 nm grid} -body {
-    refused xpair -pulldown_width 0.452
+    refused xpair {*}$::pair -pulldown_width 0.452
 } -result {{xpair: pulldown_width 0.452 um is off the 5 nm grid (grid)} painted 0}
 
 test xpair-not-number {pull-up width that is not a number} -body {
-    refused xpair -pullup_width wide
+    refused xpair {*}$::pair -pullup_width wide
 } -result {{xpair: pullup_width 'wide' is not a number in um (Act.a)} painted 0}
 
 test xpair-span-below {span just below the least that keeps Act.b between the storage nodes} -body {
-    set least [dict get [xpair -dry 1] span_min]
-    refused xpair -span [expr {$least - 0.005}]
+    set least [dict get [xpair {*}$::pair -dry 1] span_min]
+    refused xpair {*}$::pair -span [expr {$least - 0.005}]
 } -result {{xpair: span 1.865 um is below 1.87 um (Act.b)} painted 0}
 
 test xpair-origin-off-grid {origin off the grid} -body {
-    refused xpair -origin {0.001 0}
+    refused xpair {*}$::pair -origin {0.001 0}
 } -result {{xpair: origin 0.001 um is off the 5 nm grid (grid)} painted 0}
 
 test xpair-orientation {unknown orientation} -body {
-    refused xpair -orient E
+    refused xpair {*}$::pair -orient E
 } -result {{xpair: orientation 'E' is not one of N S FN FS R90 R270} painted 0}
 
+test xpair-required {a size left out} -body {
+    refused xpair -pulldown_width 0.45 -length 0.13
+} -result {{xpair: option -pullup_width is required} painted 0}
+
+test readstack-required {a read width left out} -body {
+    refused readstack -length 0.13
+} -result {{readstack: option -width is required} painted 0}
+
 test xpair-option {unknown option} -body {
-    refused xpair -widht 0.45
+    refused xpair {*}$::pair -widht 0.45
 } -match glob -result {{xpair: unknown option '-widht' *} painted 0}
 
 # ACCESS
 test access-width-below {access width just below Act.a} -body {
-    refused access -width 0.145
+    refused access {*}$::device -width 0.145
 } -result {{access: width 0.145 um is below 0.15 um (Act.a)} painted 0}
 
 test access-width-at {access width at Act.a draws} -body {
-    drawn access -width 0.15
+    drawn access {*}$::device -width 0.15
 } -result 1
 
 test access-length-below {access length just below Gat.a} -body {
-    refused access -length 0.125
+    refused access {*}$::device -length 0.125
 } -result {{access: length 0.125 um is below 0.13 um (Gat.a)} painted 0}
 
 test access-off-grid {access width off the grid} -body {
-    refused access -width 0.302
+    refused access {*}$::device -width 0.302
 } -result {{access: width 0.302 um is off the 5 nm grid (grid)} painted 0}
 
 test access-not-number {access length that is not a number} -body {
-    refused access -length {}
+    refused access {*}$::device -length {}
 } -result {{access: length '' is not a number in um (Gat.a)} painted 0}
 
 test access-reach-below {drain side just shorter than Act.c} -body {
-    set least [dict get [access -dry 1] reach_min]
-    refused access -reach [expr {$least - 0.005}]
+    set least [dict get [access {*}$::device -dry 1] reach_min]
+    refused access {*}$::device -reach [expr {$least - 0.005}]
 } -result {{access: reach 0.545 um is below 0.55 um (Act.c)} painted 0}
 
 # TAPSTRAP
@@ -107,41 +119,41 @@ test tapstrap-kind {unknown tie kind} -body {
 
 # READSTACK
 test readstack-width-below {read width just below Act.a} -body {
-    refused readstack -width 0.145
+    refused readstack {*}$::device -width 0.145
 } -result {{readstack: width 0.145 um is below 0.15 um (Act.a)} painted 0}
 
 test readstack-width-at {read width at Act.a draws} -body {
-    drawn readstack -width 0.15
+    drawn readstack {*}$::device -width 0.15
 } -result 1
 
 test readstack-length-below {read length just below Gat.a} -body {
-    refused readstack -length 0.125
+    refused readstack {*}$::device -length 0.125
 } -result {{readstack: length 0.125 um is below 0.13 um (Gat.a)} painted 0}
 
 test readstack-off-grid {read width off the grid} -body {
-    refused readstack -width 0.3001
+    refused readstack {*}$::device -width 0.3001
 } -result {{readstack: width 0.3001 um is off the 5 nm grid (grid)} painted 0}
 
 test readstack-not-number {read length that is not a number} -body {
-    refused readstack -length short
+    refused readstack {*}$::device -length short
 } -result {{readstack: length 'short' is not a number in um (Gat.a)} painted 0}
 
 test readstack-rise-below {storage gate contact just low enough to break Gat.b} -body {
-    set least [dict get [readstack -dry 1] rise_min]
-    refused readstack -rise [expr {$least - 0.005}]
+    set least [dict get [readstack {*}$::device -dry 1] rise_min]
+    refused readstack {*}$::device -rise [expr {$least - 0.005}]
 } -result {{readstack: rise 0.995 um is below 1 um (Gat.b)} painted 0}
 
 test readstack-drop-negative {bitline contact above the row} -body {
-    refused readstack -drop -0.1
+    refused readstack {*}$::device -drop -0.1
 } -result {{readstack: drop -0.1 um is below 0 um (grid)} painted 0}
 
 # CENTRING GRID
 test xpair-length-centring {a gate length on the 5 nm grid but not on 10 nm cannot be centred} -body {
-    refused xpair -length 0.135
+    refused xpair {*}$::pair -length 0.135
 } -result {{xpair: length 0.135 um is off the 10 nm grid that centring on a contact needs (grid)} painted 0}
 
 test access-width-centring {an access width that cannot be centred on its bitline contact} -body {
-    refused access -width 0.305
+    refused access {*}$::device -width 0.305
 } -result {{access: width 0.305 um is off the 10 nm grid that centring on a contact needs (grid)} painted 0}
 
 test tapstrap-width-centring {a strap width that cannot be centred on its contact} -body {
@@ -149,5 +161,5 @@ test tapstrap-width-centring {a strap width that cannot be centred on its contac
 } -result {{tapstrap: width 0.305 um is off the 10 nm grid that centring on a contact needs (grid)} painted 0}
 
 test xpair-pulldown-odd {a pull-down width of an odd number of grid steps draws} -body {
-    drawn xpair -pulldown_width 0.375
+    drawn xpair {*}$::pair -pulldown_width 0.375
 } -result 1

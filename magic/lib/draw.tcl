@@ -136,7 +136,8 @@ proc ::draw::emit {shapes cuts} {
     }
 }
 
-# Parse -name value options against a dict of defaults, refusing unknown names
+# Parse -name value options against a dict of defaults, refusing unknown names and
+# any option whose default is the word required
 proc ::draw::options {prim defaults arguments} {
     if {[llength $arguments] % 2} {
         error "$prim: options must come in -name value pairs"
@@ -148,6 +149,11 @@ proc ::draw::options {prim defaults arguments} {
             error "$prim: unknown option '$name' (known: [join [dict keys $defaults] {, }])"
         }
         dict set result $key $value
+    }
+    dict for {key value} $result {
+        if {$value eq "required"} {
+            error "$prim: option -$key is required"
+        }
     }
     return $result
 }

@@ -1,5 +1,5 @@
 proc access {args} {
-    set o [draw::options access {width 0.30 length 0.13 reach "" origin {0 0} orient N dry 0} $args]
+    set o [draw::options access {width required length required reach "" origin {0 0} orient N dry 0} $args]
     set w [draw::size access width [dict get $o width] Act.a {} 1]
     set l [draw::size access length [dict get $o length] Gat.a {} 1]
     draw::point access origin [dict get $o origin]

@@ -1,5 +1,5 @@
 proc readstack {args} {
-    set o [draw::options readstack {width 0.30 length 0.13 drop 0 rise "" origin {0 0} orient N dry 0} $args]
+    set o [draw::options readstack {width required length required drop 0 rise "" origin {0 0} orient N dry 0} $args]
     set w [draw::size readstack width [dict get $o width] Act.a]
     set l [draw::size readstack length [dict get $o length] Gat.a {} 1]
     draw::point readstack origin [dict get $o origin]

@@ -1,5 +1,5 @@
 proc xpair {args} {
-    set o [draw::options xpair {pulldown_width 0.45 pullup_width 0.15 length 0.13 span "" \
+    set o [draw::options xpair {pulldown_width required pullup_width required length required span "" \
         origin {0 0} orient N dry 0} $args]
     set pd [draw::size xpair pulldown_width [dict get $o pulldown_width] Act.a]
     set pu [draw::size xpair pullup_width [dict get $o pullup_width] Act.a]
