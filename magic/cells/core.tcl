@@ -1,22 +1,16 @@
-proc round_up {value} {
-    set grid [rules::get grid]
-    return [expr {ceil($value / $grid - 1e-6) * $grid}]
-}
-
 # Metal2 landing of a via1 or via2, grown along y to meet the area rule
 proc metal2_landing {x y_low y_high} {
     set half [expr {[rules::get V1.a] / 2.0 + [rules::get M2.c]}]
     set end [expr {[rules::get V1.a] / 2.0 + [rules::get M2.c1]}]
     set bottom [expr {$y_low - $end}]
-    set top [round_up [expr {max($y_high + $end, $bottom + [rules::get M2.d] / (2 * $half))}]]
+    set top [draw::ceil [expr {max($y_high + $end, $bottom + [rules::get M2.d] / (2 * $half))}]]
     draw::rect metal2 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
     return [list $bottom $top]
 }
 
-# Metal1 landing of a via1, grown along y to meet the area rule
+# Metal1 landing of a via1
 proc metal1_landing {x y} {
-    set half_x [expr {[rules::get V1.a] / 2.0 + [rules::get V1.c]}]
-    set half_y [round_up [expr {max([rules::get V1.a] / 2.0 + [rules::get V1.c1], [rules::get M1.d] / (4 * $half_x))}]]
+    lassign [draw::via1_pad] half_x half_y
     draw::rect metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
@@ -25,8 +19,8 @@ proc core6t {sizes} {
     foreach name {pulldown_width access_width pullup_width length} {
         set $name [dict get $sizes $name]
     }
-    foreach name {Act.b Gat.b Gat.c Cnt.a Cnt.c Cnt.d Cnt.e Gat.d M1.a M1.b M1.c1 M2.a M2.b M2.c \
-        M3.a M3.b M3.c pSD.c1 pSD.j V1.a V2.a V1.c V1.c1 pSD.c pSD.d1 pSD.i} {
+    foreach name {Act.b Gat.b Gat.c Cnt.a Cnt.c Cnt.d Cnt.e Gat.d M1.a M1.b M1.c1 M2.a M2.b M2.c M2.c1 \
+        M3.a M3.b M3.c M3.c1 pSD.c1 pSD.j V1.a V2.a V1.c V1.c1 pSD.c pSD.d1 pSD.i} {
         set r($name) [rules::get $name]
     }
     set c $r(Cnt.a)
@@ -44,7 +38,7 @@ proc core6t {sizes} {
     set strip [expr {max($access_width, $region) / 2.0}]
     set xbl [expr {$xq + $strip - $region / 2.0}]
     set landing [expr {$r(V1.a) / 2.0 + $r(M2.c)}]
-    set half [round_up [expr {max( \
+    set half [draw::ceil [expr {max( \
         [dict get $plan span_min] / 2.0, \
         $xbl + $strip + $r(Cnt.e) + $c / 2.0, \
         $xbl + $strip + $r(Gat.d) + $pad / 2.0, \
@@ -56,10 +50,10 @@ proc core6t {sizes} {
 
     # The substrate tie keeps pSD.j from the word-line gates beside it and from the pull-down gates above it
     set tie_width [expr {2 * ($xq - $region / 2.0 - $r(pSD.j) - $r(pSD.c1))}]
-    set tie_width [expr {floor($tie_width / [rules::get grid] / 2 + 1e-6) * 2 * [rules::get grid]}]
+    set tie_width [expr {2 * [draw::floor [expr {$tie_width / 2.0}]]}]
     set tie [tapstrap -kind substrate -width $tie_width -orient R90 -dry 1]
     set tie_top [lindex [dict get $tie bbox] 3]
-    set y0 [round_up [expr {max($gate_top + $r(Gat.b) + $r(Gat.c), $tie_top + $r(pSD.c1) + $r(pSD.j))}]]
+    set y0 [draw::ceil [expr {max($gate_top + $r(Gat.b) + $r(Gat.c), $tie_top + $r(pSD.c1) + $r(pSD.j))}]]
 
     # DEVICES
     set pair [xpair -pulldown_width $pulldown_width -pullup_width $pullup_width -length $length \
@@ -75,14 +69,14 @@ proc core6t {sizes} {
 
     # HEIGHT
     # The well tie keeps pSD.c and pSD.d1 from the pull-up diffusion and pSD.i from its gate
-    set tie [expr {$region / 2.0 + $r(pSD.d1)}]
-    set rail [round_up [expr {max($c + 2 * $r(M1.c1), $r(M1.a))}]]
-    set height [expr {max($prow_top + $r(pSD.c) + $tie, $prow_top + $r(Act.b) + $region / 2.0)}]
-    set dx [expr {[dict get $pair gate_x] - $length / 2.0 - $tie}]
+    set well_tie [expr {$region / 2.0 + $r(pSD.d1)}]
+    set rail [draw::ceil [expr {max($c + 2 * $r(M1.c1), $r(M1.a))}]]
+    set height [expr {max($prow_top + $r(pSD.c) + $well_tie, $prow_top + $r(Act.b) + $region / 2.0)}]
+    set dx [expr {[dict get $pair gate_x] - $length / 2.0 - $well_tie}]
     if {$dx < $r(pSD.i)} {
-        set height [expr {max($height, $pgate_top + sqrt($r(pSD.i) ** 2 - $dx ** 2) + $tie)}]
+        set height [expr {max($height, $pgate_top + sqrt($r(pSD.i) ** 2 - $dx ** 2) + $well_tie)}]
     }
-    set height [round_up [expr {max($height, $yp + $c / 2.0 + $r(M1.c1) + $r(M1.b) + $rail / 2.0)}]]
+    set height [draw::ceil [expr {max($height, $yp + $c / 2.0 + $r(M1.c1) + $r(M1.b) + $rail / 2.0)}]]
 
     # TIES
     foreach x [list 0 $span] {
@@ -96,8 +90,8 @@ proc core6t {sizes} {
     set m1 [expr {$c / 2.0}]
     draw::rect metal1 0 [expr {$height - $rail / 2.0}] $span [expr {$height + $rail / 2.0}]
     set m3 [expr {max($r(M3.a), $r(V2.a) + 2 * $r(M3.c)) / 2.0}]
-    set m3 [round_up $m3]
-    set overhang [expr {$r(V2.a) / 2.0 + [rules::get M3.c1]}]
+    set m3 [draw::ceil $m3]
+    set overhang [expr {$r(V2.a) / 2.0 + $r(M3.c1)}]
     draw::rect metal3 [expr {-$overhang}] [expr {-$m3}] [expr {$span + $overhang}] $m3
     foreach x [list 0 $span] {
         draw::rect metal1 [expr {$x - $m1}] $yp [expr {$x + $m1}] $height
@@ -115,10 +109,7 @@ proc core6t {sizes} {
     draw::centred poly $half $wl_y $pad $pad
     draw::cut poly_contact $half $wl_y
     set wl_m3 [expr {$m3 + $r(M3.b) + $m3}]
-    set pad_y [expr {max($r(V1.a) / 2.0 + $r(V1.c1), [rules::get M1.d] / (2 * ($r(V1.a) / 2.0 + $r(V1.c))) / 2.0)}]
-    set pad_y [round_up $pad_y]
-    draw::rect metal1 [expr {$half - $r(V1.a) / 2.0 - $r(V1.c)}] [expr {$wl_y - $pad_y}] \
-        [expr {$half + $r(V1.a) / 2.0 + $r(V1.c)}] [expr {$wl_y + $pad_y}]
+    metal1_landing $half $wl_y
     draw::cut via1 $half $wl_y
     metal2_landing $half $wl_y $wl_m3
     draw::cut via2 $half $wl_m3
@@ -127,7 +118,7 @@ proc core6t {sizes} {
     # BITLINES
     set bitline [expr {$r(M2.a) / 2.0}]
     foreach x [list $xbl $xblb] {
-        draw::rect metal2 [expr {$x - $bitline}] [expr {-$r(V1.a) / 2.0 - [rules::get M2.c1]}] \
+        draw::rect metal2 [expr {$x - $bitline}] [expr {-$r(V1.a) / 2.0 - $r(M2.c1)}] \
             [expr {$x + $bitline}] $height
     }
 

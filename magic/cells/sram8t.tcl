@@ -16,7 +16,7 @@ proc build_sram8t {} {
     lassign [dict get $stack pins bitline] rbl_x
     lassign [dict get $stack pins storage] qb_gate_x qb_gate_y
     lassign [dict get $stack pins word_line] rwl_x rwl_y
-    set width [round_up [expr {max($span + [dict get $stack right] + $r(Act.b) / 2.0, \
+    set width [draw::ceil [expr {max($span + [dict get $stack right] + $r(Act.b) / 2.0, \
         $rbl_x + $r(M2.a) / 2.0 + $r(M2.b) / 2.0)}]]
 
     # STORAGE NODE TO READ GATE

@@ -44,10 +44,15 @@ proc ::draw::on_grid {prim name value {times 1}} {
     }
 }
 
-# Round a centre down to the grid
+# Round a centre down, or an extent up, to the grid
 proc ::draw::floor {value} {
     set grid [rules::get grid]
     return [expr {floor($value / $grid + 1e-6) * $grid}]
+}
+
+proc ::draw::ceil {value} {
+    set grid [rules::get grid]
+    return [expr {ceil($value / $grid - 1e-6) * $grid}]
 }
 
 proc ::draw::point {prim name value} {
@@ -124,6 +129,13 @@ proc ::draw::cut {role x y} {
 proc ::draw::centred {role x y width height} {
     draw::rect $role [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Half sizes of a Metal1 pad around a via1, grown along y until it meets M1.d
+proc ::draw::via1_pad {} {
+    set half_x [expr {[rules::get V1.a] / 2.0 + [rules::get V1.c]}]
+    set half_y [expr {max([rules::get V1.a] / 2.0 + [rules::get V1.c1], [rules::get M1.d] / (4 * $half_x))}]
+    return [list $half_x [draw::ceil $half_y]]
 }
 
 # Paint a list of local shapes {role x1 y1 x2 y2} and cuts {role x y}

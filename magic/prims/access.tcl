@@ -6,7 +6,7 @@ proc access {args} {
     draw::orientation access [dict get $o orient]
 
     # RULES
-    foreach name {Act.c Gat.c Gat.d Cnt.a Cnt.c Cnt.f M1.d V1.a V1.c V1.c1} {
+    foreach name {Act.c Gat.c Gat.d Cnt.a Cnt.c Cnt.f} {
         set r($name) [rules::get $name]
     }
     set c $r(Cnt.a)
@@ -34,10 +34,7 @@ proc access {args} {
     set cuts [list [list ndiff_contact 0 0] [list via1 0 0]]
 
     # BITLINE PAD
-    # Grow the pad along the strip until it meets the Metal1 area rule
-    set pad_x [expr {$r(V1.a) / 2.0 + $r(V1.c)}]
-    set pad_y [expr {max($r(V1.a) / 2.0 + $r(V1.c1), $r(M1.d) / (4 * $pad_x))}]
-    set pad_y [expr {ceil($pad_y / [rules::get grid] - 1e-9) * [rules::get grid]}]
+    lassign [draw::via1_pad] pad_x pad_y
     lappend shapes [list metal1 [expr {-$pad_x}] [expr {-$pad_y}] $pad_x $pad_y]
 
     draw::place [dict get $o origin] [dict get $o orient]

@@ -6,7 +6,7 @@ proc readstack {args} {
     draw::orientation readstack [dict get $o orient]
 
     # RULES
-    foreach name {Act.c Gat.b Gat.c Gat.d Cnt.a Cnt.c Cnt.d Cnt.e Cnt.f M1.c1 M1.d V1.a V1.c V1.c1} {
+    foreach name {Gat.b Gat.c Gat.d Cnt.a Cnt.c Cnt.d Cnt.f M1.c1} {
         set r($name) [rules::get $name]
     }
     set c $r(Cnt.a)
@@ -53,9 +53,7 @@ proc readstack {args} {
         lappend shapes [list metal1 [expr {$x - $c / 2.0 - $end}] [expr {$y - $c / 2.0}] \
             [expr {$x + $c / 2.0 + $end}] [expr {$y + $c / 2.0}]]
     }
-    set pad_x [expr {$r(V1.a) / 2.0 + $r(V1.c)}]
-    set pad_y [expr {max($r(V1.a) / 2.0 + $r(V1.c1), $r(M1.d) / (4 * $pad_x))}]
-    set pad_y [expr {ceil($pad_y / [rules::get grid] - 1e-9) * [rules::get grid]}]
+    lassign [draw::via1_pad] pad_x pad_y
     lappend shapes [list metal1 [expr {$xd - $pad_x}] [expr {-$drop - $pad_y}] [expr {$xd + $pad_x}] [expr {-$drop + $pad_y}]]
 
     draw::place [dict get $o origin] [dict get $o orient]

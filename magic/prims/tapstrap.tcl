@@ -24,8 +24,7 @@ proc tapstrap {args} {
         set bloat $r(pSD.c1)
         set shortest [expr {max($shortest, $r(pSD.k) / ($width + 2 * $bloat) - 2 * $bloat)}]
     }
-    set grid [rules::get grid]
-    set shortest [expr {ceil($shortest / $grid - 1e-6) * $grid}]
+    set shortest [draw::ceil $shortest]
     set length [dict get $o length]
     if {$length eq ""} {
         set length $shortest
