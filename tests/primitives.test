@@ -163,3 +163,13 @@ test tapstrap-width-centring {a strap width that cannot be centred on its contac
 test xpair-pulldown-odd {a pull-down width of an odd number of grid steps draws} -body {
     drawn xpair {*}$::pair -pulldown_width 0.375
 } -result 1
+
+# RAISED BRANCH
+test xpair-branch-raised {a neighbour's least branch height lifts the upper branch to it} -body {
+    set plan [xpair {*}$::pair -branch_min 1.5 -dry 1]
+    list [dict get $plan branch_high] [dict get $plan pullup_bottom]
+} -result {1.5 1.72}
+
+test xpair-branch-negative {a negative least branch height is refused} -body {
+    refused xpair {*}$::pair -branch_min -0.005
+} -result {{xpair: branch_min -0.005 um is below 0 um (grid)} painted 0}

@@ -16,7 +16,7 @@ proc metal1_landing {x y} {
 
 # The 6T core shared by sram6t and sram8t, drawn with its origin at the lower left cell corner
 proc core6t {sizes} {
-    foreach name {pulldown_width access_width pullup_width length} {
+    foreach name {pulldown_width access_width pullup_width read_width length} {
         set $name [dict get $sizes $name]
     }
     foreach name {Act.b Gat.b Gat.c Cnt.a Cnt.c Cnt.d Cnt.e Gat.d M1.a M1.b M1.c1 M2.a M2.b M2.c M2.c1 \
@@ -32,7 +32,10 @@ proc core6t {sizes} {
     set probe [access -width $access_width -length $length -dry 1]
     set gate_bottom [dict get $probe gate_bottom]
     set gate_top [dict get $probe gate_top]
-    set plan [xpair -pulldown_width $pulldown_width -pullup_width $pullup_width -length $length -dry 1]
+    # Both cells keep room for the read stack's storage gate contact beside the upper branch, so the core is one
+    set branch_min [dict get [readstack -width $read_width -length $length -dry 1] rise_min]
+    set plan [xpair -pulldown_width $pulldown_width -pullup_width $pullup_width -length $length \
+        -branch_min $branch_min -dry 1]
     set xq [dict get $plan q_x]
     # A wide access strip grows toward the cell centre, so the corner tie keeps its room
     set strip [expr {max($access_width, $region) / 2.0}]
@@ -57,7 +60,7 @@ proc core6t {sizes} {
 
     # DEVICES
     set pair [xpair -pulldown_width $pulldown_width -pullup_width $pullup_width -length $length \
-        -span $span -origin [list 0 $y0]]
+        -branch_min $branch_min -span $span -origin [list 0 $y0]]
     foreach x [list $xbl $xblb] {
         access -width $access_width -length $length -reach $y0 -origin [list $x 0]
     }

@@ -1,6 +1,6 @@
 proc xpair {args} {
     set o [draw::options xpair {pulldown_width required pullup_width required length required span "" \
-        origin {0 0} orient N dry 0} $args]
+        branch_min 0 origin {0 0} orient N dry 0} $args]
     set pd [draw::size xpair pulldown_width [dict get $o pulldown_width] Act.a]
     set pu [draw::size xpair pullup_width [dict get $o pullup_width] Act.a]
     set l [draw::size xpair length [dict get $o length] Gat.a {} 1]
@@ -37,8 +37,11 @@ proc xpair {args} {
     set prow [expr {max($pu, $region)}]
     set yn [draw::floor [expr {$nrow / 2.0}]]
     set riser [expr {max($r(Cnt.e) + $c / 2.0, $r(Gat.d) + $pad / 2.0)}]
-    set y1 [expr {$nrow + $riser}]
-    set y2 [expr {$y1 + $pad / 2.0 + $r(Gat.b) + $l / 2.0}]
+    # A neighbour may need the upper branch higher, to land its own contact beside it
+    set step [expr {$pad / 2.0 + $r(Gat.b) + $l / 2.0}]
+    set branch_min [draw::size xpair branch_min [dict get $o branch_min] grid 0]
+    set y1 [expr {max($nrow + $riser, $branch_min - $step)}]
+    set y2 [expr {$y1 + $step}]
     set ybp [expr {$y2 + $riser}]
     set yp [expr {$ybp + [draw::floor [expr {$prow / 2.0}]]}]
     set ytp [expr {$ybp + $prow}]

@@ -35,6 +35,8 @@ The cell is mirror-symmetric about its vertical centre line. From the bottom edg
 - the pull-up row, with its VDD source contacts on the vertical edges,
 - the VDD rail and the NWell ties on the top edge.
 
+The upper cross-coupling branch sits at least as high as the read stack needs for its storage-gate contact, in the 6T as well, so both cells are built from one core. At the starting sizes the rules of the core set it higher anyway.
+
 The pull-up devices are 0.15 um wide, narrower than a contacted diffusion, so they are dogbones. Their contact regions keep Gat.d from the gate lines, which sets the contact to gate spacing of both rows to 0.14 um instead of the 0.11 um of Cnt.f.
 
 The supply contacts on the vertical edges, the corner ties and the bottom-edge bitline contacts are drawn whole in every cell. In an array the mirrored neighbour draws the same shape in the same place, so each costs half a cell or a quarter at a corner.
