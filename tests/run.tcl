@@ -4,26 +4,30 @@ set argc 0
 package require tcltest
 namespace import ::tcltest::test
 
+# SET-UP
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root magic lib rules.tcl]
-source [file join $root magic lib draw.tcl]
-rules::load ihp-sg13g2
-foreach file [lsort [glob [file join $root magic prims *.tcl]]] {
-    source $file
+proc set_up {} {
+    source [file join $::root magic lib rules.tcl]
+    source [file join $::root magic lib draw.tcl]
+    rules::load ihp-sg13g2
+    foreach file [lsort [glob [file join $::root magic prims *.tcl]]] {
+        uplevel #0 [list source $file]
+    }
+    tech load $::rules::tech
+    scalegrid 1 2
+    snap internal
+    drc off
+    load tcltest_scratch -silent
 }
-tech load $::rules::tech
-scalegrid 1 2
-snap internal
-drc off
-load tcltest_scratch -silent
 
 # PAINT COUNTER
-# Count every paint, so a refused call can be shown to have drawn nothing
 # Wrap the one proc that paints; Magic dispatches by command name, so its own commands cannot be renamed
-rename ::draw::rect ::draw::rect_counted
-proc ::draw::rect {args} {
-    incr ::painted
-    ::draw::rect_counted {*}$args
+proc count_paint {} {
+    rename ::draw::rect ::draw::rect_counted
+    proc ::draw::rect {args} {
+        incr ::painted
+        ::draw::rect_counted {*}$args
+    }
 }
 
 # Run a call, expect it to fail, and return its message with the paint count
@@ -41,12 +45,18 @@ proc drawn {args} {
     return [expr {$::painted > 0}]
 }
 
-source [file join $root tests primitives.test]
-source [file join $root tests sizes.test]
-source [file join $root tests cells.test]
+# Magic ends with status 0 after an error in a script, so report it and exit 1 here
+if {[catch {
+    set_up
+    count_paint
+    foreach file {primitives.test sizes.test cells.test} {
+        source [file join $root tests $file]
+    }
+} message]} {
+    puts stderr "tests: $message\n$::errorInfo"
+    exit 1
+}
 
 # SUMMARY
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-puts "$passed passed, $failed failed"
+puts "$::tcltest::numTests(Passed) passed, $::tcltest::numTests(Failed) failed"
 quit -noprompt
