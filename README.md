@@ -11,7 +11,7 @@ We draw every cell under the kit's ordinary logic rules with no memory marker la
 - `magic/cells/` holds the builders, which place primitives and write `build/mag/CELL.mag` and `build/gds/CELL.gds`.
 - `xschem/` holds the schematic and symbol of each bitcell, netlisted into `build/spice/CELL.spice` for LVS.
 
-The primitives built so far are xpair, access, readstack and tapstrap. Device sizes are parameters of the primitives and are carried to the schematic, so both views change together. Each bitcell carries its substrate ties on its bottom corners and its NWell ties on its top corners, drawn by tapstrap at its shortest length and shared by the four cells that meet at a corner, so a lone cell passes the latch-up rules. `doc/cells.md` describes the floor plan of the cells. Everything under `build/` is made and never committed.
+The primitives built so far are xpair, access, readstack and tapstrap. Device sizes are parameters of the primitives, set for every cell in `magic/cells/sizes.tcl`. `make views` fails when a schematic netlist carries other sizes, so the layout and the schematic change together. Each bitcell carries its substrate ties on its bottom corners and its NWell ties on its top corners, drawn by tapstrap at its shortest length and shared by the four cells that meet at a corner, so a lone cell passes the latch-up rules. `doc/cells.md` describes the floor plan of the cells. Everything under `build/` is made and never committed.
 
 ## Cells
 
@@ -40,14 +40,16 @@ make
 make test
 ```
 
-`make` is the main job. It builds every layout, netlist and view, and the datasheets come in a later step. `make test` runs the tcltest cases that give the primitives bad input, and its last line reads `N passed, N failed`.
+`make` is the main job. It builds every layout, netlist and view, and the datasheets come in a later step. `make test` runs the tcltest cases. They give the primitives bad input, run the schematic size check on its own cases and compare the pitch of both cells with the sums in `doc/cells.md`. Its last line reads `N passed, N failed`.
 
 | Target | What it does |
 |---|---|
 | `make` | builds every layout, netlist and view |
 | `make views` | builds the layouts, netlists and views without the datasheets |
-| `make test` | runs the tcltest cases of the primitives |
+| `make test` | runs the tcltest cases |
 | `make clean` | removes `build/` |
+
+A variant for a study is drawn with other sizes into its own folder, for example `CELL=sram6t SIZES="pulldown_width 0.60" BUILD_DIR=/tmp/variant magic -dnull -noconsole -norcfile magic/build.tcl`.
 
 CI runs `.ci/run`. It installs what it uses, runs `make views`, `make test` and the whole sign-off, then prints `signoff/pending` and the wall time of each step.
 
@@ -59,6 +61,6 @@ From the project root we run
 signoff run signoff/sram.toml
 ```
 
-It checks each cell with the kit's DRC, Magic extraction with netgen LVS and RC extraction, applies the faults under `tests/faults/`, and compares the limits with the locked copy. Only a last line of `SIGNOFF PASS` means the design is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`, and the design is not signed off.
+It checks each cell with the kit's DRC, Magic extraction with netgen LVS and parasitic extraction, applies the faults under `tests/faults/`, and compares the limits with the locked copy. Only a last line of `SIGNOFF PASS` means the design is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`, and the design is not signed off.
 
 Figures come only from sign-off runs and are quoted with the run that made them, never in this file. The findings of the design review and what covers each are tabled in `doc/design_review.rst`.
