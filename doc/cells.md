@@ -73,7 +73,7 @@ The 8T adds 1.135 um to the width. That is the lower read gate at the dogbone cl
 
 ## Drawn area
 
-The sign-off measures `CELL.area_um2` on the bounding box of the lone cell, which holds the shared shapes whole and the NWell that encloses them. The figures below come from `signoff run signoff/sram.toml` on the layouts of this landing.
+The sign-off measures `CELL.area_um2` on the bounding box of the lone cell, which holds the shared shapes whole and the NWell that encloses them. The figures below come from `signoff run signoff/sram.toml` on the layouts of commit 2b82831.
 
 | Cell | Bounding box (um) | sign-off area (um2) | area_8t limit |
 |---|---|---|---|
