@@ -5,7 +5,6 @@ proc metal2_landing {x y_low y_high} {
     set bottom [expr {$y_low - $end}]
     set top [draw::ceil [expr {max($y_high + $end, $bottom + [rules::get M2.d] / (2 * $half))}]]
     draw::rect metal2 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
-    return [list $bottom $top]
 }
 
 # Metal1 landing of a via1

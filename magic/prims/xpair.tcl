@@ -51,14 +51,14 @@ proc xpair {args} {
     set cuts {}
 
     # DIFFUSION
-    foreach {role contact y0 width rowh} [list ndiff ndiff_contact 0 $pd $nrow pdiff pdiff_contact $ybp $pu $prow] {
+    foreach {role contact y0 width rowh yc} [list ndiff ndiff_contact 0 $pd $nrow $yn pdiff pdiff_contact $ybp $pu $prow $yp] {
         foreach {xs xd} [list 0 $xq $span $xqb] {
             set lo [expr {min($xs, $xd) - $region / 2.0}]
             set hi [expr {max($xs, $xd) + $region / 2.0}]
             lappend shapes [list $role $lo $y0 $hi [expr {$y0 + $width}]]
             foreach x [list $xs $xd] {
                 lappend shapes [list $role [expr {$x - $region / 2.0}] $y0 [expr {$x + $region / 2.0}] [expr {$y0 + $rowh}]]
-                lappend cuts [list $contact $x [expr {$y0 + [draw::floor [expr {$rowh / 2.0}]]}]]
+                lappend cuts [list $contact $x $yc]
             }
         }
     }
