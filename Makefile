@@ -2,7 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KIT ?= ihp-sg13g2
 
-CELLS := sram6t sram8t
+CELLS := sram6t sram8t array8x8
 MAGIC := magic -dnull -noconsole -norcfile
 XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEM_RC) -n -s -q -x -r \
@@ -28,12 +28,33 @@ build/gds/%.gds: magic/cells/%.tcl $(MAGIC_SOURCES)
 	CELL=$* $(MAGIC) magic/build.tcl > build/log/$*.magic.log 2>&1 || { cat build/log/$*.magic.log; exit 1; }
 	@grep '^build:' build/log/$*.magic.log
 
+# The array builder redraws its bitcell, so it runs after the bitcell's own build
+build/gds/array8x8.gds: magic/cells/sram8t.tcl | build/gds/sram8t.gds
+
 # SCHEMATICS
 # The schematic must carry the sizes that the layout is drawn with
 build/spice/%.spice: xschem/%.sch xschem/%.sym magic/cells/sizes.tcl checks/schematic_sizes.tcl
 	@mkdir -p build/spice build/log $(HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/spice -N $*.spice $< > build/log/$*.xschem.log 2>&1 || { cat build/log/$*.xschem.log; exit 1; }
 	tclsh checks/schematic_sizes.tcl $@ magic/cells/sizes.tcl $*
+
+# The array netlist carries the sram8t subcircuit, so the size check reads that one
+build/spice/array8x8.spice: xschem/array8x8.sch xschem/array8x8.sym xschem/sram8t.sch xschem/sram8t.sym \
+		build/generated/array8x8.ok magic/cells/sizes.tcl checks/schematic_sizes.tcl
+	@mkdir -p build/spice build/log $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/spice -N array8x8.spice $< > build/log/array8x8.xschem.log 2>&1 || { cat build/log/array8x8.xschem.log; exit 1; }
+	tclsh checks/schematic_sizes.tcl $@ magic/cells/sizes.tcl sram8t
+
+# GENERATED VIEWS
+# A fresh run of the script must reproduce the committed schematic and symbol
+build/generated/array8x8.ok: xschem/array8x8.tcl xschem/array8x8.sch xschem/array8x8.sym
+	@mkdir -p build/generated
+	tclsh $< build/generated/array8x8.sch build/generated/array8x8.sym
+	@for view in sch sym; do \
+		diff xschem/array8x8.$$view build/generated/array8x8.$$view > build/generated/array8x8.$$view.diff || \
+		{ echo "xschem/array8x8.$$view differs from the output of $<, see build/generated/array8x8.$$view.diff"; exit 1; }; \
+	done
+	@touch $@
 
 # TESTS
 test:

@@ -14,7 +14,7 @@ test pitch-6t-width {6T width is the hand sum of its column rules} -body {
 } -result ok
 
 test pitch-6t-height {6T height is the hand sum of its row rules} -body {
-    near [dict get [core6t $::sizes] height] 2.625
+    near [dict get [core6t $::sizes] height] 2.635
 } -result ok
 
 test pitch-8t-width {8T width adds the read stack to the 6T width} -body {

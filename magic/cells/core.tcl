@@ -7,10 +7,14 @@ proc metal2_landing {x y_low y_high} {
     draw::rect metal2 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
 }
 
-# Metal1 landing of a via1
-proc metal1_landing {x y} {
+# Metal1 landing of a via1, raised where needed so that its bottom stays at or above floor
+proc metal1_landing {x y {floor ""}} {
     lassign [draw::via1_pad] half_x half_y
-    draw::rect metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    set bottom [expr {$y - $half_y}]
+    if {$floor ne "" && $bottom < $floor} {
+        set bottom $floor
+    }
+    draw::rect metal1 [expr {$x - $half_x}] $bottom [expr {$x + $half_x}] [expr {$bottom + 2 * $half_y}]
 }
 
 # The 6T core shared by sram6t and sram8t, drawn with its origin at the lower left cell corner
@@ -79,6 +83,14 @@ proc core6t {sizes} {
         set height [expr {max($height, $pgate_top + sqrt($r(pSD.i) ** 2 - $dx ** 2) + $well_tie)}]
     }
     set height [draw::ceil [expr {max($height, $yp + $c / 2.0 + $r(M1.c1) + $r(M1.b) + $rail / 2.0)}]]
+    # Magic's GDS writer closes pSD gaps across cells, and a closed gap around the mirrored row's
+    # well ties leaves pSD slivers, so the pull-up pSD stays further than that from the top edge
+    set height [expr {max($height, $prow_top + $r(pSD.c) + [rules::get magic_psd_close] + [rules::get grid])}]
+
+    # WELL
+    # The NWell reaches the top edge across the pair, so mirrored rows leave no notch between their wells
+    set well [dict get $pair bbox]
+    draw::rect nwell [lindex $well 0] [expr {$y0 + [dict get $pair pullup_bottom]}] [lindex $well 2] $height
 
     # TIES
     foreach x [list 0 $span] {
@@ -111,7 +123,8 @@ proc core6t {sizes} {
     draw::centred poly $half $wl_y $pad $pad
     draw::cut poly_contact $half $wl_y
     set wl_m3 [expr {$m3 + $r(M3.b) + $m3}]
-    metal1_landing $half $wl_y
+    # The mirrored row below lands its own pad on the other side of the edge
+    metal1_landing $half $wl_y [expr {$r(M1.b) / 2.0}]
     draw::cut via1 $half $wl_y
     metal2_landing $half $wl_y $wl_m3
     draw::cut via2 $half $wl_m3

@@ -57,6 +57,32 @@ proc build_sram8t {} {
         }
     }
     fix_bbox $width $height
+
+    # TILE
+    # Every N+ point lies within one cell diagonal of the cell's own corner tie
+    magic::select top cell
+    set bbox {}
+    foreach value [magic::box values] {
+        lappend bbox [expr {$value * [rules::get grid]}]
+    }
+    magic::select clear
+    set region [dict get $core pair contact_region]
+    set bl [dict get $core bl_x]
+    set blb [dict get $core blb_x]
+    dict set ::tiles sram8t [dict create width $width height $height bbox $bbox \
+        nplus [list [expr {-$region / 2.0}] [expr {-$region / 2.0}] \
+            [expr {$span + [dict get $stack right]}] [dict get $core pulldown_top]] \
+        tie_reach [expr {hypot($width, $height)}] \
+        tie_clearance [expr {-[lindex $bbox 1] + max([rules::get Act.b], [rules::get M1.b], \
+            [rules::get pSD.j] + [rules::get pSD.c1])}] \
+        rails {VDD {metal1 top} VSS {metal3 bottom}} \
+        straps [dict create VDD [expr {($blb + $rbl_x) / 2.0}] VSS [expr {$span / 2.0}]] \
+        lines [dict create \
+            BL [list metal2 vertical $bl [expr {$r(M2.a) / 2.0}]] \
+            BLB [list metal2 vertical $blb [expr {$r(M2.a) / 2.0}]] \
+            RBL [list metal2 vertical $rbl_x [expr {$r(M2.a) / 2.0}]] \
+            WL [list metal3 horizontal [dict get $core word_line_y] $m3] \
+            RWL [list metal3 horizontal $rwl_y $m3]]]
     dict set core span $width
     return $core
 }

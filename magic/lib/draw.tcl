@@ -119,6 +119,7 @@ proc ::draw::cut {role x y} {
     switch -- $role {
         via1 { set width [rules::get V1.a] }
         via2 { set width [rules::get V2.a] }
+        via3 { set width [rules::get V3.a] }
         default { set width [rules::get Cnt.a] }
     }
     set half [expr {$width / 2.0 + [dict get $::rules::cut_border $role]}]
@@ -177,4 +178,27 @@ proc ::draw::label {text role x y} {
     magic::box values $u $v $u $v
     magic::label $text c [rules::layer $role]
     magic::port make
+}
+
+# Paint the cuts from a shape on layer from up to layer to at x y, with a landing on each
+# layer between them, tall enough along y to meet that layer's area rule
+proc ::draw::stack {x y from to} {
+    set levels {metal1 metal2 metal3 metal4}
+    set low [lsearch $levels $from]
+    set high [lsearch $levels $to]
+    if {$low < 0 || $high <= $low} {
+        error "draw: no via stack from $from to $to"
+    }
+    for {set level [expr {$low + 1}]} {$level <= $high} {incr level} {
+        draw::cut via$level $x $y
+        if {$level < $high} {
+            set metal M[expr {$level + 1}]
+            set half_x [expr {[rules::get V$level.a] / 2.0 + [rules::get $metal.c]}]
+            set half_y [expr {max([rules::get V$level.a] / 2.0 + [rules::get $metal.c1], \
+                [rules::get $metal.d] / (4 * $half_x))}]
+            set half_y [draw::ceil $half_y]
+            draw::rect [lindex $levels $level] [expr {$x - $half_x}] [expr {$y - $half_y}] \
+                [expr {$x + $half_x}] [expr {$y + $half_y}]
+        }
+    }
 }

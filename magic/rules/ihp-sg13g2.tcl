@@ -16,6 +16,8 @@ set ::rules::layer [dict create \
     metal2 metal2 \
     via2 via2 \
     metal3 metal3 \
+    via3 via3 \
+    metal4 metal4 \
     nwell nwell \
 ]
 
@@ -62,17 +64,31 @@ set ::rules::value [dict create \
     M2.c1    0.05 \
     M2.d     0.144 \
     V2.a     0.19 \
+    V2.b     0.22 \
     V2.c     0.005 \
+    V2.c1    0.05 \
     M3.a     0.20 \
     M3.b     0.21 \
     M3.c     0.005 \
     M3.c1    0.05 \
     M3.d     0.144 \
+    V3.a     0.19 \
+    V3.b     0.22 \
+    V3.c     0.005 \
+    V3.c1    0.05 \
+    M4.a     0.20 \
+    M4.b     0.21 \
+    M4.c     0.005 \
+    M4.c1    0.05 \
+    M4.d     0.144 \
 ]
 
-# Cuts drawn in Magic carry a border that the GDS writer strips: 0 for Cont, 5 nm for Via1 and Via2
+# Magic's GDS writer grows pSD by this, merges, and shrinks it back, so it closes narrower gaps
+dict set ::rules::value magic_psd_close 0.185
+
+# Cuts drawn in Magic carry a border that the GDS writer strips: 0 for Cont, 5 nm for the vias
 set ::rules::cut_border [dict create poly_contact 0 ndiff_contact 0 pdiff_contact 0 \
-    substrate_tie_contact 0 well_tie_contact 0 via1 0.005 via2 0.005]
+    substrate_tie_contact 0 well_tie_contact 0 via1 0.005 via2 0.005 via3 0.005]
 
 # TECHNOLOGY
 set ::rules::tech [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.tech]

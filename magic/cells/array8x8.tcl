@@ -1,0 +1,32 @@
+source [file join [file dirname [file normalize [info script]]] sram8t.tcl]
+
+proc build_array8x8 {} {
+    # BITCELL
+    file delete -force sram8t.mag
+    load sram8t -silent
+    build_sram8t
+    save sram8t
+    load array8x8 -silent
+
+    # ARRAY
+    set array [tiler -cell sram8t -rows 8 -columns 8]
+
+    # PORTS
+    # Each port gets a copy of its line over one cell in the top cell, so the label lies on top-cell paint
+    foreach line {WL RWL BL BLB RBL} {
+        for {set index 0} {$index < 8} {incr index} {
+            lassign [dict get $array pins $line$index] layer x y width height
+            draw::centred $layer $x $y $width $height
+            draw::label $line$index $layer $x $y
+        }
+    }
+    foreach supply {VDD VSS} {
+        lassign [lindex [dict get $array straps $supply] 0] x y
+        draw::label $supply metal4 $x $y
+    }
+
+    lassign [dict get $array bbox] x1 y1 x2 y2
+    dict set array span [expr {$x2 - $x1}]
+    dict set array height [expr {$y2 - $y1}]
+    return $array
+}

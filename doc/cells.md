@@ -53,8 +53,8 @@ The pitch is the abutment box that the builders set. The tests in `tests/cells.t
 
 | Cell | Width (um) | Height (um) | Pitch area (um2) |
 |---|---|---|---|
-| sram6t | 2.18 | 2.625 | 5.72 |
-| sram8t | 3.315 | 2.625 | 8.70 |
+| sram6t | 2.18 | 2.635 | 5.74 |
+| sram8t | 3.315 | 2.635 | 8.74 |
 
 The 6T width is twice the run from the supply contact centre to the cell centre. That is half a contact (0.08), the dogbone clearance Cnt.c plus Gat.d (0.14), a gate length (0.13), Gat.b from the gate line to the storage-node poly pad (0.18), half a pad (0.15), then half a bitline (0.10), M2.b (0.21) and half the word-line via landing (0.10).
 
@@ -67,7 +67,9 @@ The height is the sum of these rows.
 | pull-down row | 0.45 | device width |
 | cross-coupling gap | 0.835 | Cnt.e, Cnt.a, Gat.b, Cnt.d |
 | pull-up contact row | 0.30 | Cnt.a, Cnt.c |
-| pull-up diffusion to the well tie centre | 0.36 | pSD.c, pSD.d1, Cnt.c |
+| pull-up diffusion to the top edge | 0.37 | pSD.c, Magic's pSD closing |
+
+The last row was 0.36 um (pSD.c, pSD.d1 and half a tie) until the array was tiled. Magic's GDS writer grows pSD by 0.185 um, merges and shrinks it back, so it closes any pSD gap narrower than 0.37 um across cells. The pull-up pSD of two mirrored rows was 0.36 um apart, and the closed gap around the well ties left pSD slivers (pSD.a, pSD.l). The pull-up pSD now ends 0.19 um below the top edge, which costs 10 nm of height.
 
 The 8T adds 1.135 um to the width. That is the lower read gate at the dogbone clearance from the source contact (0.285 to its centre, 0.35 to its far edge), Gat.b to the upper gate (0.18), the upper gate (0.13), Gat.d from its end cap to the read bitline strip (0.07), the strip (0.30) and half of Act.b to the mirrored neighbour (0.105).
 
