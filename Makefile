@@ -8,10 +8,16 @@ XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEM_RC) -n -s -q -x -r \
 	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/prims/*.tcl magic/rules/$(KIT).tcl) \
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+
+# The bitcells use every primitive but the two that only the array uses
+ARRAY_PRIMITIVES := magic/prims/tiler.tcl magic/prims/guardring.tcl
+MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
+	$(filter-out $(ARRAY_PRIMITIVES),$(wildcard magic/prims/*.tcl)) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
-.PHONY: all views layouts netlists test clean
+.PHONY: all views layouts netlists test check-layouts clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -29,7 +35,7 @@ build/gds/%.gds: magic/cells/%.tcl $(MAGIC_SOURCES)
 	@grep '^build:' build/log/$*.magic.log
 
 # The array builder redraws its bitcell, so it runs after the bitcell's own build
-build/gds/array8x8.gds: magic/cells/sram8t.tcl | build/gds/sram8t.gds
+build/gds/array8x8.gds: $(ARRAY_PRIMITIVES) magic/cells/sram8t.tcl | build/gds/sram8t.gds
 
 # SCHEMATICS
 # The schematic must carry the sizes that the layout is drawn with
@@ -56,11 +62,33 @@ build/generated/array8x8.ok: xschem/array8x8.tcl xschem/array8x8.sch xschem/arra
 	done
 	@touch $@
 
+# PYTHON ENVIRONMENT
+# A stamp marks the install, because the interpreter in the environment is a link to an older file
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+# OWN LAYOUT CHECKS
+# LU.b and the wide-metal rules on every layout, and the guard ring on the array
+check-latchup-%: build/gds/%.gds | $(VENV)/installed
+	$(PYTHON) checks/latchup.py $<
+
+check-wide-metal-%: build/gds/%.gds | $(VENV)/installed
+	$(PYTHON) checks/wide_metal.py $<
+
+check-guard-ring-%: build/gds/%.gds | $(VENV)/installed
+	$(PYTHON) checks/guard_ring.py $<
+
+check-layouts: $(CELLS:%=check-latchup-%) $(CELLS:%=check-wide-metal-%) check-guard-ring-array8x8
+
 # TESTS
-test:
+test: layouts | $(VENV)/installed
 	@mkdir -p build/test
 	$(MAGIC) tests/run.tcl 2>&1 | tee build/test/tcltest.log | grep -v '^\(Using\|Processing\|Switching\|Loading\|Input style\|The following\|    pblock\|2 Magic\|Warning:  snap\|and may be\|change units\)'
 	@grep -qE '^[0-9]+ passed, 0 failed$$' build/test/tcltest.log
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory check-layouts
 
 clean:
 	rm -rf build

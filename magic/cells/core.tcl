@@ -93,11 +93,12 @@ proc core6t {sizes} {
     draw::rect nwell [lindex $well 0] [expr {$y0 + [dict get $pair pullup_bottom]}] [lindex $well 2] $height
 
     # TIES
+    set substrate_ties {}
     foreach x [list 0 $span] {
-        tapstrap -kind substrate -width $tie_width -origin [list $x 0] -orient R90
+        lappend substrate_ties [tapstrap -kind substrate -width $tie_width -origin [list $x 0] -orient R90]
     }
-    tapstrap -kind well -origin [list 0 $height] -orient N
-    tapstrap -kind well -origin [list $span $height] -orient FN
+    set well_ties [list [tapstrap -kind well -origin [list 0 $height] -orient N] \
+        [tapstrap -kind well -origin [list $span $height] -orient FN]]
     draw::place {0 0} N
 
     # SUPPLIES
@@ -138,6 +139,7 @@ proc core6t {sizes} {
     }
 
     return [dict create span $span height $height y0 $y0 q_x $xq qb_x $xqb bl_x $xbl blb_x $xblb node_y $yn \
+        substrate_ties $substrate_ties well_ties $well_ties \
         pullup_y $yp rail $rail metal3_half $m3 word_line_y $wl_m3 pair $pair \
         branch_high [expr {$y0 + [dict get $pair branch_high]}] \
         pulldown_bottom $y0 pulldown_top [expr {$y0 + [dict get $pair pulldown_top]}] \

@@ -181,8 +181,8 @@ proc ::draw::label {text role x y} {
 }
 
 # Paint the cuts from a shape on layer from up to layer to at x y, with a landing on each
-# layer between them, tall enough along y to meet that layer's area rule
-proc ::draw::stack {x y from to} {
+# layer between them, long enough along x or y to meet that layer's area rule
+proc ::draw::stack {x y from to {along y}} {
     set levels {metal1 metal2 metal3 metal4}
     set low [lsearch $levels $from]
     set high [lsearch $levels $to]
@@ -197,6 +197,9 @@ proc ::draw::stack {x y from to} {
             set half_y [expr {max([rules::get V$level.a] / 2.0 + [rules::get $metal.c1], \
                 [rules::get $metal.d] / (4 * $half_x))}]
             set half_y [draw::ceil $half_y]
+            if {$along eq "x"} {
+                lassign [list $half_y $half_x] half_x half_y
+            }
             draw::rect [lindex $levels $level] [expr {$x - $half_x}] [expr {$y - $half_y}] \
                 [expr {$x + $half_x}] [expr {$y + $half_y}]
         }

@@ -172,7 +172,8 @@ proc tiler {args} {
 
     # SUPPLY STRAPS
     # Each column carries one Metal4 strap per supply with a via stack onto every rail of that supply.
-    # VSS straps reach over the ring and land on its Metal1 and on each tie row.
+    # VSS straps reach over the ring and land on its Metal1 and on each tie row, with their landings
+    # along the ring so that they stay inside it.
     lassign [dict get $ring centre_line] cx1 cy1 cx2 cy2
     set end [expr {[rules::get V3.a] / 2.0 + [rules::get M4.c1]}]
     set straps {}
@@ -195,7 +196,7 @@ proc tiler {args} {
             set high [lindex $rails end]
             if {$supply eq "VSS"} {
                 foreach y [list $cy1 $cy2 {*}$tie_centres] {
-                    draw::stack $x $y metal1 metal4
+                    draw::stack $x $y metal1 metal4 x
                 }
                 set low $cy1
                 set high $cy2
