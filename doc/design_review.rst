@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R16, R18 and R19), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - Mirrored rows share one Metal1 rail per row pair, so the array splits into four VDD islands, and a rail on the bitline-pad edge is cut.
      - serious
      - The tiler draws vertical Metal4 VDD and VSS straps with a via stack onto every rail and puts the supply pins on them. The bitline-pad edge takes no Metal1 rail.
-     - Not built yet. The tiler, the straps and array8x8 are missing. When built, the LVS of array8x8 with one VDD and one VSS port, and the pattern row.
+     - The sign-off's LVS of array8x8, which matches 512 devices and 42 ports with one VDD and one VSS port. The pattern row will cover it as well once its bench is built.
    * - R4
      - Datasheets at every corner put ``make`` at 8 to 10 minutes against its budget and repeat the sign-off's simulations.
      - moderate
@@ -41,7 +41,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - With no start state and the same word in every row, the checkerboard becomes column stripes and an opened bitline contact escapes.
      - serious
      - Every cell starts at Q = 1 by an initial condition that the bench checks, and the checkerboard alternates 0x55 and 0xAA from row to row.
-     - Not built yet. The pattern bench and array8x8 are missing. When built, the bitline_open fault, which must fail spec:pattern.
+     - Not built yet. array8x8 is built, and the pattern bench and the bitline_open fault are missing. When built, the bitline_open fault, which must fail spec:pattern. In array8x8 the cells that share a bitline contact are vertical neighbours across a shared VSS edge, so the checkerboard that alternates by row gives them opposite bits.
    * - R7
      - A met row can return to the project's pending list while it still stands on the locked list, so the run ends SIGNOFF OPEN and CI passes.
      - serious
@@ -66,14 +66,57 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - The fault bitline_open reruns the pattern at 5 corners in series, so at 3 minutes a run CI passes 60 minutes on 2 cores.
      - serious
      - One pattern run must take at most 2 minutes at ss_cold on one core on the extracted array. The budget counts the fault as build, extraction and 5 runs.
-     - Not built yet. The pattern bench and array8x8 are missing. When built, a timed pattern run recorded in the array's landing note, together with the step times that ``.ci/run`` prints.
+     - Not met yet. The pattern bench is missing, and the probe of R16 puts one pattern run at 626 s, five times the 2-minute limit. The pattern bench has to bring it under the limit, and its timed run and the step times that ``.ci/run`` prints will cover this finding.
    * - R12
      - A full tie strap on each rail brings the 8T to 8.0 to 8.6 um2 against the 8 um2 stretch limit.
      - moderate
      - Each bitcell carries no full-length strap. Its substrate ties sit on the two bottom corners and its NWell ties on the two top corners, each drawn by tapstrap at its shortest length and shared by the four cells that meet there. A tie butted against the source contacts was not possible, because pSD.j keeps pSD 0.30 um from the pull-down gates, which sit 0.22 um from those contacts.
      - The sign-off's DRC of the lone cells, and the area_8t row on the figure sram8t.area_um2. The row is still missed, and ``doc/cells.md`` gives the figure and the rules that set it.
+   * - R16
+     - The array work dropped the pattern timing of R11, so the straps, ring and R+C extraction that set its cost would be fixed before anyone knew whether bitline_open fits the fault budget.
+     - serious
+     - The array work runs one transient of the RC-extracted array at ss_cold on one core with the pattern's event count, and records it.
+     - ``benches/probe/run_pattern_timing.sh`` extracts array8x8 with R+C and runs ``benches/probe/pattern_timing.spice`` on it at ss_cold on one core. The deck drives the 48 cycles of the pattern (3 words, 8 rows written and 8 read, 10 ns cycles, 50 ps edges) from plain sources, with a 1 kOhm source resistance on each bitline, a precharge PMOS on each read bitline, KLU and the step capped at 50 ps. Its run on the layouts of commit 3ba3065 took 626 s of wall time for 11071 accepted time points, no rejected point and 26474 iterations on 3200 equations, and read back the 24 rows, 192 bits in all, with no wrong bit. Matrix factorisation took 482 s (77 %), matrix load 116 s and solve 11 s. The run is five times the 2-minute limit of R11, so R11 stays open.
+   * - R18
+     - The guard ring check asked for a closed loop of contacts, which are separate squares, so it would fail a correct ring.
+     - moderate
+     - ``checks/guard_ring.py`` asks for closed loops of Activ under pSD and of Metal1 around every gate, and for contacts on every side at most 0.50 um apart, a limit it prints with its reason.
+     - The ring check's pytest cases, among them a gap in the Activ loop, a gap in the Metal1 loop, a ring without pSD, a side with its contacts 0.505 um apart that fails and one at 0.50 um that passes, and the guard_ring fault.
+   * - R19
+     - The guard ring is a working tie and eight columns are 26.5 um wide, so a tie-row count test at 8, 64 and 65 rows reads 0 and cannot fail.
+     - moderate
+     - The tiler's count is tested on a 3.3 by 2.6 um cell without ties, at sizes where the ring alone does not reach every point.
+     - The tcltest cases of ``tests/tiling.test``, each against a hand count: 16 by 16 gives 1, 64 by 64 gives 4, 15 rows against 16 and 12 columns against 13 on either side of the first tie row, and 8 by 8 gives 0.
 
 Faults
 ------
 
-The faults planted so far are poly_space, which must fail drc, and q_qb_short, which must fail lvs. We add bitline_open, guard_ring and pd_ratio_one with the array and the benches that they test.
+The faults planted so far are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Fault
+     - What the patch does
+     - What must fail
+   * - poly_space
+     - the pair primitive draws its two gates closer than Gat.b
+     - drc
+   * - q_qb_short
+     - the 8T builder joins Q and QB on Metal1
+     - lvs
+   * - guard_ring
+     - the tiler leaves out the guard ring and the VSS landings on it
+     - the ring check, by its message
+   * - tie_contact
+     - the corner substrate tie at the origin of sram8t has no contact
+     - the LU.b check, by its message
+   * - well_tie_contact
+     - the NWell tie on the top left corner of sram8t has no contact
+     - the LU.b check, by its message
+   * - tie_implant
+     - the corner substrate tie at the right end of the core of sram8t has no pSD
+     - the LU.b check, by its message
+
+Without the ring, array8x8 still passes the kit's DRC and the sign-off's LVS, because every bitcell carries its own corner ties and LVS reads a tie as a wire. We ran both on a copy with the guard_ring patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and both passed. Only the ring check sees the missing ring. In the same way sram8t with each of the three tie faults passed DRC and LVS on copies with the patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and the LU.b distance still holds, so only the broken-tie part of the LU.b check fails on them. We add bitline_open and pd_ratio_one with the benches that they test.

@@ -75,11 +75,62 @@ The 8T adds 1.135 um to the width. That is the lower read gate at the dogbone cl
 
 ## Drawn area
 
-The sign-off measures `CELL.area_um2` on the bounding box of the lone cell, which holds the shared shapes whole and the NWell that encloses them. The figures below come from `signoff run signoff/sram.toml` on the layouts of commit 2b82831.
+The sign-off measures `CELL.area_um2` on the bounding box of the lone cell, which holds the shared shapes whole and the NWell that encloses them. The figures below come from `signoff run signoff/sram.toml` on the layouts of commit 3ba3065.
 
 | Cell | Bounding box (um) | sign-off area (um2) | area_8t limit |
 |---|---|---|---|
-| sram6t | 3.10 by 3.23 | 10.013 | |
-| sram8t | 3.775 by 3.23 | 12.193 | at most 8 (stretch) |
+| sram6t | 3.10 by 3.24 | 10.044 | |
+| sram8t | 3.775 by 3.24 | 12.231 | at most 8 (stretch) |
+| array8x8 | 28.76 by 22.83 | 656.59 | |
 
 The stretch row area_8t is missed. Beyond the pitch, the box grows by NW.c plus half a contact region on the left (0.46), by NW.e plus half a tie on the top (0.39) and by the bitline pad on the bottom (0.215). That pad is as tall as M1.d needs for a pad 0.21 um wide. Our goal of 6 um2 for the 8T would need a different floor plan, and that work has not started.
+
+# Array floor plan
+
+array8x8 is 8 rows by 8 columns of sram8t, placed by the tiler primitive from `magic/cells/array8x8.tcl`. The top cell holds the 64 instances, the Metal4 straps, the port shapes and one instance of `array8x8_ring`, the cell that holds the guard ring. The ring has a cell of its own because its contacts cut its Activ and Metal1 into many tiles, which would take the top cell's file past 50 KB.
+
+## Tiling
+
+Columns alternate between the drawn cell and its mirror about x. Even columns are drawn as the cell, so the core edges with the supply contacts and corner ties meet at x = 0, 2, 4, 6 and 8 times the cell width. The read stacks of the odd and even columns meet back to back at the odd multiples. Rows alternate the same way about y. The VDD rails lie on the odd multiples of the cell height, each shared by a row pair, and the VSS rails and bitline contacts on the even multiples, from the bottom edge to the top edge of the array.
+
+| Quantity | Value |
+|---|---|
+| cell pitch | 3.315 by 2.635 um |
+| tiled block | 26.52 by 21.08 um |
+| VDD rails, Metal1 | 4 |
+| VSS rails, Metal3 | 5 |
+| tie rows | none |
+
+The tiler adds a tie row at a shared VSS edge wherever a point of N+ Activ would otherwise lie more than 20 um from a substrate tie. It counts the guard ring as a tie. sram8t carries its own corner ties, and every N+ point of the cell lies within one cell diagonal (4.2 um) of the corner tie at its origin, so the count for array8x8 is 0. The tiler's tests compare its count with hand counts for a cell without ties.
+
+## Supply straps
+
+Each column carries two vertical Metal4 straps, 0.30 um wide. In the drawn cell the VSS strap runs over the cell centre at x = 1.09 um, between BL and BLB, and the VDD strap at x = 2.28 um, between BLB and RBL. Mirrored columns mirror the positions.
+
+- A VDD strap lands on each VDD rail with a stack of Via1, Via2 and Via3 and Metal2 and Metal3 landings that run along the strap.
+- A VSS strap lands on each VSS rail with a Via3, and on the guard ring's Metal1 at the bottom and top sides with a full stack whose landings run along the ring.
+- The VDD and VSS pins are labelled on the straps of column 0. The rails and straps make one VDD net and one VSS net.
+
+## Guard ring
+
+The ring is p+ Activ under pSD with contacts and Metal1 over it, 0.30 um wide. Its inner edge is 0.33 um outside the drawn extent of the tiled block, which is pSD.j plus the pSD enclosure of the ring's Activ. The guardring primitive spaces the contacts of each side from corner to corner at 0.34 to 0.35 um. The ring is joined to VSS through the VSS straps.
+
+## Ports
+
+All ports are labelled in the top cell, on a copy of their line over the first cell of the row or column.
+
+| Port | Metal | Shape |
+|---|---|---|
+| WL0..7, RWL0..7 | Metal3 | horizontal, one per row |
+| BL0..7, BLB0..7, RBL0..7 | Metal2 | vertical, one per column |
+| VDD, VSS | Metal4 | vertical straps |
+
+The Q and QB nets of the instances are internal. Row r holds WLr and RWLr, and column c holds BLc, BLBc and RBLc, in the order of the schematic that `xschem/array8x8.tcl` generates.
+
+## Edges met only in the array
+
+Three clashes showed up only when the cells were tiled, and the bitcell now avoids each of them.
+
+- The pull-up pSD of two mirrored rows was closed across by Magic's GDS writer, as described under Pitch above.
+- The NWell of the lone cell had a notch on its top edge between the two well ties. Two mirrored rows turned the notches into a 0.1 um gap (NW.b). The core's NWell now reaches the top edge across the whole pair.
+- The word-line Metal1 pad reached 0.04 um from the bottom edge, so the pads of two mirrored rows were 0.08 um apart (M1.b). The pad now keeps half of M1.b from the edge.
