@@ -5,8 +5,10 @@ export KIT ?= ihp-sg13g2
 CELLS := sram6t sram8t array8x8
 MAGIC := magic -dnull -noconsole -norcfile
 XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-XSCHEM := xschem --rcfile $(XSCHEM_RC) -n -s -q -x -r \
-	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+XSCHEM_BASE := xschem --rcfile $(XSCHEM_RC) -n -s -q -x -r
+XSCHEM := $(XSCHEM_BASE) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+XSCHEM_BENCH := $(XSCHEM_BASE) --tcl 'set undo_type memory; set top_is_subckt 0; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+BENCHES := $(patsubst xschem/tb/%.sch,%,$(wildcard xschem/tb/*.sch))
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -17,16 +19,19 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	$(filter-out $(ARRAY_PRIMITIVES),$(wildcard magic/prims/*.tcl)) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
-.PHONY: all views layouts netlists test check-layouts clean
+.PHONY: all views layouts netlists benches test check-layouts clean
 .DELETE_ON_ERROR:
 
 all: views
 
-views: layouts netlists
+# The sign-off's post scripts run in the environment, so the views bring it along
+views: layouts netlists benches | $(VENV)/installed
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
 netlists: $(CELLS:%=build/spice/%.spice)
+
+benches: $(BENCHES:%=build/benches/%.spice)
 
 # LAYOUTS
 build/gds/%.gds: magic/cells/%.tcl $(MAGIC_SOURCES)
@@ -50,6 +55,13 @@ build/spice/array8x8.spice: xschem/array8x8.sch xschem/array8x8.sym xschem/sram8
 	@mkdir -p build/spice build/log $(HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/spice -N array8x8.spice $< > build/log/array8x8.xschem.log 2>&1 || { cat build/log/array8x8.xschem.log; exit 1; }
 	tclsh checks/schematic_sizes.tcl $@ magic/cells/sizes.tcl sram8t
+
+# BENCHES
+# A built deck takes its corner, temperature and supply from the sign-off, so the lint runs on every deck
+build/benches/%.spice: xschem/tb/%.sch xschem/sram6t.sym xschem/sram8t.sym checks/deck_lint.py
+	@mkdir -p build/benches build/log $(HOME)/.xschem
+	$(XSCHEM_BENCH) -o $(CURDIR)/build/benches -N $*.spice $< > build/log/$*.bench.log 2>&1 || { cat build/log/$*.bench.log; exit 1; }
+	python3 checks/deck_lint.py $@
 
 # GENERATED VIEWS
 # A fresh run of the script must reproduce the committed schematic and symbol

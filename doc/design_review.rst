@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R16, R18 and R19), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R14, R16, R17, R18 and R19), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - A deck with its own supply or ``.temp`` can measure hold_8t at 1.2 V under the 0.45 V row retention_snm, and a deck with CACE tokens does not parse.
      - serious
      - The testbench takes its supply only from ``{vdd}`` and holds no ``.temp``, ``.lib``, ``.param vdd`` or CACE token, and make fails on a deck that holds one. CACE gets a thin template per bench that includes the built deck. Every deck echoes its supply.
-     - Not built yet. The benches, the deck lint and the CACE templates are missing. When built, the deck lint in ``make views`` with a test deck for each forbidden line, and the echoed supply of the retention_snm runs compared with 0.45 V.
+     - ``checks/deck_lint.py`` runs on every deck in ``make views``. ``tests/test_deck_lint.py`` runs it on the decks of ``tests/cases/decks/``, one clean and one for each of ``.temp``, ``.lib``, ``.param vdd`` alone and in a list, a CACE token, ``option temp`` in the control block and a literal level in a DC, PULSE and PWL source, and each bad deck must fail on its line. Every deck prints ``supply``, and the rows of R14 judge it. The CACE templates are not built yet, and their datasheet step stands on the pending list as ``backlog:view:datasheet``.
    * - R3
      - Mirrored rows share one Metal1 rail per row pair, so the array splits into four VDD islands, and a rail on the bitline-pad edge is cut.
      - serious
@@ -50,8 +50,8 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
    * - R8
      - At a cell ratio of 1.0 the estimate gives about 147 mV against 120 mV and a Monte Carlo mean minus 3 sigma of 70 to 85 mV against 40 mV, so pd_ratio_one fails neither read SNM row.
      - moderate
-     - None to the design, which is never weakened to catch a fault. The kit's own bitcell uses a cell ratio of 1.0. An entry that survives stays on the pending list as ``sram:faults:pd_ratio_one`` with its measured figures.
-     - Not built yet. pd_ratio_one is not planted, and the read_6t bench is missing. When built, its two fault entries and the 1.0 point of the cell-ratio study give the measured figures.
+     - None to the design, which is never weakened to catch a fault. The kit's own bitcell uses a cell ratio of 1.0. Each entry that survives stays on the pending list under its own name with its measured figures.
+     - The entries pd_ratio_one_read and pd_ratio_one_mc apply ``tests/faults/pd_ratio_one.patch`` and rebuild only sram6t. In the sign-off run of the working tree on top of commit 3ba3065 both survive. The extracted cell at a cell ratio of 1.0 reads 146.5 mV at its worst corner, fs_hot, against 120 mV. Over the 40 samples at tt its read SNM has a mean of 202.4 mV and a sigma of 11.0 mV, so the mean minus 3 sigma is 169.4 mV against 40 mV. Both stand on the pending list as ``sram:faults:pd_ratio_one_read`` and ``sram:faults:pd_ratio_one_mc``. The sigma is about half the 20 mV that the plan expected, which is why the second figure lies well above the estimate.
    * - R9
      - The pending list holds the next release's items, and no release is cut while the list holds a row.
      - moderate
@@ -72,11 +72,21 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - moderate
      - Each bitcell carries no full-length strap. Its substrate ties sit on the two bottom corners and its NWell ties on the two top corners, each drawn by tapstrap at its shortest length and shared by the four cells that meet there. A tie butted against the source contacts was not possible, because pSD.j keeps pSD 0.30 um from the pull-down gates, which sit 0.22 um from those contacts.
      - The sign-off's DRC of the lone cells, and the area_8t row on the figure sram8t.area_um2. The row is still missed, and ``doc/cells.md`` gives the figure and the rules that set it.
+   * - R14
+     - The xschem source saved with a literal supply of 1.2 passes the lint of R2, and retention_snm then runs at 1.2 V and passes, because nobody reads the printed supply.
+     - serious
+     - Rows of our own on each bench's ``supply`` within 1 mV of the corner's 1.2 V, and one on hold_8t's ``supply`` at 0.45 V, and a lint case with a literal supply.
+     - The rows supply_hold_8t, supply_read_6t, supply_read_8t and supply_retention in ``signoff/sram.toml``, judged in every sign-off run, and the lint cases ``supply_literal``, ``pulse_literal`` and ``pwl_literal`` of ``tests/cases/decks/``.
    * - R16
      - The array work dropped the pattern timing of R11, so the straps, ring and R+C extraction that set its cost would be fixed before anyone knew whether bitline_open fits the fault budget.
      - serious
      - The array work runs one transient of the RC-extracted array at ss_cold on one core with the pattern's event count, and records it.
      - ``benches/probe/run_pattern_timing.sh`` extracts array8x8 with R+C and runs ``benches/probe/pattern_timing.spice`` on it at ss_cold on one core. The deck drives the 48 cycles of the pattern (3 words, 8 rows written and 8 read, 10 ns cycles, 50 ps edges) from plain sources, with a 1 kOhm source resistance on each bitline, a precharge PMOS on each read bitline, KLU and the step capped at 50 ps. Its run on the layouts of commit 3ba3065 took 626 s of wall time for 11071 accepted time points, no rejected point and 26474 iterations on 3200 equations, and read back the 24 rows, 192 bits in all, with no wrong bit. Matrix factorisation took 482 s (77 %), matrix load 116 s and solve 11 s. The run is five times the 2-minute limit of R11, so R11 stays open.
+   * - R17
+     - pd_ratio_one needs one entry for each row it must fail, and one pending key cannot cover two survivors, so the run ends SIGNOFF FAIL.
+     - moderate
+     - Two named entries, pd_ratio_one_read and pd_ratio_one_mc, each listed under its own name while it survives.
+     - The faults check of the sign-off, which runs both entries, and the two rows ``sram:faults:pd_ratio_one_read`` and ``sram:faults:pd_ratio_one_mc`` on the pending list.
    * - R18
      - The guard ring check asked for a closed loop of contacts, which are separate squares, so it would fail a correct ring.
      - moderate
@@ -118,5 +128,18 @@ The faults planted so far are these.
    * - tie_implant
      - the corner substrate tie at the right end of the core of sram8t has no pSD
      - the LU.b check, by its message
+   * - pd_ratio_one_read
+     - the 6T pull-down is as wide as the access device, a cell ratio of 1.0, in the sizes and the schematic
+     - spec:read_snm_6t, and it survives as R8 expects
+   * - pd_ratio_one_mc
+     - the same patch
+     - spec:read_snm_6t_mc, and it survives as R8 expects
 
-Without the ring, array8x8 still passes the kit's DRC and the sign-off's LVS, because every bitcell carries its own corner ties and LVS reads a tie as a wire. We ran both on a copy with the guard_ring patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and both passed. Only the ring check sees the missing ring. In the same way sram8t with each of the three tie faults passed DRC and LVS on copies with the patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and the LU.b distance still holds, so only the broken-tie part of the LU.b check fails on them. We add bitline_open and pd_ratio_one with the benches that they test.
+Without the ring, array8x8 still passes the kit's DRC and the sign-off's LVS, because every bitcell carries its own corner ties and LVS reads a tie as a wire. We ran both on a copy with the guard_ring patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and both passed. Only the ring check sees the missing ring. In the same way sram8t with each of the three tie faults passed DRC and LVS on copies with the patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and the LU.b distance still holds, so only the broken-tie part of the LU.b check fails on them. We add bitline_open with the pattern bench that it tests.
+
+Findings of the butterfly benches
+---------------------------------
+
+The plan has the rotated-axis grid span plus and minus the supply over sqrt(2) so that the forced node never leaves the rails. That holds in hold, where both curves end on the rails. In a read the low output sits above ground, so at the ends of the grid the forced node passes the rail by that level, and beyond each stable point the two curves part again into a sliver whose sign is that of the opposite lobe. Taken by sign alone, the slivers are lobes. At a cell ratio of 1.0 they gave 196.8 mV at fs_hot where the eye holds 146.5 mV, and the square search on the raw curves disagreed by 50 mV. At the drawn ratio of 1.5 the eye is larger than the slivers, so the figure did not change.
+
+Both methods now take the lobes on either side of the crossing where the two curves change places at the metastable point, each up to the next crossing. ``benches/snm_rotated.inc`` does so in the control script and ``benches/snm_square.py`` in numpy. The pytest case ``test_sliver_beyond_a_stable_point_is_no_lobe`` holds a read-like pair whose sliver of 0.225 V lies on the side of a 9.1 mV lobe, and it fails on a split by sign.

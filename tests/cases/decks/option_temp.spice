@@ -1,0 +1,9 @@
+tb_sram6t write and hold margin
+**.subckt tb_sram6t
+* The sign-off supplies .lib, .temp and .param vdd, and the sram6t cell
+Xdut bl blb wl q qb vdd 0 sram6t
+Vdd vdd 0 {vdd}
+.control
+option temp=85
+tran 10p 10n
+.endc
