@@ -19,7 +19,7 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	$(filter-out $(ARRAY_PRIMITIVES),$(wildcard magic/prims/*.tcl)) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
-.PHONY: all views layouts netlists benches test check-layouts clean
+.PHONY: all views layouts netlists benches test check-layouts check-retention-grid clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -63,8 +63,10 @@ build/benches/%.spice: xschem/tb/%.sch xschem/sram6t.sym xschem/sram8t.sym check
 	$(XSCHEM_BENCH) -o $(CURDIR)/build/benches -N $*.spice $< > build/log/$*.bench.log 2>&1 || { cat build/log/$*.bench.log; exit 1; }
 	python3 checks/deck_lint.py $@
 
+build/benches/rbl_8t.spice: build/generated/rbl_8t.ok
+
 # GENERATED VIEWS
-# A fresh run of the script must reproduce the committed schematic and symbol
+# A fresh run of a script must reproduce the committed views
 build/generated/array8x8.ok: xschem/array8x8.tcl xschem/array8x8.sch xschem/array8x8.sym
 	@mkdir -p build/generated
 	tclsh $< build/generated/array8x8.sch build/generated/array8x8.sym
@@ -72,6 +74,13 @@ build/generated/array8x8.ok: xschem/array8x8.tcl xschem/array8x8.sch xschem/arra
 		diff xschem/array8x8.$$view build/generated/array8x8.$$view > build/generated/array8x8.$$view.diff || \
 		{ echo "xschem/array8x8.$$view differs from the output of $<, see build/generated/array8x8.$$view.diff"; exit 1; }; \
 	done
+	@touch $@
+
+build/generated/rbl_8t.ok: xschem/tb/rbl_8t.tcl xschem/tb/rbl_8t.sch
+	@mkdir -p build/generated
+	tclsh $< build/generated/rbl_8t.sch
+	@diff xschem/tb/rbl_8t.sch build/generated/rbl_8t.sch > build/generated/rbl_8t.sch.diff || \
+		{ echo "xschem/tb/rbl_8t.sch differs from the output of $<, see build/generated/rbl_8t.sch.diff"; exit 1; }
 	@touch $@
 
 # PYTHON ENVIRONMENT
@@ -94,13 +103,23 @@ check-guard-ring-%: build/gds/%.gds | $(VENV)/installed
 
 check-layouts: $(CELLS:%=check-latchup-%) $(CELLS:%=check-wide-metal-%) check-guard-ring-array8x8
 
+# RETENTION GRID
+# Exit status 1 of signoff sim only says that a row missed at this supply, so the check reads the
+# figures itself and fails on a run that printed none
+check-retention-grid: views
+	@mkdir -p build/retention_grid
+	signoff sim signoff/sram.toml retention_8t --corner tt > build/retention_grid/retention.txt; test $$? -le 1
+	signoff sim signoff/sram.toml hold_8t --corner tt --at vdd=0.45 > build/retention_grid/hold.txt; test $$? -le 1
+	python3 checks/retention_grid.py build/retention_grid/retention.txt build/retention_grid/hold.txt
+
 # TESTS
-test: layouts | $(VENV)/installed
+test: views | $(VENV)/installed
 	@mkdir -p build/test
 	$(MAGIC) tests/run.tcl 2>&1 | tee build/test/tcltest.log | grep -v '^\(Using\|Processing\|Switching\|Loading\|Input style\|The following\|    pblock\|2 Magic\|Warning:  snap\|and may be\|change units\)'
 	@grep -qE '^[0-9]+ passed, 0 failed$$' build/test/tcltest.log
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory check-layouts
+	$(MAKE) --no-print-directory check-retention-grid
 
 clean:
 	rm -rf build

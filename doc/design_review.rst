@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R14, R16, R17, R18 and R19), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R13, R14, R16, R17, R18 and R19), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - A nodeset cannot change between DC sweeps, so the second side of write_8t starts in the state it writes, and leakage_8t has the same trap.
      - moderate
      - Each deck holds two instances of the cell with their own sources and nodesets. It prints each start state and fails if one is wrong.
-     - Not built yet. The benches are missing. When built, the write_margin and standby_leakage rows at every corner, and a test deck with a reversed nodeset that must fail.
+     - The write_margin row at every corner and the standby_leakage row at tt, each on the two-instance deck, and ``tests/test_start_states.py`` in ``make test``. It runs four decks of ``tests/cases/benches/`` through ``signoff sim``, write_8t with both nodesets reversed and with only the write-1 side reversed, and leakage_8t with each stored state reversed. Each must end its run with the sentence of the start check that it breaks, and each must differ from the built deck in its ``.nodeset`` line alone.
    * - R6
      - With no start state and the same word in every row, the checkerboard becomes column stripes and an opened bitline contact escapes.
      - serious
@@ -72,6 +72,11 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - moderate
      - Each bitcell carries no full-length strap. Its substrate ties sit on the two bottom corners and its NWell ties on the two top corners, each drawn by tapstrap at its shortest length and shared by the four cells that meet there. A tie butted against the source contacts was not possible, because pSD.j keeps pSD 0.30 um from the pull-down gates, which sit 0.22 um from those contacts.
      - The sign-off's DRC of the lone cells, and the area_8t row on the figure sram8t.area_um2. The row is still missed, and ``doc/cells.md`` gives the figure and the rules that set it.
+   * - R13
+     - The retention search lowers the cell supply inside one run while ``{vdd}`` stays at 1.2 V, so a rotated grid tied to ``{vdd}`` drives the forced node past the rails, both lobes read near 0.9 V at every step and retention_drv passes for any cell.
+     - serious
+     - ``benches/snm_rotated.inc`` is written once and takes the cell supply of each step, which sets its grid. retention_8t steps VDD, BL, BLB and RBL together, and the word lines stay at 0. The lobes run from the metastable crossing to the next crossing, as in R8's findings, not by sign or by halves split at u = 0.
+     - ``make check-retention-grid`` in ``make test`` runs retention_8t and hold_8t at 0.45 V at tt, and ``checks/retention_grid.py`` fails if the two SNMs lie more than 2 mV apart. Its pytest cases hold pairs 1.99 mV and 2.01 mV apart on both sides, a garbled, missing, doubled and truncated figure and a voided run. The fault retention_step_order measures each level before it sets the supplies and fails the check. The fault retention_supply_fixed leaves the cell supply at 1.2 V and voids the run. The fault retention_grid_fixed plants the case of the finding, a grid left at the corner's supply, and it survives (see the findings of the retention search below). Both survivors stand on the pending list.
    * - R14
      - The xschem source saved with a literal supply of 1.2 passes the lint of R2, and retention_snm then runs at 1.2 V and passes, because nobody reads the printed supply.
      - serious
@@ -134,6 +139,15 @@ The faults planted so far are these.
    * - pd_ratio_one_mc
      - the same patch
      - spec:read_snm_6t_mc, and it survives as R8 expects
+   * - retention_supply_fixed
+     - retention_8t steps BL, BLB, RBL and the grid but leaves the cell supply at the corner's supply
+     - spec:retention_drv
+   * - retention_grid_fixed
+     - retention_8t steps the cell supply and the bitlines but leaves the rotated grid at the corner's supply
+     - ``make check-retention-grid`` with the word disagree, and it survives
+   * - retention_step_order
+     - retention_8t measures each level before it sets the supplies to it
+     - ``make check-retention-grid`` with the word disagree
 
 Without the ring, array8x8 still passes the kit's DRC and the sign-off's LVS, because every bitcell carries its own corner ties and LVS reads a tie as a wire. We ran both on a copy with the guard_ring patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and both passed. Only the ring check sees the missing ring. In the same way sram8t with each of the three tie faults passed DRC and LVS on copies with the patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and the LU.b distance still holds, so only the broken-tie part of the LU.b check fails on them. We add bitline_open with the pattern bench that it tests.
 
@@ -143,3 +157,12 @@ Findings of the butterfly benches
 The plan has the rotated-axis grid span plus and minus the supply over sqrt(2) so that the forced node never leaves the rails. That holds in hold, where both curves end on the rails. In a read the low output sits above ground, so at the ends of the grid the forced node passes the rail by that level, and beyond each stable point the two curves part again into a sliver whose sign is that of the opposite lobe. Taken by sign alone, the slivers are lobes. At a cell ratio of 1.0 they gave 196.8 mV at fs_hot where the eye holds 146.5 mV, and the square search on the raw curves disagreed by 50 mV. At the drawn ratio of 1.5 the eye is larger than the slivers, so the figure did not change.
 
 Both methods now take the lobes on either side of the crossing where the two curves change places at the metastable point, each up to the next crossing. ``benches/snm_rotated.inc`` does so in the control script and ``benches/snm_square.py`` in numpy. The pytest case ``test_sliver_beyond_a_stable_point_is_no_lobe`` holds a read-like pair whose sliver of 0.225 V lies on the side of a 9.1 mV lobe, and it fails on a split by sign.
+
+Findings of the retention search
+--------------------------------
+
+R13 expects a rotated grid left at the corner's supply to read a large SNM at every step. Our lobes end at the crossings of the two curves, so the slivers that a grid past the rails adds do not count (see the findings of the butterfly benches above). With ``tests/faults/retention_grid_fixed.patch`` applied to a copy, the search read 179.92 mV at its 0.45 V step at tt against 179.98 mV from hold_8t, and the same drv of 139.1 mV. The grid check cannot see a fault that changes no figure, so the entry survives and stands on the pending list. The check does catch a search that measures each level before it sets the supplies, the fault retention_step_order, which read 204.00 mV against 179.98 mV.
+
+A search that leaves the cell supply at 1.2 V finds no failing level down to 50 mV and ends its run with status 1. The sign-off counts a voided run as a crash and not as a catch, so retention_supply_fixed stands on the pending list too, although no drv is printed for it.
+
+At ss_cold the first search read a drv of 200 mV, with a hold SNM of 58 mV at 0.20 V and a monostable cell at every level below. hold_8t at 0.175 V at ss_cold read a QB of 5 mV with Q forced to 0, where the inverter should give nearly the supply. Below 0.25 V at -40 C the cell currents fall under ngspice's default gmin and abstol of 1e-12, and the sweep settles where gmin holds it. With both set to 1e-18 the hold SNM falls smoothly, 58.3 mV at 0.20 V, 31.0 mV at 0.15 V and 4.7 mV at 0.10 V, and the drv at ss_cold is 148.4 mV. retention_8t now sets both. The other ten corners gave the same drv either way. hold_8t at 0.45 V reads the same SNM as the tightened search at ss_cold and fs_cold, 182.11 mV and 149.36 mV, so the defaults hold there.

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+import re
+import sys
+
+TOLERANCE = 0.002
+PAIR = re.compile(r"(\w+)=(\S+)")
+
+
+def figure(path, bench, name):
+    """The figure NAME from the one result line of BENCH in the output of signoff sim."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror}")
+    results = [line for line in lines if line.startswith(bench + " ") and ": " in line]
+    if len(results) != 1:
+        raise ValueError(f"{path}: {len(results)} result lines of {bench}, not one")
+    pairs = results[0].split(": ", 1)[1].split(", ")
+    values = {}
+    for pair in pairs:
+        match = PAIR.fullmatch(pair)
+        if not match:
+            raise ValueError(f"{path}: {bench} gave no figures: {results[0]}")
+        values[match.group(1)] = match.group(2)
+    if name not in values:
+        raise ValueError(f"{path}: {bench} printed no {name}")
+    try:
+        return float(values[name])
+    except ValueError:
+        raise ValueError(f"{path}: {name} holds {values[name]!r}, not a number")
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: retention_grid.py RETENTION_OUTPUT HOLD_OUTPUT")
+        return 2
+    try:
+        search = figure(arguments[0], "retention_8t", "snm_450mv")
+        hold = figure(arguments[1], "hold_8t", "snm")
+    except ValueError as error:
+        print(f"retention grid: {error}")
+        return 1
+    difference = abs(search - hold)
+    verdict = "agree" if difference <= TOLERANCE else "disagree"
+    print(f"retention grid: search {search * 1e3:.2f} mV and hold_8t {hold * 1e3:.2f} mV at 0.45 V "
+          f"{verdict}, {difference * 1e3:.2f} mV apart against {TOLERANCE * 1e3:.0f} mV")
+    return 0 if verdict == "agree" else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

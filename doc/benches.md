@@ -24,6 +24,47 @@ The lobes are the runs of positive and of negative difference on either side of 
 
 The script exits with status 1, and prints no figure, on a missing, short or garbled points file, a curve that rises by more than 1 mV, a missing lobe, or a run log without `snm`.
 
+## Write, retention and leakage benches
+
+| Bench | Cell | Stimulus | Figures |
+|---|---|---|---|
+| write_8t | two sram8t | each word line swept from 0 to VDD by DC, one cell with BL at 0 and one with BLB at 0 | supply, start_q_write_zero, start_q_write_one, margin_write_zero, margin_write_one, margin, trip |
+| retention_8t | sram8t | VDD, BL, BLB and RBL stepped down together, WL and RWL at 0 | supply, snm_450mv, drv |
+| rbl_8t | 128 sram8t | two read bitlines of 64 cells, RWL of row 0 of each rising at 0 | supply, discharge, droop |
+| leakage_8t | two sram8t | hold, each cell on its own VDD, BL, BLB, RBL, WL and RWL sources | supply, start_q_zero, start_q_one, standby_zero, standby_one, standby, standby_vdd, standby_bl, standby_blb, standby_rbl |
+
+### Write margin
+
+write_8t holds two instances of the cell, because a nodeset cannot change between two DC sweeps. xwrite_zero starts at Q = 1 by its nodeset and is written with BL at 0 and BLB at VDD. xwrite_one starts at Q = 0 and is written with BL at VDD and BLB at 0. Each word line is swept from 0 to VDD in 1200 steps while the other stays at 0. The deck prints Q of each cell at WL = 0 and ends the run with status 1 if a cell does not start on the intended side of VDD/2.
+
+`benches/write_trip.inc` finds the trip of one side. It takes the difference of the written cell's storage nodes, ordered to start positive, and interpolates the word-line voltage where it first falls through zero. A cell that has not flipped by VDD ends the run with status 1, so it prints no margin. The margin of each side is VDD minus its trip. `margin` is the smaller and `trip` the larger.
+
+### Retention voltage
+
+retention_8t carries the same forcing sources as hold_8t and calls the same `benches/snm_rotated.inc` at every level, with the level as the cell supply. The grid of each step is plus and minus that level over sqrt(2), and VDD, BL, BLB and RBL are all set to it by `alter`. The search starts at the corner's supply and steps down by 50 mV until the hold SNM falls below 30 mV. It then halves the interval between the last passing and the first failing level five times, to 1.6 mV. The loop runs at most 30 levels, and the deck ends with status 1 if it runs out before the fifth halving. A monostable cell gives an SNM of 0, which is a failing level. A cell below 30 mV at the corner's supply, or still above it at 50 mV, ends the run with status 1 and prints no drv. `drv` is the lowest passing level. At the 0.45 V level the deck prints that step's SNM as `snm_450mv`.
+
+The deck sets gmin and abstol to 1e-18 before its first operating point. Below 0.25 V at -40 C the currents of the cell fall under the defaults of 1e-12, and with them the ss_cold sweeps settled on a point that gmin held, with QB at 5 mV while Q was forced to 0 at a supply of 0.175 V. That reads as a monostable cell, and the search gave a drv of 200 mV at ss_cold where the tightened deck gives 148 mV. At ss_cold the tightened sweeps still need ngspice's transient fallback for some operating points, which the sign-off notes. hold_8t keeps the defaults, which hold at 0.45 V and above.
+
+### Standby leakage
+
+leakage_8t holds one cell storing 0 and one storing 1, each by its own nodeset and on its own six sources. After the operating point the deck checks both stored states, as write_8t does. For each cell it sums the current drawn from VDD, BL, BLB and RBL, which are all at VDD. `standby` is the larger of the two sums, and `standby_vdd`, `standby_bl`, `standby_blb` and `standby_rbl` are the parts of that cell. The word lines are at 0, and their gate current is not counted. The stretch row leakage_85c runs the same deck at 85 C.
+
+### Read bitline
+
+rbl_8t hangs 64 cells on each of two read bitlines, which have no source and start at VDD by `.ic`. On the discharge bitline row 0 holds 0 and the other 63 rows hold 1. On the droop bitline row 0 holds 1 and the other 63 hold 0, so their lower read devices are on and only the off upper devices hold the bitline. Every Q and QB has its own net with its own `.ic`. The transient runs without uic, because with R+C extraction the bitline's other pieces are `RBL__*` nets inside the cells, which `.ic` reaches only then. RWL of row 0 of both columns rises from 0 to VDD in 50 ps at t = 0, and the run lasts 8 ns with a 5 ps step on KLU.
+
+The deck checks that both bitlines start within 10 mV of the supply and that every cell starts and ends in its intended state, and ends the run with status 1 otherwise. `discharge` and `droop` are the drops of the two bitlines from t = 0 to 8 ns. `xschem/tb/rbl_8t.tcl` types out the sheet, and `make views` fails when a fresh run of the script differs from the committed sheet.
+
+The rising RWL couples into the droop bitline through the upper read device, and its charge flows into the internal read node of the selected cell, which holds 1. Over 8 ns the 63 other cells leak about 0.05 mV at tt. The coupling is larger, so `droop` is negative at most corners, which means the bitline ends above VDD. We keep the definition from t = 0 and report the sign.
+
+### Tests of the start states
+
+`tests/test_start_states.py` in `make test` runs four decks under `tests/cases/benches/` through `signoff sim` on the extracted cell at tt. They are copies of the built write_8t and leakage_8t decks with one change to the nodeset: both cells of write_8t reversed, only its write-1 cell reversed, and each cell of leakage_8t reversed in turn. Each run must fail with the sentence of the start check that it breaks, and each deck must differ from the built one in its `.nodeset` line alone, so the cases follow the sheets.
+
+### Retention grid check
+
+`make check-retention-grid`, which `make test` runs, takes retention_8t and hold_8t at 0.45 V at tt through `signoff sim`. `checks/retention_grid.py` reads both outputs and fails if `snm_450mv` and hold_8t's `snm` lie more than 2 mV apart, or if either run printed no such figure.
+
 ## Deck lint
 
 `checks/deck_lint.py` runs on every built deck in `make views`, which fails on the first deck that breaks a rule and names its line. A deck holds no `.temp`, no `.lib`, no `.param` that sets vdd, no `option temp` in its control script and no CACE token. Every level of an independent voltage source is 0 or an expression of `{vdd}`. The lint does not read the files that a deck includes.
@@ -47,3 +88,40 @@ The figures below come from `signoff run signoff/sram.toml` on the working tree 
 The 40 mismatch samples of read_6t at tt have a mean of 227.7 mV and a sigma of 10.6 mV. The read port of sram8t does not load the storage nodes, so read_8t gives the hold figure to within 0.1 mV.
 
 The plan's schematic estimate gave a hold SNM near 450 mV at 1.2 V and near 145 mV at 0.45 V, and a read SNM of about 175 mV at fs, 125 C. The extracted cells read 479.1 mV at tt and 416.4 mV at ff_hot in hold, 146.5 mV at 0.45 V and fs_hot, and 173.0 mV in a read at fs_hot. The hold figure at ff_hot lies 34 mV under the estimate. The same bench on the schematic netlist (`signoff sim signoff/sram.toml hold_8t --schematic --corner tt`) reads 479.2 mV at 1.2 V and 180.0 mV at 0.45 V, within 0.1 mV of the extracted cell, so the wiring does not account for it. The estimate did not name the corner of its hold figure, and at tt the cell lies 29 mV above it. We take the low figure at ff_hot to come from the lower thresholds and gain of fast devices at 125 C, which narrow the lobes, but we have not run a sweep that isolates it.
+
+### Write, retention, leakage and read-bitline results
+
+The figures below come from `signoff run signoff/sram.toml` on the working tree on top of commit 7fcb93f, with the benches of the write, retention, leakage and read-bitline sections.
+
+| Row | Figure | Limit | Worst | Corner |
+|---|---|---|---|---|
+| write_margin | write_8t.margin | at least 250 mV | 302.6 mV | sf_cold |
+| retention_drv | retention_8t.drv | at most 450 mV | 214.1 mV | fs_cold |
+| standby_leakage | leakage_8t.standby | at most 200 pA | 39.0 pA | tt, 27 C |
+| leakage_85c (stretch) | leakage_8t.standby at 85 C | at most 200 pA | 355.8 pA, missed | tt, 85 C |
+| rbl_discharge (stretch) | rbl_8t.discharge | at least 100 mV | 1199.8 mV | ff_hot |
+
+Both sides of the write margin agree to 0.1 uV at every corner, 302.6 mV at sf_cold, because the extracted cell is mirror-symmetric and the DC sweep sees no capacitance. To see that the two sides are measured apart, we ran the tt deck of that run by hand with BLB of the write-1 cell at 0.1 V. margin_write_one fell to 279.6 mV and margin_write_zero stayed at 376.6 mV.
+
+| Corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| drv (mV) | 139.1 | 132.8 | 154.7 | 148.4 | 156.3 | 118.8 | 151.6 | 143.8 | 170.3 | 214.1 | 209.4 |
+
+As a second simulation of the drv, hold_8t at tt read 29.5 mV at 137.5 mV and 30.3 mV at 139.1 mV, and at fs_cold 29.9 mV at 212.5 mV and 30.7 mV at 214.1 mV (`signoff sim signoff/sram.toml hold_8t --corner tt --at vdd=...`), so both searches stop on the right level.
+
+| Part of the leakage, cell storing 0 | 27 C | 85 C |
+|---|---|---|
+| standby_vdd | 27.6 pA | 193.9 pA |
+| standby_bl | 5.6 pA | 80.7 pA |
+| standby_blb | 0.24 pA | 0.42 pA |
+| standby_rbl | 5.6 pA | 80.7 pA |
+| standby | 39.0 pA | 355.8 pA |
+
+The cell storing 0 leaks more at both temperatures, 39.0 pA against 29.9 pA at 27 C. Its BL and RBL parts are equal, because each is one off NMOS of 0.30 um with 1.2 V across it, the access device on the side of Q = 0 and the upper read device above the lower one, which QB = 1 turns on.
+
+At tt the read bitline empties within the 8 ns, so `discharge` is the full 1.2 V at every corner and does not tell them apart. We compared the time to a 100 mV drop instead. One extracted cell holding 0, with RWL and RBL at VDD, draws 60.5 uA on RBL at tt. The capacitors on RBL and its `RBL__*` pieces in the extracted cell add up to 0.516 fF, 33.0 fF for 64 cells, and the drop would take 55 ps on them. An AC run of one extracted cell with RWL low puts 0.964 fF on RBL, 61.7 fF for 64 cells, because the drain junction and overlap of the upper read device sit in its model and not in a capacitor card. On that figure the drop takes 102 ps, or about 127 ps from t = 0 with the RWL edge. The tt deck, run by hand with extra measures, reaches 1.1 V at 146 ps, and its slope from 100 to 200 mV is 0.95 V/ns against 0.98 V/ns by hand. The capacitor sum alone is off by a factor of 1.9.
+
+| Corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| droop (mV) | -4.44 | -4.84 | -0.85 | -6.09 | -3.81 | -4.70 | 12.42 | -4.98 | -3.03 | -4.77 | 3.26 |
+
