@@ -19,7 +19,7 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	$(filter-out $(ARRAY_PRIMITIVES),$(wildcard magic/prims/*.tcl)) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
-.PHONY: all views layouts netlists benches test check-layouts check-retention-grid clean
+.PHONY: all views layouts netlists benches test check-layouts check-retention-grid study study-short mc clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -111,6 +111,39 @@ check-retention-grid: views
 	signoff sim signoff/sram.toml retention_8t --corner tt > build/retention_grid/retention.txt; test $$? -le 1
 	signoff sim signoff/sram.toml hold_8t --corner tt --at vdd=0.45 > build/retention_grid/hold.txt; test $$? -le 1
 	python3 checks/retention_grid.py build/retention_grid/retention.txt build/retention_grid/hold.txt
+
+# STUDIES
+# Each variant is drawn, checked and extracted in a folder and under a name of its own, so no study
+# touches the sign-off's run folder. The agreement check reads the last sign-off run.
+STUDY_JOBS ?= 4
+N ?= 1000
+STUDY_DIR := doc/study
+SHORT_DIR := build/study/short
+SIGNOFF_SPEC ?= build/signoff/sram/spec
+TREND := $(PYTHON) study/trend.py
+TREND_PENDING := --pending signoff/pending --key miss:trend
+CELL_RATIO_TREND := --x cell_ratio --y read_snm_mv --rises
+PULLUP_RATIO_TREND := --x pullup_ratio --y write_margin_mv --falls
+
+study: views | $(VENV)/installed
+	$(PYTHON) study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs $(STUDY_JOBS)
+	$(MAKE) --no-print-directory mc
+	$(PYTHON) study/plot.py $(STUDY_DIR) butterfly cell_ratio pullup_ratio supply temperature wordline
+	$(TREND) $(STUDY_DIR)/cell_ratio.csv $(CELL_RATIO_TREND) --corner tt $(TREND_PENDING):cell_ratio_tt
+	$(TREND) $(STUDY_DIR)/cell_ratio.csv $(CELL_RATIO_TREND) --corner worst $(TREND_PENDING):cell_ratio_worst
+	$(TREND) $(STUDY_DIR)/pullup_ratio.csv $(PULLUP_RATIO_TREND) --corner tt $(TREND_PENDING):pullup_ratio_tt
+	$(TREND) $(STUDY_DIR)/pullup_ratio.csv $(PULLUP_RATIO_TREND) --corner worst $(TREND_PENDING):pullup_ratio_worst
+	$(PYTHON) study/report.py study/study.md.in $(STUDY_DIR) $(SIGNOFF_SPEC) doc/study.md
+
+mc: views | $(VENV)/installed
+	$(PYTHON) study/sweep.py mc --samples $(N) --jobs $(STUDY_JOBS)
+	$(PYTHON) study/plot.py $(STUDY_DIR) mc
+
+study-short: views | $(VENV)/installed
+	$(PYTHON) study/sweep.py cell_ratio pullup_ratio --corners tt --jobs 2 --out $(SHORT_DIR)
+	$(TREND) $(SHORT_DIR)/cell_ratio.csv $(CELL_RATIO_TREND) --corner tt $(TREND_PENDING):cell_ratio_tt
+	$(TREND) $(SHORT_DIR)/pullup_ratio.csv $(PULLUP_RATIO_TREND) --corner tt $(TREND_PENDING):pullup_ratio_tt
+	$(PYTHON) study/agreement.py $(SHORT_DIR) $(SIGNOFF_SPEC) --corners tt
 
 # TESTS
 test: views | $(VENV)/installed

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R13, R14, R16, R17, R18 and R19), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R13 to R20), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - serious
      - Rows of our own on each bench's ``supply`` within 1 mV of the corner's 1.2 V, and one on hold_8t's ``supply`` at 0.45 V, and a lint case with a literal supply.
      - The rows supply_hold_8t, supply_read_6t, supply_read_8t and supply_retention in ``signoff/sram.toml``, judged in every sign-off run, and the lint cases ``supply_literal``, ``pulse_literal`` and ``pwl_literal`` of ``tests/cases/decks/``.
+   * - R15
+     - At ff, 125 C and 0.4 V the hold_snm row asks for 300 mV, but a square cannot exceed half the supply, so the crossing can be neither mended nor kept on the pending list.
+     - serious
+     - At the crossings the cells are judged on function, a hold SNM of at least 30 mV, a write with the word line at the supply and a correct read, and the margins are reported without a pass mark.
+     - The crossings section of ``doc/study.md``, from ``make study``, which runs hold_8t, read_6t, write_8t and rbl_8t at ss, -40 C at 1.2 V and 0.4 V, and at ff, 125 C and 0.4 V, and tables each function with its figure. A function that fails there stands on the pending list as a ``miss:`` row with its figure.
    * - R16
      - The array work dropped the pattern timing of R11, so the straps, ring and R+C extraction that set its cost would be fixed before anyone knew whether bitline_open fits the fault budget.
      - serious
@@ -102,6 +107,11 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - moderate
      - The tiler's count is tested on a 3.3 by 2.6 um cell without ties, at sizes where the ring alone does not reach every point.
      - The tcltest cases of ``tests/tiling.test``, each against a hand count: 16 by 16 gives 1, 64 by 64 gives 4, 15 rows against 16 and 12 columns against 13 on either side of the first tie row, and 8 by 8 gives 0.
+   * - R20
+     - The short study in CI had no budget line, and a variant run under the name sram would empty the sign-off's folder before ``make check-model`` reads the pattern words.
+     - moderate
+     - Each variant is drawn into ``build/study/VARIANT/`` and run under the configuration name ``study-VARIANT`` with its own output folder. ``make study-short`` runs after the sign-off and has its own line of 5 minutes on 2 cores in the plan's budget.
+     - ``.ci/run`` prints the wall time of ``make study-short`` beside its 300 s budget. The sign-off's folder ``build/signoff/sram/`` is only read by the study, by ``study/agreement.py``.
 
 Faults
 ------

@@ -62,9 +62,10 @@ print supply
 set cell_supply = $&supply
 let write_step = supply / 1200
 set write_step = $&write_step
+set wordline_top = $cell_supply
 
 * WRITE 0 INTO A CELL HOLDING 1
-dc vwl_zero 0 $cell_supply $write_step
+dc vwl_zero 0 $wordline_top $write_step
 set write_zero_plot = $curplot
 let write_half = $cell_supply / 2
 let start_q_write_zero = v(q_zero)[0]
@@ -79,7 +80,7 @@ let trip_word_line = v(wl_zero)
 let trip_write_zero = trip_value
 
 * WRITE 1 INTO A CELL HOLDING 0
-dc vwl_one 0 $cell_supply $write_step
+dc vwl_one 0 $wordline_top $write_step
 let write_half = $cell_supply / 2
 let start_q_write_one = v(q_one)[0]
 print start_q_write_one

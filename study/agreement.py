@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+TOLERANCE_MV = 2.0
+ROOT = Path(__file__).resolve().parents[1]
+# Each sweep, its ratio column and the sizes that set the drawn ratio, its figure and the bench
+# and printed name of the same figure in the sign-off
+SWEEPS = (
+    ("cell_ratio", "pulldown_width", "read_snm_mv", "read_6t", "snm"),
+    ("pullup_ratio", "pullup_width", "write_margin_mv", "write_8t", "margin"),
+)
+
+
+class Failure(Exception):
+    pass
+
+
+def drawn_ratio(sizes_file, key):
+    text = Path(sizes_file).read_text()
+    sizes = dict(re.findall(r"^\s*(\w+)\s+([0-9.]+)", text, re.M))
+    if key not in sizes or "access_width" not in sizes:
+        raise Failure(f"{sizes_file} gives no {key} or access_width")
+    return round(float(sizes[key]) / float(sizes["access_width"]), 3)
+
+
+def study_figure(folder, sweep, ratio, column, corner):
+    path = Path(folder) / f"{sweep}.csv"
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise Failure(f"cannot read {path}: {error.strerror}")
+    found = []
+    for row in csv.DictReader(lines):
+        try:
+            if row["corner"] == corner and abs(float(row[sweep]) - ratio) < 1e-6:
+                found.append(float(row[column]))
+        except (KeyError, TypeError, ValueError):
+            raise Failure(f"{path}: a row without a number in {sweep} or {column}")
+    if len(found) != 1:
+        raise Failure(f"{path}: {len(found)} rows at ratio {ratio:g} and {corner}, not one")
+    return found[0]
+
+
+def signoff_figure(folder, bench, name, corner):
+    path = Path(folder) / bench / corner / "run.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise Failure(f"cannot read {path}: {error.strerror}")
+    found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise Failure(f"{path}: {name} is printed {len(found)} times, not once")
+    try:
+        return float(found[0]) * 1e3
+    except ValueError:
+        raise Failure(f"{path}: {name} holds {found[0]!r}, not a number")
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="agreement.py")
+    parser.add_argument("study", help="folder of the study's CSV files")
+    parser.add_argument("signoff", help="the spec folder of a sign-off run")
+    parser.add_argument("--corners", default="tt")
+    parser.add_argument("--sizes", default=str(ROOT / "magic/cells/sizes.tcl"))
+    options = parser.parse_args(arguments)
+    failed = False
+    try:
+        for sweep, key, column, bench, name in SWEEPS:
+            ratio = drawn_ratio(options.sizes, key)
+            for corner in options.corners.split(","):
+                ours = study_figure(options.study, sweep, ratio, column, corner)
+                theirs = signoff_figure(options.signoff, bench, name, corner)
+                difference = abs(ours - theirs)
+                verdict = "agree" if difference <= TOLERANCE_MV else "disagree"
+                failed |= verdict != "agree"
+                print(f"agreement: {sweep} {ratio:g} at {corner}: study {ours:.2f} mV, sign-off {bench}.{name} "
+                      f"{theirs:.2f} mV, {difference:.2f} mV apart, {verdict}")
+    except Failure as error:
+        print(f"agreement: {error}")
+        return 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

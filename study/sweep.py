@@ -1,0 +1,417 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "study/study.toml"
+BUILD = ROOT / "build/study"
+CELLS = ("sram6t", "sram8t")
+CORNERS = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot",
+           "sf_cold", "sf_hot", "fs_cold", "fs_hot")
+RATIOS = (1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5)
+SUPPLIES = tuple(round(0.4 + 0.1 * step, 1) for step in range(9))
+WORDLINES = tuple(round(0.1 * step, 1) for step in range(13))
+TEMPERATURES = (-40, 27, 100, 125)
+# Worst corner of each figure in the sign-off run of the benches, and the process of that corner
+WORST = {"hold": "ff_hot", "read": "fs_hot", "write": "sf_cold", "leakage": "ff_hot", "drv": "fs_cold"}
+CROSSINGS = (("slow_cold", "ss_cold", 1.2), ("slow_cold", "ss_cold", 0.4), ("fast_hot", "ff_hot", 0.4))
+RESULT = re.compile(r"^(\w+) (\S+)((?: \S+=\S+| mismatch)*): (.*)$")
+PAIR = re.compile(r"(\w+)=(\S+)")
+
+
+class Failure(Exception):
+    pass
+
+
+# SIZES
+
+def drawn_sizes():
+    text = (ROOT / "magic/cells/sizes.tcl").read_text()
+    return {name: float(value) for name, value in re.findall(r"^\s*(\w+_width|length)\s+([0-9.]+)", text, re.M)}
+
+
+def width(ratio, sizes):
+    """A width that sets (W/L) against the access device to the ratio, on the 5 nm grid."""
+    return round(round(ratio * sizes["access_width"] / 0.005) * 0.005, 3)
+
+
+# VARIANTS
+
+def run(command, log, env=None):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
+                                env={**os.environ, **(env or {})}, timeout=3600)
+    return result.returncode, Path(log).read_text()
+
+
+def build_variant(name, overrides):
+    """Draw both cells with the overrides, write their netlists and pass them through DRC and LVS."""
+    folder = BUILD / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    if not overrides:
+        for kind, suffix in (("gds", "gds"), ("spice", "spice")):
+            (folder / kind).mkdir()
+            for cell in CELLS:
+                shutil.copy(ROOT / "build" / kind / f"{cell}.{suffix}", folder / kind)
+        return
+    sizes = " ".join(f"{key} {value}" for key, value in overrides.items())
+    for cell in CELLS:
+        status, text = run(["magic", "-dnull", "-noconsole", "-norcfile", "magic/build.tcl"],
+                           folder / f"{cell}.magic.log",
+                           {"CELL": cell, "SIZES": sizes, "BUILD_DIR": str(folder)})
+        if status or not (folder / "gds" / f"{cell}.gds").is_file():
+            raise Failure(f"{name}: magic did not draw {cell}:\n{text[-2000:]}")
+        status, text = run(["tclsh", "study/variant_netlist.tcl", f"build/spice/{cell}.spice",
+                            str(folder / "spice" / f"{cell}.spice"), cell, sizes],
+                           folder / f"{cell}.netlist.log")
+        if status:
+            raise Failure(f"{name}: netlist of {cell}: {text}")
+    status, text = run(["signoff", "run", CONFIG, "-D", f"variant={name}", "-j", "1", "--only", "drc,lvs",
+                        "--out", str(folder / "signoff")], folder / "drc_lvs.log")
+    for check in ("drc", "lvs"):
+        if not re.search(rf"^PASS\s+{check}\s", text, re.M):
+            raise Failure(f"{name}: {check} does not pass, see {folder / 'drc_lvs.log'}")
+
+
+# SIMULATION
+
+def simulate(variant, benches, corners, tag, at=(), samples=0, cores=1):
+    """Run benches through signoff sim and return one dict of figures per run, keyed by bench and where."""
+    out = BUILD / variant / f"sim_{tag}"
+    command = ["signoff", "sim", CONFIG, "-D", f"variant={variant}", "-j", str(cores), "--out", str(out),
+               "--corner", ",".join(corners), *benches]
+    for setting in at:
+        command += ["--at", setting]
+    # Leave the mismatch rows out of every run but make mc, or each corner runs their samples
+    command += ["--samples", str(samples)]
+    (BUILD / variant).mkdir(parents=True, exist_ok=True)
+    status, text = run(command, BUILD / variant / f"sim_{tag}.log")
+    if status > 1:
+        raise Failure(f"{variant}: signoff sim ended with {status}:\n{text[-2000:]}")
+    results = {}
+    for line in text.splitlines():
+        match = RESULT.match(line)
+        if not match or match.group(1) not in benches:
+            continue
+        where = " ".join([match.group(2), *match.group(3).split()])
+        pairs = match.group(4).split(", ")
+        if not all(PAIR.fullmatch(pair) for pair in pairs):
+            results[(match.group(1), where)] = {"error": match.group(4)}
+            continue
+        results[(match.group(1), where)] = {key: value for key, value in map(lambda p: p.split("=", 1), pairs)}
+    return results, out
+
+
+def number(results, bench, where, name):
+    found = results.get((bench, where))
+    if found is None:
+        raise Failure(f"{bench} printed nothing at {where}")
+    if name not in found:
+        return None
+    try:
+        return float(found[name])
+    except ValueError:
+        raise Failure(f"{bench} at {where}: {name} holds {found[name]!r}")
+
+
+def where_of(corner, supply=None, temp=None, wordline=None):
+    parts = [corner]
+    if temp is not None:
+        parts.append(f"temp={float(temp)}")
+    if supply is not None:
+        parts.append(f"vdd={supply}")
+    if wordline is not None:
+        parts.append(f"wordline={wordline}")
+    return " ".join(parts)
+
+
+# OUTPUT
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode:
+        return "no commit"
+    return head.stdout.strip() + (" with changes" if dirty.stdout.strip() else "")
+
+
+def write_csv(path, header, rows, command):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by study/sweep.py, '{command}', at commit {commit()}. Edit the script, not this file.\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(header)
+        for row in rows:
+            writer.writerow(["" if value is None else (f"{value:.6g}" if isinstance(value, float) else value)
+                             for value in row])
+    print(f"study: wrote {path.relative_to(ROOT)}")
+
+
+def millivolts(value):
+    return None if value is None else value * 1e3
+
+
+def in_parallel(jobs, function, items):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(function, items))
+
+
+# STUDIES
+
+def cell_ratio(options, command):
+    sizes = drawn_sizes()
+    corners = options.corners
+
+    def point(ratio):
+        name = f"cell_ratio_{round(ratio * 100):03d}"
+        pulldown = width(ratio, sizes)
+        build_variant(name, {"pulldown_width": pulldown})
+        results, _ = simulate(name, ["read_6t"], corners, "read")
+        rows = []
+        for corner in corners:
+            snm = number(results, "read_6t", corner, "snm")
+            if snm is None:
+                raise Failure(f"{name}: read_6t printed no snm at {corner}")
+            rows.append([ratio, pulldown, corner, millivolts(snm)])
+        return rows
+
+    rows = [row for rows in in_parallel(options.jobs, point, RATIOS) for row in rows]
+    write_csv(options.out / "cell_ratio.csv", ["cell_ratio", "pulldown_width_um", "corner", "read_snm_mv"],
+              rows, command)
+
+
+def pullup_ratio(options, command):
+    sizes = drawn_sizes()
+    corners = options.corners
+    drawn = round(sizes["pullup_width"] / sizes["access_width"], 3)
+    ratios = sorted({drawn, *RATIOS})
+
+    def point(ratio):
+        name = f"pullup_ratio_{round(ratio * 100):03d}"
+        pullup = width(ratio, sizes)
+        build_variant(name, {"pullup_width": pullup})
+        results, _ = simulate(name, ["write_8t_overdrive"], corners, "write")
+        rows = []
+        for corner in corners:
+            values = [number(results, "write_8t_overdrive", corner, key)
+                      for key in ("margin_write_zero", "margin_write_one", "margin")]
+            if None in values:
+                raise Failure(f"{name}: write_8t_overdrive printed no margin at {corner}, "
+                              f"{results.get(('write_8t_overdrive', corner))}")
+            rows.append([ratio, pullup, corner, *map(millivolts, values)])
+        return rows
+
+    rows = [row for rows in in_parallel(options.jobs, point, ratios) for row in rows]
+    write_csv(options.out / "pullup_ratio.csv",
+              ["pullup_ratio", "pullup_width_um", "corner", "margin_write_zero_mv", "margin_write_one_mv",
+               "write_margin_mv"], rows, command)
+
+
+def drawn_variant():
+    build_variant("drawn", {})
+
+
+LONG_HEADER = ["figure", "corner", "temp_c", "supply_v", "value", "unit"]
+FIGURES = {
+    "hold": ("hold_8t", "snm", "mV"),
+    "read": ("read_6t", "snm", "mV"),
+    "write": ("write_8t_overdrive", "margin", "mV"),
+    "drv": ("retention_8t", "drv", "mV"),
+    "leakage": ("leakage_8t", "standby", "pA"),
+}
+
+
+def scaled(value, unit):
+    if value is None:
+        return None
+    return value * (1e12 if unit == "pA" else 1e3)
+
+
+def corner_temperature(corner):
+    return {"cold": -40, "hot": 125}.get(corner.rsplit("_", 1)[-1], 27)
+
+
+def supply(options, command):
+    drawn_variant()
+    at = "vdd=" + ",".join(map(str, SUPPLIES))
+    jobs = []
+    for figure in ("hold", "read", "write", "leakage"):
+        for corner in sorted({"tt", WORST[figure]}):
+            jobs.append((figure, corner, None))
+    jobs += [("leakage", "tt", 85), ("leakage", WORST["leakage"], 85)]
+
+    def point(job):
+        figure, corner, temp = job
+        bench, name, unit = FIGURES[figure]
+        settings = [at] + ([f"temp={temp}"] if temp is not None else [])
+        tag = f"supply_{figure}_{corner}_{temp or 'corner'}"
+        results, _ = simulate("drawn", [bench], [corner], tag, settings)
+        rows = []
+        for level in SUPPLIES:
+            value = number(results, bench, where_of(corner, level, temp), name)
+            rows.append([figure, corner, temp if temp is not None else corner_temperature(corner), level,
+                         scaled(value, unit), unit])
+        return rows
+
+    rows = [row for rows in in_parallel(options.jobs, point, jobs) for row in rows]
+    results, _ = simulate("drawn", ["retention_8t"], sorted({"tt", WORST["drv"]}), "supply_drv")
+    for corner in sorted({"tt", WORST["drv"]}):
+        rows.append(["drv", corner, corner_temperature(corner), "",
+                     scaled(number(results, "retention_8t", corner, "drv"), "mV"), "mV"])
+    write_csv(options.out / "supply.csv", LONG_HEADER, rows, command)
+
+
+def temperature(options, command):
+    drawn_variant()
+    at = "temp=" + ",".join(map(str, TEMPERATURES))
+    jobs = [(figure, corner) for figure in FIGURES for corner in sorted({"tt", WORST[figure]})]
+
+    def point(job):
+        figure, corner = job
+        bench, name, unit = FIGURES[figure]
+        results, _ = simulate("drawn", [bench], [corner], f"temperature_{figure}_{corner}", [at])
+        return [[figure, corner, temp, 1.2, scaled(number(results, bench, where_of(corner, temp=temp), name), unit),
+                 unit] for temp in TEMPERATURES]
+
+    rows = [row for rows in in_parallel(options.jobs, point, jobs) for row in rows]
+    write_csv(options.out / "temperature.csv", LONG_HEADER, rows, command)
+
+
+def wordline(options, command):
+    drawn_variant()
+    rows = []
+    for corner in sorted({"tt", WORST["read"]}):
+        results, _ = simulate("drawn", ["read_6t_wordline"], [corner], f"wordline_{corner}",
+                              ["wordline=" + ",".join(map(str, WORDLINES))])
+        for level in WORDLINES:
+            snm = number(results, "read_6t_wordline", where_of(corner, wordline=level), "snm")
+            rows.append([corner, level, millivolts(snm)])
+    write_csv(options.out / "wordline.csv", ["corner", "wordline_v", "read_snm_mv"], rows, command)
+
+
+def mismatch(options, command):
+    drawn_variant()
+    summary = []
+    for bench, tag in (("read_6t", "mc_read"), ("hold_8t", "mc_hold")):
+        _, out = simulate("drawn", [bench], ["tt"], tag, samples=options.samples, cores=options.jobs)
+        values = []
+        for sample in range(1, options.samples + 1):
+            log = out / "spec" / bench / f"tt_sample_{sample}" / "run.log"
+            found = re.findall(r"^snm = (\S+)$", log.read_text() if log.is_file() else "", re.M)
+            if len(found) != 1:
+                raise Failure(f"{bench}: sample {sample} printed {len(found)} snm lines, see {log}")
+            values.append(float(found[0]) * 1e3)
+        write_csv(options.out / f"mc_{bench}.csv", ["sample", "snm_mv"],
+                  [[index + 1, value] for index, value in enumerate(values)], command)
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+        summary.append([bench, len(values), mean, sigma, mean - 3 * sigma, mean - 4 * sigma, min(values)])
+    write_csv(options.out / "mc_summary.csv",
+              ["bench", "samples", "mean_mv", "sigma_mv", "mean_minus_3sigma_mv", "mean_minus_4sigma_mv",
+               "least_mv"], summary, command)
+
+
+def crossings(options, command):
+    drawn_variant()
+    rows = []
+    for crossing, corner, level in CROSSINGS:
+        tag = f"crossing_{crossing}_{str(level).replace('.', 'v')}"
+        results, _ = simulate("drawn", ["hold_8t", "read_6t", "write_8t", "rbl_8t"], [corner], tag,
+                              [f"vdd={level}"])
+        where = where_of(corner, level)
+        hold = number(results, "hold_8t", where, "snm")
+        read = number(results, "read_6t", where, "snm")
+        margin = number(results, "write_8t", where, "margin")
+        discharge = number(results, "rbl_8t", where, "discharge")
+        droop = number(results, "rbl_8t", where, "droop")
+        rows += [
+            [crossing, corner, level, "hold_8t", "snm_mv", millivolts(hold),
+             "pass" if hold is not None and hold >= 0.030 else "fail"],
+            [crossing, corner, level, "read_6t", "snm_mv", millivolts(read),
+             "pass" if read is not None and read > 0 else "fail"],
+            [crossing, corner, level, "write_8t", "margin_mv", millivolts(margin),
+             "pass" if margin is not None else "fail"],
+            [crossing, corner, level, "rbl_8t", "discharge_mv", millivolts(discharge),
+             "pass" if discharge is not None and discharge > level / 2 else "fail"],
+            [crossing, corner, level, "rbl_8t", "droop_mv", millivolts(droop),
+             "pass" if droop is not None and droop < level / 2 else "fail"],
+        ]
+    write_csv(options.out / "crossings.csv",
+              ["crossing", "corner", "supply_v", "bench", "figure", "value", "function"], rows, command)
+
+
+def butterfly(options, command):
+    drawn_variant()
+    for bench in ("hold_8t", "read_6t"):
+        _, out = simulate("drawn", [bench], ["tt"], f"butterfly_{bench}")
+        folder = out / "spec" / bench / "tt"
+        curves = []
+        for forced in ("q", "qb"):
+            path = folder / f"butterfly_{forced}.txt"
+            if not path.is_file():
+                raise Failure(f"{bench}: no {path}")
+            points = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+            # Keep every fifth point of the 1 mV raw sweep, which is enough for a plot
+            curves.append([(float(point[1]), float(point[2])) for point in points[::5]])
+        rows = [["q_forced", q, qb] for q, qb in curves[0]] + [["qb_forced", q, qb] for q, qb in curves[1]]
+        write_csv(options.out / f"butterfly_{bench}.csv", ["sweep", "q_v", "qb_v"], rows, command)
+
+
+# DECKS
+
+def derive_decks():
+    """The study's two decks, each the built deck with one line changed."""
+    folder = BUILD / "decks"
+    folder.mkdir(parents=True, exist_ok=True)
+    changes = [
+        ("write_8t", "write_8t_overdrive", "set wordline_top = $cell_supply", "set wordline_top = 1.5"),
+        ("read_6t", "read_6t_wordline", "Vwl wl GND {vdd}", "Vwl wl GND {wordline}"),
+    ]
+    for source, target, old, new in changes:
+        text = (ROOT / "build/benches" / f"{source}.spice").read_text()
+        if text.count(old + "\n") != 1:
+            raise Failure(f"build/benches/{source}.spice does not hold the line '{old}' once")
+        (folder / f"{target}.spice").write_text(text.replace(old + "\n", new + "\n"))
+
+
+STUDIES = {"cell_ratio": cell_ratio, "pullup_ratio": pullup_ratio, "supply": supply, "temperature": temperature,
+           "wordline": wordline, "mc": mismatch, "crossings": crossings, "butterfly": butterfly}
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="sweep.py")
+    parser.add_argument("studies", nargs="+", choices=sorted(STUDIES))
+    parser.add_argument("--out", default="doc/study", help="folder for the CSV files")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the ratio sweeps")
+    parser.add_argument("--jobs", type=int, default=1, help="variants and sweeps at once, one core each")
+    parser.add_argument("--samples", type=int, default=1000, help="mismatch samples of make mc")
+    options = parser.parse_args(arguments)
+    options.out = ROOT / options.out
+    options.corners = options.corners.split(",")
+    unknown = set(options.corners) - set(CORNERS)
+    if unknown:
+        parser.error(f"unknown corners {sorted(unknown)}")
+    command = "study/sweep.py " + " ".join(arguments)
+    try:
+        derive_decks()
+        for study in options.studies:
+            STUDIES[study](options, command)
+    except (Failure, subprocess.TimeoutExpired, OSError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,8 @@
+# Widths and lengths in um, shared by every cell and carried to the schematics
+set ::sizes [dict create \
+    pulldown_width 0.45 \
+    access_width   0.30 \
+    pullup_width   0.15 \
+    read_width     0.30 \
+    length         0.13 \
+]

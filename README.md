@@ -32,7 +32,7 @@ Q and QB are labelled ports, so a bench can force a storage node of the extracte
 - xschem
 - ngspice 45
 - the IHP SG13G2 kit under `PDK_ROOT`, with `PDK=ihp-sg13g2`
-- Python 3, with a virtual environment `.venv` made from `requirements.txt` (KLayout's Python module, numpy and pytest), which `make` and `make test` create where it is missing
+- Python 3, with a virtual environment `.venv` made from `requirements.txt` (KLayout's Python module, numpy, matplotlib and pytest), which `make` and `make test` create where it is missing
 - tclsh with the tcltest package
 - `signoff`, the sign-off command installed on the machine
 
@@ -46,7 +46,7 @@ make test
 `make` is the main job. It builds every layout, netlist and view, and the datasheets come in a later step. `make test` builds the views, runs three sets of tests and then our own layout checks and the retention grid check.
 
 - The tcltest cases give the primitives bad input, run the schematic size check on its own cases, compare the pitch of both cells with the sums in `doc/cells.md` and compare the tiler's tie-row count with hand counts.
-- The pytest cases run the three layout checks on geometry that `tests/cases/layout_cases.py` writes at test time, run the deck lint on the decks under `tests/cases/decks/`, run `benches/snm_square.py` on butterfly curves whose squares the tests work out by hand, and run `checks/retention_grid.py` on the outputs under `tests/cases/retention_grid/`. They also run the write_8t and leakage_8t decks of `tests/cases/benches/`, each with a reversed start state, through `signoff sim`, and each must fail.
+- The pytest cases run the three layout checks on geometry that `tests/cases/layout_cases.py` writes at test time, run the deck lint on the decks under `tests/cases/decks/`, run `benches/snm_square.py` on butterfly curves whose squares the tests work out by hand, run `checks/retention_grid.py` on the outputs under `tests/cases/retention_grid/`, and run the study's trend and agreement checks on the cases under `tests/cases/trend/` and `tests/cases/agreement/`. They also run the write_8t and leakage_8t decks of `tests/cases/benches/`, each with a reversed start state, through `signoff sim`, and each must fail.
 - The layout checks run on every built layout. Each prints what it measured.
 - `make check-retention-grid` runs retention_8t and hold_8t at 0.45 V at tt and fails if their SNMs lie more than 2 mV apart.
 
@@ -58,9 +58,21 @@ make test
 | `make check-retention-grid` | compares the retention search with hold_8t at 0.45 V |
 | `make clean` | removes `build/` |
 
-A variant for a study is drawn with other sizes into its own folder, for example `CELL=sram6t SIZES="pulldown_width 0.60" BUILD_DIR=/tmp/variant magic -dnull -noconsole -norcfile magic/build.tcl`.
+A variant for a study is drawn with other sizes into its own folder, for example `CELL=sram6t SIZES="pulldown_width 0.60" BUILD_DIR=/tmp/variant magic -dnull -noconsole -norcfile magic/build.tcl`. BUILD_DIR must be an absolute path.
 
-CI runs `.ci/run`. It installs what it uses, runs `make views`, `make test` and the whole sign-off, then prints `signoff/pending` and the wall time of each step.
+## Studies
+
+`study/` holds the sweeps of the reference paper. `study/sweep.py` draws each size variant into `build/study/VARIANT/`, passes it through DRC and LVS and measures it with the sign-off's benches through `signoff sim study/study.toml`, under the name `study-VARIANT`. `study/plot.py` draws the plots, `study/trend.py` checks that a sweep rises or falls monotonically, `study/agreement.py` compares the drawn point of each size sweep with the last sign-off run, and `study/report.py` writes `doc/study.md` from `study/study.md.in`. The CSV files and plots under `doc/study/` and `doc/study.md` are generated and committed with these scripts.
+
+| Target | What it does |
+|---|---|
+| `make study` | runs every sweep and `make mc`, draws the plots, runs the trend checks and writes `doc/study.md`; it needs a sign-off run first |
+| `make mc N=1000` | runs read_6t and hold_8t over N fixed-seed mismatch samples at tt |
+| `make study-short` | runs the cell-ratio and pull-up sweeps at tt with their trend checks and the agreement at tt, as CI does after the sign-off |
+
+`STUDY_JOBS` sets how many variants and sweeps run at once, each on one core, 4 by default.
+
+CI runs `.ci/run`. It installs what it uses, runs `make views`, `make test`, the whole sign-off and `make study-short`, then prints `signoff/pending` and the wall time of each step.
 
 ## Sign-off
 
