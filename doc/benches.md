@@ -35,7 +35,7 @@ The script exits with status 1, and prints no figure, on a missing, short or gar
 
 ### Write margin
 
-write_8t holds two instances of the cell, because a nodeset cannot change between two DC sweeps. xwrite_zero starts at Q = 1 by its nodeset and is written with BL at 0 and BLB at VDD. xwrite_one starts at Q = 0 and is written with BL at VDD and BLB at 0. Each word line is swept from 0 to VDD in 1200 steps while the other stays at 0. The deck prints Q of each cell at WL = 0 and ends the run with status 1 if a cell does not start on the intended side of VDD/2.
+write_8t holds two instances of the cell, because a nodeset cannot change between two DC sweeps. xwrite_zero starts at Q = 1 by its nodeset and is written with BL at 0 and BLB at VDD. xwrite_one starts at Q = 0 and is written with BL at VDD and BLB at 0. Each word line is swept from 0 to VDD in steps of VDD/1200 while the other stays at 0. The sweep ends at the control variable `wordline_top`, which the deck sets to the cell supply, and the study's deck write_8t_overdrive differs only in setting it to 1.5 V. The deck prints Q of each cell at WL = 0 and ends the run with status 1 if a cell does not start on the intended side of VDD/2.
 
 `benches/write_trip.inc` finds the trip of one side. It takes the difference of the written cell's storage nodes, ordered to start positive, and interpolates the word-line voltage where it first falls through zero. A cell that has not flipped by VDD ends the run with status 1, so it prints no margin. The margin of each side is VDD minus its trip. `margin` is the smaller and `trip` the larger.
 
