@@ -120,6 +120,7 @@ N ?= 1000
 STUDY_DIR := doc/study
 SHORT_DIR := build/study/short
 SIGNOFF_SPEC ?= build/signoff/sram/spec
+SIGNOFF_RUN ?= the last local sign-off run
 TREND := $(PYTHON) study/trend.py
 TREND_PENDING := --pending signoff/pending --key miss:trend
 CELL_RATIO_TREND := --x cell_ratio --y read_snm_mv --rises
@@ -133,7 +134,7 @@ study: views | $(VENV)/installed
 	$(TREND) $(STUDY_DIR)/cell_ratio.csv $(CELL_RATIO_TREND) --corner worst $(TREND_PENDING):cell_ratio_worst
 	$(TREND) $(STUDY_DIR)/pullup_ratio.csv $(PULLUP_RATIO_TREND) --corner tt $(TREND_PENDING):pullup_ratio_tt
 	$(TREND) $(STUDY_DIR)/pullup_ratio.csv $(PULLUP_RATIO_TREND) --corner worst $(TREND_PENDING):pullup_ratio_worst
-	$(PYTHON) study/report.py study/study.md.in $(STUDY_DIR) $(SIGNOFF_SPEC) doc/study.md
+	$(PYTHON) study/report.py study/study.md.in $(STUDY_DIR) $(SIGNOFF_SPEC) "$(SIGNOFF_RUN)" doc/study.md
 
 mc: views | $(VENV)/installed
 	$(PYTHON) study/sweep.py mc --samples $(N) --jobs $(STUDY_JOBS)

@@ -157,10 +157,11 @@ TABLES = {"cell_ratio": cell_ratio, "pullup_ratio": pullup_ratio, "supply": supp
 
 
 def main(arguments):
-    if len(arguments) != 4:
-        print("usage: report.py TEMPLATE STUDY_FOLDER SIGNOFF_SPEC_FOLDER OUTPUT")
+    if len(arguments) != 5:
+        print("usage: report.py TEMPLATE STUDY_FOLDER SIGNOFF_SPEC_FOLDER SIGNOFF_RUN OUTPUT")
         return 2
-    template, folder, signoff, output = Path(arguments[0]), Path(arguments[1]), Path(arguments[2]), Path(arguments[3])
+    template, folder, signoff, output = Path(arguments[0]), Path(arguments[1]), Path(arguments[2]), Path(arguments[4])
+    signoff_run = arguments[3]
     try:
         text = template.read_text()
 
@@ -168,6 +169,8 @@ def main(arguments):
             name = match.group(1)
             if name == "agreement":
                 return agreement(folder, signoff)
+            if name == "signoff_run":
+                return f"The sign-off figures below come from {signoff_run}."
             if name not in TABLES:
                 raise Failure(f"{template}: unknown placeholder @{name}@")
             return TABLES[name](folder)

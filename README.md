@@ -66,7 +66,7 @@ A variant for a study is drawn with other sizes into its own folder, for example
 
 | Target | What it does |
 |---|---|
-| `make study` | runs every sweep and `make mc`, draws the plots, runs the trend checks and writes `doc/study.md`; it needs a sign-off run first |
+| `make study` | runs every sweep and `make mc`, draws the plots, runs the trend checks and writes `doc/study.md`, comparing with the sign-off run in `SIGNOFF_SPEC`, the last local one by default, which `SIGNOFF_RUN` names |
 | `make mc N=1000` | runs read_6t and hold_8t over N fixed-seed mismatch samples at tt |
 | `make study-short` | runs the cell-ratio and pull-up sweeps at tt with their trend checks and the agreement at tt, as CI does after the sign-off |
 
