@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-import re
 import sys
 
+from sim_output import results
+
 TOLERANCE = 0.002
-PAIR = re.compile(r"(\w+)=(\S+)")
 
 
 def figure(path, bench, name):
@@ -12,22 +12,18 @@ def figure(path, bench, name):
         lines = open(path).read().splitlines()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error.strerror}")
-    results = [line for line in lines if line.startswith(bench + " ") and ": " in line]
-    if len(results) != 1:
-        raise ValueError(f"{path}: {len(results)} result lines of {bench}, not one")
-    pairs = results[0].split(": ", 1)[1].split(", ")
-    values = {}
-    for pair in pairs:
-        match = PAIR.fullmatch(pair)
-        if not match:
-            raise ValueError(f"{path}: {bench} gave no figures: {results[0]}")
-        values[match.group(1)] = match.group(2)
-    if name not in values:
+    found = [result for result in results(lines) if result[0] == bench]
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} result lines of {bench}, not one")
+    _, _, figures, line = found[0]
+    if figures is None:
+        raise ValueError(f"{path}: {bench} gave no figures: {line}")
+    if name not in figures:
         raise ValueError(f"{path}: {bench} printed no {name}")
     try:
-        return float(values[name])
+        return float(figures[name])
     except ValueError:
-        raise ValueError(f"{path}: {name} holds {values[name]!r}, not a number")
+        raise ValueError(f"{path}: {name} holds {figures[name]!r}, not a number")
 
 
 def main(arguments):

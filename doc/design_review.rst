@@ -175,4 +175,4 @@ R13 expects a rotated grid left at the corner's supply to read a large SNM at ev
 
 A search that leaves the cell supply at 1.2 V finds no failing level down to 50 mV and ends its run with status 1. The sign-off counts a voided run as a crash and not as a catch, so retention_supply_fixed stands on the pending list too, although no drv is printed for it.
 
-At ss_cold the first search read a drv of 200 mV, with a hold SNM of 58 mV at 0.20 V and a monostable cell at every level below. hold_8t at 0.175 V at ss_cold read a QB of 5 mV with Q forced to 0, where the inverter should give nearly the supply. Below 0.25 V at -40 C the cell currents fall under ngspice's default gmin and abstol of 1e-12, and the sweep settles where gmin holds it. With both set to 1e-18 the hold SNM falls smoothly, 58.3 mV at 0.20 V, 31.0 mV at 0.15 V and 4.7 mV at 0.10 V, and the drv at ss_cold is 148.4 mV. retention_8t now sets both. The other ten corners gave the same drv either way. hold_8t at 0.45 V reads the same SNM as the tightened search at ss_cold and fs_cold, 182.11 mV and 149.36 mV, so the defaults hold there.
+At ss_cold the first search, in a sign-off run of the working tree on top of commit 7fcb93f, read a drv of 200 mV, with a hold SNM of 58 mV at 0.20 V and a monostable cell at every level below. hold_8t at 0.175 V at ss_cold (``signoff sim signoff/sram.toml hold_8t --corner ss_cold --at vdd=0.175``) read a QB of 5 mV with Q forced to 0, where the inverter should give nearly the supply. Below 0.25 V at -40 C the cell currents fall under ngspice's default gmin and abstol of 1e-12, and the sweep settles where gmin holds it. We reran the ss_cold deck of that search in a scratch folder outside the repository with both set to 1e-18, and the hold SNM fell smoothly, 58.3 mV at 0.20 V, 31.0 mV at 0.15 V and 4.7 mV at 0.10 V, and the drv at ss_cold is 148.4 mV. retention_8t now sets both. The other ten corners gave the same drv either way. hold_8t at 0.45 V reads the same SNM as the tightened search at ss_cold and fs_cold, 182.11 mV and 149.36 mV, so the defaults hold there.

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
+
+from tables import Failure, drawn_sizes, read_rows
 
 TOLERANCE_MV = 2.0
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,26 +16,17 @@ SWEEPS = (
 )
 
 
-class Failure(Exception):
-    pass
-
-
 def drawn_ratio(sizes_file, key):
-    text = Path(sizes_file).read_text()
-    sizes = dict(re.findall(r"^\s*(\w+)\s+([0-9.]+)", text, re.M))
-    if key not in sizes or "access_width" not in sizes:
-        raise Failure(f"{sizes_file} gives no {key} or access_width")
-    return round(float(sizes[key]) / float(sizes["access_width"]), 3)
+    sizes = drawn_sizes(sizes_file)
+    if key not in sizes:
+        raise Failure(f"{sizes_file} gives no {key}")
+    return round(sizes[key] / sizes["access_width"], 3)
 
 
 def study_figure(folder, sweep, ratio, column, corner):
     path = Path(folder) / f"{sweep}.csv"
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise Failure(f"cannot read {path}: {error.strerror}")
     found = []
-    for row in csv.DictReader(lines):
+    for row in read_rows(path):
         try:
             if row["corner"] == corner and abs(float(row[sweep]) - ratio) < 1e-6:
                 found.append(float(row[column]))

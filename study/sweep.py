@@ -10,7 +10,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from tables import Failure, drawn_sizes
+
 ROOT = Path(__file__).resolve().parents[1]
+# The parser of signoff sim's result lines lives with the check that reads them too
+sys.path.insert(0, str(ROOT / "checks"))
+from sim_output import results  # noqa: E402
+
 CONFIG = "study/study.toml"
 BUILD = ROOT / "build/study"
 CELLS = ("sram6t", "sram8t")
@@ -20,23 +26,11 @@ RATIOS = (1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5)
 SUPPLIES = tuple(round(0.4 + 0.1 * step, 1) for step in range(9))
 WORDLINES = tuple(round(0.1 * step, 1) for step in range(13))
 TEMPERATURES = (-40, 27, 100, 125)
-# Worst corner of each figure in the sign-off run of the benches, and the process of that corner
+# Worst corner of each figure in the sign-off run of the benches on commit e0ce5c9
 WORST = {"hold": "ff_hot", "read": "fs_hot", "write": "sf_cold", "leakage": "ff_hot", "drv": "fs_cold"}
 CROSSINGS = (("slow_cold", "ss_cold", 1.2), ("slow_cold", "ss_cold", 0.4), ("fast_hot", "ff_hot", 0.4))
-RESULT = re.compile(r"^(\w+) (\S+)((?: \S+=\S+| mismatch)*): (.*)$")
-PAIR = re.compile(r"(\w+)=(\S+)")
-
-
-class Failure(Exception):
-    pass
-
 
 # SIZES
-
-def drawn_sizes():
-    text = (ROOT / "magic/cells/sizes.tcl").read_text()
-    return {name: float(value) for name, value in re.findall(r"^\s*(\w+_width|length)\s+([0-9.]+)", text, re.M)}
-
 
 def width(ratio, sizes):
     """A width that sets (W/L) against the access device to the ratio, on the 5 nm grid."""
@@ -98,30 +92,26 @@ def simulate(variant, benches, corners, tag, at=(), samples=0, cores=1):
     status, text = run(command, BUILD / variant / f"sim_{tag}.log")
     if status > 1:
         raise Failure(f"{variant}: signoff sim ended with {status}:\n{text[-2000:]}")
-    results = {}
-    for line in text.splitlines():
-        match = RESULT.match(line)
-        if not match or match.group(1) not in benches:
-            continue
-        where = " ".join([match.group(2), *match.group(3).split()])
-        pairs = match.group(4).split(", ")
-        if not all(PAIR.fullmatch(pair) for pair in pairs):
-            results[(match.group(1), where)] = {"error": match.group(4)}
-            continue
-        results[(match.group(1), where)] = {key: value for key, value in map(lambda p: p.split("=", 1), pairs)}
-    return results, out
+    found = {(bench, where): (figures, line) for bench, where, figures, line in results(text.splitlines())
+             if bench in benches}
+    return found, out
 
 
-def number(results, bench, where, name):
-    found = results.get((bench, where))
-    if found is None:
+def number(found, bench, where, name, void_ok=False):
+    """A figure in V or A; a voided run gives None where void_ok, as a failed write at a crossing does."""
+    if (bench, where) not in found:
         raise Failure(f"{bench} printed nothing at {where}")
-    if name not in found:
-        return None
+    figures, line = found[(bench, where)]
+    if figures is None:
+        if void_ok:
+            return None
+        raise Failure(f"{bench} at {where} gave no figures: {line}")
+    if name not in figures:
+        raise Failure(f"{bench} at {where} printed no {name}")
     try:
-        return float(found[name])
+        return float(figures[name])
     except ValueError:
-        raise Failure(f"{bench} at {where}: {name} holds {found[name]!r}")
+        raise Failure(f"{bench} at {where}: {name} holds {figures[name]!r}")
 
 
 def where_of(corner, supply=None, temp=None, wordline=None):
@@ -169,50 +159,33 @@ def in_parallel(jobs, function, items):
 
 # STUDIES
 
-def cell_ratio(options, command):
-    sizes = drawn_sizes()
-    corners = options.corners
+def ratio_sweep(options, sweep, key, bench, figures):
+    """Redraw the cell at each ratio of KEY against the access width and measure FIGURES with BENCH."""
+    sizes = drawn_sizes(ROOT / "magic/cells/sizes.tcl")
+    drawn = round(sizes[key] / sizes["access_width"], 3)
+    ratios = sorted({drawn, *RATIOS}) if sweep == "pullup_ratio" else RATIOS
 
     def point(ratio):
-        name = f"cell_ratio_{round(ratio * 100):03d}"
-        pulldown = width(ratio, sizes)
-        build_variant(name, {"pulldown_width": pulldown})
-        results, _ = simulate(name, ["read_6t"], corners, "read")
-        rows = []
-        for corner in corners:
-            snm = number(results, "read_6t", corner, "snm")
-            if snm is None:
-                raise Failure(f"{name}: read_6t printed no snm at {corner}")
-            rows.append([ratio, pulldown, corner, millivolts(snm)])
-        return rows
+        name = f"{sweep}_{round(ratio * 100):03d}"
+        size = width(ratio, sizes)
+        build_variant(name, {key: size})
+        found, _ = simulate(name, [bench], options.corners, sweep)
+        return [[ratio, size, corner, *(millivolts(number(found, bench, corner, figure)) for figure in figures)]
+                for corner in options.corners]
 
-    rows = [row for rows in in_parallel(options.jobs, point, RATIOS) for row in rows]
+    rows = [row for rows in in_parallel(options.jobs, point, ratios) for row in rows]
+    return rows
+
+
+def cell_ratio(options, command):
+    rows = ratio_sweep(options, "cell_ratio", "pulldown_width", "read_6t", ["snm"])
     write_csv(options.out / "cell_ratio.csv", ["cell_ratio", "pulldown_width_um", "corner", "read_snm_mv"],
               rows, command)
 
 
 def pullup_ratio(options, command):
-    sizes = drawn_sizes()
-    corners = options.corners
-    drawn = round(sizes["pullup_width"] / sizes["access_width"], 3)
-    ratios = sorted({drawn, *RATIOS})
-
-    def point(ratio):
-        name = f"pullup_ratio_{round(ratio * 100):03d}"
-        pullup = width(ratio, sizes)
-        build_variant(name, {"pullup_width": pullup})
-        results, _ = simulate(name, ["write_8t_overdrive"], corners, "write")
-        rows = []
-        for corner in corners:
-            values = [number(results, "write_8t_overdrive", corner, key)
-                      for key in ("margin_write_zero", "margin_write_one", "margin")]
-            if None in values:
-                raise Failure(f"{name}: write_8t_overdrive printed no margin at {corner}, "
-                              f"{results.get(('write_8t_overdrive', corner))}")
-            rows.append([ratio, pullup, corner, *map(millivolts, values)])
-        return rows
-
-    rows = [row for rows in in_parallel(options.jobs, point, ratios) for row in rows]
+    rows = ratio_sweep(options, "pullup_ratio", "pullup_width", "write_8t_overdrive",
+                       ["margin_write_zero", "margin_write_one", "margin"])
     write_csv(options.out / "pullup_ratio.csv",
               ["pullup_ratio", "pullup_width_um", "corner", "margin_write_zero_mv", "margin_write_one_mv",
                "write_margin_mv"], rows, command)
@@ -256,19 +229,19 @@ def supply(options, command):
         bench, name, unit = FIGURES[figure]
         settings = [at] + ([f"temp={temp}"] if temp is not None else [])
         tag = f"supply_{figure}_{corner}_{temp or 'corner'}"
-        results, _ = simulate("drawn", [bench], [corner], tag, settings)
+        found, _ = simulate("drawn", [bench], [corner], tag, settings)
         rows = []
         for level in SUPPLIES:
-            value = number(results, bench, where_of(corner, level, temp), name)
+            value = number(found, bench, where_of(corner, level, temp), name)
             rows.append([figure, corner, temp if temp is not None else corner_temperature(corner), level,
                          scaled(value, unit), unit])
         return rows
 
     rows = [row for rows in in_parallel(options.jobs, point, jobs) for row in rows]
-    results, _ = simulate("drawn", ["retention_8t"], sorted({"tt", WORST["drv"]}), "supply_drv")
+    found, _ = simulate("drawn", ["retention_8t"], sorted({"tt", WORST["drv"]}), "supply_drv")
     for corner in sorted({"tt", WORST["drv"]}):
         rows.append(["drv", corner, corner_temperature(corner), "",
-                     scaled(number(results, "retention_8t", corner, "drv"), "mV"), "mV"])
+                     scaled(number(found, "retention_8t", corner, "drv"), "mV"), "mV"])
     write_csv(options.out / "supply.csv", LONG_HEADER, rows, command)
 
 
@@ -280,8 +253,8 @@ def temperature(options, command):
     def point(job):
         figure, corner = job
         bench, name, unit = FIGURES[figure]
-        results, _ = simulate("drawn", [bench], [corner], f"temperature_{figure}_{corner}", [at])
-        return [[figure, corner, temp, 1.2, scaled(number(results, bench, where_of(corner, temp=temp), name), unit),
+        found, _ = simulate("drawn", [bench], [corner], f"temperature_{figure}_{corner}", [at])
+        return [[figure, corner, temp, 1.2, scaled(number(found, bench, where_of(corner, temp=temp), name), unit),
                  unit] for temp in TEMPERATURES]
 
     rows = [row for rows in in_parallel(options.jobs, point, jobs) for row in rows]
@@ -292,10 +265,10 @@ def wordline(options, command):
     drawn_variant()
     rows = []
     for corner in sorted({"tt", WORST["read"]}):
-        results, _ = simulate("drawn", ["read_6t_wordline"], [corner], f"wordline_{corner}",
+        found, _ = simulate("drawn", ["read_6t_wordline"], [corner], f"wordline_{corner}",
                               ["wordline=" + ",".join(map(str, WORDLINES))])
         for level in WORDLINES:
-            snm = number(results, "read_6t_wordline", where_of(corner, wordline=level), "snm")
+            snm = number(found, "read_6t_wordline", where_of(corner, wordline=level), "snm")
             rows.append([corner, level, millivolts(snm)])
     write_csv(options.out / "wordline.csv", ["corner", "wordline_v", "read_snm_mv"], rows, command)
 
@@ -327,14 +300,15 @@ def crossings(options, command):
     rows = []
     for crossing, corner, level in CROSSINGS:
         tag = f"crossing_{crossing}_{str(level).replace('.', 'v')}"
-        results, _ = simulate("drawn", ["hold_8t", "read_6t", "write_8t", "rbl_8t"], [corner], tag,
+        found, _ = simulate("drawn", ["hold_8t", "read_6t", "write_8t", "rbl_8t"], [corner], tag,
                               [f"vdd={level}"])
         where = where_of(corner, level)
-        hold = number(results, "hold_8t", where, "snm")
-        read = number(results, "read_6t", where, "snm")
-        margin = number(results, "write_8t", where, "margin")
-        discharge = number(results, "rbl_8t", where, "discharge")
-        droop = number(results, "rbl_8t", where, "droop")
+        hold = number(found, "hold_8t", where, "snm", void_ok=True)
+        read = number(found, "read_6t", where, "snm", void_ok=True)
+        margin = number(found, "write_8t", where, "margin", void_ok=True)
+        discharge = number(found, "rbl_8t", where, "discharge", void_ok=True)
+        droop = number(found, "rbl_8t", where, "droop", void_ok=True)
+        # A voided run counts as a failed function here, such as a write that does not flip by VDD
         rows += [
             [crossing, corner, level, "hold_8t", "snm_mv", millivolts(hold),
              "pass" if hold is not None and hold >= 0.030 else "fail"],

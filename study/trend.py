@@ -1,23 +1,13 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import sys
 
-
-class Failure(Exception):
-    pass
+from tables import Failure, least_corner, read_rows
 
 
 def read(path, columns):
-    try:
-        with open(path, newline="") as handle:
-            lines = [line for line in handle if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise Failure(f"cannot read {path}: {error.strerror}")
-    rows = list(csv.DictReader(lines))
-    if not rows:
-        raise Failure(f"{path} holds no rows")
-    missing = [column for column in columns if column not in rows[0]]
+    rows = read_rows(path)
+    missing = [column for column in ("corner", *columns) if column not in rows[0]]
     if missing:
         raise Failure(f"{path} has no column {', '.join(missing)}")
     points = []
@@ -29,17 +19,9 @@ def read(path, columns):
     return points
 
 
-def worst_corner(points):
-    """The corner whose least value over the sweep is the least of all."""
-    least = {}
-    for corner, _, value in points:
-        least[corner] = min(value, least.get(corner, value))
-    return min(least, key=lambda corner: (least[corner], corner))
-
-
 def check(points, corner, rises):
     if corner == "worst":
-        corner = worst_corner(points)
+        corner = least_corner((name, y) for name, _, y in points)
     series = sorted((x, y) for name, x, y in points if name == corner)
     if len(series) < 2:
         raise Failure(f"{len(series)} points at {corner}, a trend needs two or more")

@@ -43,3 +43,10 @@ def test_corner_without_rows_fails():
     status, output = agreement(f"{CASES}/study_agree", f"{CASES}/signoff", "--corners", "tt,sf_cold")
     assert status != 0
     assert "0 rows at ratio 1.5 and sf_cold" in output
+
+
+def test_missing_sizes_fails():
+    result = subprocess.run([sys.executable, "study/agreement.py", f"{CASES}/study_agree", f"{CASES}/signoff",
+                             "--sizes", f"{CASES}/no_sizes.tcl"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "cannot read" in result.stdout

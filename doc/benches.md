@@ -101,7 +101,7 @@ The figures below come from `signoff run signoff/sram.toml` on the working tree 
 | leakage_85c (stretch) | leakage_8t.standby at 85 C | at most 200 pA | 355.8 pA, missed | tt, 85 C |
 | rbl_discharge (stretch) | rbl_8t.discharge | at least 100 mV | 1199.8 mV | ff_hot |
 
-Both sides of the write margin agree to 0.1 uV at every corner, 302.6 mV at sf_cold, because the extracted cell is mirror-symmetric and the DC sweep sees no capacitance. To see that the two sides are measured apart, we ran the tt deck of that run by hand with BLB of the write-1 cell at 0.1 V. margin_write_one fell to 279.6 mV and margin_write_zero stayed at 376.6 mV.
+Both sides of the write margin agree to 0.1 uV at every corner, 302.6 mV at sf_cold, because the extracted cell is mirror-symmetric and the DC sweep sees no capacitance. To see that the two sides are measured apart, we copied the tt deck of `signoff sim signoff/sram.toml write_8t --corner tt` into a scratch folder outside the repository and ran it with BLB of the write-1 cell at 0.1 V. margin_write_one fell to 279.6 mV and margin_write_zero stayed at 376.6 mV.
 
 | Corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ As a second simulation of the drv, hold_8t at tt read 29.5 mV at 137.5 mV and 30
 
 The cell storing 0 leaks more at both temperatures, 39.0 pA against 29.9 pA at 27 C. Its BL and RBL parts are equal, because each is one off NMOS of 0.30 um with 1.2 V across it, the access device on the side of Q = 0 and the upper read device above the lower one, which QB = 1 turns on.
 
-At tt the read bitline empties within the 8 ns, so `discharge` is the full 1.2 V at every corner and does not tell them apart. We compared the time to a 100 mV drop instead. One extracted cell holding 0, with RWL and RBL at VDD, draws 60.5 uA on RBL at tt. The capacitors on RBL and its `RBL__*` pieces in the extracted cell add up to 0.516 fF, 33.0 fF for 64 cells, and the drop would take 55 ps on them. An AC run of one extracted cell with RWL low puts 0.964 fF on RBL, 61.7 fF for 64 cells, because the drain junction and overlap of the upper read device sit in its model and not in a capacitor card. On that figure the drop takes 102 ps, or about 127 ps from t = 0 with the RWL edge. The tt deck, run by hand with extra measures, reaches 1.1 V at 146 ps, and its slope from 100 to 200 mV is 0.95 V/ns against 0.98 V/ns by hand. The capacitor sum alone is off by a factor of 1.9.
+At tt the read bitline empties within the 8 ns, so `discharge` is the full 1.2 V at every corner and does not tell them apart. We compared the time to a 100 mV drop instead, in scratch decks outside the repository on the extracted sram8t of the tt run of `signoff sim signoff/sram.toml rbl_8t --corner tt` on the layouts of commit 7fcb93f, which this work leaves unchanged. One extracted cell holding 0, with RWL and RBL at VDD, draws 60.5 uA on RBL at tt. The capacitors on RBL and its `RBL__*` pieces in the extracted cell add up to 0.516 fF, 33.0 fF for 64 cells, and the drop would take 55 ps on them. An AC run of one extracted cell with RWL low puts 0.964 fF on RBL, 61.7 fF for 64 cells, because the drain junction and overlap of the upper read device sit in its model and not in a capacitor card. On that figure the drop takes 102 ps, or about 127 ps from t = 0 with the RWL edge. The tt deck, run by hand with extra measures, reaches 1.1 V at 146 ps, and its slope from 100 to 200 mV is 0.95 V/ns against 0.98 V/ns by hand. The capacitor sum alone is off by a factor of 1.9.
 
 | Corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|

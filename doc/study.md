@@ -163,7 +163,7 @@ The specification's ranges cross at slow and cold, ss at -40 C at 1.2 V and 0.4 
 
 At 0.4 V the hold, write and 6T read functions hold at both crossings, but the 8T read does not. At ss, -40 C the read stack is deep under threshold, and in 8 ns the discharge bitline does not fall at all, since the coupling from the rising read word line outweighs the read current. At ff, 125 C it falls by less than half the supply.
 
-We took a DC operating point of one extracted sram8t holding 0, with RWL and RBL at the supply, by hand outside the repository. Its read stack draws 0.54 nA at ss, -40 C and 0.4 V, against 60.5 uA at tt and 1.2 V. On the 61.7 fF of a 64-row read bitline a 200 mV drop then takes about 23 us, so the read port would need some 3000 times its current, which no width within the cell gives. At ff, 125 C and 0.4 V it draws 0.78 uA, about 100 mV in 8 ns. A read port twice as wide would bring that crossing near half the supply, but it would grow the cell, whose area row is already missed, so we leave the cell as drawn. Both cases stand on the pending list as `miss:` rows with their figures.
+We took a DC operating point of one extracted sram8t holding 0, with RWL and RBL at the supply, in a scratch deck outside the repository, on the cell that the tt run of rbl_8t extracted from the layouts of commit 7fcb93f. Its read stack draws 0.54 nA at ss, -40 C and 0.4 V, against 60.5 uA at tt and 1.2 V. On the 61.7 fF of a 64-row read bitline a 200 mV drop then takes about 23 us, so the read port would need some 3000 times its current, which no width within the cell gives. At ff, 125 C and 0.4 V it draws 0.78 uA, about 100 mV in 8 ns. Twice that current would give about 200 mV by the same estimate, before the junction capacitance that a wider read port adds to the bitline. A wider port would also grow the cell, whose area row is already missed, so we leave the cell as drawn. Both cases stand on the pending list as `miss:` rows with their figures.
 
 ## Agreement with the sign-off
 
