@@ -44,7 +44,8 @@ test guardring-draws {a ring at the least sizes draws, with its contacts 0.34 to
 # A bare 3.3 x 2.6 um cell with no ties of its own and N+ 0.2 um inside its edges
 dict set ::tiles bare [dict create width 3.3 height 2.6 bbox {0 0 3.3 2.6} nplus {0.2 0.2 3.1 2.4} \
     tie_reach "" tie_clearance 0.3 rails {VDD {metal1 top} VSS {metal3 bottom}} \
-    straps {VDD 2.3 VSS 1.0} lines {BL {metal2 vertical 0.6 0.1} WL {metal3 horizontal 0.4 0.1}}]
+    straps {VDD 2.3 VSS 1.0} lines {BL {metal2 vertical 0.6 0.1} WL {metal3 horizontal 0.4 0.1}} \
+    nodes {Q {metal1 0.9 1.1}}]
 
 proc tie_rows {rows columns} {
     dict get [tiler -cell bare -rows $rows -columns $columns -dry 1] tie_rows
@@ -107,3 +108,14 @@ test tiler-ties-drawn {16 x 16 of a cell without ties draws its tie row, raising
 test tiler-sram8t {8 x 8 of sram8t needs no tie row, because the cell carries its own corner ties} -body {
     dict get [tiler -cell sram8t -rows 8 -columns 8 -dry 1] tie_rows
 } -result 0
+
+# Hand positions of Q at 0.9, 1.1 um in a 3.3 x 2.6 um tile, mirrored in odd columns and rows
+test tiler-nodes-mirrored {Q of row 1, column 1 of 2 x 2 lies at 2 x 3.3 - 0.9 and 2 x 2.6 - 1.1 um} -body {
+    set nodes [dict get [tiler -cell bare -rows 2 -columns 2 -dry 1] nodes]
+    list [dict get $nodes Q_row0_column0] [dict get $nodes Q_row0_column1] [dict get $nodes Q_row1_column1]
+} -result {{metal1 0.9 1.1} {metal1 5.7 1.1} {metal1 5.7 4.1}}
+
+test tiler-nodes-shifted {Q of row 15 in 16 x 16 lies 0.9 um higher, by the gap of the tie row below it} -body {
+    lassign [dict get [tiler -cell bare -rows 16 -columns 16 -dry 1] nodes Q_row15_column0] layer x y
+    format "%s %.3f %.3f" $layer $x $y
+} -result {metal1 0.900 41.400}

@@ -20,6 +20,14 @@ proc build_array8x8 {} {
             draw::label $line$index $layer $x $y
         }
     }
+    # STORAGE NODES
+    # Plain labels keep the Q names under a layout fault, where LVS matches no net by name
+    set square [rules::get M1.a]
+    dict for {name spec} [dict get $array nodes] {
+        lassign $spec layer x y
+        draw::centred $layer $x $y $square $square
+        draw::label $name $layer $x $y 0
+    }
     foreach supply {VDD VSS} {
         lassign [lindex [dict get $array straps $supply] 0] x y
         draw::label $supply metal4 $x $y

@@ -82,7 +82,8 @@ proc build_sram8t {} {
             BLB [list metal2 vertical $blb [expr {$r(M2.a) / 2.0}]] \
             RBL [list metal2 vertical $rbl_x [expr {$r(M2.a) / 2.0}]] \
             WL [list metal3 horizontal [dict get $core word_line_y] $m3] \
-            RWL [list metal3 horizontal $rwl_y $m3]]]
+            RWL [list metal3 horizontal $rwl_y $m3]] \
+        nodes [dict create Q [core6t_port $core Q]]]
     dict set core span $width
     return $core
 }

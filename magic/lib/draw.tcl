@@ -171,13 +171,16 @@ proc ::draw::options {prim defaults arguments} {
     return $result
 }
 
-proc ::draw::label {text role x y} {
+# A plain label names a net for probes and LVS without making it a port
+proc ::draw::label {text role x y {port 1}} {
     lassign [draw::map $x $y] cx cy
     set u [draw::units $cx]
     set v [draw::units $cy]
     magic::box values $u $v $u $v
     magic::label $text c [rules::layer $role]
-    magic::port make
+    if {$port} {
+        magic::port make
+    }
 }
 
 # Paint the cuts from a shape on layer from up to layer to at x y, with a landing on each

@@ -128,8 +128,21 @@ proc tiler {args} {
             }
         }
     }
+
+    # STORAGE NODES
+    # Each inner net the tile names is returned for every instance, under the array schematic's name
+    set nodes [dict create]
+    dict for {node spec} [dict get $tile nodes] {
+        lassign $spec layer x y
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                dict set nodes ${node}_row${row}_column$column [list $layer [apply $at_x $w $column $x] \
+                    [expr {[apply $at_y $h $row $y] + [lindex $shifts $row]}]]
+            }
+        }
+    }
     set result [dict create bbox [dict get $ring bbox] array $extent width [expr {$columns * $w}] \
-        height $height tie_rows [llength $ties] ties $ties ring $ring pins $pins]
+        height $height tie_rows [llength $ties] ties $ties ring $ring pins $pins nodes $nodes]
     if {$dry} {
         return $result
     }
