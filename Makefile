@@ -65,6 +65,8 @@ build/benches/%.spice: xschem/tb/%.sch xschem/sram6t.sym xschem/sram8t.sym check
 
 build/benches/rbl_8t.spice: build/generated/rbl_8t.ok
 
+build/benches/pattern_8x8.spice: build/generated/pattern_8x8.ok xschem/array8x8.sym
+
 # GENERATED VIEWS
 # A fresh run of a script must reproduce the committed views
 build/generated/array8x8.ok: xschem/array8x8.tcl xschem/array8x8.sch xschem/array8x8.sym
@@ -81,6 +83,13 @@ build/generated/rbl_8t.ok: xschem/tb/rbl_8t.tcl xschem/tb/rbl_8t.sch
 	tclsh $< build/generated/rbl_8t.sch
 	@diff xschem/tb/rbl_8t.sch build/generated/rbl_8t.sch > build/generated/rbl_8t.sch.diff || \
 		{ echo "xschem/tb/rbl_8t.sch differs from the output of $<, see build/generated/rbl_8t.sch.diff"; exit 1; }
+	@touch $@
+
+build/generated/pattern_8x8.ok: xschem/tb/pattern_8x8.tcl benches/pattern.tcl xschem/array8x8.sym xschem/tb/pattern_8x8.sch
+	@mkdir -p build/generated
+	tclsh $< build/generated/pattern_8x8.sch
+	@diff xschem/tb/pattern_8x8.sch build/generated/pattern_8x8.sch > build/generated/pattern_8x8.sch.diff || \
+		{ echo "xschem/tb/pattern_8x8.sch differs from the output of $<, see build/generated/pattern_8x8.sch.diff"; exit 1; }
 	@touch $@
 
 # PYTHON ENVIRONMENT

@@ -1,0 +1,58 @@
+# CYCLE
+# Times are in ns from the start of a cycle. Every edge starts at open or close, so a cycle adds
+# four source breakpoints however many lines move, and the source breakpoints set the run time.
+namespace eval ::pattern {
+    variable rows 8
+    variable columns 8
+    variable words {zeros ones checkerboard}
+    variable cycle 10.0
+    variable edge 0.1
+    variable open 1.0
+    variable close 6.0
+    variable strobe 5.5
+}
+
+# BITS
+# The checkerboard alternates 0x55 and 0xAA from row to row, so the two cells that share a bitline
+# contact across a row edge hold opposite bits
+proc ::pattern::bit {word row column} {
+    switch -- $word {
+        zeros { return 0 }
+        ones { return 1 }
+        checkerboard { return [expr {($row + $column + 1) % 2}] }
+    }
+    error "pattern: no word '$word'"
+}
+
+proc ::pattern::value {word row} {
+    variable columns
+    set value 0
+    for {set column 0} {$column < $columns} {incr column} {
+        incr value [expr {[bit $word $row $column] << $column}]
+    }
+    return $value
+}
+
+# CYCLES
+# Each word is written into every row and then read back from every row, as
+# {index operation word row} with the cycle's index counted from 0
+proc ::pattern::cycles {} {
+    variable rows
+    variable words
+    set result {}
+    set index 0
+    foreach word $words {
+        foreach operation {write read} {
+            for {set row 0} {$row < $rows} {incr row} {
+                lappend result [list $index $operation $word $row]
+                incr index
+            }
+        }
+    }
+    return $result
+}
+
+proc ::pattern::length {} {
+    variable cycle
+    return [expr {[llength [cycles]] * $cycle}]
+}
