@@ -19,7 +19,7 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	$(filter-out $(ARRAY_PRIMITIVES),$(wildcard magic/prims/*.tcl)) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
-.PHONY: all views layouts netlists benches test check-layouts check-retention-grid study study-short mc clean
+.PHONY: all views layouts netlists benches test check-layouts check-retention-grid bench-pattern study study-short mc clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -120,6 +120,19 @@ check-retention-grid: views
 	signoff sim signoff/sram.toml retention_8t --corner tt > build/retention_grid/retention.txt; test $$? -le 1
 	signoff sim signoff/sram.toml hold_8t --corner tt --at vdd=0.45 > build/retention_grid/hold.txt; test $$? -le 1
 	python3 checks/retention_grid.py build/retention_grid/retention.txt build/retention_grid/hold.txt
+
+# PATTERN BENCHMARK
+# One run of the pattern deck at ss_cold on one core, with the extraction that signoff sim does
+# first; a benchmark, not a timed test
+bench-pattern: views
+	@mkdir -p build/bench_pattern
+	@start=$$(date +%s.%N); \
+	signoff sim signoff/sram.toml pattern_8x8 --corner ss_cold > build/bench_pattern/sim.txt; status=$$?; \
+	end=$$(date +%s.%N); cat build/bench_pattern/sim.txt; \
+	test $$status -le 1 || exit $$status; \
+	grep -q '^pattern_8x8 ss_cold: .*points=' build/bench_pattern/sim.txt || { echo "bench-pattern: the run printed no points"; exit 1; }; \
+	echo "bench-pattern: wall time $$(awk "BEGIN { printf \"%.1f\", $$end - $$start }") s," \
+		"$$(grep -o 'points=[0-9.e+]*' build/bench_pattern/sim.txt) accepted time points at ss_cold"
 
 # STUDIES
 # Each variant is drawn, checked and extracted in a folder and under a name of its own, so no study

@@ -195,7 +195,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # Cap the step at one cycle, because without a maximum ngspice takes the smaller of tstep and tstop/50
 set control [list .control {set num_threads=1} "save [join [concat $observed $storage]]" \
     "tran [ns $pattern::edge] [ns [pattern::length]] 0 [ns $pattern::cycle]" \
-    {let supply = v(vdd)[0]} {print supply} {let half = supply / 2}]
+    {let supply = v(vdd)[0]} {print supply} {let points = length(time)} {print points} {let half = supply / 2}]
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         lappend control "if v(xarray.q_row${row}_column$column)\[0\] gt half" else \
