@@ -18,6 +18,7 @@ PAIRS = [
     ("retention_no_figure", "hold", False, "retention_8t printed no snm_450mv"),
     ("retention_twice", "hold", False, "2 result lines of retention_8t, not one"),
     ("retention_void", "hold", False, "retention_8t gave no figures"),
+    ("retention_lowest", "hold", False, "search 398.02 mV and hold_8t 179.98 mV at 0.45 V disagree"),
     ("retention_truncated", "hold", False, "disagree"),
     ("retention", "hold_void", False, "hold_8t gave no figures"),
     ("hold", "retention", False, "0 result lines of retention_8t, not one"),

@@ -78,6 +78,7 @@ set retention_pass = 0
 set retention_fail = 0
 set retention_found = 0
 set retention_halvings = 0
+set retention_lowest = 0
 
 * SEARCH
 * Step down by 50 mV from the corner's supply to the first level that fails, then halve the
@@ -95,6 +96,10 @@ repeat 30
   end
   if snm_value >= $retention_floor
     set retention_pass = $cell_supply
+    * Read the pin now, from this step's second sweep, because the search may end on a later,
+    * failing step and leave that step's plot current.
+    let retention_pin = v(vdd)[0]
+    set retention_pass_supply = $&retention_pin
   else
     if $cell_supply = $retention_top
       echo retention_8t: the hold SNM is below 30 mV at the supply of the corner, so there is no drv
@@ -114,16 +119,25 @@ repeat 30
     set retention_halvings = $&retention_halving_count
   end
   if retention_next <= 0
-    echo retention_8t: the hold SNM is still above 30 mV at 50 mV, so the search has no failing level
-    quit 1
+    echo retention_8t: the hold SNM is still above 30 mV at 50 mV and drv is that lowest step as an upper bound
+    set retention_lowest = 1
+    break
   end
   set retention_level = $&retention_next
 end
-if $retention_halvings < 5
-  echo retention_8t: the search ran out of levels before its fifth halving
-  quit 1
+if $retention_lowest = 0
+  if $retention_halvings < 5
+    echo retention_8t: the search ran out of levels before its fifth halving
+    quit 1
+  end
 end
+
+* RESULTS
 let drv = $retention_pass
 print drv
+let drv_supply = $retention_pass_supply
+print drv_supply
+let drv_supply_offset = drv_supply - drv
+print drv_supply_offset
 .endc
 "}
