@@ -29,7 +29,7 @@ The script exits with status 1, and prints no figure, on a missing, short or gar
 | Bench | Cell | Stimulus | Figures |
 |---|---|---|---|
 | write_8t | two sram8t | each word line swept from 0 to VDD by DC, one cell with BL at 0 and one with BLB at 0 | supply, start_q_write_zero, start_q_write_one, margin_write_zero, margin_write_one, margin, trip |
-| retention_8t | sram8t | VDD, BL, BLB and RBL stepped down together, WL and RWL at 0 | supply, snm_450mv, drv |
+| retention_8t | sram8t | VDD, BL, BLB and RBL stepped down together, WL and RWL at 0 | supply, snm_450mv, drv, drv_supply, drv_supply_offset |
 | rbl_8t | 128 sram8t | two read bitlines of 64 cells, RWL of row 0 of each rising at 0 | supply, discharge, droop |
 | leakage_8t | two sram8t | hold, each cell on its own VDD, BL, BLB, RBL, WL and RWL sources | supply, start_q_zero, start_q_one, standby_zero, standby_one, standby, standby_vdd, standby_bl, standby_blb, standby_rbl |
 
@@ -41,7 +41,13 @@ write_8t holds two instances of the cell, because a nodeset cannot change betwee
 
 ### Retention voltage
 
-retention_8t carries the same forcing sources as hold_8t and calls the same `benches/snm_rotated.inc` at every level, with the level as the cell supply. The grid of each step is plus and minus that level over sqrt(2), and VDD, BL, BLB and RBL are all set to it by `alter`. The search starts at the corner's supply and steps down by 50 mV until the hold SNM falls below 30 mV. It then halves the interval between the last passing and the first failing level five times, to 1.6 mV. The loop runs at most 30 levels, and the deck ends with status 1 if it runs out before the fifth halving. A monostable cell gives an SNM of 0, which is a failing level. A cell below 30 mV at the corner's supply, or still above it at 50 mV, ends the run with status 1 and prints no drv. `drv` is the lowest passing level. At the 0.45 V level the deck prints that step's SNM as `snm_450mv`.
+retention_8t carries the same forcing sources as hold_8t and calls the same `benches/snm_rotated.inc` at every level, with the level as the cell supply. The grid of each step is plus and minus that level over sqrt(2), and VDD, BL, BLB and RBL are all set to it by `alter`. The search starts at the corner's supply and steps down by 50 mV until the hold SNM falls below 30 mV. It then halves the interval between the last passing and the first failing level five times, to 1.6 mV. A monostable cell gives an SNM of 0, which is a failing level. `drv` is the lowest passing level. At the 0.45 V level the deck prints that step's SNM as `snm_450mv`.
+
+At each passing level the deck reads the net `vdd`, on which the VDD pin of xdut sits, from the second DC sweep of that step, which is the current plot when the include returns. It prints the reading of the step that `drv` reports as `drv_supply`, and the reading less `drv` as `drv_supply_offset`, which the row supply_retention_drv holds within 1 mV. The deck reads the pin at the step itself because the search may end on a later failing level, whose plot is then current, and the operating point before the search sees only the corner's supply.
+
+A healthy cell always fails at 50 mV, since a square cannot exceed half the supply. A search that still passes there has no failing level, so the deck says so in its log and prints the 50 mV step as `drv`, an upper bound. A bench that leaves the cell supply at the corner's supply ends this way, and supply_retention_drv then fails on the offset, where a voided run would count as a crash. The loop runs at most 30 levels, and the deck ends with status 1 if it runs out before the fifth halving. A cell below 30 mV at the corner's supply also ends the run with status 1 and prints no drv.
+
+In the signoff sim of retention_8t on commit 89a8337 at all 11 corners, `drv_supply` equals `drv` at every corner and `drv_supply_offset` is 0. With `tests/faults/retention_supply_fixed.patch` applied to a copy of that commit, the signoff sim at tt printed a `drv` of 50 mV, a `drv_supply` of 1.2 V and an offset of 1.15 V, and supply_retention_drv failed.
 
 The deck sets gmin and abstol to 1e-18 before its first operating point. Below 0.25 V at -40 C the currents of the cell fall under the defaults of 1e-12, and with them the ss_cold sweeps settled on a point that gmin held, with QB at 5 mV while Q was forced to 0 at a supply of 0.175 V. That reads as a monostable cell, and the search gave a drv of 200 mV at ss_cold where the tightened deck gives 148 mV. At ss_cold the tightened sweeps still need ngspice's transient fallback for some operating points, which the sign-off notes. hold_8t keeps the defaults, which hold at 0.45 V and above.
 
