@@ -71,6 +71,53 @@ The rising RWL couples into the droop bitline through the upper read device, and
 
 `make check-retention-grid`, which `make test` runs, takes retention_8t and hold_8t at 0.45 V at tt through `signoff sim`. `checks/retention_grid.py` reads both outputs and fails if `snm_450mv` and hold_8t's `snm` lie more than 2 mV apart, or if either run printed no such figure.
 
+## Pattern bench
+
+pattern_8x8 runs the write-then-read pattern on the R+C extracted array8x8. `benches/pattern.tcl` describes the pattern once, and `xschem/tb/pattern_8x8.tcl` types out the sheet from it and from the pin boxes of `xschem/array8x8.sym`. `make views` fails when a fresh run of the script differs from the committed sheet.
+
+| Bench | Cell | Stimulus | Figures |
+|---|---|---|---|
+| pattern_8x8 | array8x8 | 3 words written into the 8 rows and read back, 48 cycles of 10 ns | supply, points, reads, errors, read_margin, read_delay |
+
+### Periphery
+
+The array sees only kit transistors at 0.13 um, and sources drive nothing but their inputs.
+
+| Part | Devices | Drives |
+|---|---|---|
+| word-line driver | inverter, NMOS 1.0 um, PMOS 2.0 um | each WL and each RWL |
+| write driver | inverter, NMOS 1.0 um, PMOS 2.0 um | each BL and each BLB, held at VDD outside a write |
+| precharge | PMOS 1.0 um, gate from one source | each RBL, off only in the read windows |
+| sense inverter | NMOS 0.3 um, PMOS 0.6 um | reads each RBL |
+| switching point | a sense inverter with its input on its output | the level `sense_threshold` |
+
+### Sequence
+
+Every cell starts at Q = 1 by an `.ic` on its labelled Q net, without uic, and the deck ends the run with status 1 if any of the 64 does not start above half the supply. The words are all zeros, all ones and a checkerboard of 0x55 on even rows and 0xAA on odd rows. Each word is written into rows 0 to 7 and then read from rows 0 to 7, so every cell is written from 1 to 0 and from 0 to 1. In array8x8 the cells that share a bitline contact are neighbours across a row edge, and the checkerboard gives them opposite bits.
+
+A cycle opens at 1 ns and closes at 6 ns. In a write the word line rises and the write driver pulls one bitline low together at the opening, and both return together at the closing. In a read the precharge turns off and RWL rises together at the opening, and both return at the closing. The strobe is at 5.5 ns. Every source edge takes 100 ps and starts on one of these two instants, so a cycle adds four breakpoints, however many lines move in it.
+
+After the run the deck prints `supply` and `points`, the accepted time points, and writes the RBL, sense and RWL waveforms and the switching point to `pattern_waves.txt`. It echoes one `pattern_read` line for each read, with the word, the row, the start of the cycle, the strobe and the word written.
+
+### Read check
+
+The sign-off then calls `benches/pattern_reads.py`, which reads those lines and waveforms. At each strobe a sense output below half the supply reads 1. The script prints the following figures and writes `pattern_words.csv`, one line per read with the word, the row, and the written and read values as two hex digits, for the Verilog model's check.
+
+| Figure | Meaning |
+|---|---|
+| reads | the read cycles, 24 |
+| errors | bits read wrong over all reads, 192 bits |
+| read_margin | the smallest distance, in V, of a sampled RBL from the switching point, signed so that a wrong side is negative |
+| read_delay | the slowest time, in s, from RWL rising through half the supply to the sense output rising through it, over the reads of 0 that came out right |
+
+The script exits with status 1, and prints no figure, on a missing run log or waveform file, a garbled or short line, a missing column, no supply, no read line, a strobe outside the waveforms, an RWL that does not rise before its strobe, or a read of 0 whose sense output was high before RWL rose. The pytest cases of `tests/test_pattern_reads.py` write small two-column runs at test time. They hold a sense output 1 mV either side of half the supply, a wrong bit, the smallest margin and the slowest delay in both orders, and each of the failures above.
+
+### Run time
+
+The cost of the run is set by the source breakpoints and by the factorisation of the RC network. The step is capped at one cycle, since without a cap ngspice takes the smaller of the print step and a fiftieth of the run. KLU factorises the 3495 equations of the array and its periphery in about 14 ms, which no step setting changes, so the lever is the count of points.
+
+PATTERN_TIMING
+
 ## Deck lint
 
 `checks/deck_lint.py` runs on every built deck in `make views`, which fails on the first deck that breaks a rule and names its line. A deck holds no `.temp`, no `.lib`, no `.param` that sets vdd, no `option temp` in its control script and no CACE token. Every level of an independent voltage source is 0 or an expression of `{vdd}`. The lint does not read the files that a deck includes.
