@@ -112,8 +112,11 @@ test tiler-sram8t {8 x 8 of sram8t needs no tie row, because the cell carries it
 # Hand positions of Q at 0.9, 1.1 um in a 3.3 x 2.6 um tile, mirrored in odd columns and rows
 test tiler-nodes-mirrored {Q of row 1, column 1 of 2 x 2 lies at 2 x 3.3 - 0.9 and 2 x 2.6 - 1.1 um} -body {
     set nodes [dict get [tiler -cell bare -rows 2 -columns 2 -dry 1] nodes]
-    list [dict get $nodes Q_row0_column0] [dict get $nodes Q_row0_column1] [dict get $nodes Q_row1_column1]
-} -result {{metal1 0.9 1.1} {metal1 5.7 1.1} {metal1 5.7 4.1}}
+    lmap name {Q_row0_column0 Q_row0_column1 Q_row1_column1} {
+        lassign [dict get $nodes $name] layer x y
+        format "%s %.3f %.3f" $layer $x $y
+    }
+} -result {{metal1 0.900 1.100} {metal1 5.700 1.100} {metal1 5.700 4.100}}
 
 test tiler-nodes-shifted {Q of row 15 in 16 x 16 lies 0.9 um higher, by the gap of the tie row below it} -body {
     lassign [dict get [tiler -cell bare -rows 16 -columns 16 -dry 1] nodes Q_row15_column0] layer x y
