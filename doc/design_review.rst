@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R13 to R20), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan", those of "Review of the array, bench and study work" (R13 to R20), and those of the later reviews that the built parts answer so far, R21 of "Review of the compact floor plan" and R25 and R27 of "Review of the pattern, views and thin-cell work", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - Mirrored rows share one Metal1 rail per row pair, so the array splits into four VDD islands, and a rail on the bitline-pad edge is cut.
      - serious
      - The tiler draws vertical Metal4 VDD and VSS straps with a via stack onto every rail and puts the supply pins on them. The bitline-pad edge takes no Metal1 rail.
-     - The sign-off's LVS of array8x8, which matches 512 devices and 42 ports with one VDD and one VSS port. The pattern row will cover it as well once its bench is built.
+     - The sign-off's LVS of array8x8, which matches 512 devices and 42 ports with one VDD and one VSS port. The pattern row runs on the same array at five corners, and a VDD island would leave its cells unpowered.
    * - R4
      - Datasheets at every corner put ``make`` at 8 to 10 minutes against its budget and repeat the sign-off's simulations.
      - moderate
@@ -41,7 +41,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - With no start state and the same word in every row, the checkerboard becomes column stripes and an opened bitline contact escapes.
      - serious
      - Every cell starts at Q = 1 by an initial condition that the bench checks, and the checkerboard alternates 0x55 and 0xAA from row to row.
-     - Not built yet. array8x8 is built, and the pattern bench and the bitline_open fault are missing. When built, the bitline_open fault, which must fail spec:pattern. In array8x8 the cells that share a bitline contact are vertical neighbours across a shared VSS edge, so the checkerboard that alternates by row gives them opposite bits.
+     - The pattern_8x8 deck starts every cell at Q = 1 by an ``.ic`` on its labelled Q net and ends the run with status 1 if one of the 64 starts below half the supply. Its checkerboard alternates 0x55 and 0xAA from row to row, and in array8x8 the cells that share a bitline contact are neighbours across a row edge, so they hold opposite bits. The fault bitline_open cuts the BL access diffusion of the cell of row 3, column 4 and must fail spec:pattern. Its run at tt (``signoff sim signoff/sram.toml pattern_8x8 --corner tt`` on a patched copy of commit 4458296) passed the start check and read 2 wrong bits, that cell in the all-zeros word and in the checkerboard, where it holds 1 against 0.
    * - R7
      - A met row can return to the project's pending list while it still stands on the locked list, so the run ends SIGNOFF OPEN and CI passes.
      - serious
@@ -66,7 +66,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - The fault bitline_open reruns the pattern at 5 corners in series, so at 3 minutes a run CI passes 60 minutes on 2 cores.
      - serious
      - One pattern run must take at most 2 minutes at ss_cold on one core on the extracted array. The budget counts the fault as build, extraction and 5 runs.
-     - Not met yet. The pattern bench is missing, and the probe of R16 puts one pattern run at 626 s, five times the 2-minute limit. The pattern bench has to bring it under the limit, and its timed run and the step times that ``.ci/run`` prints will cover this finding.
+     - One pattern run at ss_cold on one core took 111 s of analysis for 1516 accepted time points (``ngspice -b`` on the ss_cold deck of ``signoff sim signoff/sram.toml pattern_8x8 --corner ss_cold`` on commit 4458296, with ``rusage``), against the 2-minute limit. ``make bench-pattern`` repeats the measurement, and ``doc/benches.md`` gives the levers tried, the step-control comparison and the CI budget recomputed with the measured figure.
    * - R12
      - A full tie strap on each rail brings the 8T to 8.0 to 8.6 um2 against the 8 um2 stretch limit.
      - moderate
@@ -76,7 +76,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - The retention search lowers the cell supply inside one run while ``{vdd}`` stays at 1.2 V, so a rotated grid tied to ``{vdd}`` drives the forced node past the rails, both lobes read near 0.9 V at every step and retention_drv passes for any cell.
      - serious
      - ``benches/snm_rotated.inc`` is written once and takes the cell supply of each step, which sets its grid. retention_8t steps VDD, BL, BLB and RBL together, and the word lines stay at 0. The lobes run from the metastable crossing to the next crossing, as in R8's findings, not by sign or by halves split at u = 0.
-     - ``make check-retention-grid`` in ``make test`` runs retention_8t and hold_8t at 0.45 V at tt, and ``checks/retention_grid.py`` fails if the two SNMs lie more than 2 mV apart. Its pytest cases hold pairs 1.99 mV and 2.01 mV apart on both sides, a garbled, missing, doubled and truncated figure and a voided run. The fault retention_step_order measures each level before it sets the supplies and fails the check. The fault retention_supply_fixed leaves the cell supply at 1.2 V and voids the run. The fault retention_grid_fixed plants the case of the finding, a grid left at the corner's supply, and it survives (see the findings of the retention search below). Both survivors stand on the pending list.
+     - ``make check-retention-grid`` in ``make test`` runs retention_8t and hold_8t at 0.45 V at tt, and ``checks/retention_grid.py`` fails if the two SNMs lie more than 2 mV apart. Its pytest cases hold pairs 1.99 mV and 2.01 mV apart on both sides, a garbled, missing, doubled and truncated figure and a voided run. The fault retention_step_order measures each level before it sets the supplies and fails the check. The fault retention_supply_fixed leaves the cell supply at 1.2 V, and the row supply_retention_drv fails it. The fault retention_grid_fixed plants the case of the finding, a grid left at the corner's supply, and it survives (see the findings of the retention search below). It stands on the pending list.
    * - R14
      - The xschem source saved with a literal supply of 1.2 passes the lint of R2, and retention_snm then runs at 1.2 V and passes, because nobody reads the printed supply.
      - serious
@@ -91,7 +91,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - The array work dropped the pattern timing of R11, so the straps, ring and R+C extraction that set its cost would be fixed before anyone knew whether bitline_open fits the fault budget.
      - serious
      - The array work runs one transient of the RC-extracted array at ss_cold on one core with the pattern's event count, and records it.
-     - ``benches/probe/run_pattern_timing.sh`` extracts array8x8 with R+C and runs ``benches/probe/pattern_timing.spice`` on it at ss_cold on one core. The deck drives the 48 cycles of the pattern (3 words, 8 rows written and 8 read, 10 ns cycles, 50 ps edges) from plain sources, with a 1 kOhm source resistance on each bitline, a precharge PMOS on each read bitline, KLU and the step capped at 50 ps. Its run on the layouts of commit 3ba3065 took 626 s of wall time for 11071 accepted time points, no rejected point and 26474 iterations on 3200 equations, and read back the 24 rows, 192 bits in all, with no wrong bit. Matrix factorisation took 482 s (77 %), matrix load 116 s and solve 11 s. The run is five times the 2-minute limit of R11, so R11 stays open.
+     - The probe ran on the layouts of commit 3ba3065 and took 626 s for 11071 accepted time points, with the step capped at 50 ps. It led to the pattern bench's stimulus, whose edges share two instants a cycle, and the probe under ``benches/probe/`` is removed now that the bench has landed. The timed run of the bench stands under R11.
    * - R17
      - pd_ratio_one needs one entry for each row it must fail, and one pending key cannot cover two survivors, so the run ends SIGNOFF FAIL.
      - moderate
@@ -112,6 +112,21 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - moderate
      - Each variant is drawn into ``build/study/VARIANT/`` and run under the configuration name ``study-VARIANT`` with its own output folder. ``make study-short`` runs after the sign-off and has its own line of 5 minutes on 2 cores in the plan's budget.
      - ``.ci/run`` prints the wall time of ``make study-short`` beside its 300 s budget. The sign-off's folder ``build/signoff/sram/`` is only read by the study, by ``study/agreement.py``.
+   * - R21
+     - Every bitline contact sits on a row edge and both mirrored cells draw it whole, so a builder that leaves it out of one instance still connects BL through the neighbour's copy, and bitline_open survives.
+     - serious
+     - The patch cuts the access diffusion of one cell short of the shared contact, so that cell alone loses BL and its neighbour keeps it.
+     - The bitline_open entry, which must fail spec:pattern on the R+C extracted array, and its run at tt under R6.
+   * - R25
+     - The top cell of array8x8 labels only its 42 ports, so under a layout fault the storage nets lose their names, ngspice ignores the ``.ic`` and the start check voids the run, which is a crash and not a catch.
+     - serious
+     - The tiler returns the position of the Q node of every instance from the tile, and the array builder draws a Metal1 square of M1.a on it in the top cell with a plain label under the schematic's name, ``Q_row3_column4`` for example, and no port.
+     - The sign-off's LVS of array8x8 still reports 42 pins, and the bitline_open run at tt under R6 prints its figures with the start check passing. The tcltest cases ``tiler-nodes-mirrored`` and ``tiler-nodes-shifted`` compare the node positions of a mirrored 2 by 2 array and of a row above a tie row with hand positions.
+   * - R27
+     - A supply row of the pattern deck written like the others holds at all 11 corners, so the pattern would run 11 times instead of 5.
+     - moderate
+     - The row supply_pattern_8x8 takes the pattern row's five corners, with its reason.
+     - The sign-off runs pattern_8x8 at tt, ss_cold, ff_hot, sf_cold and fs_hot only, and the step times that ``.ci/run`` prints.
 
 Faults
 ------
@@ -151,15 +166,18 @@ The faults planted so far are these.
      - spec:read_snm_6t_mc, and it survives as R8 expects
    * - retention_supply_fixed
      - retention_8t steps BL, BLB, RBL and the grid but leaves the cell supply at the corner's supply
-     - spec:retention_drv
+     - spec:supply_retention_drv
    * - retention_grid_fixed
      - retention_8t steps the cell supply and the bitlines but leaves the rotated grid at the corner's supply
      - ``make check-retention-grid`` with the word disagree, and it survives
    * - retention_step_order
      - retention_8t measures each level before it sets the supplies to it
      - ``make check-retention-grid`` with the word disagree
+   * - bitline_open
+     - the array builder places at row 3, column 4 a copy of sram8t whose BL access diffusion stops 20 nm short of the contact it shares with row 4
+     - spec:pattern
 
-Without the ring, array8x8 still passes the kit's DRC and the sign-off's LVS, because every bitcell carries its own corner ties and LVS reads a tie as a wire. We ran both on a copy with the guard_ring patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and both passed. Only the ring check sees the missing ring. In the same way sram8t with each of the three tie faults passed DRC and LVS on copies with the patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and the LU.b distance still holds, so only the broken-tie part of the LU.b check fails on them. We add bitline_open with the pattern bench that it tests.
+Without the ring, array8x8 still passes the kit's DRC and the sign-off's LVS, because every bitcell carries its own corner ties and LVS reads a tie as a wire. We ran both on a copy with the guard_ring patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and both passed. Only the ring check sees the missing ring. In the same way sram8t with each of the three tie faults passed DRC and LVS on copies with the patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and the LU.b distance still holds, so only the broken-tie part of the LU.b check fails on them.
 
 Findings of the butterfly benches
 ---------------------------------
@@ -171,8 +189,8 @@ Both methods now take the lobes on either side of the crossing where the two cur
 Findings of the retention search
 --------------------------------
 
-R13 expects a rotated grid left at the corner's supply to read a large SNM at every step. Our lobes end at the crossings of the two curves, so the slivers that a grid past the rails adds do not count (see the findings of the butterfly benches above). With ``tests/faults/retention_grid_fixed.patch`` applied to a copy, the search read 179.92 mV at its 0.45 V step at tt against 179.98 mV from hold_8t, and the same drv of 139.1 mV. The grid check cannot see a fault that changes no figure, so the entry survives and stands on the pending list. The check does catch a search that measures each level before it sets the supplies, the fault retention_step_order, which read 204.00 mV against 179.98 mV.
+R13 expects a rotated grid left at the corner's supply to read a large SNM at every step. Our lobes end at the crossings of the two curves, so the slivers that a grid past the rails adds do not count (see the findings of the butterfly benches above). With ``tests/faults/retention_grid_fixed.patch`` applied to a copy, the search read 179.92 mV at its 0.45 V step at tt against 179.98 mV from hold_8t, and the same drv of 139.1 mV. In ``signoff sim signoff/sram.toml retention_8t`` at all 11 corners on a patched copy of commit 89a8337 the fault moved drv by one halving step at tt_cold only, 134.4 mV against 132.8 mV, and the SNM by at most 0.1 mV. It is not an equivalent mutant, because the clean search and hold_8t agree to 0.01 nV on the same grid, but it only moves where the same lobes between the same crossings are sampled. Its effect stays under the 2 mV of the grid check, so the entry survives and stands on the pending list. The check does catch a search that measures each level before it sets the supplies, the fault retention_step_order, which read 204.00 mV against 179.98 mV.
 
-A search that leaves the cell supply at 1.2 V finds no failing level down to 50 mV and ends its run with status 1. The sign-off counts a voided run as a crash and not as a catch, so retention_supply_fixed stands on the pending list too, although no drv is printed for it.
+A search that leaves the cell supply at 1.2 V finds no failing level down to 50 mV. It used to end its run with status 1, which the sign-off counts as a crash and not as a catch. A healthy cell always fails at 50 mV, since its square cannot exceed half the supply, so the search now prints that lowest step as ``drv``, an upper bound, and says so in its log. At every passing level it also reads the voltage at the cell's VDD pin, and it prints the reading of the drv step as ``drv_supply`` and its difference from the level as ``drv_supply_offset``. The own row supply_retention_drv holds that difference within 1 mV. In ``signoff sim signoff/sram.toml retention_8t --corner tt`` on a patched copy of commit 89a8337 the faulted search printed a drv of 50 mV with a drv_supply of 1.2 V, and the row failed at 1.15 V. On the clean bench the difference is 0 at all 11 corners.
 
 At ss_cold the first search, in a sign-off run of the working tree on top of commit 7fcb93f, read a drv of 200 mV, with a hold SNM of 58 mV at 0.20 V and a monostable cell at every level below. hold_8t at 0.175 V at ss_cold (``signoff sim signoff/sram.toml hold_8t --corner ss_cold --at vdd=0.175``) read a QB of 5 mV with Q forced to 0, where the inverter should give nearly the supply. Below 0.25 V at -40 C the cell currents fall under ngspice's default gmin and abstol of 1e-12, and the sweep settles where gmin holds it. We reran the ss_cold deck of that search in a scratch folder outside the repository with both set to 1e-18, and the hold SNM fell smoothly, 58.3 mV at 0.20 V, 31.0 mV at 0.15 V and 4.7 mV at 0.10 V, and the drv at ss_cold is 148.4 mV. retention_8t now sets both. The other ten corners gave the same drv either way. hold_8t at 0.45 V reads the same SNM as the tightened search at ss_cold and fs_cold, 182.11 mV and 149.36 mV, so the defaults hold there.
