@@ -19,19 +19,21 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	$(filter-out $(ARRAY_PRIMITIVES),$(wildcard magic/prims/*.tcl)) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
-.PHONY: all views layouts netlists benches test check-layouts check-retention-grid bench-pattern study study-short mc clean
+.PHONY: all views layouts netlists benches lef lef-views test check-layouts check-retention-grid bench-pattern study study-short mc clean
 .DELETE_ON_ERROR:
 
 all: views
 
 # The sign-off's post scripts run in the environment, so the views bring it along
-views: layouts netlists benches | $(VENV)/installed
+views: layouts netlists benches lef | $(VENV)/installed
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
 netlists: $(CELLS:%=build/spice/%.spice)
 
 benches: $(BENCHES:%=build/benches/%.spice)
+
+lef: $(CELLS:%=build/lef/%.lef)
 
 # LAYOUTS
 build/gds/%.gds: magic/cells/%.tcl $(MAGIC_SOURCES)
@@ -41,6 +43,20 @@ build/gds/%.gds: magic/cells/%.tcl $(MAGIC_SOURCES)
 
 # The array builder redraws its bitcell, so it runs after the bitcell's own build
 build/gds/array8x8.gds: $(ARRAY_PRIMITIVES) magic/cells/sram8t.tcl | build/gds/sram8t.gds
+
+# LEF
+build/lef/%.lef: build/gds/%.gds magic/lef.tcl magic/lib/rules.tcl magic/rules/$(KIT).tcl
+	@mkdir -p build/log
+	CELL=$* $(MAGIC) magic/lef.tcl > build/log/$*.lef.log 2>&1 || { cat build/log/$*.lef.log; exit 1; }
+
+# The array build deletes and rewrites sram8t.mag, so the bitcell's LEF waits for it
+build/lef/sram8t.lef: | build/gds/array8x8.gds
+
+# Copy the built LEF into views/lef/ for a commit. CI never runs this, so the rebuilt check
+# compares the committed files with fresh ones.
+lef-views: lef
+	@mkdir -p views/lef
+	cp $(CELLS:%=build/lef/%.lef) views/lef/
 
 # SCHEMATICS
 # The schematic must carry the sizes that the layout is drawn with
