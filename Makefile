@@ -19,7 +19,7 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	$(filter-out $(ARRAY_PRIMITIVES),$(wildcard magic/prims/*.tcl)) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
-.PHONY: all views layouts netlists benches test check-layouts check-retention-grid bench-pattern study study-short mc clean
+.PHONY: all views layouts netlists benches test check-layouts check-retention-grid check-model bench-pattern study study-short mc clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -120,6 +120,26 @@ check-retention-grid: views
 	signoff sim signoff/sram.toml retention_8t --corner tt > build/retention_grid/retention.txt; test $$? -le 1
 	signoff sim signoff/sram.toml hold_8t --corner tt --at vdd=0.45 > build/retention_grid/hold.txt; test $$? -le 1
 	python3 checks/retention_grid.py build/retention_grid/retention.txt build/retention_grid/hold.txt
+
+# VERILOG MODEL
+# The model runs the pattern of benches/pattern.tcl and is compared with the words of the tt pattern
+# run, which only a finished sign-off leaves
+WORDS ?= build/signoff/sram/spec/pattern_8x8/tt/pattern_words.csv
+MODEL_SOURCES := views/verilog/sram6t.v views/verilog/sram8t.v views/verilog/array8x8.v
+
+build/model/pattern_8x8.v: benches/pattern_model.tcl benches/pattern.tcl
+	@mkdir -p build/model
+	tclsh $< $@
+
+# The models carry no delays, so only the bench sets a timescale
+build/model/pattern_8x8.vvp: build/model/pattern_8x8.v $(MODEL_SOURCES)
+	iverilog -g2005 -Wall -Wno-timescale -s pattern_8x8 -o $@ $(MODEL_SOURCES) $<
+
+build/model/words.csv: build/model/pattern_8x8.vvp
+	vvp -n $< +words=$@
+
+check-model: build/model/words.csv | $(VENV)/installed
+	$(PYTHON) checks/model_words.py $< "$(WORDS)"
 
 # PATTERN BENCHMARK
 # One run of the pattern deck at ss_cold on one core, with the extraction that signoff sim does
