@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R13 to R20), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R13 to R20), and R28 of "Review of the pattern, views and thin-cell work", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - The Verilog model check in ``make test`` reads pattern words that only a later sign-off run writes.
      - serious
      - ``make check-model`` runs after ``signoff run``, reads the words of the tt run and fails if they are missing or short. ``make test`` keeps only unit tests on words in ``tests/cases/``.
-     - Not built yet. The Verilog model and ``make check-model`` are missing. When built, ``make check-model`` in ``.ci/run`` and a unit test that a missing or short word file fails.
+     - ``make check-model`` in ``.ci/run``, right after the sign-off. The pytest cases of ``tests/test_model.py`` run it on the words files of ``tests/cases/model/``, and a missing, empty, short, long or garbled file, a file without its header and one with a bit flipped must each fail.
    * - R2
      - A deck with its own supply or ``.temp`` can measure hold_8t at 1.2 V under the 0.45 V row retention_snm, and a deck with CACE tokens does not parse.
      - serious
@@ -112,6 +112,11 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - moderate
      - Each variant is drawn into ``build/study/VARIANT/`` and run under the configuration name ``study-VARIANT`` with its own output folder. ``make study-short`` runs after the sign-off and has its own line of 5 minutes on 2 cores in the plan's budget.
      - ``.ci/run`` prints the wall time of ``make study-short`` beside its 300 s budget. The sign-off's folder ``build/signoff/sram/`` is only read by the study, by ``study/agreement.py``.
+   * - R28
+     - A bitcell model that drives RBL high when it does not pull it low shares RBL with seven others, so a read of 0 gives x in Icarus and the model check fails on a correct design.
+     - moderate
+     - The 8T model drives RBL only low and leaves it undriven otherwise, and the RBL nets of the array model are ``tri1``, standing for the precharge.
+     - ``make check-model`` on the words of the tt pattern run. We tried an 8T model that drives RBL high instead, and every bit that should read 0 came out x.
 
 Faults
 ------
@@ -158,6 +163,9 @@ The faults planted so far are these.
    * - retention_step_order
      - retention_8t measures each level before it sets the supplies to it
      - ``make check-retention-grid`` with the word disagree
+   * - model_swapped_bitlines
+     - the 6T bitcell model, the core of the 8T model, stores BLB instead of BL
+     - ``make check-model`` on the committed words of ``tests/cases/model/right.csv``, by its message
 
 Without the ring, array8x8 still passes the kit's DRC and the sign-off's LVS, because every bitcell carries its own corner ties and LVS reads a tie as a wire. We ran both on a copy with the guard_ring patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and both passed. Only the ring check sees the missing ring. In the same way sram8t with each of the three tie faults passed DRC and LVS on copies with the patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and the LU.b distance still holds, so only the broken-tie part of the LU.b check fails on them. We add bitline_open with the pattern bench that it tests.
 
