@@ -116,7 +116,29 @@ The script exits with status 1, and prints no figure, on a missing run log or wa
 
 The cost of the run is set by the source breakpoints and by the factorisation of the RC network. The step is capped at one cycle, since without a cap ngspice takes the smaller of the print step and a fiftieth of the run. KLU factorises the 3495 equations of the array and its periphery in about 14 ms, which no step setting changes, so the lever is the count of points.
 
-PATTERN_TIMING
+The table gives each lever at ss_cold on one core. The first three rows are the runs of the timing probe on the layouts of commit 3ba3065, as the issue "Pattern test of the 8x8 array, the opened-bitline fault and the retention search repair" records them. The probe drove the array's lines from plain sources with 50 ps edges. The last row is this bench, run by hand with `rusage` on the ss_cold deck that `signoff sim signoff/sram.toml pattern_8x8 --corner ss_cold` left on commit 4458296, beside the sign-off runs of other work on the same machine.
+
+| Setting | Accepted points | Analysis (s) |
+|---|---|---|
+| probe, step capped at 50 ps | 11071 | 570 to 626 |
+| probe, step capped at one cycle | 3046 | 165 |
+| probe, the same with 100 ps edges | 2716 | 144 |
+| this bench, edges on two instants a cycle, precharge edges only in reads | 1516 | 111 |
+
+The bench's run took 5754 Newton iterations, and factorisation took 83 s of its 111 s. It is under the 2 minutes of the plan's budget, with little to spare. `make bench-pattern` repeats the run through `signoff sim` and prints its wall time and points.
+
+We use 100 ps edges for every source. The probe's 50 ps edges cost more points, and the drivers of kit transistors shape the edges that the array sees in any case. Slower edges change the stimulus and not the accuracy of the run, so we compared the step control with the same stimulus and the step capped at 10 ps, a tenth of the edge time. We ran that ss_cold deck and a copy of it at ff_hot by hand with only the cap changed, each on one core.
+
+| Corner | Step cap | Accepted points | Analysis (s) | Wrong bits | read_margin (mV) | read_delay (ps) |
+|---|---|---|---|---|---|---|
+| ss_cold | one cycle | 1516 | 111 | 0 | 332.80 | 253.8 |
+| ss_cold | 10 ps | 48581 | 1992 | 0 | 334.04 | 249.4 |
+| ff_hot | one cycle | 1476 | 132 | 0 | 298.20 | 163.9 |
+| ff_hot | 10 ps | 48581 | 1968 | 0 | 298.37 | 160.1 |
+
+Both settings read the same 24 words at both corners, and the read margins agree within 1.3 mV, inside the 5 mV that we ask of the step control. The runs at ff_hot shared the machine with three others, so their times are longer than the ss_cold run's.
+
+The read margin and delay are figures that the sign-off does not simulate again, so we measured them once more apart from `benches/pattern_reads.py`. An awk script read the `pattern_waves.txt` of the ss_cold run and interpolated the crossings itself. It found RWL3 rising through 0.6 V at 431.1020 ns and sense4 at 431.3558 ns, a delay of 253.78 ps, and RBL4 at 0.9463 V against a switching point of 0.6135 V at the strobe of word 2, row 0, a margin of 332.8 mV, the figures that the script prints. As a hand check of the delay, one extracted cell draws 60.5 uA on RBL at tt (see the read bitline above), and RBL carries about 10 fF, eight cells of 0.96 fF with the precharge drain and the sense gate. It falls from 1.2 V to the switching point in about 100 ps, and the RWL edge and the sense inverter add some 50 to 80 ps, against the 185.9 ps that the tt run measures.
 
 ## Deck lint
 
@@ -141,6 +163,20 @@ The figures below come from `signoff run signoff/sram.toml` on the working tree 
 The 40 mismatch samples of read_6t at tt have a mean of 227.7 mV and a sigma of 10.6 mV. The read port of sram8t does not load the storage nodes, so read_8t gives the hold figure to within 0.1 mV.
 
 The plan's schematic estimate gave a hold SNM near 450 mV at 1.2 V and near 145 mV at 0.45 V, and a read SNM of about 175 mV at fs, 125 C. The extracted cells read 479.1 mV at tt and 416.4 mV at ff_hot in hold, 146.5 mV at 0.45 V and fs_hot, and 173.0 mV in a read at fs_hot. The hold figure at ff_hot lies 34 mV under the estimate. The same bench on the schematic netlist (`signoff sim signoff/sram.toml hold_8t --schematic --corner tt`) reads 479.2 mV at 1.2 V and 180.0 mV at 0.45 V, within 0.1 mV of the extracted cell, so the wiring does not account for it. The estimate did not name the corner of its hold figure, and at tt the cell lies 29 mV above it. We take the low figure at ff_hot to come from the lower thresholds and gain of fast devices at 125 C, which narrow the lobes, but we have not run a sweep that isolates it.
+
+### Pattern results
+
+The figures below come from `signoff run signoff/sram.toml` on commit 45f550b, which ran the pattern at its five corners.
+
+| Corner | errors | read_margin (mV) | read_delay (ps) | Accepted points |
+|---|---|---|---|---|
+| tt | 0 | 325.0 | 185.9 | 1522 |
+| ss_cold | 0 | 332.8 | 253.8 | 1516 |
+| ff_hot | 0 | 298.2 | 163.9 | 1476 |
+| sf_cold | 0 | 293.9 | 208.2 | 1516 |
+| fs_hot | 0 | 349.0 | 185.6 | 1492 |
+
+The pattern row is met at all five corners, and the supply row of the deck read 1.2 V at each. The smallest read margin is 293.9 mV at sf_cold, on a read of 1. There a slow NMOS and a fast PMOS raise the switching point of the sense inverter to 0.651 V, against 0.619 V at tt, nearer the held-high RBL. Every margin lies above 100 mV. In the same run the fault bitline_open read 2 wrong bits at every corner, the cell of row 3, column 4 in the all-zeros word and in the checkerboard, and its start check passed.
 
 ### Write, retention, leakage and read-bitline results
 
