@@ -140,6 +140,23 @@ Both settings read the same 24 words at both corners, and the read margins agree
 
 The read margin and delay are figures that the sign-off does not simulate again, so we measured them once more apart from `benches/pattern_reads.py`. An awk script read the `pattern_waves.txt` of the ss_cold run and interpolated the crossings itself. It found RWL3 rising through 0.6 V at 431.1020 ns and sense4 at 431.3558 ns, a delay of 253.78 ps, and RBL4 at 0.9463 V against a switching point of 0.6135 V at the strobe of word 2, row 0, a margin of 332.8 mV, the figures that the script prints. As a hand check of the delay, one extracted cell draws 60.5 uA on RBL at tt (see the read bitline above), and RBL carries about 10 fF, eight cells of 0.96 fF with the precharge drain and the sense gate. It falls from 1.2 V to the switching point in about 100 ps, and the RWL edge and the sense inverter add some 50 to 80 ps, against the 185.9 ps that the tt run measures.
 
+### CI budget
+
+We ran `bash .ci/run` on a fresh clone of commit 26a9105 with an empty HOME, held to 2 of the machine's 8 cores by `taskset -c 0,1`, while other work loaded the rest of the machine. It ended with exit 0 and SIGNOFF OPEN. Each pattern run took 108 to 121 s of wall time, 117 s at ss_cold, by the times of the run folders.
+
+| Step | Plan's budget | Measured |
+|---|---|---|
+| installs | 3 min | 12 s |
+| `make views` | 3 min | 3 s |
+| `make test` | 6 min | 44 s |
+| sign-off, checks and benches | 15 min | 581 s, of which spec 561 s |
+| sign-off, faults | 13 min | 618 s |
+| `make check-model` | 1 min | 0 s |
+| `make study-short` | 5 min | 138 s |
+| all | 60 min | 1381 s |
+
+The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 10 minutes, while the other faults share the second core. The whole run took 23 minutes against the 60 of the plan, which leaves about 37 minutes for the steps that are not built yet, `make check-variant` with its 3 minutes and the CACE run of `make test`.
+
 ## Deck lint
 
 `checks/deck_lint.py` runs on every built deck in `make views`, which fails on the first deck that breaks a rule and names its line. A deck holds no `.temp`, no `.lib`, no `.param` that sets vdd, no `option temp` in its control script and no CACE token. Every level of an independent voltage source is 0 or an expression of `{vdd}`. The lint does not read the files that a deck includes.
