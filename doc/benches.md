@@ -125,7 +125,7 @@ The table gives each lever at ss_cold on one core. The first three rows are the 
 | probe, the same with 100 ps edges | 2716 | 144 |
 | this bench, edges on two instants a cycle, precharge edges only in reads | 1516 | 111 |
 
-The bench's run took 5754 Newton iterations, and factorisation took 83 s of its 111 s. It is under the 2 minutes of the plan's budget, with little to spare. `make bench-pattern` repeats the run through `signoff sim` and prints its wall time and points.
+The bench's run took 5754 Newton iterations, and factorisation took 83 s of its 111 s. It is under the 2 minutes of the plan's budget, with little to spare. `make bench-pattern` repeats the run through `signoff sim` and prints its wall time and points. On commit 26a9105, with a load average of 7 on the 8 cores, it printed a wall time of 119.6 s for 1516 points, which includes the few seconds of the extraction that `signoff sim` does first.
 
 We use 100 ps edges for every source. The probe's 50 ps edges cost more points, and the drivers of kit transistors shape the edges that the array sees in any case. Slower edges change the stimulus and not the accuracy of the run, so we compared the step control with the same stimulus and the step capped at 10 ps, a tenth of the edge time. We ran that ss_cold deck and a copy of it at ff_hot by hand with only the cap changed, each on one core.
 
