@@ -1,6 +1,6 @@
 proc xpair {args} {
-    set o [draw::options xpair {pulldown_width required pullup_width required length required span "" \
-        branch_min 0 origin {0 0} orient N dry 0} $args]
+    set o [draw::options xpair {pulldown_width required pullup_width required length required height "" \
+        origin {0 0} orient N dry 0} $args]
     set pd [draw::size xpair pulldown_width [dict get $o pulldown_width] Act.a]
     set pu [draw::size xpair pullup_width [dict get $o pullup_width] Act.a]
     set l [draw::size xpair length [dict get $o length] Gat.a {} 1]
@@ -8,103 +8,106 @@ proc xpair {args} {
     draw::orientation xpair [dict get $o orient]
 
     # RULES
-    foreach name {Act.b Gat.b Gat.c Gat.d Cnt.a Cnt.c Cnt.d Cnt.e Cnt.f M1.c1 NW.c} {
+    foreach name {Act.c Gat.b Gat.c Gat.d Cnt.a Cnt.c Cnt.d Cnt.e Cnt.f M1.c1 NW.c NW.d pSD.c grid magic_psd_close} {
         set r($name) [rules::get $name]
     }
     set c $r(Cnt.a)
     set region [draw::snap [expr {$c + 2 * $r(Cnt.c)}]]
     set pad [draw::snap [expr {$c + 2 * $r(Cnt.d)}]]
 
+    # TRACKS
+    # The strips run up the cell and both gate tracks cross them. A pull-up narrower than its
+    # contact region is a dogbone, whose regions keep Gat.d from the gates on the row edges.
+    set clear_n $r(Cnt.f)
+    set clear_p [expr {$pu < $region ? max($r(Cnt.f), $r(Cnt.c) + $r(Gat.d)) : $r(Cnt.f)}]
+    set track [expr {$c / 2.0 + max($clear_n, $clear_p)}]
+    set node_gap [expr {$r(Cnt.f) + $c / 2.0}]
+    # The pull-up drain region and its pSD sit above the lower track, and the mirrored row's pSD
+    # must stay further than Magic's pSD closing from it, so that the well tie between stays clear
+    set drain_y [expr {$track + $l + $clear_p + $c / 2.0}]
+    set drain_top [expr {$drain_y + $region / 2.0}]
+    set height_min [draw::ceil [expr {max(2 * ($track + $l + $node_gap), \
+        $drain_top + $r(pSD.c) + $r(magic_psd_close) + $r(grid))}]]
+    if {[expr {round($height_min / $r(grid))}] % 2} {
+        set height_min [expr {$height_min + $r(grid)}]
+    }
+    set height [dict get $o height]
+    if {$height eq ""} {
+        set height $height_min
+    }
+    set height [draw::size xpair height $height "Cnt.f, pSD.c" $height_min 1]
+    set low [list $track [expr {$track + $l}]]
+    set high [list [expr {$height - $track - $l}] [expr {$height - $track}]]
+    set node_y [expr {$height / 2.0}]
+
     # COLUMNS
-    # A device narrower than its contact region is a dogbone, so the widened region keeps Gat.d to the gate
-    set clear $r(Cnt.f)
-    if {$pd < $region || $pu < $region} {
-        set clear [expr {max($r(Cnt.f), $r(Cnt.c) + $r(Gat.d))}]
-    }
-    set xg [expr {$c / 2.0 + $clear + $l / 2.0}]
-    set xq [expr {$xg + $l / 2.0 + $r(Gat.b) + $pad / 2.0}]
-    set span_min [expr {2 * $xq + $region + $r(Act.b)}]
-    set span [dict get $o span]
-    if {$span eq ""} {
-        set span $span_min
-    }
-    draw::size xpair span $span Act.b $span_min
-    set xqb [expr {$span - $xq}]
-    set xgr [expr {$span - $xg}]
+    # Each strip is drawn from its outer edge, with the contact column in its outer contact width
+    set x_node [expr {$region / 2.0}]
+    set inner [expr {max($pd, $region)}]
+    set x_pullup [expr {$inner + $r(NW.d) + $r(NW.c) + $region / 2.0}]
+    set x_cross [expr {$x_pullup + $region / 2.0 + $r(Cnt.e) + $c / 2.0}]
+    set centre [expr {$x_cross + ($pad + $r(Gat.b)) / 2.0}]
+    set span [expr {2 * $centre}]
+    set cross_y [expr {[lindex $low 1] + $r(Gat.b) + $pad / 2.0}]
 
-    # ROWS
-    set nrow [expr {max($pd, $region)}]
-    set prow [expr {max($pu, $region)}]
-    set yn [draw::floor [expr {$nrow / 2.0}]]
-    set riser [expr {max($r(Cnt.e) + $c / 2.0, $r(Gat.d) + $pad / 2.0)}]
-    # A neighbour may need the upper branch higher, to land its own contact beside it
-    set step [expr {$pad / 2.0 + $r(Gat.b) + $l / 2.0}]
-    set branch_min [draw::size xpair branch_min [dict get $o branch_min] grid 0]
-    set y1 [expr {max($nrow + $riser, $branch_min - $step)}]
-    set y2 [expr {$y1 + $step}]
-    set ybp [expr {$y2 + $riser}]
-    set yp [expr {$ybp + [draw::floor [expr {$prow / 2.0}]]}]
-    set ytp [expr {$ybp + $prow}]
-    set gate_top [expr {$ybp + $pu + $r(Gat.c)}]
-
+    # HALF CELL
+    # The left inverter with its gate on the lower track, the Q bar, and the contact of the gate on
+    # Q's opposite; a half turn about the cell centre draws the other inverter
     set shapes {}
     set cuts {}
-
-    # DIFFUSION
-    foreach {role contact y0 width rowh yc} [list ndiff ndiff_contact 0 $pd $nrow $yn pdiff pdiff_contact $ybp $pu $prow $yp] {
-        foreach {xs xd} [list 0 $xq $span $xqb] {
-            set lo [expr {min($xs, $xd) - $region / 2.0}]
-            set hi [expr {max($xs, $xd) + $region / 2.0}]
-            lappend shapes [list $role $lo $y0 $hi [expr {$y0 + $width}]]
-            foreach x [list $xs $xd] {
-                lappend shapes [list $role [expr {$x - $region / 2.0}] $y0 [expr {$x + $region / 2.0}] [expr {$y0 + $rowh}]]
-                lappend cuts [list $contact $x $yc]
-            }
-        }
+    # The pull-down's full width runs Act.c past its gate before the strip narrows to the access width
+    lappend shapes [list ndiff 0 [expr {-$region / 2.0}] $inner [expr {max($node_y, [lindex $low 1] + $r(Act.c))}]]
+    lappend shapes [list ndiff 0 [expr {$node_y - $region / 2.0}] $region [expr {$node_y + $region / 2.0}]]
+    lappend cuts [list ndiff_contact $x_node 0] [list ndiff_contact $x_node $node_y]
+    set half_pu [expr {$pu / 2.0}]
+    lappend shapes [list pdiff [expr {$x_pullup - $half_pu}] [expr {-$region / 2.0}] [expr {$x_pullup + $half_pu}] $drain_top]
+    foreach y [list 0 $drain_y] {
+        lappend shapes [list pdiff [expr {$x_pullup - $region / 2.0}] [expr {$y - $region / 2.0}] \
+            [expr {$x_pullup + $region / 2.0}] [expr {$y + $region / 2.0}]]
+        lappend cuts [list pdiff_contact $x_pullup $y]
     }
-    lappend shapes [list nwell [expr {-$region / 2.0 - $r(NW.c)}] [expr {$ybp - $r(NW.c)}] \
-        [expr {$span + $region / 2.0 + $r(NW.c)}] [expr {$ytp + $r(NW.c)}]]
-
-    # GATES AND CROSS-COUPLING
-    set half [expr {$l / 2.0}]
-    foreach {x branch_y far pad_x} [list $xg $y2 [expr {$xqb + $pad / 2.0}] $xqb $xgr $y1 [expr {$xq - $pad / 2.0}] $xq] {
-        lappend shapes [list poly [expr {$x - $half}] [expr {-$r(Gat.c)}] [expr {$x + $half}] $gate_top]
-        lappend shapes [list poly [expr {min($x - $half, $far)}] [expr {$branch_y - $half}] \
-            [expr {max($x + $half, $far)}] [expr {$branch_y + $half}]]
-        lappend shapes [list poly [expr {$pad_x - $pad / 2.0}] [expr {$branch_y - $pad / 2.0}] \
-            [expr {$pad_x + $pad / 2.0}] [expr {$branch_y + $pad / 2.0}]]
-        lappend cuts [list poly_contact $pad_x $branch_y]
-    }
-
-    # STORAGE NODES
+    set x_gate_contact [expr {$span - $x_cross}]
+    set y_gate_contact [expr {$height - $cross_y}]
+    lappend shapes [list poly [expr {-$r(Gat.c)}] [lindex $low 0] \
+        [expr {$x_gate_contact + $pad / 2.0}] [lindex $low 1]]
+    lappend shapes [list poly [expr {$x_gate_contact - $pad / 2.0}] [lindex $low 0] \
+        [expr {$x_gate_contact + $pad / 2.0}] [expr {$y_gate_contact + $pad / 2.0}]]
+    lappend cuts [list poly_contact $x_gate_contact $y_gate_contact]
     set end $r(M1.c1)
-    foreach x [list $xq $xqb] {
-        lappend shapes [list metal1 [expr {$x - $c / 2.0}] [expr {$yn - $c / 2.0 - $end}] \
-            [expr {$x + $c / 2.0}] [expr {$yp + $c / 2.0 + $end}]]
-    }
+    lappend shapes [list metal1 [expr {$x_node - $c / 2.0}] [expr {$node_y - $c / 2.0 - $end}] \
+        [expr {$x_node + $c / 2.0}] [expr {$node_y + $c / 2.0 + $end}]]
+    lappend shapes [list metal1 [expr {$x_node - $c / 2.0}] [expr {$drain_y - $c / 2.0}] \
+        [expr {$x_pullup + $c / 2.0 + $end}] [expr {$drain_y + $c / 2.0}]]
+    lappend shapes [list metal1 [expr {$x_pullup - $c / 2.0}] [expr {$cross_y - $c / 2.0}] \
+        [expr {$x_cross + $c / 2.0 + $end}] [expr {$cross_y + $c / 2.0}]]
+    lappend shapes [list metal1 [expr {$x_gate_contact - $c / 2.0 - $end}] [expr {$y_gate_contact - $c / 2.0}] \
+        [expr {$x_gate_contact + $c / 2.0}] [expr {$y_gate_contact + $c / 2.0}]]
 
-    # SUPPLY CONTACT PADS
-    foreach x [list 0 $span] {
-        lappend shapes [list metal1 [expr {$x - $c / 2.0}] [expr {$yn - $c / 2.0 - $end}] \
-            [expr {$x + $c / 2.0}] [expr {$yn + $c / 2.0 + $end}]]
-        lappend shapes [list metal1 [expr {$x - $c / 2.0 - $end}] [expr {$yp - $c / 2.0}] \
-            [expr {$x + $c / 2.0 + $end}] [expr {$yp + $c / 2.0}]]
-    }
+    # WELL
+    set well [list [expr {$x_pullup - $region / 2.0 - $r(NW.c)}] [expr {-$region / 2.0 - $r(NW.c)}] \
+        [expr {$span - $x_pullup + $region / 2.0 + $r(NW.c)}] [expr {$height + $region / 2.0 + $r(NW.c)}]]
 
-    draw::place [dict get $o origin] [dict get $o orient]
+    lassign [dict get $o origin] ox oy
     if {![dict get $o dry]} {
-        draw::emit $shapes $cuts
+        foreach {turn place} [list N [list $ox $oy] S [list [expr {$ox + $span}] [expr {$oy + $height}]]] {
+            draw::place $place $turn
+            draw::emit $shapes $cuts
+        }
+        draw::place [dict get $o origin] N
+        draw::rect nwell {*}$well
     }
+    draw::place [dict get $o origin] N
     set pins [dict create]
-    foreach {name x y} [list q $xq $yn qb $xqb $yn q_pullup $xq $yp qb_pullup $xqb $yp \
-        vss_left 0 $yn vss_right $span $yn vdd_left 0 $yp vdd_right $span $yp \
-        gate_left $xg $y2 gate_right $xgr $y1] {
+    foreach {name x y} [list q $x_node $node_y qb [expr {$span - $x_node}] $node_y \
+        vss_left $x_node 0 vss_right [expr {$span - $x_node}] $height \
+        vdd_left $x_pullup 0 vdd_right [expr {$span - $x_pullup}] $height \
+        q_pullup $x_pullup $drain_y qb_pullup [expr {$span - $x_pullup}] [expr {$height - $drain_y}] \
+        gate_q $x_cross $cross_y gate_qb $x_gate_contact $y_gate_contact] {
         dict set pins $name [draw::map $x $y]
     }
-    return [dict create \
-        bbox [draw::box [expr {-$region / 2.0 - $r(NW.c)}] [expr {-$r(Gat.c)}] \
-            [expr {$span + $region / 2.0 + $r(NW.c)}] [expr {$ytp + $r(NW.c)}]] \
-        pins $pins span $span span_min $span_min q_x $xq gate_x $xg \
-        pulldown_top $nrow pullup_bottom $ybp pullup_top $ytp pullup_gate_top [expr {$ybp + $pu}] \
-        branch_low $y1 branch_high $y2 contact_region $region]
+    return [dict create bbox [draw::box [expr {-$r(Gat.c)}] [lindex $well 1] [expr {$span + $r(Gat.c)}] [lindex $well 3]] \
+        pins $pins span $span height $height height_min $height_min low $low high $high \
+        node_x $x_node node_y $node_y inner $inner pullup_x $x_pullup drain_y $drain_y drain_top $drain_top \
+        cross_x $x_cross cross_y $cross_y centre $centre well [draw::box {*}$well] contact_region $region \
+        pad $pad track $track]
 }
