@@ -28,10 +28,10 @@ proc build_array8x8 {} {
         draw::centred $layer $x $y $square $square
         draw::label $name $layer $x $y 0
     }
-    foreach supply {VDD VSS} {
-        lassign [lindex [dict get $array straps $supply] 0] x y
-        draw::label $supply metal4 $x $y
-    }
+    lassign [lindex [dict get $array straps VSS] 0] x y
+    draw::label VSS metal4 $x $y
+    lassign [dict get $array buses VDD] layer x y
+    draw::label VDD $layer $x $y
 
     lassign [dict get $array bbox] x1 y1 x2 y2
     dict set array span [expr {$x2 - $x1}]

@@ -40,7 +40,7 @@ proc tiler {args} {
     # TIE ROWS
     # Side rings and tie rows span the array, so an N+ point is covered when it lies within LU.b
     # across of a side ring or along of a tie row; tie rows go in at the shared edges of row pairs
-    set reach 20.0
+    set reach [rules::get LU.b]
     lassign [dict get $tile nplus] nx1 ny1 nx2 ny2
     set ring_left [expr {$box_x1 - $margin}]
     set ring_right [expr {$box_x2 + $margin}]
@@ -112,6 +112,22 @@ proc tiler {args} {
     set extent [list $box_x1 [tcl::mathfunc::min {*}$ys] $box_x2 [tcl::mathfunc::max {*}$ys]]
     set ring [guardring -box $extent -dry 1 {*}$ring_options]
 
+    # SUPPLY BUSES
+    # A supply that runs up each column on Metal2 crosses the ring and lands on a Metal3 bus below
+    # and above it, clear of the landings of the ring's VSS stacks
+    set m3 [expr {max([rules::get M3.a], [rules::get V2.a] + 2 * [rules::get M3.c]) / 2.0}]
+    set ring_landing [expr {[rules::get V2.a] / 2.0 + [rules::get M3.c]}]
+    set offset [draw::ceil [expr {$ring_landing + [rules::get M3.b] + $m3}]]
+    set via_end [expr {[rules::get V2.a] / 2.0 + [rules::get M2.c1]}]
+    set bus_end [expr {[rules::get V2.a] / 2.0 + [rules::get M3.c1]}]
+    lassign [dict get $ring centre_line] cx1 cy1 cx2 cy2
+    set bus_ys [list [expr {$cy1 - $offset}] [expr {$cy2 + $offset}]]
+    set outer [dict get $ring bbox]
+    if {[dict size [dict get $tile columns]]} {
+        lset outer 1 [expr {min([lindex $outer 1], [lindex $bus_ys 0] - $m3)}]
+        lset outer 3 [expr {max([lindex $outer 3], [lindex $bus_ys 1] + $m3)}]
+    }
+
     # PINS
     set pins [dict create]
     dict for {line spec} [dict get $tile lines] {
@@ -141,7 +157,7 @@ proc tiler {args} {
             }
         }
     }
-    set result [dict create bbox [dict get $ring bbox] array $extent width [expr {$columns * $w}] \
+    set result [dict create bbox $outer array $extent width [expr {$columns * $w}] \
         height $height tie_rows [llength $ties] ties $ties ring $ring pins $pins nodes $nodes]
     if {$dry} {
         return $result
@@ -171,7 +187,12 @@ proc tiler {args} {
             -origin [list [expr {$tie_width / 2.0}] $y]
         draw::place {0 0} N
         lappend tie_centres $y
-        dict for {line spec} [dict get $tile lines] {
+        set crossing [dict get $tile lines]
+        dict for {supply spec} [dict get $tile columns] {
+            lassign $spec layer at
+            dict set crossing $supply [list $layer vertical $at [expr {[rules::get M2.a] / 2.0}]]
+        }
+        dict for {line spec} $crossing {
             lassign $spec layer direction at half
             if {$direction eq "vertical"} {
                 for {set column 0} {$column < $columns} {incr column} {
@@ -184,9 +205,9 @@ proc tiler {args} {
     draw::place {0 0} N
 
     # SUPPLY STRAPS
-    # Each column carries one Metal4 strap per supply with a via stack onto every rail of that supply.
-    # VSS straps reach over the ring and land on its Metal1 and on each tie row, with their landings
-    # along the ring so that they stay inside it.
+    # Each column carries one Metal4 strap per railed supply with a via stack onto every rail of
+    # that supply. VSS straps reach over the ring and land on its Metal1 and on each tie row, with
+    # their landings along the ring so that they stay inside it.
     lassign [dict get $ring centre_line] cx1 cy1 cx2 cy2
     set end [expr {[rules::get V3.a] / 2.0 + [rules::get M4.c1]}]
     set straps {}
@@ -220,6 +241,31 @@ proc tiler {args} {
         }
     }
     dict set result straps $straps
+
+    # SUPPLY BUS SHAPES
+    set buses {}
+    dict for {supply spec} [dict get $tile columns] {
+        lassign $spec layer at
+        set half [expr {[rules::get M2.a] / 2.0}]
+        set xs {}
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend xs [apply $at_x $w $column $at]
+        }
+        foreach x $xs {
+            draw::rect $layer [expr {$x - $half}] [expr {[lindex $bus_ys 0] - $via_end}] \
+                [expr {$x + $half}] [expr {[lindex $bus_ys 1] + $via_end}]
+            foreach y $bus_ys {
+                draw::cut via2 $x $y
+            }
+        }
+        set left [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
+        foreach y $bus_ys {
+            draw::rect metal3 [expr {$left - $bus_end}] [expr {$y - $m3}] [expr {$right + $bus_end}] [expr {$y + $m3}]
+        }
+        dict set buses $supply [list metal3 [lindex $xs 0] [lindex $bus_ys 0]]
+    }
+    dict set result buses $buses
 
     # GUARD RING
     # The ring goes in a cell of its own, because its contacts split the paint into many tiles

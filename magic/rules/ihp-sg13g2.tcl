@@ -26,6 +26,7 @@ set ::rules::layer [dict create \
 set ::rules::value [dict create \
     grid     0.005 \
     NW.a     0.62 \
+    NW.b     0.62 \
     NW.c     0.31 \
     NW.d     0.31 \
     NW.e     0.24 \
@@ -38,24 +39,35 @@ set ::rules::value [dict create \
     Gat.b    0.18 \
     Gat.c    0.18 \
     Gat.d    0.07 \
+    Gat.e    0.09 \
+    pSD.a    0.31 \
+    pSD.b    0.31 \
     pSD.c    0.18 \
     pSD.c1   0.03 \
     pSD.d    0.18 \
     pSD.d1   0.03 \
+    pSD.e    0.30 \
+    pSD.f    0.30 \
+    pSD.g    0.09 \
     pSD.i    0.30 \
     pSD.j    0.30 \
     pSD.k    0.25 \
+    pSD.l    0.25 \
     Cnt.a    0.16 \
     Cnt.b    0.18 \
     Cnt.c    0.07 \
     Cnt.d    0.07 \
     Cnt.e    0.14 \
     Cnt.f    0.11 \
+    Cnt.g1   0.09 \
+    Cnt.g2   0.09 \
+    M1.c     0.0 \
     M1.a     0.16 \
     M1.b     0.18 \
     M1.c1    0.05 \
     M1.d     0.09 \
     V1.a     0.19 \
+    V1.b     0.22 \
     V1.c     0.01 \
     V1.c1    0.05 \
     M2.a     0.20 \
@@ -81,6 +93,7 @@ set ::rules::value [dict create \
     M4.c     0.005 \
     M4.c1    0.05 \
     M4.d     0.144 \
+    LU.b     20.0 \
 ]
 
 # Magic's GDS writer grows pSD by this, merges, and shrinks it back, so it closes narrower gaps
