@@ -9,14 +9,22 @@ proc near {value expected} {
 }
 
 # PITCH AGAINST THE SUMS OF THE BITCELL FLOOR PLAN
-test pitch-6t-width {6T width is the hand sum of its column rules} -body {
-    near [dict get [core6t $::sizes] span] 2.18
+test pitch-core-width {the core runs 3.66 um from strip edge to strip edge} -body {
+    near [dict get [build_sram6t] core_span] 3.66
 } -result ok
 
-test pitch-6t-height {6T height is the hand sum of its row rules} -body {
-    near [dict get [core6t $::sizes] height] 2.635
+test pitch-6t-width {6T width adds the tie term and the edge term to the core} -body {
+    near [dict get [build_sram6t] span] 4.41
 } -result ok
 
-test pitch-8t-width {8T width adds the read stack to the 6T width} -body {
-    near [dict get [build_sram8t] span] 3.315
+test pitch-6t-height {6T height is set by the pull-up drain's pSD and Magic's pSD closing} -body {
+    near [dict get [build_sram6t] height] 1.09
+} -result ok
+
+test pitch-8t-width {8T width adds the read strip and the word-line split to the 6T width} -body {
+    near [dict get [build_sram8t] span] 5.44
+} -result ok
+
+test pitch-8t-height {8T height is the 6T height, since two Metal3 tracks and the shared rail need only 1.025 um} -body {
+    near [dict get [build_sram8t] height] 1.09
 } -result ok

@@ -1,6 +1,8 @@
 # Sizes of a legal call; each case overrides one of them
 set pair {-pulldown_width 0.45 -pullup_width 0.15 -length 0.13}
 set device {-width 0.30 -length 0.13}
+set stack {-height 1.09 -tracks {0.22 0.74}}
+set gate {-height 1.09 -track 0.74}
 
 # KIT RULES
 test rules-nokit {a kit with no rules file stops with a clear error} -body {
@@ -36,10 +38,14 @@ test xpair-not-number {pull-up width that is not a number} -body {
     refused xpair {*}$::pair -pullup_width wide
 } -result {{xpair: pullup_width 'wide' is not a number in um (Act.a)} painted 0}
 
-test xpair-span-below {span just below the least that keeps Act.b between the storage nodes} -body {
-    set least [dict get [xpair {*}$::pair -dry 1] span_min]
-    refused xpair {*}$::pair -span [expr {$least - 0.005}]
-} -result {{xpair: span 1.865 um is below 1.87 um (Act.b)} painted 0}
+test xpair-height-below {cell height just below the least that keeps the pull-up pSD clear of Magic's closing} -body {
+    set least [dict get [xpair {*}$::pair -dry 1] height_min]
+    refused xpair {*}$::pair -height [expr {$least - 0.01}]
+} -result {{xpair: height 1.08 um is below 1.09 um (Cnt.f, pSD.c)} painted 0}
+
+test xpair-height-centring {a cell height whose middle is off the grid cannot centre the storage contacts} -body {
+    refused xpair {*}$::pair -height 1.095
+} -result {{xpair: height 1.095 um is off the 10 nm grid that centring on a contact needs (grid)} painted 0}
 
 test xpair-origin-off-grid {origin off the grid} -body {
     refused xpair {*}$::pair -origin {0.001 0}
@@ -54,7 +60,7 @@ test xpair-required {a size left out} -body {
 } -result {{xpair: option -pullup_width is required} painted 0}
 
 test readstack-required {a read width left out} -body {
-    refused readstack -length 0.13
+    refused readstack -length 0.13 {*}$::stack
 } -result {{readstack: option -width is required} painted 0}
 
 test xpair-option {unknown option} -body {
@@ -63,29 +69,37 @@ test xpair-option {unknown option} -body {
 
 # ACCESS
 test access-width-below {access width just below Act.a} -body {
-    refused access {*}$::device -width 0.145
+    refused access {*}$::device {*}$::gate -width 0.145
 } -result {{access: width 0.145 um is below 0.15 um (Act.a)} painted 0}
 
-test access-width-at {access width at Act.a draws} -body {
-    drawn access {*}$::device -width 0.15
+test access-width-at {access width at Act.a draws, at a height that leaves its dogbone room} -body {
+    drawn access {*}$::device -height 1.2 -track 0.82 -width 0.15
 } -result 1
 
 test access-length-below {access length just below Gat.a} -body {
-    refused access {*}$::device -length 0.125
+    refused access {*}$::device {*}$::gate -length 0.125
 } -result {{access: length 0.125 um is below 0.13 um (Gat.a)} painted 0}
 
 test access-off-grid {access width off the grid} -body {
-    refused access {*}$::device -width 0.302
+    refused access {*}$::device {*}$::gate -width 0.302
 } -result {{access: width 0.302 um is off the 5 nm grid (grid)} painted 0}
 
 test access-not-number {access length that is not a number} -body {
-    refused access {*}$::device -length {}
+    refused access {*}$::device {*}$::gate -length {}
 } -result {{access: length '' is not a number in um (Gat.a)} painted 0}
 
-test access-reach-below {drain side just shorter than Act.c} -body {
-    set least [dict get [access {*}$::device -dry 1] reach_min]
-    refused access {*}$::device -reach [expr {$least - 0.005}]
-} -result {{access: reach 0.545 um is below 0.55 um (Act.c)} painted 0}
+test access-reach-below {word-line contact just closer to the strip than Cnt.e allows} -body {
+    set least [dict get [access {*}$::device {*}$::gate -dry 1] reach_min]
+    refused access {*}$::device {*}$::gate -reach [expr {$least - 0.005}]
+} -result {{access: reach 0.215 um is below 0.22 um (Cnt.e)} painted 0}
+
+test access-track-low {gate track just below the least that keeps Cnt.f from the storage contact} -body {
+    refused access {*}$::device {*}$::gate -track 0.73
+} -result {{access: track 0.73 um is below 0.735 um, too close to the storage contact (Cnt.f)} painted 0}
+
+test access-track-high {gate track just above the most that keeps Cnt.f from the bitline contact} -body {
+    refused access {*}$::device {*}$::gate -track 0.775
+} -result {{access: track 0.775 um is above 0.77 um, too close to the bitline contact (Cnt.f)} painted 0}
 
 # TAPSTRAP
 test tapstrap-length-below {strap just shorter than its Activ and pSD areas allow} -body {
@@ -113,39 +127,46 @@ test tapstrap-not-number {strap length that is not a number} -body {
     refused tapstrap -length 1um
 } -result {{tapstrap: length '1um' is not a number in um (Act.d, pSD.k)} painted 0}
 
+test tapstrap-orientation {a strap turned to an orientation that is not one of Magic's} -body {
+    refused tapstrap -kind well -orient E
+} -result {{tapstrap: orientation 'E' is not one of N S FN FS R90 R270} painted 0}
+
 test tapstrap-kind {unknown tie kind} -body {
     refused tapstrap -kind deep
 } -result {{tapstrap: kind 'deep' is not substrate or well} painted 0}
 
 # READSTACK
 test readstack-width-below {read width just below Act.a} -body {
-    refused readstack {*}$::device -width 0.145
+    refused readstack {*}$::device {*}$::stack -width 0.145
 } -result {{readstack: width 0.145 um is below 0.15 um (Act.a)} painted 0}
 
 test readstack-width-at {read width at Act.a draws} -body {
-    drawn readstack {*}$::device -width 0.15
+    drawn readstack {*}$::device {*}$::stack -width 0.15
 } -result 1
 
 test readstack-length-below {read length just below Gat.a} -body {
-    refused readstack {*}$::device -length 0.125
+    refused readstack {*}$::device {*}$::stack -length 0.125
 } -result {{readstack: length 0.125 um is below 0.13 um (Gat.a)} painted 0}
 
 test readstack-off-grid {read width off the grid} -body {
-    refused readstack {*}$::device -width 0.3001
+    refused readstack {*}$::device {*}$::stack -width 0.3001
 } -result {{readstack: width 0.3001 um is off the 5 nm grid (grid)} painted 0}
 
 test readstack-not-number {read length that is not a number} -body {
-    refused readstack {*}$::device -length short
+    refused readstack {*}$::device {*}$::stack -length short
 } -result {{readstack: length 'short' is not a number in um (Gat.a)} painted 0}
 
-test readstack-rise-below {storage gate contact just low enough to break Gat.b} -body {
-    set least [dict get [readstack {*}$::device -dry 1] rise_min]
-    refused readstack {*}$::device -rise [expr {$least - 0.005}]
-} -result {{readstack: rise 0.995 um is below 1 um (Gat.b)} painted 0}
+test readstack-tracks-shape {one track given where the stack needs the lower and the upper} -body {
+    refused readstack {*}$::device -height 1.09 -tracks 0.22
+} -result {{readstack: tracks '0.22' is not {lower upper}, the y of each gate's lower edge (tracks)} painted 0}
 
-test readstack-drop-negative {bitline contact above the row} -body {
-    refused readstack {*}$::device -drop -0.1
-} -result {{readstack: drop -0.1 um is below 0 um (grid)} painted 0}
+test readstack-tracks-close {upper gate closer than Gat.b to the lower gate} -body {
+    refused readstack {*}$::device -height 1.09 -tracks {0.22 0.525}
+} -result {{readstack: upper track 0.525 um is less than Gat.b above the lower gate (Gat.b)} painted 0}
+
+test readstack-edge-below {read word-line contact on the cell edge just closer to the strip than Cnt.e allows} -body {
+    refused readstack {*}$::device {*}$::stack -edge 0.215
+} -result {{readstack: edge 0.215 um is below 0.22 um (Cnt.e)} painted 0}
 
 # CENTRING GRID
 test xpair-length-centring {a gate length on the 5 nm grid but not on 10 nm cannot be centred} -body {
@@ -153,7 +174,7 @@ test xpair-length-centring {a gate length on the 5 nm grid but not on 10 nm cann
 } -result {{xpair: length 0.135 um is off the 10 nm grid that centring on a contact needs (grid)} painted 0}
 
 test access-width-centring {an access width that cannot be centred on its bitline contact} -body {
-    refused access {*}$::device -width 0.305
+    refused access {*}$::device {*}$::gate -width 0.305
 } -result {{access: width 0.305 um is off the 10 nm grid that centring on a contact needs (grid)} painted 0}
 
 test tapstrap-width-centring {a strap width that cannot be centred on its contact} -body {
@@ -163,13 +184,3 @@ test tapstrap-width-centring {a strap width that cannot be centred on its contac
 test xpair-pulldown-odd {a pull-down width of an odd number of grid steps draws} -body {
     drawn xpair {*}$::pair -pulldown_width 0.375
 } -result 1
-
-# RAISED BRANCH
-test xpair-branch-raised {a neighbour's least branch height lifts the upper branch to it} -body {
-    set plan [xpair {*}$::pair -branch_min 1.5 -dry 1]
-    list [dict get $plan branch_high] [dict get $plan pullup_bottom]
-} -result {1.5 1.72}
-
-test xpair-branch-negative {a negative least branch height is refused} -body {
-    refused xpair {*}$::pair -branch_min -0.005
-} -result {{xpair: branch_min -0.005 um is below 0 um (grid)} painted 0}

@@ -43,8 +43,8 @@ test guardring-draws {a ring at the least sizes draws, with its contacts 0.34 to
 # TILER
 # A bare 3.3 x 2.6 um cell with no ties of its own and N+ 0.2 um inside its edges
 dict set ::tiles bare [dict create width 3.3 height 2.6 bbox {0 0 3.3 2.6} nplus {0.2 0.2 3.1 2.4} \
-    tie_reach "" tie_clearance 0.3 rails {VDD {metal1 top} VSS {metal3 bottom}} \
-    straps {VDD 2.3 VSS 1.0} lines {BL {metal2 vertical 0.6 0.1} WL {metal3 horizontal 0.4 0.1}} \
+    tie_reach "" tie_clearance 0.3 rails {VSS {metal3 bottom}} columns {VDD {metal2 2.3}} \
+    straps {VSS 1.0} lines {BL {metal2 vertical 0.6 0.1} WL {metal3 horizontal 0.4 0.1}} \
     nodes {Q {metal1 0.9 1.1}}]
 
 proc tie_rows {rows columns} {
@@ -69,6 +69,11 @@ test tiler-cell-unknown {a cell that no builder has described stops} -body {
 
 # Hand counts, with the ring's Activ 0.33 um outside the array and a tie row reaching 20 - 0.3 um
 # either way. The bottom ring covers N+ up to 19.67 um and a tie row goes in at a multiple of 5.2 um.
+test tiler-column-layer {a supply line on Metal1 cannot land on the Metal3 bus} -body {
+    dict set ::tiles bare_metal1 [dict replace [dict get $::tiles bare] columns {VDD {metal1 2.3}}]
+    refused tiler -cell bare_metal1 -rows 2 -columns 2 -dry 1
+} -result {{tiler: supply line VDD runs on metal1, but the bus takes a Metal2 line through Via2 (columns)} painted 0}
+
 test tiler-ties-small {8 x 8: every N+ point lies within 20 um of a side ring} -body {
     tie_rows 8 8
 } -result 0

@@ -16,6 +16,11 @@ proc tiler {args} {
         set $count $value
     }
     set tile [dict get $::tiles $name]
+    dict for {supply spec} [dict get $tile columns] {
+        if {[llength $spec] != 2 || [lindex $spec 0] ne "metal2"} {
+            error "tiler: supply line $supply runs on [lindex $spec 0], but the bus takes a Metal2 line through Via2 (columns)"
+        }
+    }
     set w [dict get $tile width]
     set h [dict get $tile height]
     set strap [draw::size tiler strap_width [dict get $o strap_width] M4.a]
@@ -152,8 +157,8 @@ proc tiler {args} {
         lassign $spec layer x y
         for {set row 0} {$row < $rows} {incr row} {
             for {set column 0} {$column < $columns} {incr column} {
-                dict set nodes ${node}_row${row}_column$column [list $layer [apply $at_x $w $column $x] \
-                    [expr {[apply $at_y $h $row $y] + [lindex $shifts $row]}]]
+                dict set nodes ${node}_row${row}_column$column [list $layer [draw::snap [apply $at_x $w $column $x]] \
+                    [draw::snap [expr {[apply $at_y $h $row $y] + [lindex $shifts $row]}]]]
             }
         }
     }
