@@ -69,7 +69,7 @@ build/benches/pattern_8x8.spice: build/generated/pattern_8x8.ok xschem/array8x8.
 
 # GENERATED VIEWS
 # A fresh run of a script must reproduce the committed views
-build/generated/array8x8.ok: xschem/array8x8.tcl xschem/array8x8.sch xschem/array8x8.sym
+build/generated/array8x8.ok: xschem/array8x8.tcl xschem/sram8t_pins.tcl xschem/array8x8.sch xschem/array8x8.sym
 	@mkdir -p build/generated
 	tclsh $< build/generated/array8x8.sch build/generated/array8x8.sym
 	@for view in sch sym; do \
@@ -78,7 +78,7 @@ build/generated/array8x8.ok: xschem/array8x8.tcl xschem/array8x8.sch xschem/arra
 	done
 	@touch $@
 
-build/generated/rbl_8t.ok: xschem/tb/rbl_8t.tcl xschem/tb/rbl_8t.sch
+build/generated/rbl_8t.ok: xschem/tb/rbl_8t.tcl xschem/sram8t_pins.tcl xschem/tb/rbl_8t.sch
 	@mkdir -p build/generated
 	tclsh $< build/generated/rbl_8t.sch
 	@diff xschem/tb/rbl_8t.sch build/generated/rbl_8t.sch > build/generated/rbl_8t.sch.diff || \

@@ -34,17 +34,12 @@ foreach signal {BL BLB RBL} {
 set ports [concat $left_ports $right_ports VDD VSS]
 
 # SCHEMATIC
-# Pin offsets of sram8t.sym, with the rotation and flip that keep each label outside the cell
-set bitcell_pins {
-    BL  -80 -60 0 0
-    WL  -80 -20 0 0
-    RWL -80  20 0 0
-    Q   -80  60 0 0
-    BLB  80 -60 0 1
-    RBL  80 -20 0 1
-    QB   80  20 0 1
-    VDD   0 -100 1 0
-    VSS   0  100 3 0
+# Labels turned and flipped so that each stays outside the cell
+source [file join $here sram8t_pins.tcl]
+set label_turns {BL {0 0} WL {0 0} RWL {0 0} Q {0 0} BLB {0 1} RBL {0 1} QB {0 1} VDD {1 0} VSS {3 0}}
+set bitcell_pins {}
+foreach {pin dx dy} $sram8t_pins {
+    lappend bitcell_pins $pin $dx $dy {*}[dict get $label_turns $pin]
 }
 set column_pitch 600
 set row_pitch 360

@@ -20,16 +20,16 @@ set version "v {xschem version=3.4.7 file_version=1.2\n* $notice\n}"
 # The value that the selected cell of each column stores, and the other cells store its complement
 set columns {discharge 0 droop 1}
 
-# Pin offsets of sram8t.sym, with the rotation and flip that keep each label outside the cell
-set bitcell_pins {
-    BL  -80 -60 0 0
-    WL  -80 -20 0 0
-    RWL -80  20 0 0
-    Q   -80  60 0 0
-    BLB  80 -60 0 1
-    RBL  80 -20 0 1
-    QB   80  20 0 1
-    VDD   0 -100 3 0
+# Labels turned and flipped so that each stays outside the cell; VSS takes a ground symbol
+source [file join $here .. sram8t_pins.tcl]
+set label_turns {BL {0 0} WL {0 0} RWL {0 0} Q {0 0} BLB {0 1} RBL {0 1} QB {0 1} VDD {3 0}}
+set bitcell_pins {}
+foreach {pin dx dy} $sram8t_pins {
+    if {$pin eq "VSS"} {
+        set ground [list $dx $dy]
+    } else {
+        lappend bitcell_pins $pin $dx $dy {*}[dict get $label_turns $pin]
+    }
 }
 set column_pitch 600
 set row_pitch 240
@@ -88,7 +88,7 @@ foreach {column selected_value} $columns {
                 {name=p$pin_label sig_type=std_logic lab=[dict get $nets $pin]}"
         }
         incr ground_label
-        lappend schematic "C {gnd.sym} $x [expr {$y + 100}] 0 0 {name=l$ground_label lab=GND}"
+        lappend schematic "C {gnd.sym} [expr {$x + [lindex $ground 0]}] [expr {$y + [lindex $ground 1]}] 0 0 {name=l$ground_label lab=GND}"
     }
     incr x $column_pitch
 }
