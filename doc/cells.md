@@ -1,17 +1,17 @@
 # Bitcell floor plan
 
-The 6T and 8T cells share one core, drawn by `core6t` in `magic/cells/core.tcl` from the primitives xpair, access and tapstrap. The 8T adds the readstack primitive on the right of the core. Every size comes from `magic/cells/sizes.tcl`, and `make views` fails when the schematic netlist carries other sizes.
+The 6T and 8T cells share one thin core, drawn by `core6t` in `magic/cells/core.tcl` from the primitives xpair, access and tapstrap. The 8T adds the readstack primitive on the left of the core. Every size comes from `magic/cells/sizes.tcl`, and `make views` fails when the schematic netlist carries other sizes.
 
 ## Ports
 
 | Port | sram6t | sram8t | Metal | Direction of the shape |
 |---|---|---|---|---|
-| BL, BLB | yes | yes | Metal2 | vertical, over the storage-node columns |
-| WL | yes | yes | Metal3 | horizontal, strapped to the word-line poly at the cell centre |
-| RWL | | yes | Metal3 | horizontal |
-| RBL | | yes | Metal2 | vertical, over the read bitline strip |
-| Q, QB | yes | yes | Metal1 | vertical storage-node strips |
-| VDD | yes | yes | Metal1 | rail on the top edge |
+| BL, BLB | yes | yes | Metal2 | vertical, over the left and right NMOS strips |
+| WL | yes | yes | Metal3 | horizontal track, strapped to both access gates |
+| RWL | | yes | Metal3 | horizontal track above WL |
+| RBL | | yes | Metal2 | vertical, over the read strip |
+| Q, QB | yes | yes | Metal1 | storage contacts of the left and right strips |
+| VDD | yes | yes | Metal2 | vertical, over the middle of the NWell column |
 | VSS | yes | yes | Metal3 | rail on the bottom edge |
 
 ## Devices
@@ -26,26 +26,53 @@ The 6T and 8T cells share one core, drawn by `core6t` in `magic/cells/core.tcl` 
 
 ## Core
 
-The cell is mirror-symmetric about its vertical centre line. From the bottom edge up we have:
+The cell is wide and short, and point-symmetric about its centre. The diffusion strips run up the cell and the gates run across it on two tracks. From left to right we have:
 
-- the bitline contacts, centred on the bottom edge and shared with the mirrored row below,
-- the access devices, whose strips rise from those contacts and are gated by one horizontal word-line poly,
-- the pull-down row, with the storage-node contacts Q and QB inside and the VSS source contacts on the two vertical edges,
-- the cross-coupling, where each gate line branches sideways to a poly contact on the opposite storage-node strip, one branch above the other,
-- the pull-up row, with its VDD source contacts on the vertical edges,
-- the VDD rail and the NWell ties on the top edge.
+- the left NMOS strip, with VSS on the bottom edge, the pull-down MPDL on the lower track, Q at mid-height, the access device MAXL on the upper track and BL on the top edge,
+- the NWell column with both pull-ups, shared by every row of an array,
+- the right NMOS strip, the half turn of the left one, with BLB on the bottom edge and VSS on the top edge.
 
-The upper cross-coupling branch sits at least as high as the read stack needs for its storage-gate contact, in the 6T as well, so both cells are built from one core. At the starting sizes the rules of the core set it higher anyway.
+The lower track carries the gate of the left inverter (QB) and the right access gate, and the upper track carries the gate of the right inverter (Q) and the left access gate. xpair draws the left inverter with its gate, its Q bar on Metal1 and the contact of the opposite gate, and then draws the same half turned about the cell centre. The two gate contacts sit side by side in the middle of the NWell column, each at Cnt.e from the pull-up drain beside it and Gat.b from each other. Each pull-up is 0.15 um wide, narrower than a contacted diffusion, so it is a dogbone, and its contact regions keep Gat.d from the gates. The pull-down keeps its full width Act.c past its gate before the strip narrows to the access width.
 
-The pull-up devices are 0.15 um wide, narrower than a contacted diffusion, so they are dogbones. Their contact regions keep Gat.d from the gate lines, which sets the contact to gate spacing of both rows to 0.14 um instead of the 0.11 um of Cnt.f.
+Every contact on a row edge is drawn whole in both mirrored rows, so an array pays half of it.
 
-The supply contacts on the vertical edges, the corner ties and the bottom-edge bitline contacts are drawn whole in every cell. In an array the mirrored neighbour draws the same shape in the same place, so each costs half a cell or a quarter at a corner.
+## Track plan
 
-## Departures from the track plan
+Point symmetry puts a bitline, a VSS and a VDD contact on each row edge, so no supply can run as a Metal1 rail along an edge. The thin cell therefore has its own track plan.
 
-- **VSS on Metal3.** The bottom edge carries the bitline pads, so it takes no Metal1 rail. VSS runs on a Metal3 rail along that edge instead, fed by a via stack on each corner substrate tie. The word line runs on Metal3 above it at M3.b.
-- **Corner ties.** The substrate ties sit on the two bottom corners and the NWell ties on the two top corners, each shared by the four cells that meet there. A tie butted against the VSS source contacts was not possible, because pSD.j keeps pSD 0.30 um from every NFET gate and the pull-down gates sit 0.22 um from those contacts. The substrate tie rises along the cell edge to meet pSD.k, and it is as wide as pSD.j from the word-line gates allows.
-- **Read port on the pull-down row.** The read stack continues the pull-down row to the right of the right VSS contact, which is its source. Its drain turns down into a strip that ends in the RBL contact on the bottom edge, shared with the row below like the bitline contacts. A Metal1 jumper at the level of the upper cross-coupling branch carries QB to the lower read gate.
+| Net | Layer | Shape |
+|---|---|---|
+| BL, BLB, RBL | Metal2 | vertical lines |
+| VDD | Metal2 | vertical line over the middle of the NWell column, with a Metal1 strip on each edge to the pull-up contacts |
+| VSS | Metal3 | rail on the bottom edge, shared with the mirrored row |
+| WL, RWL | Metal3 | horizontal tracks above the rail, strapped to the poly through Via1 and Via2 |
+| VSS straps | Metal4 | vertical, over the array |
+
+VSS of the left strip reaches the rail with a Via1 and Via2 stack beside BL. VSS of the right strip is on the top edge, so it comes down a Metal2 line beside BLB to the rail of the bottom edge. The substrate tie joins the left VSS on a Metal1 strip along the bottom edge. A lone cell therefore has one VDD net and one VSS net.
+
+We put VSS on Metal3 and not on Metal4 inside the cell. A Via3 stack from a VSS contact needs a Metal3 landing, and Metal3 is taken across the cell by WL and RWL, so the landing costs a Metal3 row either way. The row costs least when it sits on the edge that the mirrored rows share, and then it may as well be the rail itself. The straps stay on Metal4 and no Metal5 is needed.
+
+| VSS choice | Metal3 sum (um) | Cell height (um) |
+|---|---|---|
+| rail on the shared bottom edge (built) | 0.10 + 2 x (0.21 + 0.20) + 0.105 = 1.025 | 1.09, set by the pSD sum |
+| third Metal3 track inside the cell | 3 x (M3.a + M3.b) = 1.23 | 1.23 |
+| Metal4 inside the cell, Metal3 landings on both edges | 2 x 0.5 x 0.41 + 2 x 0.41 = 1.23 | 1.23 |
+| Metal4 inside the cell, both landings on the bottom edge | 1.025 | 1.09, plus Via3, Via4 and Metal5 straps |
+
+## Word-line contacts
+
+Each access gate is a short poly stub with its own contact, strapped to WL on Metal3.
+
+- In sram6t the two contacts sit on the left and right cell edges, shared with the mirrored neighbour.
+- In sram8t the left contact sits in the gap between the read strip and the left strip, where the upper track is split between WL and RWL. The RWL contact sits on the read-side edge and the right WL contact on the right edge, both shared with the neighbour.
+- A contact cannot sit in the gap between an NMOS strip and the NWell column, because the Q and QB bars cross that gap on Metal1 at mid-height.
+
+## Ties
+
+- The substrate tie of sram8t sits on the bottom corner of the read-side edge, shared by the four cells that meet there. The read strip keeps the tie term of 0.48 um from that edge, which is half a tie, its pSD and pSD.j to the read gates.
+- sram6t has its tie site on the bottom corner of its left edge, with the same tie term between the edge and the left strip.
+- The NWell tie sits on the top edge over the drain head of the left pull-up, shared with the mirrored row. Its N+ keeps pSD.d1 from the drain's pSD below and Gat.d from the upper track.
+- Every N+ point of a lone cell lies within 5.2 um of its substrate tie, so the array needs no tie rows.
 
 ## Pitch
 
@@ -53,63 +80,75 @@ The pitch is the abutment box that the builders set. The tests in `tests/cells.t
 
 | Cell | Width (um) | Height (um) | Pitch area (um2) |
 |---|---|---|---|
-| sram6t | 2.18 | 2.635 | 5.74 |
-| sram8t | 3.315 | 2.635 | 8.74 |
+| sram6t | 4.41 | 1.09 | 4.81 |
+| sram8t | 5.44 | 1.09 | 5.93 |
 
-The 6T width is twice the run from the supply contact centre to the cell centre. That is half a contact (0.08), the dogbone clearance Cnt.c plus Gat.d (0.14), a gate length (0.13), Gat.b from the gate line to the storage-node poly pad (0.18), half a pad (0.15), then half a bitline (0.10), M2.b (0.21) and half the word-line via landing (0.10).
-
-The height is the sum of these rows.
+The height is the sum of these rows, measured from the bottom edge.
 
 | Part | um | Rules |
 |---|---|---|
-| bitline contact to word-line gate, and the gate | 0.32 | Cnt.a, Cnt.f, Gat.a |
-| word-line poly to the pull-down gate end, and the end cap | 0.36 | Gat.b, Gat.c |
-| pull-down row | 0.45 | device width |
-| cross-coupling gap | 0.835 | Cnt.e, Cnt.a, Gat.b, Cnt.d |
-| pull-up contact row | 0.30 | Cnt.a, Cnt.c |
-| pull-up diffusion to the top edge | 0.37 | pSD.c, Magic's pSD closing |
+| edge contact centre to the lower gate, through the pull-up dogbone | 0.22 | Cnt.a, Cnt.c, Gat.d |
+| lower gate | 0.13 | Gat.a |
+| gate to the pull-up drain region | 0.07 | Gat.d |
+| pull-up drain region | 0.30 | Cnt.a, Cnt.c |
+| pSD enclosure of the drain region | 0.18 | pSD.c |
+| half of Magic's pSD closing and one grid step | 0.19 | Magic's GDS writer |
 
-The last row was 0.36 um (pSD.c, pSD.d1 and half a tie) until the array was tiled. Magic's GDS writer grows pSD by 0.185 um, merges and shrinks it back, so it closes any pSD gap narrower than 0.37 um across cells. The pull-up pSD of two mirrored rows was 0.36 um apart, and the closed gap around the well ties left pSD slivers (pSD.a, pSD.l). The pull-up pSD now ends 0.19 um below the top edge, which costs 10 nm of height.
+Magic's GDS writer grows pSD by 0.185 um, merges and shrinks it back, so the pSD of two mirrored drain heads must lie more than 0.37 um apart, or the closed gap covers the NWell tie between them. The other sums come out lower. The storage contact between the tracks needs 1.08 um (Cnt.f), the Metal1 of the upper gate contact below the edge strip 1.045 um (M1.b) and the Metal3 of the 8T 1.025 um (M3.b).
 
-The 8T adds 1.135 um to the width. That is the lower read gate at the dogbone clearance from the source contact (0.285 to its centre, 0.35 to its far edge), Gat.b to the upper gate (0.18), the upper gate (0.13), Gat.d from its end cap to the read bitline strip (0.07), the strip (0.30) and half of Act.b to the mirrored neighbour (0.105).
+The width of the core is 3.66 um from the outer edge of one NMOS strip to that of the other.
 
-## Drawn area
+| Part | um | Rules |
+|---|---|---|
+| pull-down strip | 0.45 | device width |
+| NMOS to PMOS | 0.62 | NW.d, NW.c |
+| half a pull-up contact region | 0.15 | Cnt.a, Cnt.c |
+| pull-up region to the gate contact centre | 0.22 | Cnt.e, Cnt.a |
+| gate contact centre to the other one | 0.48 | Cnt.d, Gat.b |
+| the half turn of the first four rows | 1.44 | |
 
-The sign-off measures `CELL.area_um2` on the bounding box of the lone cell, which holds the shared shapes whole and the NWell that encloses them. The figures below come from `signoff run signoff/sram.toml` on the layouts of commit 3ba3065.
+sram6t adds the tie term on the left (0.48) and the edge term on the right (0.27). The edge term keeps Gat.b between the end caps of the Q gate and its mirror in the neighbouring cell (0.18 + 0.09), which is more than the word-line contact on the edge needs (0.22). sram8t adds, from its read-side edge, the tie term (0.48), the read strip (0.30) and the word-line split (0.73), which is the read gate's end cap, Gat.b, the word-line contact pad and Cnt.e to the left strip.
 
-| Cell | Bounding box (um) | sign-off area (um2) | area_8t limit |
-|---|---|---|---|
-| sram6t | 3.10 by 3.24 | 10.044 | |
-| sram8t | 3.775 by 3.24 | 12.231 | at most 8 (stretch) |
-| array8x8 | 28.76 by 22.83 | 656.59 | |
+## Area attempts
 
-The stretch row area_8t is missed. Beyond the pitch, the box grows by NW.c plus half a contact region on the left (0.46), by NW.e plus half a tie on the top (0.39) and by the bitline pad on the bottom (0.215). That pad is as tall as M1.d needs for a pad 0.21 um wide. Our goal of 6 um2 for the 8T would need a different floor plan, and that work has not started.
+The sign-off measures `CELL.area_um2` on the bounding box of the lone cell. That box holds the shared edge shapes whole and the NWell that encloses the shared VDD contacts by NW.c on both edges, which adds 0.92 um to the height. The figures below come from `signoff run signoff/sram.toml --only drc,lvs,pex` on the layouts of commit e33cd67, except the tall row, which comes from commit 3ba3065, and the sums of the choices not built.
+
+| Attempt | Pitch (um) | Pitch area (um2) | Box (um) | Box area (um2) | Height set by | Width set by |
+|---|---|---|---|---|---|---|
+| sram8t, tall plan | 3.315 by 2.635 | 8.74 | 3.775 by 3.24 | 12.23 | cross-coupling gap, Gat.b | read stack beside the core, Gat.b and Gat.d |
+| sram8t, thin, VSS on the shared Metal3 rail (built) | 5.44 by 1.09 | 5.93 | 5.77 by 2.01 | 11.60 | pSD.c and Magic's pSD closing | NW.c and NW.d, Cnt.e and Gat.b in the well column, word-line split, pSD.j, Gat.b at the end caps |
+| sram8t, thin, VSS on a third Metal3 track (sum) | 5.44 by 1.23 | 6.69 | 5.77 by 2.15 | 12.41 | M3.a and M3.b | as built |
+| sram8t, thin, VSS on Metal4 inside the cell (sum) | 5.44 by 1.09 | 5.93 | 5.77 by 2.01 | 11.60 | pSD.c, or M3.b at 1.23 um when the landings sit on both edges | as built |
+| sram6t, thin (built) | 4.41 by 1.09 | 4.81 | 4.74 by 2.01 | 9.53 | pSD.c and Magic's pSD closing | as the 8T core, with the tie term and the edge term |
+
+The stretch row area_8t is still missed. The box of the thin 8T is 11.60 um2 against 8 um2, because the NWell's NW.c on both edges (0.92 um) is larger than the cell height itself, and the box carries the tie's pSD and the shared word-line pad on its two sides (0.33 um). The memory marker layer relaxes NW.c, Cnt.c and the end caps, and we do not use it. The pitch is 68% of the tall one, and the array gains that.
 
 # Array floor plan
 
-array8x8 is 8 rows by 8 columns of sram8t, placed by the tiler primitive from `magic/cells/array8x8.tcl`. The top cell holds the 64 instances, the Metal4 straps, the port shapes and one instance of `array8x8_ring`, the cell that holds the guard ring. The ring has a cell of its own because its contacts cut its Activ and Metal1 into many tiles, which would take the top cell's file past 50 KB.
+array8x8 is 8 rows by 8 columns of sram8t, placed by the tiler primitive from `magic/cells/array8x8.tcl`. The top cell holds the 64 instances, the Metal4 straps, the Metal3 VDD buses, the port shapes and one instance of `array8x8_ring`, the cell that holds the guard ring.
 
 ## Tiling
 
-Columns alternate between the drawn cell and its mirror about x. Even columns are drawn as the cell, so the core edges with the supply contacts and corner ties meet at x = 0, 2, 4, 6 and 8 times the cell width. The read stacks of the odd and even columns meet back to back at the odd multiples. Rows alternate the same way about y. The VDD rails lie on the odd multiples of the cell height, each shared by a row pair, and the VSS rails and bitline contacts on the even multiples, from the bottom edge to the top edge of the array.
+Columns alternate between the drawn cell and its mirror about x, so the read-side edges with the substrate ties meet at x = 0, 2, 4 and 6 times the cell width and the right edges with the shared word-line contacts at the odd multiples. Rows alternate the same way about y. The VSS rails lie on the even multiples of the cell height, each shared by a row pair, and the edges with BL, RBL and the NWell ties on the odd multiples.
 
 | Quantity | Value |
 |---|---|
-| cell pitch | 3.315 by 2.635 um |
-| tiled block | 26.52 by 21.08 um |
-| VDD rails, Metal1 | 4 |
+| cell pitch | 5.44 by 1.09 um |
+| tiled block | 43.52 by 8.72 um |
 | VSS rails, Metal3 | 5 |
+| VDD lines, Metal2 | 8 |
+| VDD buses, Metal3 | 2 |
 | tie rows | none |
 
-The tiler adds a tie row at a shared VSS edge wherever a point of N+ Activ would otherwise lie more than 20 um from a substrate tie. It counts the guard ring as a tie. sram8t carries its own corner ties, and every N+ point of the cell lies within one cell diagonal (4.2 um) of the corner tie at its origin, so the count for array8x8 is 0. The tiler's tests compare its count with hand counts for a cell without ties.
+The NWell columns run unbroken through all rows. The tiler's tie-row count for array8x8 is 0, since every N+ point lies within one cell diagonal (5.6 um) of a corner tie.
 
-## Supply straps
+## Supplies
 
-Each column carries two vertical Metal4 straps, 0.30 um wide. In the drawn cell the VSS strap runs over the cell centre at x = 1.09 um, between BL and BLB, and the VDD strap at x = 2.28 um, between BLB and RBL. Mirrored columns mirror the positions.
+The tiler reads the rail model of the cell from its tile entry, with VSS on horizontal rails and VDD on one vertical line per column.
 
-- A VDD strap lands on each VDD rail with a stack of Via1, Via2 and Via3 and Metal2 and Metal3 landings that run along the strap.
-- A VSS strap lands on each VSS rail with a Via3, and on the guard ring's Metal1 at the bottom and top sides with a full stack whose landings run along the ring.
-- The VDD and VSS pins are labelled on the straps of column 0. The rails and straps make one VDD net and one VSS net.
+- Each column carries one vertical Metal4 VSS strap, 0.30 um wide, over the Metal2 line that brings the right strip's VSS down. It lands on each VSS rail with a Via3 and on the guard ring's Metal1 at the bottom and top with a full stack whose landings run along the ring.
+- Each column's VDD line runs on Metal2 across the ring to a Metal3 bus below and above it, clear of the landings of the VSS stacks. The buses join the eight lines.
+- VSS is labelled on the strap of column 0 and VDD on the lower bus. The rails, straps, lines and buses make one VDD net and one VSS net.
 
 ## Guard ring
 
@@ -123,14 +162,13 @@ All ports are labelled in the top cell, on a copy of their line over the first c
 |---|---|---|
 | WL0..7, RWL0..7 | Metal3 | horizontal, one per row |
 | BL0..7, BLB0..7, RBL0..7 | Metal2 | vertical, one per column |
-| VDD, VSS | Metal4 | vertical straps |
+| VDD | Metal3 | lower bus |
+| VSS | Metal4 | strap of column 0 |
 
-The Q and QB nets of the instances are internal. Row r holds WLr and RWLr, and column c holds BLc, BLBc and RBLc, in the order of the schematic that `xschem/array8x8.tcl` generates.
+The Q and QB nets of the instances are internal. The 64 Q nets carry plain labels in the top cell under the schematic's names, at the points that the tiler returns from the tile's `nodes` entry. Row r holds WLr and RWLr, and column c holds BLc, BLBc and RBLc, in the order of the schematic that `xschem/array8x8.tcl` generates. That script and the generator of the rbl_8t sheet read the pin offsets of `sram8t.sym` from `xschem/sram8t_pins.tcl`.
 
 ## Edges met only in the array
 
-Three clashes showed up only when the cells were tiled, and the bitcell now avoids each of them.
-
-- The pull-up pSD of two mirrored rows was closed across by Magic's GDS writer, as described under Pitch above.
-- The NWell of the lone cell had a notch on its top edge between the two well ties. Two mirrored rows turned the notches into a 0.1 um gap (NW.b). The core's NWell now reaches the top edge across the whole pair.
-- The word-line Metal1 pad reached 0.04 um from the bottom edge, so the pads of two mirrored rows were 0.08 um apart (M1.b). The pad now keeps half of M1.b from the edge.
+- The pSD of two mirrored pull-up drain heads would be closed across by Magic's GDS writer over the NWell tie, which the height sum prevents.
+- The end caps of the Q gates of back-to-back cells meet across the right edge, which the edge term spaces at Gat.b.
+- The word-line and read word-line pads on the column edges are drawn whole by both neighbours and merge, which is right, since both cells of a row share the line.
