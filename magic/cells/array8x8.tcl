@@ -9,7 +9,8 @@ proc build_array8x8 {} {
     load array8x8 -silent
 
     # ARRAY
-    set array [tiler -cell sram8t -rows 8 -columns 8]
+    # Straps of 0.30 um keep the IR drop of a column low without reaching the wide-metal rules
+    set array [tiler -cell sram8t -rows 8 -columns 8 -strap_width 0.30]
 
     # PORTS
     # Each port gets a copy of its line over one cell in the top cell, so the label lies on top-cell paint

@@ -1,5 +1,5 @@
 proc tiler {args} {
-    set o [draw::options tiler {cell required rows required columns required ring {} strap_width 0.30 dry 0} $args]
+    set o [draw::options tiler {cell required rows required columns required ring {} strap_width "" dry 0} $args]
     set name [dict get $o cell]
     if {![info exists ::tiles] || ![dict exists $::tiles $name]} {
         set known [expr {[info exists ::tiles] ? [join [dict keys $::tiles] {, }] : ""}]
@@ -23,7 +23,11 @@ proc tiler {args} {
     }
     set w [dict get $tile width]
     set h [dict get $tile height]
-    set strap [draw::size tiler strap_width [dict get $o strap_width] M4.a]
+    set strap [dict get $o strap_width]
+    if {$strap eq ""} {
+        set strap [rules::get M4.a]
+    }
+    set strap [draw::size tiler strap_width $strap M4.a]
     set dry [dict get $o dry]
     if {!$dry && [lsearch -exact [cellname list allcells] $name] < 0} {
         error "tiler: cell '$name' is described but not drawn"
