@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R13 to R20), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R13 to R20), and those of "Review of the compact floor plan" (R21 to R24), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,26 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - moderate
      - Each variant is drawn into ``build/study/VARIANT/`` and run under the configuration name ``study-VARIANT`` with its own output folder. ``make study-short`` runs after the sign-off and has its own line of 5 minutes on 2 cores in the plan's budget.
      - ``.ci/run`` prints the wall time of ``make study-short`` beside its 300 s budget. The sign-off's folder ``build/signoff/sram/`` is only read by the study, by ``study/agreement.py``.
+   * - R21
+     - Every bitline contact sits on a row edge and both mirrored cells draw it whole, so leaving it out of one instance opens nothing.
+     - serious
+     - ``tests/faults/bitline_open.patch`` cuts the BL access diffusion of the cell at row 3, column 4 20 nm short of its shared contact, which the cell of row 2 still draws.
+     - The bitline_open entry, which must fail spec:pattern. Its run at tt on a patched copy read 2 wrong bits and did not void.
+   * - R22
+     - Point symmetry puts a bitline, a VSS and a VDD contact on each row edge, so no supply fits a Metal1 rail and a lone cell would come out of LVS with VSS in two pieces.
+     - serious
+     - VDD runs on Metal2 over the well column. VSS of the left strip lands on a Metal3 rail on the shared bottom edge, and VSS of the right strip comes down to it on Metal2. ``doc/cells.md`` gives the height sums of this choice and of VSS on Metal4. The tiler joins the rails with Metal4 straps and the VDD lines with Metal3 buses.
+     - The sign-off's LVS of the lone cells (7 and 9 ports, one VDD and one VSS) and of array8x8 (42 ports).
+   * - R23
+     - The read strip left no room for the substrate tie on the read-side edge, the end caps of back-to-back cells broke Gat.b, and sram6t had no tie site.
+     - moderate
+     - A tie term of 0.48 um on the read-side edge and on the tie edge of sram6t, and an edge term of 0.27 um on the other edge, both in the width sums.
+     - The sign-off's DRC of the lone cells and the array, ``checks/latchup.py`` on every layout, and the tie_contact and tie_implant faults.
+   * - R24
+     - The NWell tie over the first pull-up's drain head lies in a pSD gap that Magic's GDS writer closes.
+     - moderate
+     - The height is set so that the drain heads' pSD of mirrored rows lie 0.38 um apart, and the tie is counted in the height sum.
+     - The sign-off's DRC of array8x8, ``checks/latchup.py`` on array8x8 and the well_tie_contact fault.
 
 Faults
 ------
@@ -159,7 +179,7 @@ The faults planted so far are these.
      - retention_8t measures each level before it sets the supplies to it
      - ``make check-retention-grid`` with the word disagree
 
-Without the ring, array8x8 still passes the kit's DRC and the sign-off's LVS, because every bitcell carries its own corner ties and LVS reads a tie as a wire. We ran both on a copy with the guard_ring patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and both passed. Only the ring check sees the missing ring. In the same way sram8t with each of the three tie faults passed DRC and LVS on copies with the patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and the LU.b distance still holds, so only the broken-tie part of the LU.b check fails on them. We add bitline_open with the pattern bench that it tests.
+Without the ring, array8x8 still passes the kit's DRC and the sign-off's LVS, because every bitcell carries its own corner tie and LVS reads a tie as a wire. Only the ring check sees the missing ring. The thin sram8t has a single substrate tie, so with either substrate tie fault the LU.b check finds no working tie and names the broken one, and with the well_tie_contact fault it names the broken NWell tie.
 
 Findings of the butterfly benches
 ---------------------------------
