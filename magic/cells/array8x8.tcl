@@ -9,7 +9,8 @@ proc build_array8x8 {} {
     load array8x8 -silent
 
     # ARRAY
-    set array [tiler -cell sram8t -rows 8 -columns 8]
+    # Straps of 0.30 um keep the IR drop of a column low without reaching the wide-metal rules
+    set array [tiler -cell sram8t -rows 8 -columns 8 -strap_width 0.30]
 
     # PORTS
     # Each port gets a copy of its line over one cell in the top cell, so the label lies on top-cell paint
@@ -28,10 +29,10 @@ proc build_array8x8 {} {
         draw::centred $layer $x $y $square $square
         draw::label $name $layer $x $y 0
     }
-    foreach supply {VDD VSS} {
-        lassign [lindex [dict get $array straps $supply] 0] x y
-        draw::label $supply metal4 $x $y
-    }
+    lassign [lindex [dict get $array straps VSS] 0] x y
+    draw::label VSS metal4 $x $y
+    lassign [dict get $array buses VDD] layer x y
+    draw::label VDD $layer $x $y
 
     lassign [dict get $array bbox] x1 y1 x2 y2
     dict set array span [expr {$x2 - $x1}]

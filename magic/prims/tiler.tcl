@@ -1,5 +1,5 @@
 proc tiler {args} {
-    set o [draw::options tiler {cell required rows required columns required ring {} strap_width 0.30 dry 0} $args]
+    set o [draw::options tiler {cell required rows required columns required ring {} strap_width "" dry 0} $args]
     set name [dict get $o cell]
     if {![info exists ::tiles] || ![dict exists $::tiles $name]} {
         set known [expr {[info exists ::tiles] ? [join [dict keys $::tiles] {, }] : ""}]
@@ -16,9 +16,18 @@ proc tiler {args} {
         set $count $value
     }
     set tile [dict get $::tiles $name]
+    dict for {supply spec} [dict get $tile columns] {
+        if {[llength $spec] != 2 || [lindex $spec 0] ne "metal2"} {
+            error "tiler: supply line $supply runs on [lindex $spec 0], but the bus takes a Metal2 line through Via2 (columns)"
+        }
+    }
     set w [dict get $tile width]
     set h [dict get $tile height]
-    set strap [draw::size tiler strap_width [dict get $o strap_width] M4.a]
+    set strap [dict get $o strap_width]
+    if {$strap eq ""} {
+        set strap [rules::get M4.a]
+    }
+    set strap [draw::size tiler strap_width $strap M4.a]
     set dry [dict get $o dry]
     if {!$dry && [lsearch -exact [cellname list allcells] $name] < 0} {
         error "tiler: cell '$name' is described but not drawn"
@@ -40,7 +49,7 @@ proc tiler {args} {
     # TIE ROWS
     # Side rings and tie rows span the array, so an N+ point is covered when it lies within LU.b
     # across of a side ring or along of a tie row; tie rows go in at the shared edges of row pairs
-    set reach 20.0
+    set reach [rules::get LU.b]
     lassign [dict get $tile nplus] nx1 ny1 nx2 ny2
     set ring_left [expr {$box_x1 - $margin}]
     set ring_right [expr {$box_x2 + $margin}]
@@ -112,6 +121,22 @@ proc tiler {args} {
     set extent [list $box_x1 [tcl::mathfunc::min {*}$ys] $box_x2 [tcl::mathfunc::max {*}$ys]]
     set ring [guardring -box $extent -dry 1 {*}$ring_options]
 
+    # SUPPLY BUSES
+    # A supply that runs up each column on Metal2 crosses the ring and lands on a Metal3 bus below
+    # and above it, clear of the landings of the ring's VSS stacks
+    set m3 [expr {max([rules::get M3.a], [rules::get V2.a] + 2 * [rules::get M3.c]) / 2.0}]
+    set ring_landing [expr {[rules::get V2.a] / 2.0 + [rules::get M3.c]}]
+    set offset [draw::ceil [expr {$ring_landing + [rules::get M3.b] + $m3}]]
+    set via_end [expr {[rules::get V2.a] / 2.0 + [rules::get M2.c1]}]
+    set bus_end [expr {[rules::get V2.a] / 2.0 + [rules::get M3.c1]}]
+    lassign [dict get $ring centre_line] cx1 cy1 cx2 cy2
+    set bus_ys [list [expr {$cy1 - $offset}] [expr {$cy2 + $offset}]]
+    set outer [dict get $ring bbox]
+    if {[dict size [dict get $tile columns]]} {
+        lset outer 1 [expr {min([lindex $outer 1], [lindex $bus_ys 0] - $m3)}]
+        lset outer 3 [expr {max([lindex $outer 3], [lindex $bus_ys 1] + $m3)}]
+    }
+
     # PINS
     set pins [dict create]
     dict for {line spec} [dict get $tile lines] {
@@ -136,12 +161,12 @@ proc tiler {args} {
         lassign $spec layer x y
         for {set row 0} {$row < $rows} {incr row} {
             for {set column 0} {$column < $columns} {incr column} {
-                dict set nodes ${node}_row${row}_column$column [list $layer [apply $at_x $w $column $x] \
-                    [expr {[apply $at_y $h $row $y] + [lindex $shifts $row]}]]
+                dict set nodes ${node}_row${row}_column$column [list $layer [draw::snap [apply $at_x $w $column $x]] \
+                    [draw::snap [expr {[apply $at_y $h $row $y] + [lindex $shifts $row]}]]]
             }
         }
     }
-    set result [dict create bbox [dict get $ring bbox] array $extent width [expr {$columns * $w}] \
+    set result [dict create bbox $outer array $extent width [expr {$columns * $w}] \
         height $height tie_rows [llength $ties] ties $ties ring $ring pins $pins nodes $nodes]
     if {$dry} {
         return $result
@@ -171,7 +196,12 @@ proc tiler {args} {
             -origin [list [expr {$tie_width / 2.0}] $y]
         draw::place {0 0} N
         lappend tie_centres $y
-        dict for {line spec} [dict get $tile lines] {
+        set crossing [dict get $tile lines]
+        dict for {supply spec} [dict get $tile columns] {
+            lassign $spec layer at
+            dict set crossing $supply [list $layer vertical $at [expr {[rules::get M2.a] / 2.0}]]
+        }
+        dict for {line spec} $crossing {
             lassign $spec layer direction at half
             if {$direction eq "vertical"} {
                 for {set column 0} {$column < $columns} {incr column} {
@@ -184,9 +214,9 @@ proc tiler {args} {
     draw::place {0 0} N
 
     # SUPPLY STRAPS
-    # Each column carries one Metal4 strap per supply with a via stack onto every rail of that supply.
-    # VSS straps reach over the ring and land on its Metal1 and on each tie row, with their landings
-    # along the ring so that they stay inside it.
+    # Each column carries one Metal4 strap per railed supply with a via stack onto every rail of
+    # that supply. VSS straps reach over the ring and land on its Metal1 and on each tie row, with
+    # their landings along the ring so that they stay inside it.
     lassign [dict get $ring centre_line] cx1 cy1 cx2 cy2
     set end [expr {[rules::get V3.a] / 2.0 + [rules::get M4.c1]}]
     set straps {}
@@ -220,6 +250,31 @@ proc tiler {args} {
         }
     }
     dict set result straps $straps
+
+    # SUPPLY BUS SHAPES
+    set buses {}
+    dict for {supply spec} [dict get $tile columns] {
+        lassign $spec layer at
+        set half [expr {[rules::get M2.a] / 2.0}]
+        set xs {}
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend xs [apply $at_x $w $column $at]
+        }
+        foreach x $xs {
+            draw::rect $layer [expr {$x - $half}] [expr {[lindex $bus_ys 0] - $via_end}] \
+                [expr {$x + $half}] [expr {[lindex $bus_ys 1] + $via_end}]
+            foreach y $bus_ys {
+                draw::cut via2 $x $y
+            }
+        }
+        set left [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
+        foreach y $bus_ys {
+            draw::rect metal3 [expr {$left - $bus_end}] [expr {$y - $m3}] [expr {$right + $bus_end}] [expr {$y + $m3}]
+        }
+        dict set buses $supply [list metal3 [lindex $xs 0] [lindex $bus_ys 0]]
+    }
+    dict set result buses $buses
 
     # GUARD RING
     # The ring goes in a cell of its own, because its contacts split the paint into many tiles

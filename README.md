@@ -16,7 +16,7 @@ We draw every cell under the kit's ordinary logic rules with no memory marker la
 - `benches/` holds what the decks and the sign-off share. `snm_rotated.inc` measures the static noise margin on the rotated axis, `butterfly_raw.inc` writes the raw butterfly curves, and `snm_square.py` measures the same margin from them as the largest axis-aligned square. `write_trip.inc` finds the word-line voltage at which a written cell flips. `pattern.tcl` describes the write-then-read pattern of the array once, and `pattern_reads.py` reads the pattern bench's strobes and writes the words read. `doc/benches.md` describes the benches and both methods.
 - `views/verilog/` holds the hand-written behavioural Verilog of the three cells, with the cells' ports in their order. The 8T model takes the 6T model as its core and drives RBL only low, and the array's RBL nets are `tri1`, standing for the precharge. `benches/pattern_model.tcl` writes an Icarus Verilog bench of the pattern from `benches/pattern.tcl`, and `checks/model_words.py` compares each word that the model reads with the word that the tt pattern run read.
 
-The primitives are xpair, access, readstack, tapstrap, guardring and tiler. Device sizes are parameters of the primitives, set for every cell in `magic/cells/sizes.tcl`. `make views` fails when a schematic netlist carries other sizes, so the layout and the schematic change together. Each bitcell carries its substrate ties on its bottom corners and its NWell ties on its top corners, drawn by tapstrap at its shortest length and shared by the four cells that meet at a corner, so a lone cell passes the latch-up rules. `doc/cells.md` describes the floor plan of the cells. Everything under `build/` is made and never committed.
+The primitives are xpair, access, readstack, tapstrap, guardring and tiler. Device sizes are parameters of the primitives, set for every cell in `magic/cells/sizes.tcl`. `make views` fails when a schematic netlist carries other sizes, so the layout and the schematic change together. The bitcells are thin and point-symmetric, with the diffusion strips running up the cell and the gates across it on two tracks. Each carries one substrate tie on a bottom corner, shared by the four cells that meet there, and one NWell tie on its top edge, shared with the mirrored row, both drawn by tapstrap at their shortest length, so a lone cell passes the latch-up rules. `doc/cells.md` describes the floor plan of the cells. Everything under `build/` is made and never committed.
 
 ## Cells
 
@@ -26,7 +26,7 @@ The primitives are xpair, access, readstack, tapstrap, guardring and tiler. Devi
 | sram8t | 8 | BL BLB WL RWL RBL Q QB VDD VSS | built |
 | array8x8 | 512 | WL0..7 RWL0..7 BL0..7 BLB0..7 RBL0..7 VDD VSS | built |
 
-Q and QB are labelled ports, so a bench can force a storage node of the extracted cell without breaking the loop. The read stack of sram8t is two series NMOS from RBL to VSS, gated by RWL and QB, so RBL reads Q directly. In array8x8 the Q and QB nets of the instances are internal, and the 64 Q nets carry plain labels in the top cell under the schematic's names, so a bench can set them by `.ic` even on a faulted layout. The tiler mirrors its columns and rows, joins the supply rails with vertical Metal4 straps and wraps the array in a guard ring, and `doc/cells.md` gives its floor plan.
+Q and QB are labelled ports, so a bench can force a storage node of the extracted cell without breaking the loop. The read stack of sram8t is two series NMOS from RBL to VSS, gated by RWL and QB, so RBL reads Q directly. In array8x8 the Q and QB nets of the instances are internal, and the 64 Q nets carry plain labels in the top cell under the schematic's names, so a bench can set them by `.ic` even on a faulted layout. The tiler mirrors its columns and rows, joins the VSS rails with vertical Metal4 straps and the VDD lines of the columns with Metal3 buses beyond the ring, and wraps the array in a guard ring, and `doc/cells.md` gives its floor plan.
 
 ## Tools
 
