@@ -193,7 +193,19 @@ The figures below come from `signoff run signoff/sram.toml` on commit 45f550b, w
 | sf_cold | 0 | 293.9 | 208.2 | 1516 |
 | fs_hot | 0 | 349.0 | 185.6 | 1492 |
 
-The pattern row is met at all five corners, and the supply row of the deck read 1.2 V at each. The smallest read margin is 293.9 mV at sf_cold, on a read of 1. There a slow NMOS and a fast PMOS raise the switching point of the sense inverter to 0.651 V, against 0.619 V at tt, nearer the held-high RBL. Every margin lies above 100 mV. In the same run the fault bitline_open read 2 wrong bits at every corner, the cell of row 3, column 4 in the all-zeros word and in the checkerboard, and its start check passed.
+The pattern row is met at all five corners, and the supply row of the deck read 1.2 V at each.
+
+The same run on the thin cells, `signoff run signoff/sram.toml` on commit e1c03fc with the LEF views rewritten from them, met the row again.
+
+| Corner | errors | read_margin (mV) | read_delay (ps) | Accepted points |
+|---|---|---|---|---|
+| tt | 0 | 617.7 | 173.2 | 1516 |
+| ss_cold | 0 | 612.3 | 169.9 | 1531 |
+| ff_hot | 0 | 611.4 | 96.4 | 1516 |
+| sf_cold | 0 | 646.9 | 165.1 | 1527 |
+| fs_hot | 0 | 588.0 | 170.0 | 1516 |
+
+On the thin array a held-high RBL ends above the supply at the strobe, at 1.297 V or more at tt, as the rising RWL couples into it, so the margin of a read of 1 exceeds the supply less the switching point. On the tall array it had fallen to about 0.94 V. The smallest margins now come from reads of 0. We have not traced the cause of the fall in the tall layout, which is no longer built. The smallest read margin is 293.9 mV at sf_cold, on a read of 1. There a slow NMOS and a fast PMOS raise the switching point of the sense inverter to 0.651 V, against 0.619 V at tt, nearer the held-high RBL. Every margin lies above 100 mV. In the same run the fault bitline_open read 2 wrong bits at every corner, the cell of row 3, column 4 in the all-zeros word and in the checkerboard, and its start check passed.
 
 ### Write, retention, leakage and read-bitline results
 
