@@ -19,13 +19,14 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	$(filter-out $(ARRAY_PRIMITIVES),$(wildcard magic/prims/*.tcl)) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
-.PHONY: all views layouts netlists benches test check-layouts check-retention-grid bench-pattern study study-short mc clean
+.PHONY: all views layouts netlists benches cace-views test check-layouts check-retention-grid check-cace-hold bench-pattern \
+	datasheets study study-short mc clean
 .DELETE_ON_ERROR:
 
 all: views
 
 # The sign-off's post scripts run in the environment, so the views bring it along
-views: layouts netlists benches | $(VENV)/installed
+views: layouts netlists benches cace-views | $(VENV)/installed
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
@@ -66,6 +67,31 @@ build/benches/%.spice: xschem/tb/%.sch xschem/sram6t.sym xschem/sram8t.sym check
 build/benches/rbl_8t.spice: build/generated/rbl_8t.ok
 
 build/benches/pattern_8x8.spice: build/generated/pattern_8x8.ok xschem/array8x8.sym
+
+# CACE VIEWS
+# A template includes its bench's deck less the cells' own definitions and sources the deck's
+# control block, so that the printed figures land in the run folder
+CACE := $(VENV)/bin/cace
+CACE_JOBS ?= 3
+CACE_BENCHES := $(BENCHES:%=build/cace/benches/%.spice) $(BENCHES:%=build/cace/benches/%.control)
+
+cace-views: $(CACE_BENCHES) | $(VENV)/installed
+	$(PYTHON) checks/cace_lint.py cace/templates cace
+
+build/cace/benches/%.spice build/cace/benches/%.control: build/benches/%.spice cace/split_deck.py $(wildcard benches/*.inc)
+	@mkdir -p build/cace/benches
+	python3 cace/split_deck.py $< build/cace/benches/$*.spice build/cace/benches/$*.control $(CELLS)
+
+# EXTRACTED CELLS
+# CACE takes the sign-off's R+C netlist of each cell as its rcx netlist, which must be newer than the
+# layout, or CACE extracts one of its own
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/sram.toml signoff/sram.limits.toml
+	@mkdir -p build/log
+	signoff extract signoff/sram.toml $* --out build/extract/$* > build/log/$*.extract.log 2>&1 || { cat build/log/$*.extract.log; exit 1; }
+
+build/cace/netlist/rcx/%.spice: build/extracted/%.spice build/gds/%.gds
+	@mkdir -p build/cace/netlist/rcx
+	cp $< $@
 
 # GENERATED VIEWS
 # A fresh run of a script must reproduce the committed views
@@ -120,6 +146,48 @@ check-retention-grid: views
 	signoff sim signoff/sram.toml retention_8t --corner tt > build/retention_grid/retention.txt; test $$? -le 1
 	signoff sim signoff/sram.toml hold_8t --corner tt --at vdd=0.45 > build/retention_grid/hold.txt; test $$? -le 1
 	python3 checks/retention_grid.py build/retention_grid/retention.txt build/retention_grid/hold.txt
+
+# CACE AGAINST THE SIGN-OFF
+# The comparison runs off the default corner and supply, so that a token that fell back to tt or
+# 1.2 V shows. CACE exits with 2 when a row misses, and the check then reads the figure all the same.
+CACE_HOLD := build/cace_hold
+CACE_HOLD_CORNER := ff_hot
+CACE_HOLD_VDD := 0.45
+CACE_HOLD_PARAMETER := hold_8t_450mv_cold_hot
+
+check-cace-hold: views build/cace/netlist/rcx/sram8t.spice | $(VENV)/installed
+	@rm -rf $(CACE_HOLD) && mkdir -p $(CACE_HOLD)
+	ROOT=$(CURDIR) $(CACE) cace/sram8t.yaml -s rcx -p $(CACE_HOLD_PARAMETER) --no-progress-bar -j 1 \
+		--run-path $(CACE_HOLD)/runs > $(CACE_HOLD)/cace.log 2>&1; \
+		status=$$?; test $$status -eq 0 -o $$status -eq 2 || { cat $(CACE_HOLD)/cace.log; exit 1; }
+	signoff sim signoff/sram.toml hold_8t --corner $(CACE_HOLD_CORNER) --at vdd=$(CACE_HOLD_VDD) \
+		--out $(CACE_HOLD)/signoff > $(CACE_HOLD)/signoff.txt; test $$? -le 1
+	ROOT=$(CURDIR) $(PYTHON) checks/cace_hold.py --datasheet cace/sram8t.yaml \
+		--parameter "$$(echo $(CACE_HOLD)/runs/RUN_*/parameters/$(CACE_HOLD_PARAMETER))" \
+		--signoff $(CACE_HOLD)/signoff.txt --configuration signoff/sram.toml \
+		--corner $(CACE_HOLD_CORNER) --vdd $(CACE_HOLD_VDD)
+
+# DATASHEETS
+# The sign-off runs its rows on the same tree first, then CACE runs each cell's datasheet on up to
+# CACE_JOBS cores, and cace/datasheet.py writes the datasheet only where both agree. CACE's exit
+# status 2, a missed row, can hide an error of an earlier parameter, so the script reads every
+# status from CACE's summary.
+DATASHEET_SIGNOFF := build/datasheets/signoff
+DATASHEET_COMMAND := make datasheets
+
+.NOTPARALLEL: datasheets
+datasheets: views $(CELLS:%=build/cace/netlist/rcx/%.spice) | $(VENV)/installed
+	@mkdir -p build/datasheets doc/datasheets
+	signoff run signoff/sram.toml --only spec -j $(CACE_JOBS) --out $(DATASHEET_SIGNOFF) \
+		> build/datasheets/signoff.log; status=$$?; tail -n 1 build/datasheets/signoff.log; test $$status -le 1
+	for cell in $(CELLS); do \
+		rm -rf build/cace/runs/$$cell; \
+		ROOT=$(CURDIR) $(CACE) cace/$$cell.yaml -s rcx --no-progress-bar -j $(CACE_JOBS) --parallel-parameters $(CACE_JOBS) \
+			--run-path build/cace/runs/$$cell > build/datasheets/$$cell.cace.log 2>&1; status=$$?; \
+		test $$status -eq 0 -o $$status -eq 2 || { tail -n 40 build/datasheets/$$cell.cace.log; exit 1; }; \
+		ROOT=$(CURDIR) $(PYTHON) cace/datasheet.py --cell $$cell --runs build/cace/runs/$$cell \
+			--signoff $(DATASHEET_SIGNOFF) --out doc/datasheets/$$cell.md --command "$(DATASHEET_COMMAND)" || exit 1; \
+	done
 
 # PATTERN BENCHMARK
 # One run of the pattern deck at ss_cold on one core, with the extraction that signoff sim does
@@ -176,6 +244,7 @@ test: views | $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory check-layouts
 	$(MAKE) --no-print-directory check-retention-grid
+	$(MAKE) --no-print-directory check-cace-hold
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan" and those of "Review of the array, bench and study work" that the built parts answer so far (R13 to R20), each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan", those of "Review of the array, bench and study work" that the built parts answer so far (R13 to R20) and R26 of "Review of the pattern, views and thin-cell work", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - A deck with its own supply or ``.temp`` can measure hold_8t at 1.2 V under the 0.45 V row retention_snm, and a deck with CACE tokens does not parse.
      - serious
      - The testbench takes its supply only from ``{vdd}`` and holds no ``.temp``, ``.lib``, ``.param vdd`` or CACE token, and make fails on a deck that holds one. CACE gets a thin template per bench that includes the built deck. Every deck echoes its supply.
-     - ``checks/deck_lint.py`` runs on every deck in ``make views``. ``tests/test_deck_lint.py`` runs it on the decks of ``tests/cases/decks/``, one clean and one for each of ``.temp``, ``.lib``, ``.param vdd`` alone and in a list, a CACE token, ``option temp`` in the control block and a literal level in a DC, PULSE and PWL source, and each bad deck must fail on its line. Every deck prints ``supply``, and the rows of R14 judge it. The CACE templates are not built yet, and their datasheet step stands on the pending list as ``backlog:view:datasheet``.
+     - ``checks/deck_lint.py`` runs on every deck in ``make views``. ``tests/test_deck_lint.py`` runs it on the decks of ``tests/cases/decks/``, one clean and one for each of ``.temp``, ``.lib``, ``.param vdd`` alone and in a list, a CACE token, ``option temp`` in the control block and a literal level in a DC, PULSE and PWL source, and each bad deck must fail on its line. Every deck prints ``supply``, and the rows of R14 judge it. The CACE templates under ``cace/templates/`` include the built deck less its copy of the cell and set the conditions themselves, and ``checks/cace_lint.py`` in ``make views`` checks them (see R26).
    * - R3
      - Mirrored rows share one Metal1 rail per row pair, so the array splits into four VDD islands, and a rail on the bitline-pad edge is cut.
      - serious
@@ -30,8 +30,8 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
    * - R4
      - Datasheets at every corner put ``make`` at 8 to 10 minutes against its budget and repeat the sign-off's simulations.
      - moderate
-     - CI runs ``make views``, which stops before the datasheets. ``make test`` runs CACE on one bench at tt, and a fault build remakes only the patched cell.
-     - The wall time of each step, which ``.ci/run`` prints. The datasheets and the CACE run at tt are not built yet, so the times do not include them.
+     - CI runs ``make views``, which stops before the datasheets, and ``make datasheets`` runs outside CI. ``make test`` runs CACE on one bench, at ff_hot and 0.45 V as R26 asks, and a fault build remakes only the patched cell.
+     - The wall time of each step, which ``.ci/run`` prints, and the time of ``make datasheets`` in ``doc/benches.md``.
    * - R5
      - A nodeset cannot change between DC sweeps, so the second side of write_8t starts in the state it writes, and leakage_8t has the same trap.
      - moderate
@@ -112,6 +112,11 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - moderate
      - Each variant is drawn into ``build/study/VARIANT/`` and run under the configuration name ``study-VARIANT`` with its own output folder. ``make study-short`` runs after the sign-off and has its own line of 5 minutes on 2 cores in the plan's budget.
      - ``.ci/run`` prints the wall time of ``make study-short`` beside its 300 s budget. The sign-off's folder ``build/signoff/sram/`` is only read by the study, by ``study/agreement.py``.
+   * - R26
+     - A token with a default, such as ``CACE{corner=mos_tt}``, runs every datasheet corner at tt when its condition is misnamed, and CACE, unlike the sign-off, keeps the deck's copy of the schematic cell, which ngspice takes as the first definition. A check at tt sees neither, and a limit with the wrong sense changes no figure.
+     - serious
+     - No template token carries a default, and no default condition holds a value. ``cace/split_deck.py`` takes every library cell's definition out of the deck that a template includes, so the extracted cell is the only one. The CACE comparison runs at ff_hot and 0.45 V, and ``make datasheets`` compares every figure and every verdict with the sign-off's.
+     - ``checks/cace_lint.py`` in ``make views`` and its pytest cases, one for each fault it names. ``make check-cace-hold`` in ``make test``, whose check reads the netlist that CACE ran, and its pytest cases with pairs 0.99 mV and 1.01 mV apart in both orders, a missing and a garbled figure, a second definition of sram8t, a definition outside the extracted netlist and a token left in the netlist. ``cace/datasheet.py`` in ``make datasheets``, whose pytest cases include a limit with the wrong sense and a verdict that differs from the sign-off's.
 
 Faults
 ------

@@ -1,0 +1,108 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/datasheet"
+RUN = "runs/RUN_2026-01-01_00-00-00"
+
+
+@pytest.fixture
+def case(tmp_path):
+    shutil.copytree(CASES, tmp_path / "case")
+    return tmp_path / "case"
+
+
+def datasheet(case):
+    result = subprocess.run([sys.executable, "cace/datasheet.py", "--cell", "sram8t",
+                             "--datasheet", case / "datasheet.yaml", "--configuration", case / "signoff.toml",
+                             "--runs", case / "runs", "--signoff", case / "signoff", "--out", case / "sram8t.md",
+                             "--command", "make datasheets"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout + result.stderr
+
+
+def edit(path, old, new, count=1):
+    text = path.read_text()
+    assert text.count(old) >= count
+    path.write_text(text.replace(old, new, count))
+
+
+def test_agreeing_case_writes_the_datasheet(case):
+    status, output = datasheet(case)
+    assert status == 0, output
+    text = (case / "sram8t.md").read_text()
+    assert "| hold_snm | hold_8t.snm | at least 300 mV | 416.45 mV | ff_hot | met | CACE, ngspice on hold_8t.sch |" in text
+
+
+def test_limit_with_the_wrong_sense_fails(case):
+    edit(case / "datasheet.yaml", "        minimum:\n          value: 0.300\n", "        maximum:\n          value: 0.300\n")
+    status, output = datasheet(case)
+    assert status == 1, output
+    assert "hold_8t_room.snm carries no minimum for the row hold_snm, whose limit is at least 300 mV" in output
+    assert not (case / "sram8t.md").exists()
+
+
+def test_verdict_that_differs_from_the_signoff_fails(case):
+    edit(case / RUN / "summary.md", "Pass", "Fail")
+    status, output = datasheet(case)
+    assert status == 1, output
+    assert "the row hold_snm is missed under CACE and met in the sign-off" in output
+
+
+def test_figure_that_differs_from_the_signoff_fails(case):
+    edit(case / RUN / "parameters/hold_8t_hot/run_0/hold_8t_0.data", "4.1644751246e-01", "4.1644851246e-01")
+    status, output = datasheet(case)
+    assert status == 1, output
+    assert "hold_snm at ff_hot: CACE gives" in output
+
+
+def test_error_status_fails(case):
+    edit(case / RUN / "summary.md", "Pass ✅", "Error ❗")
+    status, output = datasheet(case)
+    assert status == 1, output
+    assert "ends with the status 'Error ❗'" in output
+
+
+def test_missing_signoff_value_fails(case):
+    edit(case / "signoff/spec/values.csv", "hold_snm,ff_hot,0.41644751246,V,layout\n", "")
+    status, output = datasheet(case)
+    assert status == 1, output
+    assert "the sign-off gives no value of hold_snm at ff_hot" in output
+
+
+def test_garbled_signoff_value_fails(case):
+    edit(case / "signoff/spec/values.csv", "0.41644751246", "0.4164x")
+    status, output = datasheet(case)
+    assert status == 1, output
+    assert "holds '0.4164x', not a number" in output
+
+
+def test_run_at_the_wrong_temperature_fails(case):
+    edit(case / RUN / "parameters/hold_8t_hot/run_0/ngspice_stdout.out", "TEMP = 125", "TEMP = 27")
+    status, output = datasheet(case)
+    assert status == 1, output
+    assert "ngspice ran at [27.0] C, not at the condition's 125 C" in output
+
+
+def test_run_at_a_corner_the_row_does_not_name_fails(case):
+    edit(case / RUN / "parameters/hold_8t_hot/run_0/conditions.yaml", "mos_ff", "mos_ss")
+    status, output = datasheet(case)
+    assert status == 1, output
+    assert "which the specification does not name" in output
+
+
+def test_row_missing_from_the_datasheet_fails(case):
+    edit(case / "datasheet.yaml", "display: supply_hold_8t", "display: supply_read_8t", count=2)
+    status, output = datasheet(case)
+    assert status == 1, output
+    assert "carries no entry for the rows supply_hold_8t" in output
+
+
+def test_missing_data_file_fails(case):
+    (case / RUN / "parameters/hold_8t_room/run_0/hold_8t_0.data").unlink()
+    status, output = datasheet(case)
+    assert status == 1, output
+    assert "cannot read" in output

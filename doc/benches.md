@@ -77,6 +77,33 @@ The rising RWL couples into the droop bitline through the upper read device, and
 
 Rows of our own in `signoff/sram.toml` hold each bench's `supply` within 1 mV of the corner's 1.2 V, and hold_8t's within 1 mV of 0.45 V in the retention_snm runs. A deck that runs on a supply of its own fails them.
 
+## CACE templates
+
+CACE 2.13.0 makes the datasheet of each cell from `cace/CELL.yaml`, which carries every row of `signoff/sram.limits.toml` for that cell with its limit, its corners and its other conditions. CACE takes its testbenches only as xschem sheets, so each bench has a thin template under `cace/templates/` that holds no circuit of its own. Its first block loads the section `CACE{corner}` of the kit's cornerMOSlv.lib, sets `.temp CACE{temperature}` and `.param vdd=CACE{vdd}`, and includes the extracted cell and `build/cace/benches/BENCH.spice`. Its second block sets one thread and ten printed digits, as the sign-off's start-up file does, sources `build/cace/benches/BENCH.control` with its output into `run.log`, and calls `cace/figures.py`.
+
+`make views` splits each built deck into those two files with `cace/split_deck.py`. The first is the deck without its control block and without any definition of a library cell, since the deck carries xschem's copy of the schematic and ngspice keeps the first definition that it reads. The second is the control block, as a script that starts with `*ng_script` so that ngspice runs it on the circuit already loaded. The deck's printed lines then land in `run.log` of the run folder as they land in the sign-off's log.
+
+`cace/figures.py` runs the bench's post script, taken from `signoff/sram.toml`, from the project's root with `SIGNOFF_DIR` set to the run folder, as the sign-off does. It then writes the figures that the template names, in that order, into the `.data` file from which CACE reads them. A figure that is missing, garbled or printed twice with different values, or a post script that fails, leaves no `.data` file, and the template ends ngspice with status 1.
+
+- ngspice drops an `option` command from a sourced script. retention_8t tightens gmin and abstol with one, and without it the search read 200 mV at ss_cold under CACE where the sign-off reads 148.4 mV. `cace/split_deck.py` moves an `option` command that comes before the script's first command onto the circuit as a `.option` card, which acts the same there, and refuses one that comes later.
+- The templates load only cornerMOSlv.lib, since every device of the cells and benches is a low-voltage MOS device. The sign-off loads the kit's other libraries as well. We reran the sign-off's deck of the first mismatch sample of read_6t at tt without them, and the SNM was the same to ten digits.
+- `make` copies `build/extracted/CELL.spice` of `signoff extract` into CACE's rcx folder after the layout is built, so `cace -s rcx` simulates the sign-off's netlist and extracts none of its own for the rows.
+
+No template token carries a default, and no default condition of a datasheet holds a value, so a misnamed condition leaves its token in the netlist and the run fails. `checks/cace_lint.py`, which `make views` runs, fails on a defaulted token, on a condition that a parameter leaves out or sets without its template using it, on a default condition with a value, and on a parameter whose columns differ from the figures that its template writes.
+
+A row that holds at every corner takes two parameters, because a product of conditions cannot give the 11 corners. The one ending in `_room` runs tt at 27 C, and the one ending in `_cold_hot` runs tt, ss, ff, sf and fs at -40 and 125 C. The pattern row and its supply row take three, for tt at 27 C, ss and sf at -40 C, and ff and fs at 125 C. Each spec entry names its row of the specification as its display.
+
+- read_snm_6t_mc runs the 40 seeds of the sign-off under the section mos_tt_mismatch, collated into one set. `cace/scripts/three_sigma.py` gives the mean minus and plus three sigma with the sample sigma, and both are held to 40 mV, as the sign-off holds both. Each sample is the sign-off's, and the sixth, for one, reads 230.67 mV in both.
+- area_8t is measured by CACE's magic_area on the drawn cell `build/mag/sram8t.mag`. Read back from the GDS, Magic's box of sram8t is 3.800 by 3.305 um, since Magic derives layers from the GDS, against 3.775 by 3.240 um for the drawn shapes that the sign-off measures. sram8t's datasheet therefore names the drawn cell and keeps the GDS that CACE writes from it under `build/cace/layout/`.
+
+Every bench runs under CACE, so no row takes the plain-ngspice fallback.
+
+### CACE comparison
+
+`make check-cace-hold`, which `make test` runs, runs the parameter hold_8t_450mv_cold_hot under CACE and hold_8t at ff_hot and 0.45 V through `signoff sim`. `checks/cace_hold.py` takes the CACE run whose conditions are those of ff_hot at 0.45 V, reads its SNM from the `.data` file by the columns of the datasheet, and fails if it lies more than 1 mV from the sign-off's. It also follows the includes of the netlist that CACE ran and fails unless sram8t is defined once, in the extracted netlist, and no CACE token is left. A fast, hot corner at a low supply reads far from tt at 1.2 V, so a token that fell back to its default would show.
+
+`make datasheets` runs `signoff run signoff/sram.toml --only spec` on the same tree, then CACE on each cell on 3 cores. `cace/datasheet.py` first checks that the datasheet carries every row of the cell with the same limits. It then pairs every point that a row names with the CACE run at its conditions and the sign-off's figure there, and fails unless every figure agrees within a millionth, every row is met or missed in both, and no run lies at a point that the row does not name. The sign-off's verdict is its figures against its own limits, so a limit written with the wrong sense in a CACE datasheet shows. A datasheet is written only where all of this holds.
+
 ## Results
 
 The figures below come from `signoff run signoff/sram.toml` on the working tree on top of commit c5a91eb, with the benches of this note.
