@@ -122,6 +122,12 @@ The 40 mismatch samples of read_6t at tt have a mean of 227.7 mV and a sigma of 
 
 The plan's schematic estimate gave a hold SNM near 450 mV at 1.2 V and near 145 mV at 0.45 V, and a read SNM of about 175 mV at fs, 125 C. The extracted cells read 479.1 mV at tt and 416.4 mV at ff_hot in hold, 146.5 mV at 0.45 V and fs_hot, and 173.0 mV in a read at fs_hot. The hold figure at ff_hot lies 34 mV under the estimate. The same bench on the schematic netlist (`signoff sim signoff/sram.toml hold_8t --schematic --corner tt`) reads 479.2 mV at 1.2 V and 180.0 mV at 0.45 V, within 0.1 mV of the extracted cell, so the wiring does not account for it. The estimate did not name the corner of its hold figure, and at tt the cell lies 29 mV above it. We take the low figure at ff_hot to come from the lower thresholds and gain of fast devices at 125 C, which narrow the lobes, but we have not run a sweep that isolates it.
 
+### CACE results
+
+In `make check-cace-hold` on commit 085e27b, CACE read a hold SNM of 167.98 mV at ff_hot and 0.45 V, and `signoff sim` read 167.98 mV at the same point. Both printed 0.16798007597 V, and the netlist that CACE ran defines sram8t once, in the extracted netlist.
+
+`make datasheets` on commit 085e27b wrote the datasheets under `doc/datasheets/`. All 212 points of the 24 rows agree with the sign-off's run on the same tree to the last printed digit, and every row is met or missed in both. The run took 13.0 minutes on 3 cores on a machine that other runs shared, 6.5 for the sign-off's rows and 6.3 for CACE, of which the pattern's five runs took 3.4.
+
 ### Write, retention, leakage and read-bitline results
 
 The figures below come from `signoff run signoff/sram.toml` on the working tree on top of commit 7fcb93f, with the benches of the write, retention, leakage and read-bitline sections.

@@ -1,0 +1,98 @@
+# sram6t
+
+`make datasheets` generated this datasheet on commit 085e27b, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram6t from `cace/sram6t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
+
+## Design
+
+6T cell with the core of sram8t, which carries the read-stability rows.
+
+| Pin | Type | Direction | Description |
+|---|---|---|---|
+| BL | signal | inout | bitline on the Q side |
+| BLB | signal | inout | bitline on the QB side |
+| WL | signal | input | word line |
+| Q | signal | inout | storage node, a labelled port so that a bench can force it |
+| QB | signal | inout | complementary storage node, a labelled port |
+| VDD | power | inout | cell supply |
+| VSS | ground | inout | ground |
+
+## Conditions
+
+The rows run at the corners below, each with its MOS corner, temperature and supply, unless the point that a row names sets another supply or temperature.
+
+| Corner | MOS corner | Temperature | Supply |
+|---|---|---|---|
+| tt | mos_tt | 27 C | 1.2 V |
+| tt_cold | mos_tt | -40 C | 1.2 V |
+| tt_hot | mos_tt | 125 C | 1.2 V |
+| ss_cold | mos_ss | -40 C | 1.2 V |
+| ss_hot | mos_ss | 125 C | 1.2 V |
+| ff_cold | mos_ff | -40 C | 1.2 V |
+| ff_hot | mos_ff | 125 C | 1.2 V |
+| sf_cold | mos_sf | -40 C | 1.2 V |
+| sf_hot | mos_sf | 125 C | 1.2 V |
+| fs_cold | mos_fs | -40 C | 1.2 V |
+| fs_hot | mos_fs | 125 C | 1.2 V |
+
+## Results
+
+Each row gives its worst figure, the one nearest its limit over the points that the row names. A stretch row is printed and gates nothing.
+
+| Row | Figure | Limit | Worst | Where | Status | Path |
+|---|---|---|---|---|---|---|
+| read_snm_6t | read_6t.snm | at least 120 mV | 173.02 mV | fs_hot | met | CACE, ngspice on read_6t.sch |
+| read_snm_6t_mc | read_6t.snm | at least 40 mV | 195.9 mV | tt, 3sigma of 40 samples | met | CACE, ngspice on read_6t.sch |
+| snm_methods_read | read_6t.method_delta | at most 5 mV | 0.063797 mV | fs_cold | met | CACE, ngspice on read_6t.sch |
+| supply_read_6t | read_6t.supply | at least 1199 mV, at most 1201 mV | 1200 mV | tt | met | CACE, ngspice on read_6t.sch |
+
+The rows measure the following.
+
+- read_snm_6t: 6T read SNM at 1.2 V with word line and both bitlines at VDD, worst corner.
+- read_snm_6t_mc: 6T read SNM over 40 fixed-seed mismatch samples, mean minus 3 sigma.
+- snm_methods_read: the same agreement on the 6T read butterfly.
+- supply_read_6t: supply at the VDD pin of the cell in read_6t, within 1 mV of the corner's 1.2 V.
+
+## Every point
+
+Each figure at every point that its row names, beside the largest difference from the sign-off's figure at the same point.
+
+| Row | Where | Figure | Difference from the sign-off |
+|---|---|---|---|
+| read_snm_6t | tt | 235.98 mV | 0 mV |
+| read_snm_6t | tt_cold | 255.41 mV | 0 mV |
+| read_snm_6t | tt_hot | 201.78 mV | 0 mV |
+| read_snm_6t | ss_cold | 269.53 mV | 0 mV |
+| read_snm_6t | ss_hot | 224.79 mV | 0 mV |
+| read_snm_6t | ff_cold | 239.63 mV | 0 mV |
+| read_snm_6t | ff_hot | 178.79 mV | 0 mV |
+| read_snm_6t | sf_cold | 278.32 mV | 0 mV |
+| read_snm_6t | sf_hot | 229.67 mV | 0 mV |
+| read_snm_6t | fs_cold | 231.28 mV | 0 mV |
+| read_snm_6t | fs_hot | 173.02 mV | 0 mV |
+| read_snm_6t_mc | tt, 3sigma of 40 samples | 195.9 mV, 259.57 mV | 0 mV |
+| snm_methods_read | tt | 0.041958 mV | 0 mV |
+| snm_methods_read | tt_cold | 0.0025928 mV | 0 mV |
+| snm_methods_read | tt_hot | 0.027197 mV | 0 mV |
+| snm_methods_read | ss_cold | 0.032705 mV | 0 mV |
+| snm_methods_read | ss_hot | 0.03791 mV | 0 mV |
+| snm_methods_read | ff_cold | 0.039809 mV | 0 mV |
+| snm_methods_read | ff_hot | 0.0096951 mV | 0 mV |
+| snm_methods_read | sf_cold | 0.018952 mV | 0 mV |
+| snm_methods_read | sf_hot | 0.027805 mV | 0 mV |
+| snm_methods_read | fs_cold | 0.063797 mV | 0 mV |
+| snm_methods_read | fs_hot | 0.025416 mV | 0 mV |
+| supply_read_6t | tt | 1200 mV | 0 mV |
+| supply_read_6t | tt_cold | 1200 mV | 0 mV |
+| supply_read_6t | tt_hot | 1200 mV | 0 mV |
+| supply_read_6t | ss_cold | 1200 mV | 0 mV |
+| supply_read_6t | ss_hot | 1200 mV | 0 mV |
+| supply_read_6t | ff_cold | 1200 mV | 0 mV |
+| supply_read_6t | ff_hot | 1200 mV | 0 mV |
+| supply_read_6t | sf_cold | 1200 mV | 0 mV |
+| supply_read_6t | sf_hot | 1200 mV | 0 mV |
+| supply_read_6t | fs_cold | 1200 mV | 0 mV |
+| supply_read_6t | fs_hot | 1200 mV | 0 mV |
+
+## Paths
+
+Every row ran under CACE. The benches ran through ngspice on their templates under `cace/templates/`, each of which includes the built deck of its bench and runs its control script. No bench needed the plain-ngspice fallback.
