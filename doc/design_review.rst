@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan", those of "Review of the array, bench and study work" (R13 to R20), and those of the later reviews that the built parts answer so far, R21 to R24 of "Review of the compact floor plan" and R25 to R28 of "Review of the pattern, views and thin-cell work", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan", those of "Review of the array, bench and study work" (R13 to R20), and those of the later reviews that the built parts answer so far, R21 to R24 of "Review of the compact floor plan" and R25 to R29 of "Review of the pattern, views and thin-cell work", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,11 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - moderate
      - The 8T model drives RBL only low and leaves it undriven otherwise, and the RBL nets of the array model are ``tri1``, standing for the precharge.
      - ``make check-model`` on the words of the tt pattern run. We tried an 8T model that drives RBL high instead, and every bit that should read 0 came out x.
+   * - R29
+     - If ``make views`` wrote the committed LEF files, CI would overwrite them before the sign-off, and the rebuilt check would compare a view with a fresh copy of itself.
+     - moderate
+     - Magic writes ``build/lef/`` in ``make views``, and only ``make lef-views`` copies the files to ``views/lef/``, where they are committed. CI never writes ``views/``.
+     - The sign-off's lef check on the three committed files and its rebuilt check, which compares each with the one just built. On a scratch copy with the SIZE line of ``views/lef/sram6t.lef`` changed by hand, ``signoff run signoff/sram.toml --only rebuilt`` failed with "views/lef/sram6t.lef: differs from build/lef/sram6t.lef".
 
 Faults
 ------
