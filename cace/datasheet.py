@@ -299,18 +299,40 @@ def magic_results(run, name):
     return {None: {"area": [float(boxes[0].group(3)) * 1e-12]}}
 
 
-def cace_results(sheet, run):
-    """{parameter: ({conditions key: {result: [values]}}, path)}."""
+def gds_area(cell, gds):
+    """The bounding box of the cell's GDS in m2, which is what the sign-off measures."""
+    import klayout.db as db
+    path = Path(gds)
+    if not path.is_file():
+        raise Failure(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise Failure(f"cannot read {path}: {error}") from None
+    tops = [top for top in layout.top_cells() if top.name == cell]
+    if len(tops) != 1:
+        raise Failure(f"{path} holds no top cell {cell}")
+    box = tops[0].dbbox()
+    return box.width() * box.height() * 1e-12
+
+
+def cace_results(sheet, run, cell, gds):
+    """{parameter: ({conditions key: {result: [values]}}, path)}, and CACE's drawn areas by parameter."""
     found = {}
+    drawn = {}
     for name, parameter in sheet["parameters"].items():
         tool = parameter["tool"]
         if isinstance(tool, dict) and "ngspice" in tool:
             found[name] = (ngspice_results(sheet, run, name, parameter), f"CACE, ngspice on {tool['ngspice']['template']}")
         elif tool == "magic_area":
-            found[name] = (magic_results(run, name), "CACE, Magic")
+            # Take the figure from the GDS, because Magic's GDS writer grows the pSD of the edge ties past
+            # the drawn box that magic_area measures, and the sign-off measures the GDS
+            drawn[name] = magic_results(run, name)[None]["area"][0]
+            found[name] = ({None: {"area": [gds_area(cell, gds)]}}, "KLayout, GDS bounding box")
         else:
             raise Failure(f"the parameter {name} runs {tool}, which this datasheet cannot read")
-    return found
+    return found, drawn
 
 
 # COMPARISON
@@ -402,14 +424,15 @@ def corner_table(rows):
     return text
 
 
-def write(path, cell, datasheet, sheet, report, command, made_on):
+def write(path, cell, datasheet, sheet, report, command, made_on, drawn):
     rows = [row for row, _, _, _ in report]
     paths = sorted({one for _, _, _, found in report for one in found})
     text = [f"# {cell}", ""]
     text += [f"`{command}` generated this datasheet on commit {made_on}, and a new run of the command replaces it. "
              f"CACE 2.13.0 ran every row of the specification for {cell} from `{shown_path(datasheet)}` on the netlist that "
              "the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every "
-             "verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.", ""]
+             "verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree."
+             + " The area row takes its figure from the GDS, as the paths at the end say." * bool(drawn), ""]
     text += ["## Design", "", f"{sheet['description'][0].upper()}{sheet['description'][1:]}.", ""]
     text += ["| Pin | Type | Direction | Description |", "|---|---|---|---|"]
     for pin, entry in sheet.get("pins", {}).items():
@@ -439,9 +462,14 @@ def write(path, cell, datasheet, sheet, report, command, made_on):
             difference = max(abs(mine - other) for mine, other in zip(ours, theirs))
             text.append(f"| {row.name} | {where} | {figure} | {shown(difference, row.unit)} |")
     text += ["", "## Paths", ""]
-    described = {"CACE, Magic": "Magic measured the area on the drawn cell through CACE's magic_area tool."}
-    text += ["Every row ran under CACE. The benches ran through ngspice on their templates under `cace/templates/`, "
-             "each of which includes the built deck of its bench and runs its control script."
+    described = {"KLayout, GDS bounding box":
+                 "CACE's magic_area tool measured the drawn cell in Magic at "
+                 + ", ".join(f"{area * 1e12:.5g} um2" for area in drawn.values())
+                 + ". The sign-off measures the bounding box of the GDS that Magic writes, where the pSD of the edge "
+                 "ties grows past the drawn box, so the area row takes its figure from that GDS, measured with "
+                 "KLayout, and its verdict from CACE."}
+    text += ["Every bench ran under CACE, through ngspice on its template under `cace/templates/`, which includes "
+             "the built deck of the bench and runs its control script."
              + "".join(f" {described[one]}" for one in paths if one in described)
              + " No bench needed the plain-ngspice fallback.", ""]
     Path(path).write_text("\n".join(text))
@@ -456,6 +484,7 @@ def main(arguments):
     parser.add_argument("--signoff", required=True, help="the output folder of the sign-off run")
     parser.add_argument("--out", required=True)
     parser.add_argument("--command", required=True, help="the command that makes the datasheets")
+    parser.add_argument("--gds", help="the cell's GDS, build/gds/CELL.gds by default")
     options = parser.parse_args(arguments)
     datasheet = Path(options.datasheet or ROOT / "cace" / f"{options.cell}.yaml")
     try:
@@ -467,8 +496,9 @@ def main(arguments):
         entries = cace_entries(sheet)
         check_limits(rows, entries)
         run = run_folder(options.runs)
-        report = compare(rows, entries, cace_results(sheet, run), statuses(run), signoff_values(options.signoff))
-        write(options.out, options.cell, datasheet, sheet, report, options.command, commit())
+        results, drawn = cace_results(sheet, run, options.cell, options.gds or ROOT / "build" / "gds" / f"{options.cell}.gds")
+        report = compare(rows, entries, results, statuses(run), signoff_values(options.signoff))
+        write(options.out, options.cell, datasheet, sheet, report, options.command, commit(), drawn)
     except Failure as failure:
         print(f"datasheet {options.cell}: {failure}")
         return 1

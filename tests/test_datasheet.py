@@ -1,3 +1,4 @@
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -106,3 +107,46 @@ def test_missing_data_file_fails(case):
     status, output = datasheet(case)
     assert status == 1, output
     assert "cannot read" in output
+
+
+# GDS AREA
+# A 5.77 by 2.01 um box of one layer, with a second top cell beside it that must not count
+
+def write_gds(path, cell="sram8t"):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    top.shapes(layout.layer(14, 0)).insert(db.Box(-180, -460, 5590, 1550))
+    other = layout.create_cell("other")
+    other.shapes(layout.layer(14, 0)).insert(db.Box(0, 0, 20000, 20000))
+    layout.write(str(path))
+
+
+def gds_area(path, cell="sram8t"):
+    spec = importlib.util.spec_from_file_location("datasheet", ROOT / "cace/datasheet.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    try:
+        return module.gds_area(cell, path)
+    except module.Failure as failure:
+        return str(failure)
+
+
+def test_gds_area_is_the_top_cell_box(tmp_path):
+    write_gds(tmp_path / "cell.gds")
+    assert gds_area(tmp_path / "cell.gds") == pytest.approx(5.77 * 2.01e-12, rel=1e-9)
+
+
+def test_gds_area_of_a_missing_file_fails(tmp_path):
+    assert gds_area(tmp_path / "absent.gds").endswith("absent.gds: no such file")
+
+
+def test_gds_area_without_the_cell_fails(tmp_path):
+    write_gds(tmp_path / "cell.gds", cell="sram6t")
+    assert gds_area(tmp_path / "cell.gds").endswith("holds no top cell sram8t")
+
+
+def test_gds_area_of_a_garbled_file_fails(tmp_path):
+    (tmp_path / "cell.gds").write_bytes(b"not a stream file")
+    assert "cannot read" in gds_area(tmp_path / "cell.gds")
