@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from run_files import Failure, read_text, run_folder
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUPPLY_LINE = re.compile(rf"^\s*supply\s*=\s*({NUMBER})\s*$")
@@ -14,31 +14,7 @@ WAVES = "pattern_waves.txt"
 WORDS = "pattern_words.csv"
 
 
-class Failure(Exception):
-    pass
-
-
 # INPUTS
-
-def run_folder(arguments):
-    if len(arguments) > 1:
-        raise Failure("usage: pattern_reads.py [RUN_FOLDER], or SIGNOFF_DIR set to the run folder")
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        raise Failure("no run folder: give it as the argument or set SIGNOFF_DIR")
-    if not Path(folder).is_dir():
-        raise Failure(f"{folder}: no such run folder")
-    return Path(folder)
-
-
-def read_text(path):
-    if not path.is_file():
-        raise Failure(f"{path}: no such file")
-    try:
-        return path.read_text(errors="replace")
-    except OSError as error:
-        raise Failure(f"{path}: cannot read it ({error.strerror})") from None
-
 
 def schedule(path):
     """The supply and every read that the deck announced, as (word, row, start, strobe, written)."""
@@ -160,7 +136,7 @@ def measure(supply, reads, table, path):
 
 
 def main(arguments):
-    folder = run_folder(arguments)
+    folder = run_folder("pattern_reads.py", arguments)
     supply, reads = schedule(folder / "run.log")
     table = waves(folder / WAVES)
     errors, margin, delay, words = measure(supply, reads, table, folder / WAVES)

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from run_files import Failure, read_text, run_folder
 
 # The following node may rise this much, in V, above its running minimum before a sweep is refused
 RISE_TOLERANCE = 1e-3
@@ -15,31 +15,11 @@ BLOCK = 256
 SNM_LINE = re.compile(r"^\s*snm\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
-class Failure(Exception):
-    pass
-
-
 # INPUTS
-
-def run_folder(arguments):
-    if len(arguments) > 1:
-        raise Failure("usage: snm_square.py [RUN_FOLDER], or SIGNOFF_DIR set to the run folder")
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        raise Failure("no run folder: give it as the argument or set SIGNOFF_DIR")
-    if not Path(folder).is_dir():
-        raise Failure(f"{folder}: no such run folder")
-    return Path(folder)
-
 
 def sweep(path, forced, following):
     """Read one wrdata sweep and give V(Q) and V(QB) after checking that it is monotonic."""
-    if not path.is_file():
-        raise Failure(f"{path}: no such file")
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise Failure(f"{path}: cannot read it ({error.strerror})") from None
+    text = read_text(path)
     rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not rows:
         raise Failure(f"{path}: empty file")
@@ -82,12 +62,7 @@ def sweep(path, forced, following):
 
 
 def rotated_snm(path):
-    if not path.is_file():
-        raise Failure(f"{path}: no such file")
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise Failure(f"{path}: cannot read it ({error.strerror})") from None
+    text = read_text(path)
     values = [match.group(1) for match in map(SNM_LINE.match, text.splitlines()) if match]
     if not values:
         raise Failure(f"{path}: no line 'snm = <number>'")
@@ -158,7 +133,7 @@ def square_sides(q_curve, qb_curve):
 # MAIN
 
 def main(arguments):
-    folder = run_folder(arguments)
+    folder = run_folder("snm_square.py", arguments)
     q_path = folder / "butterfly_q.txt"
     qb_path = folder / "butterfly_qb.txt"
     q_curve = sweep(q_path, "v(q)", "v(qb)")
