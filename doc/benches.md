@@ -240,6 +240,8 @@ In `make check-cace-hold` on commit 085e27b, CACE read a hold SNM of 167.98 mV a
 
 `make datasheets` on commit 085e27b wrote the datasheets under `doc/datasheets/`. All 212 points of the 24 rows agree with the sign-off's run on the same tree to the last printed digit, and every row is met or missed in both. The run took 13.0 minutes on 3 cores on a machine that other runs shared, 6.5 for the sign-off's rows and 6.3 for CACE, of which the pattern's five runs took 3.4.
 
+On the thin cells `make check-cace-hold`, in `make test` on commit d822e85, read 167.98 mV from both CACE and `signoff sim` at ff_hot and 0.45 V, 0.00 mV apart. `make datasheets` on commit 8c1b02e rewrote the three datasheets, and all 212 points of the 24 rows again agree with the sign-off's run on the same tree, with the same verdicts. It took 12.1 minutes on 3 cores, beside other work on the machine. On the thin sram8t CACE's magic_area tool measures the drawn cell at 11.537 um2, where the sign-off measures the GDS at 11.598 um2, because Magic's GDS writer grows the pSD of the edge ties 30 nm past the drawn box. The datasheet's area row therefore takes its figure from the GDS bounding box, measured with KLayout, and names that path.
+
 ### Write, retention, leakage and read-bitline results
 
 The figures below come from `signoff run signoff/sram.toml` on the working tree on top of commit 7fcb93f, with the benches of the write, retention, leakage and read-bitline sections.

@@ -1,6 +1,6 @@
 # array8x8
 
-`make datasheets` generated this datasheet on commit 085e27b, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for array8x8 from `cace/array8x8.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
+`make datasheets` generated this datasheet on commit 8c1b02e, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for array8x8 from `cace/array8x8.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
 
 ## Design
 
@@ -61,4 +61,4 @@ Each figure at every point that its row names, beside the largest difference fro
 
 ## Paths
 
-Every row ran under CACE. The benches ran through ngspice on their templates under `cace/templates/`, each of which includes the built deck of its bench and runs its control script. No bench needed the plain-ngspice fallback.
+Every bench ran under CACE, through ngspice on its template under `cace/templates/`, which includes the built deck of the bench and runs its control script. No bench needed the plain-ngspice fallback.

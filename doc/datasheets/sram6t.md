@@ -1,6 +1,6 @@
 # sram6t
 
-`make datasheets` generated this datasheet on commit 085e27b, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram6t from `cace/sram6t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
+`make datasheets` generated this datasheet on commit 8c1b02e, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram6t from `cace/sram6t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
 
 ## Design
 
@@ -40,9 +40,9 @@ Each row gives its worst figure, the one nearest its limit over the points that 
 
 | Row | Figure | Limit | Worst | Where | Status | Path |
 |---|---|---|---|---|---|---|
-| read_snm_6t | read_6t.snm | at least 120 mV | 173.02 mV | fs_hot | met | CACE, ngspice on read_6t.sch |
-| read_snm_6t_mc | read_6t.snm | at least 40 mV | 195.9 mV | tt, 3sigma of 40 samples | met | CACE, ngspice on read_6t.sch |
-| snm_methods_read | read_6t.method_delta | at most 5 mV | 0.063797 mV | fs_cold | met | CACE, ngspice on read_6t.sch |
+| read_snm_6t | read_6t.snm | at least 120 mV | 172.99 mV | fs_hot | met | CACE, ngspice on read_6t.sch |
+| read_snm_6t_mc | read_6t.snm | at least 40 mV | 204.47 mV | tt, 3sigma of 40 samples | met | CACE, ngspice on read_6t.sch |
+| snm_methods_read | read_6t.method_delta | at most 5 mV | 0.063849 mV | fs_cold | met | CACE, ngspice on read_6t.sch |
 | supply_read_6t | read_6t.supply | at least 1199 mV, at most 1201 mV | 1200 mV | tt | met | CACE, ngspice on read_6t.sch |
 
 The rows measure the following.
@@ -58,29 +58,29 @@ Each figure at every point that its row names, beside the largest difference fro
 
 | Row | Where | Figure | Difference from the sign-off |
 |---|---|---|---|
-| read_snm_6t | tt | 235.98 mV | 0 mV |
-| read_snm_6t | tt_cold | 255.41 mV | 0 mV |
-| read_snm_6t | tt_hot | 201.78 mV | 0 mV |
-| read_snm_6t | ss_cold | 269.53 mV | 0 mV |
-| read_snm_6t | ss_hot | 224.79 mV | 0 mV |
-| read_snm_6t | ff_cold | 239.63 mV | 0 mV |
-| read_snm_6t | ff_hot | 178.79 mV | 0 mV |
-| read_snm_6t | sf_cold | 278.32 mV | 0 mV |
-| read_snm_6t | sf_hot | 229.67 mV | 0 mV |
-| read_snm_6t | fs_cold | 231.28 mV | 0 mV |
-| read_snm_6t | fs_hot | 173.02 mV | 0 mV |
-| read_snm_6t_mc | tt, 3sigma of 40 samples | 195.9 mV, 259.57 mV | 0 mV |
-| snm_methods_read | tt | 0.041958 mV | 0 mV |
-| snm_methods_read | tt_cold | 0.0025928 mV | 0 mV |
+| read_snm_6t | tt | 235.96 mV | 0 mV |
+| read_snm_6t | tt_cold | 255.4 mV | 0 mV |
+| read_snm_6t | tt_hot | 201.75 mV | 0 mV |
+| read_snm_6t | ss_cold | 269.52 mV | 0 mV |
+| read_snm_6t | ss_hot | 224.77 mV | 0 mV |
+| read_snm_6t | ff_cold | 239.6 mV | 0 mV |
+| read_snm_6t | ff_hot | 178.74 mV | 0 mV |
+| read_snm_6t | sf_cold | 278.31 mV | 0 mV |
+| read_snm_6t | sf_hot | 229.64 mV | 0 mV |
+| read_snm_6t | fs_cold | 231.26 mV | 0 mV |
+| read_snm_6t | fs_hot | 172.99 mV | 0 mV |
+| read_snm_6t_mc | tt, 3sigma of 40 samples | 204.47 mV, 251.71 mV | 0 mV |
+| snm_methods_read | tt | 0.041946 mV | 0 mV |
+| snm_methods_read | tt_cold | 0.002596 mV | 0 mV |
 | snm_methods_read | tt_hot | 0.027197 mV | 0 mV |
-| snm_methods_read | ss_cold | 0.032705 mV | 0 mV |
+| snm_methods_read | ss_cold | 0.032798 mV | 0 mV |
 | snm_methods_read | ss_hot | 0.03791 mV | 0 mV |
-| snm_methods_read | ff_cold | 0.039809 mV | 0 mV |
-| snm_methods_read | ff_hot | 0.0096951 mV | 0 mV |
-| snm_methods_read | sf_cold | 0.018952 mV | 0 mV |
-| snm_methods_read | sf_hot | 0.027805 mV | 0 mV |
-| snm_methods_read | fs_cold | 0.063797 mV | 0 mV |
-| snm_methods_read | fs_hot | 0.025416 mV | 0 mV |
+| snm_methods_read | ff_cold | 0.039714 mV | 0 mV |
+| snm_methods_read | ff_hot | 0.0096962 mV | 0 mV |
+| snm_methods_read | sf_cold | 0.019016 mV | 0 mV |
+| snm_methods_read | sf_hot | 0.027834 mV | 0 mV |
+| snm_methods_read | fs_cold | 0.063849 mV | 0 mV |
+| snm_methods_read | fs_hot | 0.025354 mV | 0 mV |
 | supply_read_6t | tt | 1200 mV | 0 mV |
 | supply_read_6t | tt_cold | 1200 mV | 0 mV |
 | supply_read_6t | tt_hot | 1200 mV | 0 mV |
@@ -95,4 +95,4 @@ Each figure at every point that its row names, beside the largest difference fro
 
 ## Paths
 
-Every row ran under CACE. The benches ran through ngspice on their templates under `cace/templates/`, each of which includes the built deck of its bench and runs its control script. No bench needed the plain-ngspice fallback.
+Every bench ran under CACE, through ngspice on its template under `cace/templates/`, which includes the built deck of the bench and runs its control script. No bench needed the plain-ngspice fallback.

@@ -1,6 +1,6 @@
 # sram8t
 
-`make datasheets` generated this datasheet on commit 085e27b, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram8t from `cace/sram8t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
+`make datasheets` generated this datasheet on commit 8c1b02e, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram8t from `cace/sram8t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree. The area row takes its figure from the GDS, as the paths at the end say.
 
 ## Design
 
@@ -42,16 +42,16 @@ Each row gives its worst figure, the one nearest its limit over the points that 
 
 | Row | Figure | Limit | Worst | Where | Status | Path |
 |---|---|---|---|---|---|---|
-| hold_snm | hold_8t.snm | at least 300 mV | 416.45 mV | ff_hot | met | CACE, ngspice on hold_8t.sch |
+| hold_snm | hold_8t.snm | at least 300 mV | 416.44 mV | ff_hot | met | CACE, ngspice on hold_8t.sch |
 | write_margin | write_8t.margin | at least 250 mV | 302.63 mV | sf_cold | met | CACE, ngspice on write_8t.sch |
 | retention_drv | retention_8t.drv | at most 450 mV | 214.06 mV | fs_cold | met | CACE, ngspice on retention_8t.sch |
 | retention_snm | hold_8t.snm | at least 30 mV | 146.48 mV | fs_hot vdd=0.45 | met | CACE, ngspice on hold_8t.sch |
-| standby_leakage | leakage_8t.standby | at most 200 pA | 39.024 pA | tt | met | CACE, ngspice on leakage_8t.sch |
-| snm_methods_hold | hold_8t.method_delta | at most 5 mV | 0.058794 mV | ss_cold | met | CACE, ngspice on hold_8t.sch |
-| area_8t (stretch) | sram8t.area_um2 | at most 8 um2 | 12.231 um2 | the bounding box of sram8t | missed | CACE, Magic |
-| rbl_discharge (stretch) | rbl_8t.discharge | at least 100 mV | 1199.8 mV | ff_hot | met | CACE, ngspice on rbl_8t.sch |
-| leakage_85c (stretch) | leakage_8t.standby | at most 200 pA | 355.78 pA | tt temp=85 | missed | CACE, ngspice on leakage_8t.sch |
-| read_snm_8t (stretch) | read_8t.snm | at least 300 mV | 416.41 mV | ff_hot | met | CACE, ngspice on read_8t.sch |
+| standby_leakage | leakage_8t.standby | at most 200 pA | 39.022 pA | tt | met | CACE, ngspice on leakage_8t.sch |
+| snm_methods_hold | hold_8t.method_delta | at most 5 mV | 0.058905 mV | ss_cold | met | CACE, ngspice on hold_8t.sch |
+| area_8t (stretch) | sram8t.area_um2 | at most 8 um2 | 11.598 um2 | the bounding box of sram8t | missed | KLayout, GDS bounding box |
+| rbl_discharge (stretch) | rbl_8t.discharge | at least 100 mV | 1199.9 mV | ff_hot | met | CACE, ngspice on rbl_8t.sch |
+| leakage_85c (stretch) | leakage_8t.standby | at most 200 pA | 355.75 pA | tt temp=85 | missed | CACE, ngspice on leakage_8t.sch |
+| read_snm_8t (stretch) | read_8t.snm | at least 300 mV | 416.2 mV | ff_hot | met | CACE, ngspice on read_8t.sch |
 | supply_hold_8t | hold_8t.supply | at least 1199 mV, at most 1201 mV | 1200 mV | tt | met | CACE, ngspice on hold_8t.sch |
 | supply_read_8t | read_8t.supply | at least 1199 mV, at most 1201 mV | 1200 mV | tt | met | CACE, ngspice on read_8t.sch |
 | supply_write_8t | write_8t.supply | at least 1199 mV, at most 1201 mV | 1200 mV | tt | met | CACE, ngspice on write_8t.sch |
@@ -88,16 +88,16 @@ Each figure at every point that its row names, beside the largest difference fro
 
 | Row | Where | Figure | Difference from the sign-off |
 |---|---|---|---|
-| hold_snm | tt | 479.1 mV | 0 mV |
-| hold_snm | tt_cold | 500.57 mV | 0 mV |
+| hold_snm | tt | 479.11 mV | 0 mV |
+| hold_snm | tt_cold | 500.58 mV | 0 mV |
 | hold_snm | tt_hot | 442.52 mV | 0 mV |
-| hold_snm | ss_cold | 522.92 mV | 0 mV |
-| hold_snm | ss_hot | 468.51 mV | 0 mV |
-| hold_snm | ff_cold | 475.53 mV | 0 mV |
-| hold_snm | ff_hot | 416.45 mV | 0 mV |
-| hold_snm | sf_cold | 503.48 mV | 0 mV |
+| hold_snm | ss_cold | 522.93 mV | 0 mV |
+| hold_snm | ss_hot | 468.52 mV | 0 mV |
+| hold_snm | ff_cold | 475.54 mV | 0 mV |
+| hold_snm | ff_hot | 416.44 mV | 0 mV |
+| hold_snm | sf_cold | 503.49 mV | 0 mV |
 | hold_snm | sf_hot | 453.05 mV | 0 mV |
-| hold_snm | fs_cold | 485.8 mV | 0 mV |
+| hold_snm | fs_cold | 485.81 mV | 0 mV |
 | hold_snm | fs_hot | 425.62 mV | 0 mV |
 | write_margin | tt | 376.64 mV | 0 mV |
 | write_margin | tt_cold | 343.64 mV | 0 mV |
@@ -132,42 +132,42 @@ Each figure at every point that its row names, beside the largest difference fro
 | retention_snm | sf_hot vdd=0.45 | 165.19 mV | 0 mV |
 | retention_snm | fs_cold vdd=0.45 | 149.36 mV | 0 mV |
 | retention_snm | fs_hot vdd=0.45 | 146.48 mV | 0 mV |
-| standby_leakage | tt | 39.024 pA | 0 pA |
-| snm_methods_hold | tt | 0.027074 mV | 0 mV |
-| snm_methods_hold | tt_cold | 0.032785 mV | 0 mV |
-| snm_methods_hold | tt_hot | 0.0073213 mV | 0 mV |
-| snm_methods_hold | ss_cold | 0.058794 mV | 0 mV |
-| snm_methods_hold | ss_hot | 0.023115 mV | 0 mV |
-| snm_methods_hold | ff_cold | 0.030067 mV | 0 mV |
-| snm_methods_hold | ff_hot | 0.053943 mV | 0 mV |
-| snm_methods_hold | sf_cold | 0.043562 mV | 0 mV |
-| snm_methods_hold | sf_hot | 0.0073777 mV | 0 mV |
-| snm_methods_hold | fs_cold | 0.01851 mV | 0 mV |
-| snm_methods_hold | fs_hot | 0.0028261 mV | 0 mV |
-| area_8t | the bounding box of sram8t | 12.231 um2 | 0 um2 |
+| standby_leakage | tt | 39.022 pA | 0 pA |
+| snm_methods_hold | tt | 0.028281 mV | 0 mV |
+| snm_methods_hold | tt_cold | 0.034464 mV | 0 mV |
+| snm_methods_hold | tt_hot | 0.0074113 mV | 0 mV |
+| snm_methods_hold | ss_cold | 0.058905 mV | 0 mV |
+| snm_methods_hold | ss_hot | 0.023108 mV | 0 mV |
+| snm_methods_hold | ff_cold | 0.030428 mV | 0 mV |
+| snm_methods_hold | ff_hot | 0.053988 mV | 0 mV |
+| snm_methods_hold | sf_cold | 0.043751 mV | 0 mV |
+| snm_methods_hold | sf_hot | 0.0071419 mV | 0 mV |
+| snm_methods_hold | fs_cold | 0.018938 mV | 0 mV |
+| snm_methods_hold | fs_hot | 0.0029228 mV | 0 mV |
+| area_8t | the bounding box of sram8t | 11.598 um2 | 0 um2 |
 | rbl_discharge | tt | 1200 mV | 0 mV |
 | rbl_discharge | tt_cold | 1200 mV | 0 mV |
 | rbl_discharge | tt_hot | 1200 mV | 0 mV |
 | rbl_discharge | ss_cold | 1200 mV | 0 mV |
 | rbl_discharge | ss_hot | 1200 mV | 0 mV |
 | rbl_discharge | ff_cold | 1200 mV | 0 mV |
-| rbl_discharge | ff_hot | 1199.8 mV | 0 mV |
+| rbl_discharge | ff_hot | 1199.9 mV | 0 mV |
 | rbl_discharge | sf_cold | 1200 mV | 0 mV |
 | rbl_discharge | sf_hot | 1200 mV | 0 mV |
 | rbl_discharge | fs_cold | 1200 mV | 0 mV |
 | rbl_discharge | fs_hot | 1199.9 mV | 0 mV |
-| leakage_85c | tt temp=85 | 355.78 pA | 0 pA |
-| read_snm_8t | tt | 479.1 mV | 0 mV |
-| read_snm_8t | tt_cold | 500.57 mV | 0 mV |
-| read_snm_8t | tt_hot | 442.52 mV | 0 mV |
-| read_snm_8t | ss_cold | 522.92 mV | 0 mV |
-| read_snm_8t | ss_hot | 468.51 mV | 0 mV |
-| read_snm_8t | ff_cold | 475.53 mV | 0 mV |
-| read_snm_8t | ff_hot | 416.41 mV | 0 mV |
-| read_snm_8t | sf_cold | 503.48 mV | 0 mV |
-| read_snm_8t | sf_hot | 453.05 mV | 0 mV |
-| read_snm_8t | fs_cold | 485.8 mV | 0 mV |
-| read_snm_8t | fs_hot | 425.62 mV | 0 mV |
+| leakage_85c | tt temp=85 | 355.75 pA | 0 pA |
+| read_snm_8t | tt | 479.01 mV | 0 mV |
+| read_snm_8t | tt_cold | 500.51 mV | 0 mV |
+| read_snm_8t | tt_hot | 442.38 mV | 0 mV |
+| read_snm_8t | ss_cold | 522.9 mV | 0 mV |
+| read_snm_8t | ss_hot | 468.44 mV | 0 mV |
+| read_snm_8t | ff_cold | 475.38 mV | 0 mV |
+| read_snm_8t | ff_hot | 416.2 mV | 0 mV |
+| read_snm_8t | sf_cold | 503.44 mV | 0 mV |
+| read_snm_8t | sf_hot | 452.93 mV | 0 mV |
+| read_snm_8t | fs_cold | 485.71 mV | 0 mV |
+| read_snm_8t | fs_hot | 425.44 mV | 0 mV |
 | supply_hold_8t | tt | 1200 mV | 0 mV |
 | supply_hold_8t | tt_cold | 1200 mV | 0 mV |
 | supply_hold_8t | tt_hot | 1200 mV | 0 mV |
@@ -259,4 +259,4 @@ Each figure at every point that its row names, beside the largest difference fro
 
 ## Paths
 
-Every row ran under CACE. The benches ran through ngspice on their templates under `cace/templates/`, each of which includes the built deck of its bench and runs its control script. Magic measured the area on the drawn cell through CACE's magic_area tool. No bench needed the plain-ngspice fallback.
+Every bench ran under CACE, through ngspice on its template under `cace/templates/`, which includes the built deck of the bench and runs its control script. CACE's magic_area tool measured the drawn cell in Magic at 11.537 um2. The sign-off measures the bounding box of the GDS that Magic writes, where the pSD of the edge ties grows past the drawn box, so the area row takes its figure from that GDS, measured with KLayout, and its verdict from CACE. No bench needed the plain-ngspice fallback.
