@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] .. checks schematic_sizes.tcl]
 
-# Write the netlist of a size variant from the drawn cell's netlist, and check it against the
-# variant's sizes as make checks the drawn one
+# Write the netlist of a size variant from the drawn cell's netlist, with the widths of each role
+# and the one length of every device, and check it against the variant's sizes as make checks the
+# drawn one
 proc variant_netlist {drawn_netlist variant_netlist sizes_file cell overrides} {
     set ::sizes {}
     source $sizes_file
@@ -14,6 +15,7 @@ proc variant_netlist {drawn_netlist variant_netlist sizes_file cell overrides} {
         foreach {prefix key} $::schematic_sizes::roles {
             if {[regexp -nocase "^X$prefix" $line]} {
                 regsub -nocase {\sw=\S+} $line " w=[dict get $sizes $key]u" line
+                regsub -nocase {\sl=\S+} $line " l=[dict get $sizes length]u" line
             }
         }
         lappend lines $line
