@@ -172,7 +172,8 @@ bench-pattern: views
 
 # STUDIES
 # Each variant is drawn, checked and extracted in a folder and under a name of its own, so no study
-# touches the sign-off's run folder. The agreement check reads the last sign-off run.
+# touches the sign-off's run folder. The agreement check and the worst corners read the last sign-off
+# run.
 STUDY_JOBS ?= 4
 N ?= 1000
 STUDY_DIR := doc/study
@@ -185,7 +186,8 @@ CELL_RATIO_TREND := --x cell_ratio --y read_snm_mv --rises
 PULLUP_RATIO_TREND := --x pullup_ratio --y write_margin_mv --falls
 
 study: views | $(VENV)/installed
-	$(PYTHON) study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs $(STUDY_JOBS)
+	$(PYTHON) study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs $(STUDY_JOBS) \
+		--signoff-values $(SIGNOFF_SPEC)/values.csv
 	$(MAKE) --no-print-directory mc
 	$(PYTHON) study/plot.py $(STUDY_DIR) butterfly cell_ratio pullup_ratio supply temperature wordline
 	$(TREND) $(STUDY_DIR)/cell_ratio.csv $(CELL_RATIO_TREND) --corner tt $(TREND_PENDING):cell_ratio_tt
@@ -195,7 +197,7 @@ study: views | $(VENV)/installed
 	$(PYTHON) study/report.py study/study.md.in $(STUDY_DIR) $(SIGNOFF_SPEC) "$(SIGNOFF_RUN)" doc/study.md
 
 mc: views | $(VENV)/installed
-	$(PYTHON) study/sweep.py mc --samples $(N) --jobs $(STUDY_JOBS)
+	$(PYTHON) study/sweep.py mc --samples $(N) --jobs $(STUDY_JOBS) --signoff-values $(SIGNOFF_SPEC)/values.csv
 	$(PYTHON) study/plot.py $(STUDY_DIR) mc
 
 study-short: views | $(VENV)/installed

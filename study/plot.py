@@ -170,6 +170,38 @@ def mismatch(folder, bench, title):
     save(figure, folder, f"mc_{bench}.png", f"mc_{bench}.csv")
 
 
+def retention(folder):
+    found = rows(folder, "mc_retention_8t.csv")
+    summary = {row["corner"]: row for row in rows(folder, "mc_retention.csv")}
+    hold = [value(row, "snm_mv") for row in rows(folder, "mc_retention_hold_8t.csv")]
+    confirmed = [corner for corner, row in summary.items() if row["hold_samples"] not in ("", None)]
+    if len(confirmed) != 1:
+        raise Failure(f"mc_retention.csv confirms the supply at {len(confirmed)} corners, not one")
+    worst = confirmed[0]
+    figure, (drv, snm) = plt.subplots(1, 2, figsize=(9.0, 4.0))
+    for corner, colour in zip(summary, ("tab:blue", "tab:red")):
+        column = f"drv_{corner}_mv"
+        if column not in found[0]:
+            raise Failure(f"mc_retention_8t.csv has no column {column}")
+        drv.hist([value(row, column) for row in found], bins=40, color=colour, alpha=0.6, label=corner)
+    for column, label in (("mean_plus_3sigma_mv", "mean + 3 sigma"), ("supply_mv", "99% supply, 4096 cells")):
+        level = value(summary[worst], column)
+        drv.axvline(level, linestyle="--", color="black", linewidth=0.8)
+        drv.text(level, 0.98, f" {label}, {worst}", transform=drv.get_xaxis_transform(), rotation=90, va="top",
+                 fontsize=7)
+    drv.set_xlabel("DRV (mV)")
+    drv.set_ylabel("samples")
+    drv.set_title(f"8T retention voltage, {len(found)} samples")
+    drv.legend(fontsize=8)
+    snm.hist(hold, bins=40, color="tab:red", alpha=0.8)
+    snm.axvline(30, linestyle="--", color="black", linewidth=0.8)
+    snm.text(30, 0.98, " 30 mV", transform=snm.get_xaxis_transform(), rotation=90, va="top", fontsize=7)
+    snm.set_xlabel("hold SNM (mV)")
+    snm.set_ylabel("samples")
+    snm.set_title(f"8T hold SNM at {value(summary[worst], 'supply_mv'):g} mV, {worst}")
+    save(figure, folder, "mc_retention_8t.png", "mc_retention_8t.csv")
+
+
 PLOTS = {
     "butterfly": lambda folder: (butterfly(folder, "hold_8t", "sram8t hold butterfly, tt"),
                                  butterfly(folder, "read_6t", "sram6t read butterfly, tt")),
@@ -181,7 +213,8 @@ PLOTS = {
     "supply": supply,
     "temperature": temperature,
     "wordline": wordline,
-    "mc": lambda folder: (mismatch(folder, "read_6t", "6T read SNM"), mismatch(folder, "hold_8t", "8T hold SNM")),
+    "mc": lambda folder: (mismatch(folder, "read_6t", "6T read SNM"), mismatch(folder, "hold_8t", "8T hold SNM"),
+                          retention(folder)),
 }
 
 

@@ -9,8 +9,9 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from statistics import NormalDist
 
-from tables import Failure, drawn_sizes
+from tables import Failure, drawn_sizes, worst_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 # The parser of signoff sim's result lines lives with the check that reads them too
@@ -26,8 +27,15 @@ RATIOS = (1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5)
 SUPPLIES = tuple(round(0.4 + 0.1 * step, 1) for step in range(9))
 WORDLINES = tuple(round(0.1 * step, 1) for step in range(13))
 TEMPERATURES = (-40, 27, 100, 125)
-# Worst corner of each figure in the sign-off run of the benches on commit e0ce5c9
-WORST = {"hold": "ff_hot", "read": "fs_hot", "write": "sf_cold", "leakage": "ff_hot", "drv": "fs_cold"}
+LIMITS = ROOT / "signoff/sram.limits.toml"
+SIGNOFF_VALUES = "build/signoff/sram/spec/values.csv"
+# The worst corner of each figure, read from the last sign-off run by main for the studies that need it
+WORST = {}
+NEEDS_WORST = {"supply", "temperature", "wordline", "mc"}
+# The retention supply is stated for this array and yield, and holds where every cell keeps 30 mV
+ARRAY_CELLS = 4096
+ARRAY_YIELD = 0.99
+HOLD_LIMIT_MV = 30.0
 CROSSINGS = (("slow_cold", "ss_cold", 1.2), ("slow_cold", "ss_cold", 0.4), ("fast_hot", "ff_hot", 0.4))
 
 # SIZES
@@ -273,26 +281,77 @@ def wordline(options, command):
     write_csv(options.out / "wordline.csv", ["corner", "wordline_v", "read_snm_mv"], rows, command)
 
 
+def sample_values(out, bench, where, name, samples):
+    """The figure NAME of each mismatch sample of a bench at one place, in V."""
+    values = []
+    for sample in range(1, samples + 1):
+        log = out / "spec" / bench / f"{where}_sample_{sample}" / "run.log"
+        found = re.findall(rf"^{name} = (\S+)$", log.read_text() if log.is_file() else "", re.M)
+        if len(found) != 1:
+            raise Failure(f"{bench}: sample {sample} at {where} printed {len(found)} {name} lines, see {log}")
+        values.append(float(found[0]))
+    return values
+
+
+def statistics(values):
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma
+
+
+def retention_supply(mean, sigma, array_yield=ARRAY_YIELD, cells=ARRAY_CELLS):
+    """The supply at which an array of CELLS keeps its data with ARRAY_YIELD, and its z, in mV."""
+    z = NormalDist().inv_cdf(1 - (1 - array_yield) / cells)
+    # Round up to the 1 mV that the hold bench is set to
+    return math.ceil(mean + z * sigma - 1e-9), z
+
+
 def mismatch(options, command):
     drawn_variant()
     summary = []
     for bench, tag in (("read_6t", "mc_read"), ("hold_8t", "mc_hold")):
         _, out = simulate("drawn", [bench], ["tt"], tag, samples=options.samples, cores=options.jobs)
-        values = []
-        for sample in range(1, options.samples + 1):
-            log = out / "spec" / bench / f"tt_sample_{sample}" / "run.log"
-            found = re.findall(r"^snm = (\S+)$", log.read_text() if log.is_file() else "", re.M)
-            if len(found) != 1:
-                raise Failure(f"{bench}: sample {sample} printed {len(found)} snm lines, see {log}")
-            values.append(float(found[0]) * 1e3)
+        values = [value * 1e3 for value in sample_values(out, bench, "tt", "snm", options.samples)]
         write_csv(options.out / f"mc_{bench}.csv", ["sample", "snm_mv"],
                   [[index + 1, value] for index, value in enumerate(values)], command)
-        mean = sum(values) / len(values)
-        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+        mean, sigma = statistics(values)
         summary.append([bench, len(values), mean, sigma, mean - 3 * sigma, mean - 4 * sigma, min(values)])
     write_csv(options.out / "mc_summary.csv",
               ["bench", "samples", "mean_mv", "sigma_mv", "mean_minus_3sigma_mv", "mean_minus_4sigma_mv",
                "least_mv"], summary, command)
+    retention(options, command)
+
+
+def retention(options, command):
+    """The DRV over the samples at tt and its worst corner, and hold_8t at the array's supply there."""
+    worst = WORST["drv"]
+    corners = ["tt"] if worst == "tt" else ["tt", worst]
+    _, out = simulate("drawn", ["retention_8t"], corners, "mc_retention", samples=options.samples,
+                      cores=options.jobs)
+    drv = {corner: [value * 1e3 for value in sample_values(out, "retention_8t", corner, "drv", options.samples)]
+           for corner in corners}
+    write_csv(options.out / "mc_retention_8t.csv", ["sample", *(f"drv_{corner}_mv" for corner in corners)],
+              [[index + 1, *(drv[corner][index] for corner in corners)] for index in range(options.samples)],
+              command)
+    supply_mv, z = retention_supply(*statistics(drv[worst]))
+    _, out = simulate("drawn", ["hold_8t"], [worst], "mc_retention_hold", at=[f"vdd={supply_mv / 1e3:g}"],
+                      samples=options.samples, cores=options.jobs)
+    where = f"{worst}_vdd_{supply_mv / 1e3:g}"
+    hold = [value * 1e3 for value in sample_values(out, "hold_8t", where, "snm", options.samples)]
+    write_csv(options.out / "mc_retention_hold_8t.csv", ["sample", "snm_mv"],
+              [[index + 1, value] for index, value in enumerate(hold)], command)
+    rows = []
+    for corner in corners:
+        mean, sigma = statistics(drv[corner])
+        supply, _ = retention_supply(mean, sigma)
+        confirmed = [len(hold), sum(value < HOLD_LIMIT_MV for value in hold), min(hold)] if corner == worst \
+            else ["", "", ""]
+        rows.append([corner, len(drv[corner]), mean, sigma, mean + 3 * sigma, mean + 4 * sigma, max(drv[corner]),
+                     ARRAY_CELLS, ARRAY_YIELD, z, supply, *confirmed])
+    write_csv(options.out / "mc_retention.csv",
+              ["corner", "samples", "mean_mv", "sigma_mv", "mean_plus_3sigma_mv", "mean_plus_4sigma_mv",
+               "greatest_mv", "array_cells", "array_yield", "z", "supply_mv", "hold_samples",
+               "hold_below_30mv", "hold_least_mv"], rows, command)
 
 
 def crossings(options, command):
@@ -370,6 +429,8 @@ def main(arguments):
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the ratio sweeps")
     parser.add_argument("--jobs", type=int, default=1, help="variants and sweeps at once, one core each")
     parser.add_argument("--samples", type=int, default=1000, help="mismatch samples of make mc")
+    parser.add_argument("--signoff-values", default=SIGNOFF_VALUES,
+                        help="values.csv of the sign-off run that gives the worst corners")
     options = parser.parse_args(arguments)
     options.out = ROOT / options.out
     options.corners = options.corners.split(",")
@@ -378,6 +439,10 @@ def main(arguments):
         parser.error(f"unknown corners {sorted(unknown)}")
     command = "study/sweep.py " + " ".join(arguments)
     try:
+        if NEEDS_WORST & set(options.studies):
+            WORST.update(worst_corners(ROOT / options.signoff_values, LIMITS, CORNERS))
+            print("study: worst corners of " + options.signoff_values + ": " +
+                  ", ".join(f"{figure} {corner}" for figure, corner in WORST.items()))
         derive_decks()
         for study in options.studies:
             STUDIES[study](options, command)
