@@ -54,35 +54,38 @@ def run(command, log, env=None):
     return result.returncode, Path(log).read_text()
 
 
-def build_variant(name, overrides):
-    """Draw both cells with the overrides, write their netlists and pass them through DRC and LVS."""
-    folder = BUILD / name
+def build_variant(name, overrides, folder=None, config=CONFIG, cells=CELLS, checks=("drc", "lvs"), cores=1):
+    """Draw the cells with the overrides, write their netlists and pass them through the checks."""
+    folder = folder or BUILD / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     if not overrides:
         for kind, suffix in (("gds", "gds"), ("spice", "spice")):
             (folder / kind).mkdir()
-            for cell in CELLS:
+            for cell in cells:
                 shutil.copy(ROOT / "build" / kind / f"{cell}.{suffix}", folder / kind)
         return
     sizes = " ".join(f"{key} {value}" for key, value in overrides.items())
-    for cell in CELLS:
+    for cell in cells:
         status, text = run(["magic", "-dnull", "-noconsole", "-norcfile", "magic/build.tcl"],
                            folder / f"{cell}.magic.log",
                            {"CELL": cell, "SIZES": sizes, "BUILD_DIR": str(folder)})
         if status or not (folder / "gds" / f"{cell}.gds").is_file():
             raise Failure(f"{name}: magic did not draw {cell}:\n{text[-2000:]}")
+        # The array's netlist carries the sram8t subcircuit, so the size check reads that one
+        checked = "sram8t" if cell == "array8x8" else cell
         status, text = run(["tclsh", "study/variant_netlist.tcl", f"build/spice/{cell}.spice",
-                            str(folder / "spice" / f"{cell}.spice"), cell, sizes],
+                            str(folder / "spice" / f"{cell}.spice"), checked, sizes],
                            folder / f"{cell}.netlist.log")
         if status:
             raise Failure(f"{name}: netlist of {cell}: {text}")
-    status, text = run(["signoff", "run", CONFIG, "-D", f"variant={name}", "-j", "1", "--only", "drc,lvs",
-                        "--out", str(folder / "signoff")], folder / "drc_lvs.log")
-    for check in ("drc", "lvs"):
+    log = folder / f"{'_'.join(checks)}.log"
+    status, text = run(["signoff", "run", config, "-D", f"variant={name}", "-j", str(cores), "--only",
+                        ",".join(checks), "--out", str(folder / "signoff")], log)
+    for check in checks:
         if not re.search(rf"^PASS\s+{check}\s", text, re.M):
-            raise Failure(f"{name}: {check} does not pass, see {folder / 'drc_lvs.log'}")
+            raise Failure(f"{name}: {check} does not pass, see {log}")
 
 
 # SIMULATION
