@@ -19,7 +19,7 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	$(filter-out $(ARRAY_PRIMITIVES),$(wildcard magic/prims/*.tcl)) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
-.PHONY: all views layouts netlists benches lef lef-views test check-layouts check-retention-grid check-model bench-pattern study study-short mc clean
+.PHONY: all views layouts netlists benches lef lef-views test check-layouts check-retention-grid check-model bench-pattern study study-short mc variant check-variant check-variant-twin clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -205,6 +205,37 @@ study-short: views | $(VENV)/installed
 	$(TREND) $(SHORT_DIR)/cell_ratio.csv $(CELL_RATIO_TREND) --corner tt $(TREND_PENDING):cell_ratio_tt
 	$(TREND) $(SHORT_DIR)/pullup_ratio.csv $(PULLUP_RATIO_TREND) --corner tt $(TREND_PENDING):pullup_ratio_tt
 	$(PYTHON) study/agreement.py $(SHORT_DIR) $(SIGNOFF_SPEC) --corners tt
+
+# VARIANTS
+# A variant is drawn, checked, extracted and measured in build/variants/NAME/ under the name
+# variant-NAME, so no variant run empties the sign-off's folder. Bad input is refused before the
+# views or the variant are drawn.
+VARIANT_JOBS ?= 4
+CHECK_JOBS ?= 2
+VARIANT := $(PYTHON) study/variant.py
+VARIANT_ARGUMENTS = --name "$(NAME)" --sizes "$(SIZES)" --jobs $(VARIANT_JOBS) \
+	$(if $(filter 1,$(ARRAY)),--array) $(if $(filter 1,$(DATASHEET)),--datasheet) \
+	--signoff-spec $(SIGNOFF_SPEC) --signoff-run "$(SIGNOFF_RUN)"
+TWIN := --benches hold_8t --corners tt --samples 0 --jobs 1
+
+variant: | $(VENV)/installed
+	@$(VARIANT) $(VARIANT_ARGUMENTS) --check-input
+	@$(MAKE) --no-print-directory views
+	$(VARIANT) $(VARIANT_ARGUMENTS)
+
+# The drawn sizes through the variant builder must give the sign-off's figures at tt, so this reads
+# the report of a whole sign-off run first and fails without one
+check-variant: views | $(VENV)/installed
+	$(PYTHON) checks/variant_agreement.py $(SIGNOFF_SPEC)
+	$(VARIANT) --name check_drawn --drawn-sizes --corners tt --samples 0 --jobs $(CHECK_JOBS)
+	$(PYTHON) checks/variant_agreement.py $(SIGNOFF_SPEC) build/variants/check_drawn/values.csv --corner tt
+	@$(MAKE) --no-print-directory check-variant-twin
+
+# pd060 holds 7 mV less than the drawn cell at tt, so equal figures mean that its sizes were lost
+check-variant-twin: views | $(VENV)/installed
+	$(VARIANT) --name twin_drawn --drawn-sizes $(TWIN)
+	$(VARIANT) --name twin_pd060 --sizes "pulldown_width 0.60" $(TWIN)
+	$(PYTHON) checks/variant_twin.py build/variants/twin_drawn/values.csv build/variants/twin_pd060/values.csv pd060
 
 # TESTS
 test: views | $(VENV)/installed

@@ -1,0 +1,429 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import sweep
+from tables import Failure, corner_of, drawn_sizes, margin, read_limits, read_values, worst_point
+
+ROOT = sweep.ROOT
+LIMITS = ROOT / "signoff/sram.limits.toml"
+RULES = ROOT / "magic/rules/ihp-sg13g2.tcl"
+SIZES = ROOT / "magic/cells/sizes.tcl"
+CONFIGS = {False: "signoff/variant.toml", True: "signoff/variant_array.toml"}
+BITCELL_BENCHES = ("hold_8t", "read_6t", "read_8t", "write_8t", "leakage_8t", "retention_8t", "rbl_8t")
+ARRAY_BENCHES = ("pattern_8x8",)
+# Rough core seconds of one run, so that the long runs start first
+COST = {"pattern_8x8": 150, "rbl_8t": 45, "retention_8t": 9}
+NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_.-]*$")
+UNITS = {"V": ("mV", 1e3, 2), "A": ("pA", 1e12, 2), "um2": ("um2", 1, 3), "bits": ("bits", 1, 0)}
+
+
+class BadInput(Exception):
+    pass
+
+
+class StepFailure(Exception):
+    def __init__(self, step, message):
+        super().__init__(f"the {step} step cannot run: {message}")
+
+
+# INPUT
+
+def rule_values(path):
+    """The kit's grid, least device width and least gate length, from the rules file."""
+    text = Path(path).read_text()
+    values = {}
+    for rule in ("grid", "Act.a", "Gat.a"):
+        found = re.findall(rf"^\s*{re.escape(rule)}\s+([0-9.]+)", text, re.M)
+        if len(found) != 1:
+            raise Failure(f"{path} does not give {rule} once")
+        values[rule] = float(found[0])
+    return values
+
+
+def on_grid(value, grid):
+    steps = value / grid
+    return abs(steps - round(steps)) < 1e-6
+
+
+def parse_sizes(text, drawn, rules):
+    """The overrides of SIZES as {name: um}, or BadInput with the reason."""
+    words = text.split()
+    if not words:
+        raise BadInput("SIZES is empty; give one or more pairs such as SIZES=\"pulldown_width 0.60\"")
+    if len(words) % 2:
+        raise BadInput(f"SIZES '{text}' holds a name without a value")
+    grid = rules["grid"]
+    sizes = {}
+    for key, word in zip(words[::2], words[1::2]):
+        if key not in drawn:
+            raise BadInput(f"unknown size name '{key}'; the sizes are {', '.join(sorted(drawn))}")
+        if key in sizes:
+            raise BadInput(f"SIZES gives {key} twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise BadInput(f"{key} '{word}' is not a number in um")
+        if not on_grid(value, grid):
+            raise BadInput(f"{key} {word} um is off the {round(grid * 1000)} nm grid")
+        if key == "length":
+            if value < rules["Gat.a"] - 1e-9:
+                raise BadInput(f"length {word} um is below the least gate length of {rules['Gat.a']:g} um (Gat.a)")
+        elif value < rules["Act.a"] - 1e-9:
+            raise BadInput(f"{key} {word} um is below the kit's least device width of {rules['Act.a']:g} um (Act.a)")
+        # The access device and every gate are centred on a contact, so they need twice the grid
+        if key in ("length", "access_width") and not on_grid(value, 2 * grid):
+            raise BadInput(f"{key} {word} um is off the {round(2 * grid * 1000)} nm grid that centring on a "
+                           f"contact needs")
+        sizes[key] = round(value, 3)
+    return sizes
+
+
+def check_name(name):
+    if not name:
+        raise BadInput("NAME is empty")
+    if "/" in name or "\\" in name or name in (".", ".."):
+        raise BadInput(f"NAME '{name}' holds a path; give a plain name such as pd060")
+    if any(character.isspace() for character in name):
+        raise BadInput(f"NAME '{name}' holds a space")
+    if not NAME.match(name):
+        raise BadInput(f"NAME '{name}' may hold only letters, digits, '_', '-' and '.', and starts with a "
+                       f"letter or digit")
+
+
+# SIMULATION
+
+def jobs_of(benches, rows, corners, samples):
+    """One signoff sim run per bench and corner, at the corners that the rows of that bench name."""
+    jobs = []
+    for bench in benches:
+        wanted = set()
+        for row in rows.values():
+            if row["figure"].split(".")[0] == bench:
+                wanted |= set(row.get("corners", sweep.CORNERS))
+        for corner in sweep.CORNERS:
+            if corner in wanted and (corners is None or corner in corners):
+                jobs.append((bench, corner))
+    if not jobs:
+        raise Failure("no bench has a row at the corners asked for")
+    # A row with samples runs them at its corners, which one job each carries
+    sampled = {(row["figure"].split(".")[0], corner) for row in rows.values() if row.get("samples")
+               for corner in row.get("corners", ["tt"])}
+    return sorted(((bench, corner, samples if (bench, corner) in sampled else 0) for bench, corner in jobs),
+                  key=lambda job: (-COST.get(job[0], 2) - (40 if job[2] != 0 else 0), job[0], job[1]))
+
+
+def simulate(options, job):
+    bench, corner, samples = job
+    out = options.out / "sim" / bench / corner
+    command = ["signoff", "sim", options.config, "-D", f"variant={options.name}", "-j", "1", "--out", str(out),
+               "--corner", corner, bench]
+    # Without --samples each row with samples takes its own count
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    log = out.parent / f"{corner}.log"
+    start = time.monotonic()
+    status, text = sweep.run(command, log)
+    if status > 1:
+        raise StepFailure(f"simulation of {bench} at {corner}", f"signoff sim ended with {status}, see {log}")
+    values = read_values(out / "spec" / "values.csv")
+    return job, values, time.monotonic() - start
+
+
+def simulate_all(options, jobs):
+    found = []
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        futures = [pool.submit(simulate, options, job) for job in jobs]
+        left = len(futures)
+        try:
+            for future in as_completed(futures):
+                (bench, corner, samples), values, seconds = future.result()
+                left -= 1
+                extra = {None: " with its rows' samples", 0: ""}.get(samples, f" with {samples} samples")
+                print(f"variant {options.name}: {bench} at {corner}{extra} done in {seconds:.0f} s, {left} left",
+                      flush=True)
+                found.append(((bench, corner, samples), values))
+                options.core_seconds += seconds
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return found
+
+
+def expected_rows(bench, corner, samples, rows):
+    """The rows that a run of a bench at a corner must give a figure of."""
+    return [name for name, row in rows.items() if row["figure"].split(".")[0] == bench
+            and corner in row.get("corners", sweep.CORNERS) and (not row.get("samples") or samples != 0)]
+
+
+def merge(found, rows):
+    """Each row's figures over the jobs, at the row's own corners; a run without one of them fails."""
+    merged = {}
+    for (bench, corner, samples), values in found:
+        for name in expected_rows(bench, corner, samples, rows):
+            if not any(corner_of(where) == corner for where, _ in values.get(name, [])):
+                raise Failure(f"the run of {bench} at {corner} gave no figure of row {name}, see "
+                              f"sim/{bench}/{corner}.log")
+        for name, points in values.items():
+            row = rows.get(name)
+            if row is None or row["figure"].split(".")[0] != bench:
+                continue
+            if corner not in row.get("corners", sweep.CORNERS):
+                continue
+            merged.setdefault(name, []).extend((where, value, f"sim/{bench}/{corner}") for where, value in points
+                                               if corner_of(where) == corner)
+    return merged
+
+
+def write_values(path, merged, rows):
+    lines = ["row,where,value,unit,netlist"]
+    for name in rows:
+        for where, value, _ in merged.get(name, []):
+            quoted = f'"{where}"' if "," in where else where
+            lines.append(f"{name},{quoted},{value!r},{rows[name].get('unit', '')},layout")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# MARGINS
+
+def report_figures(path):
+    try:
+        report = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise Failure(f"cannot read {path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise Failure(f"{path} is not JSON: {error}")
+    figures = report.get("figures", {})
+    if not isinstance(figures, dict) or not all(isinstance(value, (int, float)) for value in figures.values()):
+        raise Failure(f"{path} holds no table of figures")
+    return figures, report.get("verdict")
+
+
+def pitch(log):
+    found = re.findall(r"^build: (\w+) ([0-9.]+) x ([0-9.]+) um$", Path(log).read_text(), re.M)
+    if len(found) != 1:
+        raise Failure(f"{log} does not give the cell's pitch once")
+    return float(found[0][1]), float(found[0][2])
+
+
+def run_folder(spec, bench, where):
+    """The run folder of a place in values.csv, such as tt_vdd_0.45 for 'tt vdd=0.45'."""
+    if "samples" in where:
+        return f"{spec}/{bench}/{corner_of(where)}_sample_*"
+    return f"{spec}/{bench}/" + where.replace("=", "_").replace(" ", "_")
+
+
+def shown(value, unit):
+    name, scale, digits = UNITS.get(unit, (unit, 1, 4))
+    return f"{value * scale:.{digits}f}"
+
+
+def change(difference, unit):
+    text = shown(difference, unit)
+    if float(text) == 0:
+        text = shown(0.0, unit)
+    return text if text.startswith("-") else "+" + text
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f">= {shown(row['min'], unit)}")
+    if "max" in row:
+        parts.append(f"<= {shown(row['max'], unit)}")
+    return " and ".join(parts)
+
+
+def margins(options, merged, rows):
+    signoff = Path(options.signoff_spec)
+    drawn_values = read_values(signoff / "values.csv")
+    drawn_figures, _ = report_figures(signoff.parent / "report.json")
+    variant_figures, _ = report_figures(options.out / "signoff" / "report.json")
+    relative = options.out.relative_to(ROOT) if options.out.is_relative_to(ROOT) else options.out
+    table = []
+    for name, row in rows.items():
+        figure = row["figure"]
+        bench, printed = figure.split(".", 1)
+        unit = row.get("unit", "")
+        label = f"{name}{' (stretch)' if row.get('stretch') else ''}"
+        if bench in ARRAY_BENCHES and not options.array:
+            table.append([label, UNITS.get(unit, (unit,))[0], limit_text(row), "not run on a bitcell variant", "", "",
+                          "", "", "", ""])
+            continue
+        if printed == "area_um2":
+            if figure not in variant_figures or figure not in drawn_figures:
+                raise StepFailure("margins", f"no figure {figure} in the reports of the build and the sign-off")
+            ours = ("bounding box", variant_figures[figure], f"{relative}/signoff/report.json")
+            theirs = ("bounding box", drawn_figures[figure], f"{signoff.parent}/report.json")
+        else:
+            if name not in merged:
+                raise StepFailure("margins", f"the runs gave no figure of row {name}")
+            where, value = worst_point([(where, value) for where, value, _ in merged[name]], row)
+            folder = next(folder for place, number, folder in merged[name] if (place, number) == (where, value))
+            ours = (where, value, run_folder(f"{relative}/{folder}/spec", bench, where))
+            if name not in drawn_values:
+                raise StepFailure("margins", f"the sign-off run in {signoff} has no figure of row {name}")
+            drawn_where, drawn_value = worst_point(drawn_values[name], row)
+            theirs = (drawn_where, drawn_value, run_folder(str(signoff), bench, drawn_where))
+        verdict = "pass" if margin(ours[1], row) >= 0 else "fail"
+        table.append([label, UNITS.get(unit, (unit,))[0], limit_text(row), shown(ours[1], unit), ours[0],
+                      shown(theirs[1], unit), theirs[0], change(ours[1] - theirs[1], unit), verdict, f"`{ours[2]}`, `{theirs[2]}`"])
+    return table
+
+
+def count(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
+
+
+def markdown(header, body):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in body]
+    return "\n".join(lines)
+
+
+def write_margins(options, table, overrides, seconds, runs):
+    variant_figures, _ = report_figures(options.out / "signoff" / "report.json")
+    drawn_figures, _ = report_figures(Path(options.signoff_spec).parent / "report.json")
+    cells = []
+    for cell in sweep.CELLS:
+        ours = pitch(options.out / f"{cell}.magic.log")
+        theirs = pitch(ROOT / "build/log" / f"{cell}.magic.log")
+        cells.append([cell, f"{ours[0]:g} x {ours[1]:g}", f"{variant_figures[f'{cell}.area_um2']:g}",
+                      f"{theirs[0]:g} x {theirs[1]:g}", f"{drawn_figures[f'{cell}.area_um2']:g}"])
+    sizes = ", ".join(f"{key} {value:g} um" for key, value in overrides.items())
+    corners = "each row's own corners" if options.corners is None else "only " + ", ".join(options.corners)
+    samples = "each row's own samples" if options.samples is None else f"{options.samples} mismatch samples"
+    text = f"""# Margins of the variant {options.name}
+
+The variant draws sram6t and sram8t with {sizes}, and the other sizes as drawn. `make variant` passed the cells through DRC, LVS and R+C extraction and ran {runs} simulations of the specification's benches, at {corners} and with {samples}, in {seconds:.0f} s on {count(options.jobs, 'core')}. The drawn figures come from {options.signoff_run}, in `{options.signoff_spec}`. Each figure is the worst over its row's corners, and a row passes when that figure meets the limit of `signoff/sram.limits.toml`.
+
+{markdown(["Row", "Unit", "Limit", "Variant", "Where", "Drawn", "Where", "Change", "Verdict",
+           "Runs, variant and drawn"], table)}
+
+The pitch is the cell's abutment box from the builder, and the box area is the sign-off's bounding box of the layout. The drawn pitch comes from the builder's log of `make views`.
+
+{markdown(["Cell", "Variant pitch (um)", "Variant box area (um2)", "Drawn pitch (um)", "Drawn box area (um2)"], cells)}
+"""
+    (options.out / "margins.md").write_text(text)
+    return text
+
+
+# DATASHEET
+
+def datasheet(options):
+    """The hook of DATASHEET=1: make datasheets of the cace/ templates on this variant's extracted cells."""
+    status, text = sweep.run(["make", "--no-print-directory", "datasheets",
+                              f"DATASHEET_NETLISTS={options.out / 'signoff' / 'netlists'}",
+                              f"DATASHEET_OUT={options.out / 'datasheet'}", f"CACE_JOBS={options.jobs}"],
+                             options.out / "datasheet.log")
+    if status:
+        raise StepFailure("datasheet", f"make datasheets ended with {status}, see {options.out / 'datasheet.log'}")
+
+
+# MAIN
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="variant.py")
+    parser.add_argument("--name", required=True)
+    parser.add_argument("--sizes", default=None, help="overrides as \"NAME VALUE ...\", in um")
+    parser.add_argument("--drawn-sizes", action="store_true", help="give every drawn size as an override")
+    parser.add_argument("--array", action="store_true", help="tile the variant's 8x8 array and run the pattern")
+    parser.add_argument("--datasheet", action="store_true")
+    # A run with fewer benches, corners or samples than the rows name writes no margins table
+    parser.add_argument("--benches", default=None, help="these benches only, with commas")
+    parser.add_argument("--corners", default=None, help="these corners only, with commas")
+    parser.add_argument("--samples", type=int, default=None, help="mismatch samples; each row's own by default")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--check-input", action="store_true", help="check the input and stop")
+    parser.add_argument("--signoff-spec", default="build/signoff/sram/spec")
+    parser.add_argument("--signoff-run", default="the last local sign-off run")
+    options = parser.parse_args(arguments)
+    start = time.monotonic()
+    options.core_seconds = 0.0
+    try:
+        check_name(options.name)
+        drawn = drawn_sizes(SIZES)
+        if options.drawn_sizes:
+            if options.sizes:
+                raise BadInput("give SIZES or the drawn sizes, not both")
+            overrides = {key: round(value, 3) for key, value in drawn.items()}
+        else:
+            overrides = parse_sizes(options.sizes or "", drawn, rule_values(RULES))
+        if options.corners is not None:
+            options.corners = options.corners.split(",")
+            unknown = set(options.corners) - set(sweep.CORNERS)
+            if unknown:
+                raise BadInput(f"unknown corners {', '.join(sorted(unknown))}")
+        benches = list(BITCELL_BENCHES) + (list(ARRAY_BENCHES) if options.array else [])
+        if options.benches is not None:
+            unknown = set(options.benches.split(",")) - set(benches)
+            if unknown:
+                raise BadInput(f"unknown benches {', '.join(sorted(unknown))}")
+            benches = options.benches.split(",")
+        if options.datasheet and not (ROOT / "cace").is_dir():
+            raise BadInput("DATASHEET=1 needs the CACE templates under cace/, and this tree has no cace/")
+        options.full = options.benches is None and options.corners is None and options.samples is None
+        spec = ROOT / options.signoff_spec
+        if options.full and not ((spec / "values.csv").is_file() and (spec.parent / "report.json").is_file()):
+            raise BadInput(f"no sign-off run to compare with: {options.signoff_spec} has no values.csv beside a "
+                           f"report.json; run the sign-off first or give SIGNOFF_SPEC")
+    except (BadInput, Failure) as error:
+        print(f"variant: {error}", file=sys.stderr)
+        return 2
+    if options.check_input:
+        return 0
+    options.out = ROOT / "build/variants" / options.name
+    options.config = CONFIGS[options.array]
+    options.signoff_spec = str(spec)
+    rows = read_limits(LIMITS)
+    try:
+        cells = list(sweep.CELLS) + (["array8x8"] if options.array else [])
+        try:
+            sweep.derive_decks()
+            sweep.build_variant(options.name, overrides, folder=options.out, config=options.config, cells=cells,
+                                checks=("drc", "lvs", "pex"), cores=min(options.jobs, len(cells)))
+        except (Failure, subprocess.TimeoutExpired, OSError) as error:
+            raise StepFailure("build", str(error))
+        print(f"variant {options.name}: drawn, DRC, LVS and extraction pass in {options.out.relative_to(ROOT)}",
+              flush=True)
+        try:
+            jobs = jobs_of(benches, rows, options.corners, options.samples)
+            print(f"variant {options.name}: {count(len(jobs), 'simulation')} on {count(options.jobs, 'core')}",
+                  flush=True)
+            found = simulate_all(options, jobs)
+        except (Failure, subprocess.TimeoutExpired, OSError) as error:
+            raise StepFailure("simulation", str(error))
+        try:
+            merged = merge(found, rows)
+        except Failure as error:
+            raise StepFailure("simulation", str(error))
+        write_values(options.out / "values.csv", merged, rows)
+        seconds = time.monotonic() - start
+        if options.full:
+            try:
+                table = margins(options, merged, rows)
+                text = write_margins(options, table, overrides, seconds, len(jobs))
+            except (Failure, OSError, KeyError) as error:
+                raise StepFailure("margins", str(error))
+            print(text)
+        if options.datasheet:
+            datasheet(options)
+    except StepFailure as error:
+        print(f"variant {options.name}: {error}", file=sys.stderr)
+        return 1
+    print(f"variant {options.name}: wall time {time.monotonic() - start:.0f} s on {count(options.jobs, 'core')}, "
+          f"and the simulations took {options.core_seconds:.0f} core-seconds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,150 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = "tests/cases/variant"
+sys.path.insert(0, str(ROOT / "study"))
+
+
+def run(*command):
+    result = subprocess.run([sys.executable, *command], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    return result.returncode, result.stdout + result.stderr
+
+
+# BAD INPUT
+# Each must be refused before anything is drawn, so the variant's folder never appears
+BAD = [
+    ("unknown_size", ["--sizes", "pulldown 0.60"], "unknown size name 'pulldown'"),
+    ("off_grid", ["--sizes", "pulldown_width 0.602"], "pulldown_width 0.602 um is off the 5 nm grid"),
+    ("narrow", ["--sizes", "pullup_width 0.145"], "pullup_width 0.145 um is below the kit's least device width"),
+    ("short", ["--sizes", "length 0.125"], "length 0.125 um is below the least gate length of 0.13 um"),
+    ("centred", ["--sizes", "access_width 0.305"], "access_width 0.305 um is off the 10 nm grid"),
+    ("odd", ["--sizes", "pulldown_width"], "holds a name without a value"),
+    ("not_number", ["--sizes", "pulldown_width wide"], "pulldown_width 'wide' is not a number in um"),
+    ("empty", ["--sizes", ""], "SIZES is empty"),
+    ("blank", ["--sizes", "   "], "SIZES is empty"),
+    ("../escape", ["--sizes", "pulldown_width 0.60"], "NAME '../escape' holds a path"),
+    ("a/b", ["--sizes", "pulldown_width 0.60"], "NAME 'a/b' holds a path"),
+    ("with space", ["--sizes", "pulldown_width 0.60"], "NAME 'with space' holds a space"),
+    ("", ["--sizes", "pulldown_width 0.60"], "NAME is empty"),
+    ("datasheet", ["--sizes", "pulldown_width 0.60", "--datasheet"], "needs the CACE templates under cace/"),
+    ("no_signoff", ["--sizes", "pulldown_width 0.60", "--signoff-spec", "tests/cases/variant/none/spec"],
+     "no sign-off run to compare with"),
+]
+
+
+@pytest.mark.parametrize("name, arguments, words", BAD, ids=[case[0] or "no_name" for case in BAD])
+def test_bad_input_is_refused_before_drawing(name, arguments, words):
+    if name == "datasheet" and (ROOT / "cace").is_dir():
+        pytest.skip("this tree has the cace/ templates")
+    status, output = run("study/variant.py", "--name", name, *arguments)
+    assert status != 0, output
+    assert words in output
+    assert "drawn, DRC" not in output
+    if name and "/" not in name:
+        assert not (ROOT / "build/variants" / name).exists()
+
+
+# AGREEMENT WITH THE SIGN-OFF
+AGREEMENT = [
+    ("same", "signoff", True, "3 of 3 figures at tt agree"),
+    ("hold_above_099", "signoff", True, "0.99 mV apart, agree"),
+    ("hold_above_101", "signoff", False, "1.01 mV apart, disagree"),
+    ("hold_below_099", "signoff", True, "0.99 mV apart, agree"),
+    ("hold_below_101", "signoff", False, "1.01 mV apart, disagree"),
+    ("leakage_above_099", "signoff", True, "0.99% apart, agree"),
+    ("leakage_above_101", "signoff", False, "1.01% apart, disagree"),
+    ("leakage_below_099", "signoff", True, "0.99% apart, agree"),
+    ("leakage_below_101", "signoff", False, "1.01% apart, disagree"),
+    ("missing_row", "signoff", False, "retention_snm at tt vdd=0.45: only the sign-off has it"),
+    ("garbled", "signoff", False, "'0.4791.03' is not a number"),
+    ("no_header", "signoff", False, "does not start with the header"),
+    ("no_such_file", "signoff", False, "cannot read the sign-off report"),
+    ("same", "no_report", False, "no sign-off report to compare with"),
+    ("same", "partial", False, "no whole sign-off run: its verdict is PARTIAL"),
+]
+
+
+@pytest.mark.parametrize("variant, signoff, passes, words", AGREEMENT,
+                         ids=[f"{case[0]}-{case[1]}" for case in AGREEMENT])
+def test_agreement(variant, signoff, passes, words):
+    status, output = run("checks/variant_agreement.py", f"{CASES}/{signoff}/spec", f"{CASES}/{variant}.csv")
+    assert (status == 0) == passes, output
+    assert words in output
+
+
+def test_agreement_reads_the_report_alone():
+    status, output = run("checks/variant_agreement.py", f"{CASES}/signoff/spec")
+    assert status == 0, output
+    status, output = run("checks/variant_agreement.py", f"{CASES}/no_report/spec")
+    assert status == 1 and "no sign-off report to compare with" in output
+
+
+# TWIN CHECK
+TWINS = [
+    ("twin_above_099", False, "hold SNM equals the drawn cell's at tt, 480.09 mV against 479.10 mV, 0.99 mV apart"),
+    ("twin_above_101", True, "differs from the drawn cell's at tt, 480.11 mV against 479.10 mV, 1.01 mV apart"),
+    ("twin_below_099", False, "hold SNM equals the drawn cell's at tt, 478.11 mV against 479.10 mV, 0.99 mV apart"),
+    ("twin_below_101", True, "1.01 mV apart"),
+    ("twin_drawn", False, "0.00 mV apart"),
+    ("twin_other_corner", False, "0 figures of hold_snm at tt, not one"),
+    ("no_such_file", False, "cannot read"),
+]
+
+
+@pytest.mark.parametrize("variant, passes, words", TWINS, ids=[case[0] for case in TWINS])
+def test_twin(variant, passes, words):
+    status, output = run("checks/variant_twin.py", f"{CASES}/twin_drawn.csv", f"{CASES}/{variant}.csv", "twin")
+    assert (status == 0) == passes, output
+    assert words in output
+
+
+# LENGTH VARIANT
+def test_length_variant_netlist():
+    out = ROOT / "build/test/variant_netlist"
+    shutil.rmtree(out, ignore_errors=True)
+    result = subprocess.run(["tclsh", "study/variant_netlist.tcl", "build/spice/sram8t.spice",
+                             str(out / "sram8t.spice"), "sram8t", "length 0.15"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    devices = [line for line in (out / "sram8t.spice").read_text().splitlines() if line.startswith("X")]
+    assert len(devices) == 8
+    assert all(" l=0.15u " in line for line in devices)
+
+
+def test_length_variant_passes_lvs():
+    import sweep
+    folder = ROOT / "build/variants/test_length_015"
+    sweep.build_variant("test_length_015", {"length": 0.15}, folder=folder, config="signoff/variant.toml",
+                        checks=("drc", "lvs"))
+    assert "sram8t" in (folder / "drc_lvs.log").read_text()
+
+
+# RUNS OF A VARIANT
+def test_a_run_without_a_row_figure_fails():
+    import variant
+    from tables import Failure, read_limits
+    rows = read_limits(variant.LIMITS)
+    values = {"hold_snm": [("tt", 0.47)], "snm_methods_hold": [("tt", 1e-5)]}
+    with pytest.raises(Failure, match="the run of hold_8t at tt gave no figure of row retention_snm"):
+        variant.merge([(("hold_8t", "tt", 0), values)], rows)
+    values["retention_snm"] = [("tt vdd=0.45", 0.18)]
+    assert variant.merge([(("hold_8t", "tt", 0), values)], rows)["retention_snm"] == [
+        ("tt vdd=0.45", 0.18, "sim/hold_8t/tt")]
+
+
+def test_jobs_follow_the_rows():
+    import variant
+    from tables import read_limits
+    jobs = variant.jobs_of(variant.BITCELL_BENCHES, read_limits(variant.LIMITS), None, None)
+    assert len(jobs) == 6 * 11 + 1
+    assert ("leakage_8t", "tt", 0) in jobs and not any(job[:2] == ("leakage_8t", "ff_hot") for job in jobs)
+    assert ("read_6t", "tt", None) in jobs
+    assert jobs[0][0] == "rbl_8t"
+    tt_only = variant.jobs_of(variant.BITCELL_BENCHES, read_limits(variant.LIMITS), ["tt"], 0)
+    assert sorted(job[0] for job in tt_only) == sorted(variant.BITCELL_BENCHES)
+    assert all(job[1:] == ("tt", 0) for job in tt_only)
