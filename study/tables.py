@@ -152,6 +152,10 @@ def worst_corners(values_path, limits_path, corners):
         points = [(where, value) for where, value in values.get(name, []) if where in corners]
         if not points:
             raise Failure(f"{values_path} has no figure of row {name} at a corner")
+        missing = [corner for corner in corners if corner in rows[name].get("corners", corners)
+                   and corner not in {where for where, _ in points}]
+        if missing:
+            raise Failure(f"{values_path} has no figure of row {name} at {', '.join(missing)}, so it is no whole run")
         worst[figure] = worst_point(points, rows[name])[0]
     row, bench, name = LEAKAGE
     if row not in rows:
