@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from statistics import NormalDist
 
 from tables import Failure, least_corner, read_rows
 
@@ -113,6 +114,45 @@ def mismatch(folder):
                   for row in found])
 
 
+def retention(folder):
+    found = rows(folder, "mc_retention.csv")
+    body = [[row["corner"], row["samples"], figure(row["mean_mv"]), figure(row["sigma_mv"], 2),
+             figure(row["mean_plus_3sigma_mv"]), figure(row["mean_plus_4sigma_mv"]), figure(row["greatest_mv"]),
+             figure(row["z"], 2), figure(row["supply_mv"], 0)] for row in found]
+    return table(["Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Mean + 3 sigma (mV)", "Mean + 4 sigma (mV)",
+                  "Worst sample (mV)", "z", "Supply for 99% of arrays (mV)"], body)
+
+
+def retention_hold(folder):
+    found = [row for row in rows(folder, "mc_retention.csv") if row["hold_samples"] not in ("", None)]
+    if len(found) != 1:
+        raise Failure(f"mc_retention.csv confirms the supply at {len(found)} corners, not one")
+    row = found[0]
+    return table(["Corner", "Supply (mV)", "Samples", "Samples below 30 mV", "Least hold SNM (mV)"],
+                 [[row["corner"], figure(row["supply_mv"], 0), row["hold_samples"], row["hold_below_30mv"],
+                   figure(row["hold_least_mv"])]])
+
+
+def retention_yield(folder):
+    """The share of arrays that keep their data at the mean plus 3 sigma and at the worst sample."""
+    found = [row for row in rows(folder, "mc_retention.csv") if row["hold_samples"] not in ("", None)]
+    if len(found) != 1:
+        raise Failure(f"mc_retention.csv confirms the supply at {len(found)} corners, not one")
+    row = found[0]
+    mean, sigma, cells = float(row["mean_mv"]), float(row["sigma_mv"]), int(row["array_cells"])
+    lines = []
+    for label, z in (("the mean plus 3 sigma", 3.0),
+                     (f"the worst of the {row['samples']} samples, the mean plus "
+                      f"{(float(row['greatest_mv']) - mean) / sigma:.2f} sigma", (float(row["greatest_mv"]) - mean) / sigma),
+                     (f"the supply of {figure(row['supply_mv'], 0)} mV, the mean plus "
+                      f"{(float(row['supply_mv']) - mean) / sigma:.2f} sigma", (float(row["supply_mv"]) - mean) / sigma)):
+        failing = 1 - NormalDist().cdf(z)
+        lines.append(f"- At {label} ({mean + z * sigma:.1f} mV at {row['corner']}), a cell fails with a probability "
+                     f"of {failing:.3g}, a {cells}-cell array holds {failing * cells:.3g} failing cells on average, "
+                     f"and {(1 - failing) ** cells * 100:.3g}% of arrays keep all their data.")
+    return "\n".join(lines)
+
+
 def crossings(folder):
     found = rows(folder, "crossings.csv")
     return table(["Crossing", "Corner", "Supply (V)", "Bench", "Figure", "Value", "Function"],
@@ -143,7 +183,9 @@ def runs(folder):
 
 
 TABLES = {"cell_ratio": cell_ratio, "pullup_ratio": pullup_ratio, "supply": supply, "drv": drv,
-          "temperature": temperature, "wordline": wordline, "mc": mismatch, "crossings": crossings, "runs": runs}
+          "temperature": temperature, "wordline": wordline, "mc": mismatch, "retention": retention,
+          "retention_hold": retention_hold,
+          "retention_yield": retention_yield, "crossings": crossings, "runs": runs}
 
 
 def main(arguments):
