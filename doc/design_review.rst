@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan", those of "Review of the array, bench and study work" (R13 to R20), and those of the later reviews that the built parts answer so far, R21 of "Review of the compact floor plan" and R25, R27 and R28 of "Review of the pattern, views and thin-cell work", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan", those of "Review of the array, bench and study work" (R13 to R20), and those of the later reviews that the built parts answer so far, R21 of "Review of the compact floor plan", R25, R27 and R28 of "Review of the pattern, views and thin-cell work", and R30 to R34 of "Review of the variant command", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,31 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - moderate
      - The 8T model drives RBL only low and leaves it undriven otherwise, and the RBL nets of the array model are ``tri1``, standing for the precharge.
      - ``make check-model`` on the words of the tt pattern run. We tried an 8T model that drives RBL high instead, and every bit that should read 0 came out x.
+   * - R30
+     - ``signoff run study/study.toml -D variant=pd060`` passes DRC, LVS and extraction and then ends SIGNOFF FAIL, because the included limits carry the array's pattern row and study.toml has no read_8t bench, so a command that waits for a clean whole run never reaches its benches.
+     - serious
+     - ``make variant`` passes the variant through ``signoff run --only drc,lvs,pex`` of ``signoff/variant.toml``, whose paths point at ``build/variants/$variant``, and runs every bench of the specification, read_8t included, through ``signoff sim``, one run a bench and corner. The margins table prints the pattern row as not run on a bitcell variant, and ``ARRAY=1`` tiles the variant's array and runs it through ``signoff/variant_array.toml``.
+     - ``make variant NAME=pd060 SIZES="pulldown_width 0.60"``, whose table the README quotes, and the drawn-size run of ``make check-variant`` in ``.ci/run``, which runs every bitcell bench at tt.
+   * - R31
+     - ``make test`` runs before the sign-off in ``.ci/run``, so on a fresh clone an agreement test has no report to compare with, and a fault that drops SIZES from the layout alone is stopped by LVS before any comparison.
+     - serious
+     - ``make check-variant`` runs after the sign-off, reads its ``report.json`` and ``values.csv`` and fails when either is missing or the run is not whole. Each figure at tt must lie within 1 mV of the sign-off's, 1% for leakage. The fault patch drops SIZES from the layout and from the netlist of the variant builder, and the twin check, which needs no report, fails when pd060's hold SNM at tt lies within 1 mV of the drawn cell's.
+     - ``make check-variant`` and ``make check-variant-twin`` in ``.ci/run``, the fault entry variant_sizes_dropped, and the pytest cases of ``tests/test_variant.py``, which run both checks on the cases of ``tests/cases/variant/`` at 0.99 and 1.01 mV and at 0.99% and 1.01% of leakage on either side, and on a missing row, a garbled or headless file, a missing report and a partial run, each of which must fail.
+   * - R32
+     - One variant with CACE at every corner costs about 20 core-minutes, and the drawn run, the twin and the faulted twin in ``make test`` would take about 30 minutes on 2 cores.
+     - serious
+     - The runs in CI are at tt without mismatch samples and without CACE, after the sign-off. The twin runs hold_8t alone, and so does the faulted twin in the sign-off's fault phase. The datasheet comes only with ``DATASHEET=1``, with CACE's jobs spread over the cores.
+     - The wall time of ``make check-variant`` that ``.ci/run`` prints, against the plan's budget of 3 minutes on 2 cores. The CACE templates are not in this tree yet, and ``DATASHEET=1`` fails before anything is drawn with a message that names the missing ``cace/``.
+   * - R33
+     - At the mean plus 3 sigma a 4096-cell array holds about 5.5 failing cells and 0.4% of arrays keep their data, and at the worst of 1000 samples only a few percent do.
+     - serious
+     - The retention supply is stated for an array yield Y as the mean plus z sigma with z = Φ⁻¹(1 − (1 − Y)/4096), 4.57 for Y = 99%, at the worst DRV corner of the last sign-off run, and hold_8t confirms it at that supply over the same samples.
+     - ``make mc`` and the section "Retention voltage under mismatch" of ``doc/study.md``, which names its runs.
+   * - R34
+     - ``study/variant_netlist.tcl`` rewrites only ``w=``, so a ``length 0.15`` variant fails its own size check on every device.
+     - moderate
+     - The rewrite sets ``l=`` of every device to the variant's length as well.
+     - The pytest cases ``test_length_variant_netlist``, which checks ``l=0.15u`` on all eight devices of sram8t, and ``test_length_variant_passes_lvs``, which draws both bitcells at a length of 0.15 um and passes them through DRC and LVS, in ``make test``.
 
 Faults
 ------
@@ -184,6 +209,9 @@ The faults planted so far are these.
    * - model_swapped_bitlines
      - the 6T bitcell model, the core of the 8T model, stores BLB instead of BL
      - ``make check-model`` on the committed words of ``tests/cases/model/right.csv``, by its message
+   * - variant_sizes_dropped
+     - the variant builder draws the layouts and writes the netlists without the SIZES overrides, so every variant is the drawn cell and passes LVS
+     - ``make check-variant-twin``, by its message that pd060's hold SNM equals the drawn cell's
 
 Without the ring, array8x8 still passes the kit's DRC and the sign-off's LVS, because every bitcell carries its own corner ties and LVS reads a tie as a wire. We ran both on a copy with the guard_ring patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and both passed. Only the ring check sees the missing ring. In the same way sram8t with each of the three tie faults passed DRC and LVS on copies with the patch applied (``signoff run signoff/sram.toml --only drc,lvs``), and the LU.b distance still holds, so only the broken-tie part of the LU.b check fails on them.
 
