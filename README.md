@@ -49,7 +49,7 @@ make test
 `make` is the main job. It builds every layout, netlist and view, and the datasheets come in a later step. `make test` builds the views, runs three sets of tests and then our own layout checks and the retention grid check.
 
 - The tcltest cases give the primitives bad input, run the schematic size check on its own cases, compare the pitch of both cells with the sums in `doc/cells.md`, compare the tiler's tie-row count with hand counts and check where it puts the storage-node labels.
-- The pytest cases run the three layout checks on geometry that `tests/cases/layout_cases.py` writes at test time, run the deck lint on the decks under `tests/cases/decks/`, run `benches/snm_square.py` on butterfly curves whose squares the tests work out by hand, run `benches/pattern_reads.py` on small pattern runs that the tests write, run `checks/retention_grid.py` on the outputs under `tests/cases/retention_grid/`, and run the study's trend and agreement checks on the cases under `tests/cases/trend/` and `tests/cases/agreement/`. They run the model check on the words files under `tests/cases/model/` and check that the model reads back the pattern. They also run the write_8t and leakage_8t decks of `tests/cases/benches/`, each with a reversed start state, through `signoff sim`, and each must fail.
+- The pytest cases run the three layout checks on geometry that `tests/cases/layout_cases.py` writes at test time, run the deck lint on the decks under `tests/cases/decks/`, run `benches/snm_square.py` on butterfly curves whose squares the tests work out by hand, run `benches/pattern_reads.py` on small pattern runs that the tests write, run `checks/retention_grid.py` on the outputs under `tests/cases/retention_grid/`, and run the study's trend and agreement checks on the cases under `tests/cases/trend/` and `tests/cases/agreement/`. They pick the worst corners of the sign-off rows from the files under `tests/cases/worst/`, give `make variant` each kind of bad input, run the variant's agreement and twin checks on the cases under `tests/cases/variant/`, and draw both bitcells at a gate length of 0.15 um and pass them through DRC and LVS. They run the model check on the words files under `tests/cases/model/` and check that the model reads back the pattern. They also run the write_8t and leakage_8t decks of `tests/cases/benches/`, each with a reversed start state, through `signoff sim`, and each must fail.
 - The layout checks run on every built layout. Each prints what it measured.
 - `make check-retention-grid` runs retention_8t and hold_8t at 0.45 V at tt and fails if their SNMs lie more than 2 mV apart.
 
@@ -62,23 +62,46 @@ make test
 | `make bench-pattern` | runs the pattern deck once at ss_cold through `signoff sim` and prints its wall time and points, a benchmark and not a timed test |
 | `make lef-views` | builds the LEF of every cell and copies it into `views/lef/` |
 | `make check-model` | runs the pattern on the Verilog model and compares every word with the tt pattern run of the last sign-off, or with the file that `WORDS` names |
+| `make variant NAME=... SIZES="..."` | draws, checks, extracts and measures a bitcell variant and writes its margins table, see "Redraw a variant" |
+| `make check-variant` | runs the drawn sizes through the variant command at tt and compares every figure with the last sign-off run, then runs the twin check |
+| `make check-variant-twin` | runs hold_8t at tt on the drawn sizes and on pd060, and fails when the two agree within 1 mV |
 | `make clean` | removes `build/` |
 
-A variant for a study is drawn with other sizes into its own folder, for example `CELL=sram6t SIZES="pulldown_width 0.60" BUILD_DIR=/tmp/variant magic -dnull -noconsole -norcfile magic/build.tcl`. BUILD_DIR must be an absolute path.
+A variant for a study is drawn with other sizes into its own folder, for example `CELL=sram6t SIZES="pulldown_width 0.60" BUILD_DIR=/tmp/variant magic -dnull -noconsole -norcfile magic/build.tcl`. BUILD_DIR must be an absolute path. `make variant` does this for both bitcells and measures them.
+
+## Redraw a variant
+
+Our users redraw a bitcell variant and re-measure its margins. One command takes a set of sizes to the margins of the variant.
+
+```sh
+make variant NAME=pd060 SIZES="pulldown_width 0.60"
+```
+
+It draws sram6t and sram8t with those sizes into `build/variants/NAME/` with the study's variant builder, whose netlist of each cell is the drawn one with the widths and the gate length changed. It passes both cells through DRC, LVS and R+C extraction with `signoff run --only drc,lvs,pex` of `signoff/variant.toml`, whose paths point at `build/variants/$variant` and whose runs are named `variant-NAME`, so they never empty the sign-off's folder. It then runs every bench of the specification, read_8t included, at the corners and samples of its rows, one `signoff sim` run for each bench and corner, and prints a line for each finished run with the count left and its wall time at the end.
+
+- `build/variants/NAME/margins.md` holds every row of the specification with the variant's worst corner and figure beside the drawn cell's figure from the last sign-off run, the change, pass or fail against `signoff/sram.limits.toml`, and the run folders that made both figures. It also gives the pitch and box area of both cells.
+- `build/variants/NAME/values.csv` holds every figure of the variant, in the sign-off's format.
+- The pattern row is printed as not run on a bitcell variant. `ARRAY=1` tiles the variant's 8x8 array as well and runs the pattern through `signoff/variant_array.toml`.
+- `DATASHEET=1` asks for a CACE datasheet from the templates of `cace/`, which are not in this tree yet, so it fails before anything is drawn.
+- `VARIANT_JOBS` sets how many runs go at once, each on one core, 4 by default, and `SIGNOFF_SPEC` the sign-off run to compare with.
+
+A variant that misses a row is a result, and the command still ends with status 0. It fails only when a step cannot run, as on a DRC or LVS failure, a crash, a missing figure or a missing sign-off run to compare with, and its message then names the step. It refuses bad input before anything is drawn: an unknown size name, a width off the 5 nm grid or below the kit's least width of 0.15 um, a length below 0.13 um, an access width or length off the 10 nm grid that centring on a contact needs, a NAME with a path or a space in it, and an empty SIZES.
+
+In CI, `make check-variant` runs the drawn sizes through the same command at tt without mismatch samples, after the sign-off, and holds every figure within 1 mV of the sign-off's at tt, or within 1% for leakage. It fails when the sign-off's report is missing. The twin check beside it, `make check-variant-twin`, needs no report. It runs hold_8t at tt on the drawn sizes and on pd060 and fails when the two lie within 1 mV, which is how the fault variant_sizes_dropped is caught.
 
 ## Studies
 
-`study/` holds the sweeps of the reference paper. `study/sweep.py` draws each size variant into `build/study/VARIANT/`, passes it through DRC and LVS and measures it with the sign-off's benches through `signoff sim study/study.toml`, under the name `study-VARIANT`. `study/plot.py` draws the plots, `study/trend.py` checks that a sweep rises or falls monotonically, `study/agreement.py` compares the drawn point of each size sweep with the last sign-off run, and `study/report.py` writes `doc/study.md` from `study/study.md.in`. They share `study/tables.py`, which reads the CSV files and the drawn sizes and picks the worst corner. The CSV files and plots under `doc/study/` and `doc/study.md` are generated and committed with these scripts.
+`study/` holds the sweeps of the reference paper. `study/sweep.py` draws each size variant into `build/study/VARIANT/`, passes it through DRC and LVS and measures it with the sign-off's benches through `signoff sim study/study.toml`, under the name `study-VARIANT`. `study/plot.py` draws the plots, `study/trend.py` checks that a sweep rises or falls monotonically, `study/agreement.py` compares the drawn point of each size sweep with the last sign-off run, and `study/report.py` writes `doc/study.md` from `study/study.md.in`. They share `study/tables.py`, which reads the CSV files and the drawn sizes and picks the worst corner. The supply, temperature, word-line and mismatch studies take the worst corner of each figure from the last sign-off run's `values.csv`, or the one that `SIGNOFF_SPEC` names, and fail when it or one of its rows is missing. The CSV files and plots under `doc/study/` and `doc/study.md` are generated and committed with these scripts.
 
 | Target | What it does |
 |---|---|
 | `make study` | runs every sweep and `make mc`, draws the plots, runs the trend checks and writes `doc/study.md`, comparing with the sign-off run in `SIGNOFF_SPEC`, the last local one by default, which `SIGNOFF_RUN` names |
-| `make mc N=1000` | runs read_6t and hold_8t over N fixed-seed mismatch samples at tt |
+| `make mc N=1000` | runs read_6t and hold_8t over N fixed-seed mismatch samples at tt, and retention_8t over the same samples at tt and at its worst corner, with hold_8t at the supply that keeps 99% of 4096-cell arrays |
 | `make study-short` | runs the cell-ratio and pull-up sweeps at tt with their trend checks and the agreement at tt, as CI does after the sign-off |
 
 `STUDY_JOBS` sets how many variants and sweeps run at once, each on one core, 4 by default.
 
-CI runs `.ci/run`. It installs what it uses, runs `make views`, `make test`, the whole sign-off, `make check-model` and `make study-short`, then prints `signoff/pending` and the wall time of each step.
+CI runs `.ci/run`. It installs what it uses, runs `make views`, `make test`, the whole sign-off, `make check-model`, `make check-variant` and `make study-short`, then prints `signoff/pending` and the wall time of each step.
 
 ## Sign-off
 
