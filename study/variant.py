@@ -243,12 +243,19 @@ def limit_text(row):
     return " and ".join(parts)
 
 
+def shorter(path):
+    """A path inside the project relative to its root."""
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def margins(options, merged, rows):
     signoff = Path(options.signoff_spec)
     drawn_values = read_values(signoff / "values.csv")
     drawn_figures, _ = report_figures(signoff.parent / "report.json")
     variant_figures, _ = report_figures(options.out / "signoff" / "report.json")
-    relative = options.out.relative_to(ROOT) if options.out.is_relative_to(ROOT) else options.out
+    relative = shorter(options.out)
+    signoff_shown = shorter(signoff)
     table = []
     for name, row in rows.items():
         figure = row["figure"]
@@ -263,7 +270,7 @@ def margins(options, merged, rows):
             if figure not in variant_figures or figure not in drawn_figures:
                 raise StepFailure("margins", f"no figure {figure} in the reports of the build and the sign-off")
             ours = ("bounding box", variant_figures[figure], f"{relative}/signoff/report.json")
-            theirs = ("bounding box", drawn_figures[figure], f"{signoff.parent}/report.json")
+            theirs = ("bounding box", drawn_figures[figure], f"{signoff_shown.parent}/report.json")
         else:
             if name not in merged:
                 raise StepFailure("margins", f"the runs gave no figure of row {name}")
@@ -273,7 +280,7 @@ def margins(options, merged, rows):
             if name not in drawn_values:
                 raise StepFailure("margins", f"the sign-off run in {signoff} has no figure of row {name}")
             drawn_where, drawn_value = worst_point(drawn_values[name], row)
-            theirs = (drawn_where, drawn_value, run_folder(str(signoff), bench, drawn_where))
+            theirs = (drawn_where, drawn_value, run_folder(str(signoff_shown), bench, drawn_where))
         verdict = "pass" if margin(ours[1], row) >= 0 else "fail"
         table.append([label, UNITS.get(unit, (unit,))[0], limit_text(row), shown(ours[1], unit), ours[0],
                       shown(theirs[1], unit), theirs[0], change(ours[1] - theirs[1], unit), verdict, f"`{ours[2]}`, `{theirs[2]}`"])
@@ -304,7 +311,7 @@ def write_margins(options, table, overrides, seconds, runs):
     samples = "each row's own samples" if options.samples is None else f"{options.samples} mismatch samples"
     text = f"""# Margins of the variant {options.name}
 
-The variant draws sram6t and sram8t with {sizes}, and the other sizes as drawn. `make variant` passed the cells through DRC, LVS and R+C extraction and ran {runs} simulations of the specification's benches, at {corners} and with {samples}, in {seconds:.0f} s on {count(options.jobs, 'core')}. The drawn figures come from {options.signoff_run}, in `{options.signoff_spec}`. Each figure is the worst over its row's corners, and a row passes when that figure meets the limit of `signoff/sram.limits.toml`.
+The variant draws sram6t and sram8t with {sizes}, and the other sizes as drawn. `make variant` passed the cells through DRC, LVS and R+C extraction and ran {runs} simulations of the specification's benches, at {corners} and with {samples}, in {seconds:.0f} s on {count(options.jobs, 'core')}. The drawn figures come from {options.signoff_run}, in `{shorter(options.signoff_spec)}`. Each figure is the worst over its row's corners, and a row passes when that figure meets the limit of `signoff/sram.limits.toml`.
 
 {markdown(["Row", "Unit", "Limit", "Variant", "Where", "Drawn", "Where", "Change", "Verdict",
            "Runs, variant and drawn"], table)}
