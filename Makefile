@@ -20,7 +20,7 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
 .PHONY: all views layouts netlists benches lef lef-views cace-views test check-layouts check-retention-grid \
-	check-model check-cace-hold bench-pattern datasheets study study-short mc clean
+	check-model check-cace-hold bench-pattern datasheets study study-short mc variant check-variant check-variant-twin clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -240,7 +240,8 @@ bench-pattern: views
 
 # STUDIES
 # Each variant is drawn, checked and extracted in a folder and under a name of its own, so no study
-# touches the sign-off's run folder. The agreement check reads the last sign-off run.
+# touches the sign-off's run folder. The agreement check and the worst corners read the last sign-off
+# run.
 STUDY_JOBS ?= 4
 N ?= 1000
 STUDY_DIR := doc/study
@@ -253,7 +254,8 @@ CELL_RATIO_TREND := --x cell_ratio --y read_snm_mv --rises
 PULLUP_RATIO_TREND := --x pullup_ratio --y write_margin_mv --falls
 
 study: views | $(VENV)/installed
-	$(PYTHON) study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs $(STUDY_JOBS)
+	$(PYTHON) study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs $(STUDY_JOBS) \
+		--signoff-values $(SIGNOFF_SPEC)/values.csv
 	$(MAKE) --no-print-directory mc
 	$(PYTHON) study/plot.py $(STUDY_DIR) butterfly cell_ratio pullup_ratio supply temperature wordline
 	$(TREND) $(STUDY_DIR)/cell_ratio.csv $(CELL_RATIO_TREND) --corner tt $(TREND_PENDING):cell_ratio_tt
@@ -263,7 +265,7 @@ study: views | $(VENV)/installed
 	$(PYTHON) study/report.py study/study.md.in $(STUDY_DIR) $(SIGNOFF_SPEC) "$(SIGNOFF_RUN)" doc/study.md
 
 mc: views | $(VENV)/installed
-	$(PYTHON) study/sweep.py mc --samples $(N) --jobs $(STUDY_JOBS)
+	$(PYTHON) study/sweep.py mc --samples $(N) --jobs $(STUDY_JOBS) --signoff-values $(SIGNOFF_SPEC)/values.csv
 	$(PYTHON) study/plot.py $(STUDY_DIR) mc
 
 study-short: views | $(VENV)/installed
@@ -271,6 +273,37 @@ study-short: views | $(VENV)/installed
 	$(TREND) $(SHORT_DIR)/cell_ratio.csv $(CELL_RATIO_TREND) --corner tt $(TREND_PENDING):cell_ratio_tt
 	$(TREND) $(SHORT_DIR)/pullup_ratio.csv $(PULLUP_RATIO_TREND) --corner tt $(TREND_PENDING):pullup_ratio_tt
 	$(PYTHON) study/agreement.py $(SHORT_DIR) $(SIGNOFF_SPEC) --corners tt
+
+# VARIANTS
+# A variant is drawn, checked, extracted and measured in build/variants/NAME/ under the name
+# variant-NAME, so no variant run empties the sign-off's folder. Bad input is refused before the
+# views or the variant are drawn.
+VARIANT_JOBS ?= 4
+CHECK_JOBS ?= 2
+VARIANT := $(PYTHON) study/variant.py
+VARIANT_ARGUMENTS = --name "$(NAME)" --sizes "$(SIZES)" --jobs $(VARIANT_JOBS) \
+	$(if $(filter 1,$(ARRAY)),--array) $(if $(filter 1,$(DATASHEET)),--datasheet) \
+	--signoff-spec $(SIGNOFF_SPEC) --signoff-run "$(SIGNOFF_RUN)"
+TWIN := --benches hold_8t --corners tt --samples 0 --jobs 1
+
+variant: | $(VENV)/installed
+	@$(VARIANT) $(VARIANT_ARGUMENTS) --check-input
+	@$(MAKE) --no-print-directory views
+	$(VARIANT) $(VARIANT_ARGUMENTS)
+
+# The drawn sizes through the variant builder must give the sign-off's figures at tt, so this reads
+# the report of a whole sign-off run first and fails without one
+check-variant: views | $(VENV)/installed
+	$(PYTHON) checks/variant_agreement.py $(SIGNOFF_SPEC)
+	$(VARIANT) --name check_drawn --drawn-sizes --corners tt --samples 0 --jobs $(CHECK_JOBS)
+	$(PYTHON) checks/variant_agreement.py $(SIGNOFF_SPEC) build/variants/check_drawn/values.csv --corner tt
+	@$(MAKE) --no-print-directory check-variant-twin
+
+# pd060 holds 7 mV less than the drawn cell at tt, so equal figures mean that its sizes were lost
+check-variant-twin: views | $(VENV)/installed
+	$(VARIANT) --name twin_drawn --drawn-sizes $(TWIN)
+	$(VARIANT) --name twin_pd060 --sizes "pulldown_width 0.60" $(TWIN)
+	$(PYTHON) checks/variant_twin.py build/variants/twin_drawn/values.csv build/variants/twin_pd060/values.csv pd060
 
 # TESTS
 test: views | $(VENV)/installed
