@@ -324,18 +324,6 @@ The pitch is the cell's abutment box from the builder, and the box area is the s
     return text
 
 
-# DATASHEET
-
-def datasheet(options):
-    """The hook of DATASHEET=1: make datasheets of the cace/ templates on this variant's extracted cells."""
-    status, text = sweep.run(["make", "--no-print-directory", "datasheets",
-                              f"DATASHEET_NETLISTS={options.out / 'signoff' / 'netlists'}",
-                              f"DATASHEET_OUT={options.out / 'datasheet'}", f"CACE_JOBS={options.jobs}"],
-                             options.out / "datasheet.log")
-    if status:
-        raise StepFailure("datasheet", f"make datasheets ended with {status}, see {options.out / 'datasheet.log'}")
-
-
 # MAIN
 
 def main(arguments):
@@ -376,8 +364,10 @@ def main(arguments):
             if unknown:
                 raise BadInput(f"unknown benches {', '.join(sorted(unknown))}")
             benches = options.benches.split(",")
-        if options.datasheet and not (ROOT / "cace").is_dir():
-            raise BadInput("DATASHEET=1 needs the CACE templates under cace/, and this tree has no cace/")
+        # The CACE datasheets run on the drawn cells' netlists and the sign-off's own rows, so a variant has none yet
+        if options.datasheet:
+            raise BadInput("DATASHEET=1 is not built yet: make datasheets runs on the drawn cells only "
+                           "and no variant datasheet exists")
         options.full = options.benches is None and options.corners is None and options.samples is None
         spec = ROOT / options.signoff_spec
         if options.full and not ((spec / "values.csv").is_file() and (spec.parent / "report.json").is_file()):
@@ -422,8 +412,6 @@ def main(arguments):
             except (Failure, OSError, KeyError) as error:
                 raise StepFailure("margins", str(error))
             print(text)
-        if options.datasheet:
-            datasheet(options)
     except StepFailure as error:
         print(f"variant {options.name}: {error}", file=sys.stderr)
         return 1

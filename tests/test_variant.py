@@ -31,7 +31,7 @@ BAD = [
     ("a/b", ["--sizes", "pulldown_width 0.60"], "NAME 'a/b' holds a path"),
     ("with space", ["--sizes", "pulldown_width 0.60"], "NAME 'with space' holds a space"),
     ("", ["--sizes", "pulldown_width 0.60"], "NAME is empty"),
-    ("datasheet", ["--sizes", "pulldown_width 0.60", "--datasheet"], "needs the CACE templates under cace/"),
+    ("datasheet", ["--sizes", "pulldown_width 0.60", "--datasheet"], "DATASHEET=1 is not built yet"),
     ("no_signoff", ["--sizes", "pulldown_width 0.60", "--signoff-spec", "tests/cases/variant/none/spec"],
      "no sign-off run to compare with"),
 ]
@@ -39,8 +39,6 @@ BAD = [
 
 @pytest.mark.parametrize("name, arguments, words", BAD, ids=[case[0] or "no_name" for case in BAD])
 def test_bad_input_is_refused_before_drawing(name, arguments, words):
-    if name == "datasheet" and (ROOT / "cace").is_dir():
-        pytest.skip("this tree has the cace/ templates")
     status, output = run("study/variant.py", "--name", name, *arguments)
     assert status != 0, output
     assert words in output

@@ -88,7 +88,7 @@ It draws sram6t and sram8t with those sizes into `build/variants/NAME/` with the
 - `build/variants/NAME/margins.md` holds every row of the specification with the variant's worst corner and figure beside the drawn cell's figure from the last sign-off run, the change, pass or fail against `signoff/sram.limits.toml`, and the run folders that made both figures. It also gives the pitch and box area of both cells.
 - `build/variants/NAME/values.csv` holds every figure of the variant, in the sign-off's format.
 - The pattern row is printed as not run on a bitcell variant. `ARRAY=1` tiles the variant's 8x8 array as well and runs the pattern through `signoff/variant_array.toml`.
-- `DATASHEET=1` asks for a CACE datasheet from the templates of `cace/`, which are not in this tree yet, so it fails before anything is drawn.
+- `DATASHEET=1` is not built yet and fails before anything is drawn, since `make datasheets` runs CACE on the drawn cells only. The locked pending list takes no new backlog row, so this item is named here instead.
 - `VARIANT_JOBS` sets how many runs go at once, each on one core, 4 by default, and `SIGNOFF_SPEC` the sign-off run to compare with.
 
 A variant that misses a row is a result, and the command still ends with status 0. It fails only when a step cannot run, as on a DRC or LVS failure, a crash, a missing figure or a missing sign-off run to compare with, and its message then names the step. It refuses bad input before anything is drawn: an unknown size name, a width off the 5 nm grid or below the kit's least width of 0.15 um, a length below 0.13 um, an access width or length off the 10 nm grid that centring on a contact needs, a NAME with a path or a space in it, and an empty SIZES.
