@@ -93,13 +93,13 @@ It draws sram6t and sram8t with those sizes into `build/variants/NAME/` with the
 
 A variant that misses a row is a result, and the command still ends with status 0. It fails only when a step cannot run, as on a DRC or LVS failure, a crash, a missing figure or a missing sign-off run to compare with, and its message then names the step. It refuses bad input before anything is drawn: an unknown size name, a width off the 5 nm grid or below the kit's least width of 0.15 um, a length below 0.13 um, an access width or length off the 10 nm grid that centring on a contact needs, a NAME with a path or a space in it, and an empty SIZES.
 
-The table below comes from `make variant NAME=pd060 SIZES="pulldown_width 0.60" VARIANT_JOBS=3`, run with `study/variant.py` as in commit 6bdd6fb. Its drawn figures come from our whole sign-off run of branch variant in `build/signoff/sram/`, made before commit 23df578 on the design and benches of commit 26a9105 with the fault entries of commit 4075f1f. Each figure is the worst of its row's corners, in the row's own unit.
+The table below comes from `make variant NAME=pd060 SIZES="pulldown_width 0.60" VARIANT_JOBS=3` on the thin cells of commit f4aef47. Its drawn figures come from the whole sign-off run of commit e1c03fc in `build/signoff/sram/`, whose design and benches are the same. Each figure is the worst of its row's corners, in the row's own unit.
 
 | Row | Unit | Limit | pd060 | Where | Drawn | Change | Verdict |
 |---|---|---|---|---|---|---|---|
-| hold_snm | mV | >= 300.00 | 408.32 | ff_hot | 416.45 | -8.12 | pass |
-| read_snm_6t | mV | >= 120.00 | 192.73 | fs_hot | 173.02 | +19.71 | pass |
-| read_snm_6t_mc | mV | >= 40.00 | 221.12 | tt, 3sigma of 40 samples | 195.90 | +25.22 | pass |
+| hold_snm | mV | >= 300.00 | 408.32 | ff_hot | 416.44 | -8.13 | pass |
+| read_snm_6t | mV | >= 120.00 | 192.69 | fs_hot | 172.99 | +19.70 | pass |
+| read_snm_6t_mc | mV | >= 40.00 | 219.43 | tt, 3sigma of 40 samples | 204.47 | +14.96 | pass |
 | write_margin | mV | >= 250.00 | 294.63 | sf_cold | 302.63 | -8.00 | pass |
 | retention_drv | mV | <= 450.00 | 220.31 | fs_cold | 214.06 | +6.25 | pass |
 | retention_snm | mV | >= 30.00 | 140.90 | fs_hot vdd=0.45 | 146.48 | -5.58 | pass |
@@ -107,19 +107,19 @@ The table below comes from `make variant NAME=pd060 SIZES="pulldown_width 0.60" 
 | snm_methods_hold | mV | <= 5.00 | 0.07 | ss_cold | 0.06 | +0.01 | pass |
 | snm_methods_read | mV | <= 5.00 | 0.06 | fs_cold | 0.06 | +0.00 | pass |
 | pattern | bits | <= 0 | not run on a bitcell variant | | | | |
-| area_8t (stretch) | um2 | <= 8.000 | 12.797 | bounding box | 12.231 | +0.566 | fail |
-| rbl_discharge (stretch) | mV | >= 100.00 | 1199.84 | ff_hot | 1199.84 | +0.00 | pass |
-| leakage_85c (stretch) | pA | <= 200.00 | 418.73 | tt temp=85 | 355.78 | +62.95 | fail |
-| read_snm_8t (stretch) | mV | >= 300.00 | 408.29 | ff_hot | 416.41 | -8.12 | pass |
+| area_8t (stretch) | um2 | <= 8.000 | 12.201 | bounding box | 11.598 | +0.603 | fail |
+| rbl_discharge (stretch) | mV | >= 100.00 | 1199.87 | ff_hot | 1199.87 | +0.00 | pass |
+| leakage_85c (stretch) | pA | <= 200.00 | 418.71 | tt temp=85 | 355.75 | +62.95 | fail |
+| read_snm_8t (stretch) | mV | >= 300.00 | 408.08 | ff_hot | 416.20 | -8.11 | pass |
 
-pd060 is 150 nm taller than the drawn cell, and both cells keep their width.
+The wider pull-down widens both thin cells by 0.30 um, and both keep their height.
 
 | Cell | Variant pitch (um) | Variant box area (um2) | Drawn pitch (um) | Drawn box area (um2) |
 |---|---|---|---|---|
-| sram6t | 2.18 x 2.785 | 10.509 | 2.18 x 2.635 | 10.044 |
-| sram8t | 3.315 x 2.785 | 12.7973 | 3.315 x 2.635 | 12.231 |
+| sram6t | 4.71 x 1.09 | 10.130 | 4.41 x 1.09 | 9.527 |
+| sram8t | 5.74 x 1.09 | 12.201 | 5.44 x 1.09 | 11.598 |
 
-As a benchmark, not a timed test, that run took 184 s of wall time on 3 cores of a shared machine, with 521 core-seconds in its 67 simulations. The longest of them were the runs of rbl_8t, up to 31 s, and the run of read_6t at tt with its 40 samples, 27 s. Our target is at most 5 minutes on 8 cores for both cells at every corner without the datasheet. We have not timed it on 8 cores. There the simulations would need about 65 s, a share of 521 core-seconds, so the target leaves room.
+As a benchmark, not a timed test, that run took 223 s of wall time on 3 cores of a machine that other runs shared, with 607 core-seconds in its 67 simulations. Our target is at most 5 minutes on 8 cores for both cells at every corner without the datasheet. We have not timed it on 8 cores, where the simulations would need about 76 s, an eighth of 607 core-seconds, so the target leaves room.
 
 In CI, `make check-variant` runs the drawn sizes through the same command at tt without mismatch samples, after the sign-off, and holds every figure within 1 mV of the sign-off's at tt, or within 1% for leakage. It fails when the sign-off's report is missing. The twin check beside it, `make check-variant-twin`, needs no report. It runs hold_8t at tt on the drawn sizes and on pd060 and fails when the two lie within 1 mV, which is how the fault variant_sizes_dropped is caught.
 
