@@ -16,11 +16,12 @@ We rerun the sweeps of "Static-Noise-Margin Analysis of Conventional 6T SRAM Cel
 | Word-line voltage | sram6t | read_6t_wordline | 0 to 1.2 V in steps of 0.1 V, VDD 1.2 V | tt and fs_hot |
 | Temperature | both | hold_8t, read_6t, write_8t_overdrive, retention_8t, leakage_8t | -40, 27, 100 and 125 C | tt and the worst corner of each figure, with its temperature replaced |
 | Mismatch | both | read_6t, hold_8t | N fixed-seed samples, 1000 by default | tt |
+| Retention under mismatch | sram8t | retention_8t, and hold_8t at the array's supply | the same N samples | tt and the worst DRV corner |
 | Crossings | both | hold_8t, read_6t, write_8t, rbl_8t | ss at -40 C and 1.2 V and 0.4 V, ff at 125 C and 0.4 V | those three |
 
 The worst corner of a ratio sweep in the tables and plots is the corner of its least figure over the sweep. The ratios follow the paper, (W/L) of the pull-down or the pull-up over (W/L) of the access device. All devices have the same length, so a ratio is a width ratio, and every width lies on the 5 nm grid. The drawn cell has a cell ratio of 1.5 and a pull-up ratio of 0.5.
 
-Two decks of the study are the built decks with one line changed, and `study/sweep.py` writes them into `build/study/decks/`. write_8t_overdrive sweeps each word line to 1.5 V, the devices' rated maximum, in place of VDD, so that a cell that only flips above VDD gets a negative margin and not a failed run. read_6t_wordline drives the word line from a parameter `wordline` in place of `{vdd}`. The worst corners of the supply and temperature sweeps are fixed in `study/sweep.py`. They are those of the sign-off run of the benches on commit e0ce5c9, ff_hot for hold SNM, fs_hot for read SNM, sf_cold for the write margin and fs_cold for the DRV, and ff_hot for leakage, the highest of leakage_8t run at every corner on that commit.
+Two decks of the study are the built decks with one line changed, and `study/sweep.py` writes them into `build/study/decks/`. write_8t_overdrive sweeps each word line to 1.5 V, the devices' rated maximum, in place of VDD, so that a cell that only flips above VDD gets a negative margin and not a failed run. read_6t_wordline drives the word line from a parameter `wordline` in place of `{vdd}`. `study/sweep.py` reads the worst corner of each figure from the `values.csv` of the last sign-off run, or of the run that `SIGNOFF_SPEC` names, and fails when the file or a row is missing. The worst corner of a row is the one nearest its limit, the least hold SNM, read SNM and write margin and the greatest DRV. The leakage row holds at tt only, so the worst leakage corner is that of the highest standby current of leakage_8t over the run's corners. The supply and temperature sweeps below ran when these corners were fixed from the sign-off run of commit e0ce5c9, ff_hot for hold SNM, fs_hot for read SNM, sf_cold for the write margin, fs_cold for the DRV and ff_hot for leakage, and our sign-off run of branch variant gives the same five corners.
 
 ## Butterfly curves
 
@@ -129,7 +130,7 @@ The paper finds the noise margins almost unchanged from -40 to 125 C (section 5.
 
 ## Mismatch
 
-`make mc N=1000` runs read_6t and hold_8t at tt over N samples of the kit's mismatch models with fixed seeds. The sign-off's row read_snm_6t_mc takes the first 40 of them. As a check of the statistics, `study/sweep.py mc --samples 40` gave read_6t a mean of 227.7 mV, a sigma of 10.61 mV and a mean minus 3 sigma of 195.9 mV on the working tree on top of commit e0ce5c9, which is the figure of read_snm_6t_mc in the CI sign-off run of that commit, and its 40 samples are the first 40 of the table below. Sigma is the sample deviation, over N - 1.
+`make mc N=1000` runs read_6t and hold_8t at tt over N samples of the kit's mismatch models with fixed seeds, and retention_8t over the same samples as the next section describes. The sign-off's row read_snm_6t_mc takes the first 40 of them. As a check of the statistics, `study/sweep.py mc --samples 40` gave read_6t a mean of 227.7 mV, a sigma of 10.61 mV and a mean minus 3 sigma of 195.9 mV on the working tree on top of commit e0ce5c9, which is the figure of read_snm_6t_mc in the CI sign-off run of that commit, and its 40 samples are the first 40 of the table below. Sigma is the sample deviation, over N - 1.
 
 | Bench | Samples | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean - 4 sigma (mV) | Least sample (mV) |
 |---|---|---|---|---|---|---|
@@ -138,6 +139,31 @@ The paper finds the noise margins almost unchanged from -40 to 125 C (section 5.
 
 ![Read SNM histogram](study/mc_read_6t.png)
 ![Hold SNM histogram](study/mc_hold_8t.png)
+
+## Retention voltage under mismatch
+
+A retention memory is sized by the supply at which every cell of the array keeps its data. `make mc` runs retention_8t over the same N fixed-seed samples at tt and at the worst DRV corner of the last sign-off run, and gives the mean, the sigma, the mean plus 3 and plus 4 sigma and the worst sample of each.
+
+For an array of n = 4096 cells to keep its data with a yield Y, each cell must fail with a probability of at most (1 - Y) / n. With a normal DRV the supply is then the mean plus z sigma, with z = Φ⁻¹(1 - (1 - Y) / n), which is 4.57 for Y = 99%. Sigma is the sample deviation, over N - 1, and the supply is rounded up to 1 mV.
+
+| Corner | Samples | Mean (mV) | Sigma (mV) | Mean + 3 sigma (mV) | Mean + 4 sigma (mV) | Worst sample (mV) | z | Supply for 99% of arrays (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1000 | 153.8 | 11.87 | 189.4 | 201.3 | 207.8 | 4.57 | 209 |
+| fs_cold | 1000 | 226.5 | 17.25 | 278.3 | 295.5 | 296.9 | 4.57 | 306 |
+
+We confirm the supply of the worst corner with hold_8t at that supply over the same N samples, and count the samples whose hold SNM falls below the 30 mV that defines the DRV.
+
+| Corner | Supply (mV) | Samples | Samples below 30 mV | Least hold SNM (mV) |
+|---|---|---|---|---|
+| fs_cold | 306 | 1000 | 0 | 35.3 |
+
+Taking the DRV as normal, the share of 4096-cell arrays that keep their data follows from each level below. The mean plus 3 sigma leaves most arrays failing. The worst of N samples is a random level itself, expected near the mean plus 3.2 sigma for N = 1000, so it cannot set the supply either, even where one draw falls higher.
+
+- At the mean plus 3 sigma (278.3 mV at fs_cold), a cell fails with a probability of 0.00135, a 4096-cell array holds 5.53 failing cells on average, and 0.395% of arrays keep all their data.
+- At the worst of the 1000 samples, the mean plus 4.08 sigma (296.9 mV at fs_cold), a cell fails with a probability of 2.26e-05, a 4096-cell array holds 0.0925 failing cells on average, and 91.2% of arrays keep all their data.
+- At the supply of 306 mV, the mean plus 4.61 sigma (306.0 mV at fs_cold), a cell fails with a probability of 2.03e-06, a 4096-cell array holds 0.00831 failing cells on average, and 99.2% of arrays keep all their data.
+
+![Retention voltage histogram and hold SNM at the array's supply](study/mc_retention_8t.png)
 
 ## Crossings
 
@@ -169,7 +195,7 @@ We took a DC operating point of one extracted sram8t holding 0, with RWL and RBL
 
 The point of each size sweep at the drawn ratio must equal the sign-off's figure at the same corner within 2 mV. `study/agreement.py` compares them with the spec folder of a sign-off run at every corner of the sweeps. `make study` reads the last local run, and `make study SIGNOFF_SPEC=FOLDER SIGNOFF_RUN=WORDS` reads another and names it.
 
-The sign-off figures below come from the CI sign-off run of commit c15a031, on a fresh clone with an empty HOME and 2 cores, whose design and benches are those of commit 14cd725.
+The sign-off figures below come from our whole sign-off run of branch variant in build/signoff/sram/, made before commit 23df578 on the design and benches of commit 26a9105.
 
 - cell_ratio 1.5 at ff_cold: study 239.63 mV, sign-off read_6t.snm 239.63 mV, 0.00 mV apart, agree
 - cell_ratio 1.5 at ff_hot: study 178.79 mV, sign-off read_6t.snm 178.79 mV, 0.00 mV apart, agree
@@ -196,7 +222,7 @@ The sign-off figures below come from the CI sign-off run of commit c15a031, on a
 
 ## Runs
 
-Each CSV file names the commit and the command that made it.
+Each CSV file names the commit and the command that made it. The read and hold files come from `make mc N=1000` on the code of commit f26e01d. They say "with changes" because `study/sweep.py` then read the tree's state only after it had opened each file for writing, so git counted the emptied file as a change. It now reads the state once, before it writes anything. The retention part of that run met the one-hour time-out of a `signoff sim` run after all 1000 samples at tt and 831 at fs_cold, so we ran the retention study again on its own with `study/sweep.py retention`, which now gives each corner a run of its own and a time-out that grows with the samples. The retention files name that run.
 
 | File | Commit | Command |
 |---|---|---|
@@ -204,9 +230,12 @@ Each CSV file names the commit and the command that made it.
 | `butterfly_read_6t.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `cell_ratio.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `crossings.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
-| `mc_hold_8t.csv` | 14cd725 | `study/sweep.py mc --samples 1000 --jobs 6` |
-| `mc_read_6t.csv` | 14cd725 | `study/sweep.py mc --samples 1000 --jobs 6` |
-| `mc_summary.csv` | 14cd725 | `study/sweep.py mc --samples 1000 --jobs 6` |
+| `mc_hold_8t.csv` | f26e01d with changes | `study/sweep.py mc --samples 1000 --jobs 4 --signoff-values /work/main/build/signoff/sram/spec/values.csv` |
+| `mc_read_6t.csv` | f26e01d with changes | `study/sweep.py mc --samples 1000 --jobs 4 --signoff-values /work/main/build/signoff/sram/spec/values.csv` |
+| `mc_retention.csv` | 42149d5 | `study/sweep.py retention --samples 1000 --jobs 5` |
+| `mc_retention_8t.csv` | 42149d5 | `study/sweep.py retention --samples 1000 --jobs 5` |
+| `mc_retention_hold_8t.csv` | 42149d5 | `study/sweep.py retention --samples 1000 --jobs 5` |
+| `mc_summary.csv` | f26e01d with changes | `study/sweep.py mc --samples 1000 --jobs 4 --signoff-values /work/main/build/signoff/sram/spec/values.csv` |
 | `pullup_ratio.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `supply.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `temperature.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
