@@ -8,7 +8,7 @@ proc xpair {args} {
     draw::orientation xpair [dict get $o orient]
 
     # RULES
-    foreach name {Act.c Gat.b Gat.c Gat.d Cnt.a Cnt.c Cnt.d Cnt.e Cnt.f M1.c1 NW.c NW.d pSD.c grid magic_psd_close} {
+    foreach name {Act.c Gat.b Gat.c Gat.d Cnt.a Cnt.c Cnt.d Cnt.e Cnt.f M1.c1 NW.c NW.d pSD.c pSD.i grid magic_psd_close} {
         set r($name) [rules::get $name]
     }
     set c $r(Cnt.a)
@@ -19,7 +19,7 @@ proc xpair {args} {
     # The strips run up the cell and both gate tracks cross them. A pull-up narrower than its
     # contact region is a dogbone, whose regions keep Gat.d from the gates on the row edges.
     set clear_n $r(Cnt.f)
-    set clear_p [expr {$pu < $region ? max($r(Cnt.f), $r(Cnt.c) + $r(Gat.d)) : $r(Cnt.f)}]
+    set clear_p [expr {max($r(Cnt.f), $r(Cnt.c) + $r(Gat.d))}]
     set track [expr {$c / 2.0 + max($clear_n, $clear_p)}]
     set node_gap [expr {$r(Cnt.f) + $c / 2.0}]
     # The pull-up drain region and its pSD sit above the lower track, and the mirrored row's pSD
@@ -44,8 +44,13 @@ proc xpair {args} {
     # Each strip is drawn from its outer edge, with the contact column in its outer contact width
     set x_node [expr {$region / 2.0}]
     set inner [expr {max($pd, $region)}]
-    set x_pullup [expr {$inner + $r(NW.d) + $r(NW.c) + $region / 2.0}]
-    set x_cross [expr {$x_pullup + $region / 2.0 + $r(Cnt.e) + $c / 2.0}]
+    set outer [draw::ceil [expr {max($pu, $region) / 2.0}]]
+    set x_pullup [expr {$inner + $r(NW.d) + $r(NW.c) + $outer}]
+    # The two pull-ups' pSD, which reaches pSD.i past each gate, must also stay further apart than
+    # Magic's pSD closing, or the closed gap leaves a neck under pSD.a
+    set x_cross [expr {$x_pullup + [draw::ceil [expr {max($region / 2.0 + $r(Cnt.e) + $c / 2.0, \
+        $pu / 2.0 + $r(Gat.d) + $pad / 2.0, \
+        (2 * $r(magic_psd_close) + $r(grid) + 2 * [draw::ceil [expr {$pu / 2.0}]] + 2 * $r(pSD.i) - $pad - $r(Gat.b)) / 2.0)}]]}]
     set centre [expr {$x_cross + ($pad + $r(Gat.b)) / 2.0}]
     set span [expr {2 * $centre}]
     set cross_y [expr {[lindex $low 1] + $r(Gat.b) + $pad / 2.0}]
@@ -84,8 +89,8 @@ proc xpair {args} {
         [expr {$x_gate_contact + $c / 2.0}] [expr {$y_gate_contact + $c / 2.0}]]
 
     # WELL
-    set well [list [expr {$x_pullup - $region / 2.0 - $r(NW.c)}] [expr {-$region / 2.0 - $r(NW.c)}] \
-        [expr {$span - $x_pullup + $region / 2.0 + $r(NW.c)}] [expr {$height + $region / 2.0 + $r(NW.c)}]]
+    set well [list [expr {$x_pullup - $outer - $r(NW.c)}] [expr {-$region / 2.0 - $r(NW.c)}] \
+        [expr {$span - $x_pullup + $outer + $r(NW.c)}] [expr {$height + $region / 2.0 + $r(NW.c)}]]
 
     lassign [dict get $o origin] ox oy
     if {![dict get $o dry]} {

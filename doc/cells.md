@@ -109,6 +109,8 @@ The width of the core is 3.66 um from the outer edge of one NMOS strip to that o
 
 sram6t adds the tie term on the left (0.48) and the edge term on the right (0.27). The edge term keeps Gat.b between the end caps of the Q gate and its mirror in the neighbouring cell (0.18 + 0.09), which is more than the word-line contact on the edge needs (0.22). sram8t adds, from its read-side edge, the tie term (0.48), the read strip (0.30) and the word-line split (0.73), which is the read gate's end cap, Gat.b, the word-line contact pad and Cnt.e to the left strip.
 
+A pull-up as wide as its contact region or wider is no dogbone, and xpair then widens the cell in two places. The strip's outer edge keeps NW.c and NW.d from the pull-down, and the gate contact beside it keeps Gat.d from the strip. The pSD of the two pull-ups reaches pSD.i past each gate, and the two must lie further apart than the 0.37 um that Magic's GDS writer closes, or the closed gap leaves a pSD neck under pSD.a. The tracks keep the dogbone's clearance at every width, so the height does not change. At the drawn 0.15 um none of these terms binds. The pull-up sweep of the study, from 0.30 to 0.75 um, passes DRC and LVS at every point (`study/sweep.py pullup_ratio --corners tt` on the working tree on top of commit eadb200).
+
 ## Area attempts
 
 The sign-off measures `CELL.area_um2` on the bounding box of the lone cell. That box holds the shared edge shapes whole and the NWell that encloses the shared VDD contacts by NW.c on both edges, which adds 0.92 um to the height. The figures below come from `signoff run signoff/sram.toml --only drc,lvs,pex` on the layouts of commit e33cd67, except the tall row, which comes from commit 3ba3065, and the sums of the choices not built.
