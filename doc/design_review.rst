@@ -66,7 +66,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - The fault bitline_open reruns the pattern at 5 corners in series, so at 3 minutes a run CI passes 60 minutes on 2 cores.
      - serious
      - One pattern run must take at most 2 minutes at ss_cold on one core on the extracted array. The budget counts the fault as build, extraction and 5 runs.
-     - One pattern run at ss_cold on one core took 111 s of analysis for 1516 accepted time points (``ngspice -b`` on the ss_cold deck of ``signoff sim signoff/sram.toml pattern_8x8 --corner ss_cold`` on commit 4458296, with ``rusage``), against the 2-minute limit. ``make bench-pattern`` repeats the measurement, and ``doc/benches.md`` gives the levers tried, the step-control comparison and the CI budget recomputed with the measured figure.
+     - One pattern run at ss_cold on one core took 111 s of analysis for 1516 accepted time points (``ngspice -b`` on the ss_cold deck of ``signoff sim signoff/sram.toml pattern_8x8 --corner ss_cold`` on commit 4458296, with ``rusage``), against the 2-minute limit. On the thin array, in the CI run of commit b367af2 on 2 cores, each pattern run took 98 to 117 s of wall time, 117 s at ss_cold. ``make bench-pattern`` repeats the measurement, and ``doc/benches.md`` gives the levers tried, the step-control comparison and the CI budget recomputed with the measured figures.
    * - R12
      - A full tie strap on each rail brings the 8T to 8.0 to 8.6 um2 against the 8 um2 stretch limit.
      - moderate

@@ -142,20 +142,21 @@ The read margin and delay are figures that the sign-off does not simulate again,
 
 ### CI budget
 
-We ran `bash .ci/run` on a fresh clone of commit 26a9105 with an empty HOME, held to 2 of the machine's 8 cores by `taskset -c 0,1`, while other work loaded the rest of the machine. It ended with exit 0 and SIGNOFF OPEN. Each pattern run took 108 to 121 s of wall time, 117 s at ss_cold, by the times of the run folders.
+We ran `bash .ci/run` on fresh clones with an empty HOME, held to 2 of the machine's 8 cores by `taskset -c 0,1`, while other work loaded the rest of the machine. Both runs ended with exit 0 and SIGNOFF OPEN. The first, of commit 26a9105, ran the tall cells before the CACE comparison and the variant check existed. The second, of commit b367af2, ran the thin cells with every step of the plan. In it each pattern run took 98 to 117 s of wall time, 117 s at ss_cold, by the times of the run folders.
 
-| Step | Plan's budget | Measured |
-|---|---|---|
-| installs | 3 min | 12 s |
-| `make views` | 3 min | 3 s |
-| `make test` | 6 min | 44 s |
-| sign-off, checks and benches | 15 min | 581 s, of which spec 561 s |
-| sign-off, faults | 13 min | 618 s |
-| `make check-model` | 1 min | 0 s |
-| `make study-short` | 5 min | 138 s |
-| all | 60 min | 1381 s |
+| Step | Plan's budget | 26a9105 | b367af2 |
+|---|---|---|---|
+| installs | 3 min | 12 s | 16 s |
+| `make views` | 3 min | 3 s | 3 s |
+| `make test`, with the CACE comparison | 6 min | 44 s | 75 s |
+| sign-off, checks and benches | 15 min | 581 s, of which spec 561 s | 650 s, of which spec 631 s |
+| sign-off, faults | 13 min | 618 s | 585 s |
+| `make check-model` | 1 min | 0 s | 0 s |
+| `make check-variant` | 3 min | not built | 82 s |
+| `make study-short` | 5 min | 138 s | 115 s |
+| all | 60 min | 1381 s | 1507 s |
 
-The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 10 minutes, while the other faults share the second core. The whole run took 23 minutes against the 60 of the plan, which leaves about 37 minutes for the steps that are not built yet, `make check-variant` with its 3 minutes and the CACE run of `make test`.
+The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 9 minutes, while the other faults share the second core. The whole run took 25 minutes against the 60 of the plan.
 
 ## Deck lint
 
