@@ -9,7 +9,7 @@ from pathlib import Path
 import yaml
 
 from signoff_config import ConfigurationError, load
-from sim_output import results
+from sim_output import figure
 
 ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = 0.001
@@ -101,21 +101,9 @@ def cace_figure(folder, conditions, variables):
 
 def signoff_figure(path, where):
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise Failure(f"cannot read {path}: {error.strerror}") from None
-    found = [result for result in results(lines) if result[0] == BENCH and result[1] == where]
-    if len(found) != 1:
-        raise Failure(f"{path}: {len(found)} result lines of {BENCH} at {where}, not one")
-    _, _, figures, line = found[0]
-    if figures is None:
-        raise Failure(f"{path}: {BENCH} gave no figures: {line}")
-    if FIGURE not in figures:
-        raise Failure(f"{path}: {BENCH} printed no {FIGURE}")
-    try:
-        return float(figures[FIGURE])
-    except ValueError:
-        raise Failure(f"{path}: {FIGURE} holds {figures[FIGURE]!r}, not a number") from None
+        return figure(path, BENCH, FIGURE, where)
+    except ValueError as error:
+        raise Failure(str(error)) from None
 
 
 # NETLIST

@@ -1,29 +1,9 @@
 #!/usr/bin/env python3
 import sys
 
-from sim_output import results
+from sim_output import figure
 
 TOLERANCE = 0.002
-
-
-def figure(path, bench, name):
-    """The figure NAME from the one result line of BENCH in the output of signoff sim."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error.strerror}")
-    found = [result for result in results(lines) if result[0] == bench]
-    if len(found) != 1:
-        raise ValueError(f"{path}: {len(found)} result lines of {bench}, not one")
-    _, _, figures, line = found[0]
-    if figures is None:
-        raise ValueError(f"{path}: {bench} gave no figures: {line}")
-    if name not in figures:
-        raise ValueError(f"{path}: {bench} printed no {name}")
-    try:
-        return float(figures[name])
-    except ValueError:
-        raise ValueError(f"{path}: {name} holds {figures[name]!r}, not a number")
 
 
 def main(arguments):

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 from pathlib import Path
 
-from tables import Failure, drawn_sizes, read_rows
+from tables import Failure, bench_figures, drawn_sizes, read_rows
 
 TOLERANCE_MV = 2.0
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,18 +37,7 @@ def study_figure(folder, sweep, ratio, column, corner):
 
 
 def signoff_figure(folder, bench, name, corner):
-    path = Path(folder) / bench / corner / "run.log"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise Failure(f"cannot read {path}: {error.strerror}")
-    found = re.findall(rf"^{name} = (\S+)$", text, re.M)
-    if len(found) != 1:
-        raise Failure(f"{path}: {name} is printed {len(found)} times, not once")
-    try:
-        return float(found[0]) * 1e3
-    except ValueError:
-        raise Failure(f"{path}: {name} holds {found[0]!r}, not a number")
+    return bench_figures(folder, bench, name, [corner])[0][1] * 1e3
 
 
 def main(arguments):
