@@ -101,7 +101,8 @@ build/cace/benches/%.spice build/cace/benches/%.control: build/benches/%.spice c
 # EXTRACTED CELLS
 # CACE takes the sign-off's R+C netlist of each cell as its rcx netlist, which must be newer than the
 # layout, or CACE extracts one of its own
-build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/sram.toml signoff/sram.limits.toml
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/sram.toml signoff/sram.limits.toml \
+		signoff/bitcells.toml signoff/array.toml
 	@mkdir -p build/log
 	signoff extract signoff/sram.toml $* --out build/extract/$* > build/log/$*.extract.log 2>&1 || { cat build/log/$*.extract.log; exit 1; }
 

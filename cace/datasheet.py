@@ -127,9 +127,9 @@ def signoff_rows(path, cell):
     return rows
 
 
-def signoff_values(folder):
-    """{row: {where: [values as the sign-off gives them]}} from the spec/values.csv of a sign-off run."""
-    path = Path(folder) / "spec/values.csv"
+def signoff_values(path):
+    """{row: {where: [values as the sign-off gives them]}} from a values.csv in the sign-off's format."""
+    path = Path(path)
     found = {}
     try:
         with open(path, newline="") as handle:
@@ -424,15 +424,30 @@ def corner_table(rows):
     return text
 
 
-def write(path, cell, datasheet, sheet, report, command, made_on, drawn):
+def origin(cell, datasheet, command, made_on, variant):
+    """The title and the opening paragraph, for a drawn cell or for a variant."""
+    if variant is None:
+        return cell, (f"`{command}` generated this datasheet on commit {made_on}, and a new run of the command "
+                      f"replaces it. CACE 2.13.0 ran every row of the specification for {cell} from "
+                      f"`{shown_path(datasheet)}` on the netlist that the sign-off extracts with R and C "
+                      "(`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with "
+                      "`signoff run signoff/sram.toml --only spec` on the same tree.")
+    name, sizes, configuration, values = variant
+    return f"{cell}, variant {name}", (
+        f"`{command}` generated this datasheet of the variant {name} on commit {made_on}, and a new run of the "
+        f"command replaces it. The variant draws {cell} with {sizes}, and the other sizes as drawn. CACE 2.13.0 ran "
+        f"every row of the specification for {cell} from `{shown_path(datasheet)}`, a copy of `cace/{cell}.yaml` "
+        f"whose paths point at the variant's folder, on the netlist that `signoff run --only drc,lvs,pex` of "
+        f"`{configuration}` extracted with R and C (`cace -s rcx`). Every figure and every verdict below agrees "
+        f"with the variant's runs of `signoff sim`, gathered in `{shown_path(values)}`.")
+
+
+def write(path, cell, datasheet, sheet, report, command, made_on, drawn, variant=None):
     rows = [row for row, _, _, _ in report]
     paths = sorted({one for _, _, _, found in report for one in found})
-    text = [f"# {cell}", ""]
-    text += [f"`{command}` generated this datasheet on commit {made_on}, and a new run of the command replaces it. "
-             f"CACE 2.13.0 ran every row of the specification for {cell} from `{shown_path(datasheet)}` on the netlist that "
-             "the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every "
-             "verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree."
-             + " The area row takes its figure from the GDS, as the paths at the end say." * bool(drawn), ""]
+    title, opening = origin(cell, datasheet, command, made_on, variant)
+    text = [f"# {title}", ""]
+    text += [opening + " The area row takes its figure from the GDS, as the paths at the end say." * bool(drawn), ""]
     text += ["## Design", "", f"{sheet['description'][0].upper()}{sheet['description'][1:]}.", ""]
     text += ["| Pin | Type | Direction | Description |", "|---|---|---|---|"]
     for pin, entry in sheet.get("pins", {}).items():
@@ -453,9 +468,10 @@ def write(path, cell, datasheet, sheet, report, command, made_on, drawn):
     text += ["", "The rows measure the following.", ""]
     text += [f"- {row.name}: {row.about}." for row in rows]
     text += ["", "## Every point", ""]
-    text += ["Each figure at every point that its row names, beside the largest difference from the sign-off's "
-             "figure at the same point.", ""]
-    text += ["| Row | Where | Figure | Difference from the sign-off |", "|---|---|---|---|"]
+    against = "the sign-off" if variant is None else "the variant's runs"
+    text += ["Each figure at every point that its row names, beside the largest difference from the figure of "
+             f"{against} at the same point.", ""]
+    text += [f"| Row | Where | Figure | Difference from {against} |", "|---|---|---|---|"]
     for row, lines, _, _ in report:
         for where, ours, theirs in lines:
             figure = ", ".join(shown(value, row.unit) for value in ours)
@@ -481,7 +497,11 @@ def main(arguments):
     parser.add_argument("--datasheet", help="the CACE datasheet, cace/CELL.yaml by default")
     parser.add_argument("--configuration", default=str(ROOT / CONFIGURATION))
     parser.add_argument("--runs", required=True, help="the folder of the cell's CACE run")
-    parser.add_argument("--signoff", required=True, help="the output folder of the sign-off run")
+    compared = parser.add_mutually_exclusive_group(required=True)
+    compared.add_argument("--signoff", help="the output folder of the sign-off run")
+    compared.add_argument("--values", help="a values.csv in the sign-off's format, such as a variant's")
+    parser.add_argument("--variant", nargs=3, metavar=("NAME", "SIZES", "CONFIGURATION"),
+                        help="write the datasheet of a variant, which --values then holds the figures of")
     parser.add_argument("--out", required=True)
     parser.add_argument("--command", required=True, help="the command that makes the datasheets")
     parser.add_argument("--gds", help="the cell's GDS, build/gds/CELL.gds by default")
@@ -497,13 +517,16 @@ def main(arguments):
         check_limits(rows, entries)
         run = run_folder(options.runs)
         results, drawn = cace_results(sheet, run, options.cell, options.gds or ROOT / "build" / "gds" / f"{options.cell}.gds")
-        report = compare(rows, entries, results, statuses(run), signoff_values(options.signoff))
-        write(options.out, options.cell, datasheet, sheet, report, options.command, commit(), drawn)
+        values = Path(options.values) if options.values else Path(options.signoff) / "spec/values.csv"
+        report = compare(rows, entries, results, statuses(run), signoff_values(values))
+        variant = None if options.variant is None else (*options.variant, values)
+        write(options.out, options.cell, datasheet, sheet, report, options.command, commit(), drawn, variant)
     except Failure as failure:
         print(f"datasheet {options.cell}: {failure}")
         return 1
+    against = "the sign-off" if options.variant is None else "the variant's runs"
     print(f"datasheet {options.cell}: {sum(len(lines) for _, lines, _, _ in report)} points of {len(report)} rows "
-          f"agree with the sign-off, wrote {options.out}")
+          f"agree with {against}, wrote {options.out}")
     return 0
 
 

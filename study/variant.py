@@ -2,6 +2,7 @@
 import argparse
 import json
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -9,13 +10,20 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import sweep
+import yaml
 from tables import Failure, corner_of, drawn_sizes, margin, read_limits, read_values, worst_point
 
 ROOT = sweep.ROOT
+sys.path.insert(0, str(ROOT / "checks"))
+from signoff_config import ConfigurationError, load  # noqa: E402
+
 LIMITS = ROOT / "signoff/sram.limits.toml"
 RULES = ROOT / "magic/rules/ihp-sg13g2.tcl"
 SIZES = ROOT / "magic/cells/sizes.tcl"
 CONFIGS = {False: "signoff/variant.toml", True: "signoff/variant_array.toml"}
+CACE = ROOT / ".venv/bin/cace"
+# A datasheet's paths under build/ follow the variant, and its templates, scripts and schematics stay
+SHEET_PATHS = ("layout", "netlist", "runs")
 BITCELL_BENCHES = ("hold_8t", "read_6t", "read_8t", "write_8t", "leakage_8t", "retention_8t", "rbl_8t")
 ARRAY_BENCHES = ("pattern_8x8",)
 # Rough core seconds of one run, so that the long runs start first
@@ -95,6 +103,18 @@ def check_name(name):
     if not NAME.match(name):
         raise BadInput(f"NAME '{name}' may hold only letters, digits, '_', '-' and '.', and starts with a "
                        f"letter or digit")
+
+
+def configuration_rows(config):
+    """The [[spec]] rows of a sign-off configuration with its included files, by name."""
+    try:
+        configuration = load(ROOT / config, ROOT)
+    except ConfigurationError as error:
+        raise Failure(str(error))
+    rows = {row.get("name"): row for row in configuration.get("spec", [])}
+    if not rows or None in rows:
+        raise Failure(f"{config} holds no named [[spec]] rows")
+    return rows
 
 
 # SIMULATION
@@ -183,6 +203,19 @@ def merge(found, rows):
     return merged
 
 
+def area_points(rows, figures, cells):
+    """The area rows of the built cells, from the build's report, named as the sign-off names them."""
+    points = {}
+    for name, row in rows.items():
+        cell, printed = row["figure"].split(".", 1)
+        if printed != "area_um2" or cell not in cells:
+            continue
+        if row["figure"] not in figures:
+            raise Failure(f"the build's report gives no {row['figure']}")
+        points[name] = [(f"the bounding box of {cell}", figures[row["figure"]], "signoff")]
+    return points
+
+
 def write_values(path, merged, rows):
     lines = ["row,where,value,unit,netlist"]
     for name in rows:
@@ -190,6 +223,21 @@ def write_values(path, merged, rows):
             quoted = f'"{where}"' if "," in where else where
             lines.append(f"{name},{quoted},{value!r},{rows[name].get('unit', '')},layout")
     path.write_text("\n".join(lines) + "\n")
+
+
+def own_rows_text(merged, rows, spec_rows):
+    """A sentence on the rows of our own, which check that each bench ran as it should."""
+    own = [name for name in rows if name not in spec_rows and name in merged]
+    missed = []
+    for name in own:
+        where, value = worst_point([(where, value) for where, value, _ in merged[name]], rows[name])
+        if margin(value, rows[name]) < 0:
+            missed.append(f"{name} reads {shown(value, rows[name].get('unit', ''))} "
+                          f"{UNITS.get(rows[name].get('unit', ''), ('',))[0]} at {where}")
+    if not missed:
+        return f"The {count(len(own), 'row')} of our own, which hold each bench's supply at the cell's pin, are all met."
+    return (f"Of the {count(len(own), 'row')} of our own, which hold each bench's supply at the cell's pin, "
+            f"{len(missed)} missed, so the figures of those benches are not to be trusted: {'; '.join(missed)}.")
 
 
 # MARGINS
@@ -297,7 +345,7 @@ def markdown(header, body):
     return "\n".join(lines)
 
 
-def write_margins(options, table, overrides, seconds, runs):
+def write_margins(options, table, overrides, seconds, runs, own_text):
     variant_figures, _ = report_figures(options.out / "signoff" / "report.json")
     drawn_figures, _ = report_figures(Path(options.signoff_spec).parent / "report.json")
     cells = []
@@ -316,12 +364,78 @@ The variant draws sram6t and sram8t with {sizes}, and the other sizes as drawn. 
 {markdown(["Row", "Unit", "Limit", "Variant", "Where", "Drawn", "Where", "Change", "Verdict",
            "Runs, variant and drawn"], table)}
 
+{own_text}
+
 The pitch is the cell's abutment box from the builder, and the box area is the sign-off's bounding box of the layout. The drawn pitch comes from the builder's log of `make views`.
 
 {markdown(["Cell", "Variant pitch (um)", "Variant box area (um2)", "Drawn pitch (um)", "Drawn box area (um2)"], cells)}
 """
     (options.out / "margins.md").write_text(text)
     return text
+
+
+# DATASHEETS
+
+def variant_sheet(source, folder):
+    """A copy of a CACE datasheet whose paths under build/ point at the same places in the variant's folder."""
+    try:
+        sheet = yaml.safe_load(Path(source).read_text())
+    except (OSError, yaml.YAMLError) as error:
+        raise Failure(f"cannot read {source}: {error}")
+    paths = sheet.get("paths") if isinstance(sheet, dict) else None
+    if not isinstance(paths, dict) or not {"root", *SHEET_PATHS} <= set(paths):
+        raise Failure(f"{source} gives no paths for root, {', '.join(SHEET_PATHS)}")
+    for key in SHEET_PATHS:
+        if not str(paths[key]).startswith("build/"):
+            raise Failure(f"{source}: the {key} path {paths[key]} lies outside build/")
+    paths["root"] = str(ROOT)
+    below = Path(folder).relative_to(ROOT)
+    for key, value in paths.items():
+        if key != "root" and str(value).startswith("build/"):
+            paths[key] = str(below / str(value).removeprefix("build/"))
+    return sheet
+
+
+def datasheets(options, cells, overrides):
+    """A CACE datasheet of each cell of the variant, whose every figure must agree with the variant's runs."""
+    folder = options.out / "cace"
+    if folder.exists():
+        shutil.rmtree(folder)
+    (options.out / "datasheets").mkdir(exist_ok=True)
+    sizes = ", ".join(f"{key} {value:g} um" for key, value in overrides.items())
+    command = (f'make variant NAME={options.name} SIZES="{options.sizes_text}" DATASHEET=1'
+               + " ARRAY=1" * options.array)
+    written = []
+    for cell in cells:
+        sheet = folder / f"{cell}.yaml"
+        (folder / "netlist/rcx").mkdir(parents=True, exist_ok=True)
+        sheet.write_text(yaml.safe_dump(variant_sheet(ROOT / "cace" / f"{cell}.yaml", options.out),
+                                        sort_keys=False, allow_unicode=True))
+        # CACE takes the build's R+C netlist when it is newer than the layout, so copy it after the GDS
+        shutil.copy(options.out / "signoff/netlists" / f"{cell}.spice", folder / "netlist/rcx" / f"{cell}.spice")
+        runs = folder / "runs" / cell
+        log = folder / f"{cell}.cace.log"
+        start = time.monotonic()
+        status, text = sweep.run([str(CACE), str(sheet), "-s", "rcx", "--no-progress-bar", "-j", str(options.jobs),
+                                  "--parallel-parameters", str(options.jobs), "--run-path", str(runs)], log,
+                                 env={"ROOT": str(ROOT)})
+        # CACE ends with 2 when a row misses, which the datasheet then prints as a result
+        if status not in (0, 2):
+            raise StepFailure(f"datasheet of {cell}", f"CACE ended with {status}, see {shorter(log)}")
+        out = options.out / "datasheets" / f"{cell}.md"
+        status, text = sweep.run([sys.executable, str(ROOT / "cace/datasheet.py"), "--cell", cell,
+                                  "--datasheet", str(sheet), "--configuration", str(ROOT / options.config),
+                                  "--runs", str(runs), "--values", str(options.out / "values.csv"),
+                                  "--gds", str(options.out / "gds" / f"{cell}.gds"), "--out", str(out),
+                                  "--command", command, "--variant", options.name, sizes, options.config],
+                                 folder / f"{cell}.datasheet.log")
+        if status:
+            raise StepFailure(f"datasheet of {cell}", text.strip().splitlines()[-1] if text.strip() else
+                              f"cace/datasheet.py ended with {status}")
+        print(f"variant {options.name}: datasheet of {cell} in {time.monotonic() - start:.0f} s, "
+              f"{text.strip().splitlines()[-1]}", flush=True)
+        written.append(out)
+    return written
 
 
 # MAIN
@@ -364,11 +478,10 @@ def main(arguments):
             if unknown:
                 raise BadInput(f"unknown benches {', '.join(sorted(unknown))}")
             benches = options.benches.split(",")
-        # The CACE datasheets run on the drawn cells' netlists and the sign-off's own rows, so a variant has none yet
-        if options.datasheet:
-            raise BadInput("DATASHEET=1 is not built yet: make datasheets runs on the drawn cells only "
-                           "and no variant datasheet exists")
         options.full = options.benches is None and options.corners is None and options.samples is None
+        # A datasheet compares every point of every row, so it needs the whole run
+        if options.datasheet and not options.full:
+            raise BadInput("DATASHEET=1 needs every bench at every corner with each row's samples")
         spec = ROOT / options.signoff_spec
         if options.full and not ((spec / "values.csv").is_file() and (spec.parent / "report.json").is_file()):
             raise BadInput(f"no sign-off run to compare with: {options.signoff_spec} has no values.csv beside a "
@@ -381,7 +494,13 @@ def main(arguments):
     options.out = ROOT / "build/variants" / options.name
     options.config = CONFIGS[options.array]
     options.signoff_spec = str(spec)
-    rows = read_limits(LIMITS)
+    options.sizes_text = " ".join(options.sizes.split()) if options.sizes else ""
+    try:
+        spec_rows = read_limits(LIMITS)
+        rows = configuration_rows(options.config)
+    except Failure as error:
+        print(f"variant: {error}", file=sys.stderr)
+        return 2
     try:
         cells = list(sweep.CELLS) + (["array8x8"] if options.array else [])
         try:
@@ -403,15 +522,31 @@ def main(arguments):
             merged = merge(found, rows)
         except Failure as error:
             raise StepFailure("simulation", str(error))
+        try:
+            variant_figures, _ = report_figures(options.out / "signoff" / "report.json")
+            merged.update(area_points(rows, variant_figures, cells))
+        except Failure as error:
+            raise StepFailure("margins", str(error))
         write_values(options.out / "values.csv", merged, rows)
         seconds = time.monotonic() - start
         if options.full:
             try:
-                table = margins(options, merged, rows)
-                text = write_margins(options, table, overrides, seconds, len(jobs))
+                table = margins(options, merged, spec_rows)
+                text = write_margins(options, table, overrides, seconds, len(jobs),
+                                     own_rows_text(merged, rows, spec_rows))
             except (Failure, OSError, KeyError) as error:
                 raise StepFailure("margins", str(error))
             print(text)
+        if options.datasheet:
+            try:
+                written = datasheets(options, cells, overrides)
+            except (Failure, OSError, subprocess.TimeoutExpired) as error:
+                raise StepFailure("datasheet", str(error))
+            listed = ", ".join(f"`{shorter(path)}`" for path in written)
+            with open(options.out / "margins.md", "a") as handle:
+                handle.write(f"\nCACE ran every row of each cell again for its datasheet, {listed}, and every "
+                             f"figure and verdict there agrees with the runs above.\n")
+            print(f"variant {options.name}: wrote {listed}", flush=True)
     except StepFailure as error:
         print(f"variant {options.name}: {error}", file=sys.stderr)
         return 1

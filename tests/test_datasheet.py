@@ -150,3 +150,40 @@ def test_gds_area_without_the_cell_fails(tmp_path):
 def test_gds_area_of_a_garbled_file_fails(tmp_path):
     (tmp_path / "cell.gds").write_bytes(b"not a stream file")
     assert "cannot read" in gds_area(tmp_path / "cell.gds")
+
+
+# VARIANT
+def variant_datasheet(case, values):
+    result = subprocess.run([sys.executable, "cace/datasheet.py", "--cell", "sram8t",
+                             "--datasheet", case / "datasheet.yaml", "--configuration", case / "signoff.toml",
+                             "--runs", case / "runs", "--values", values, "--out", case / "sram8t.md",
+                             "--command", "make variant NAME=pd060 DATASHEET=1",
+                             "--variant", "pd060", "pulldown_width 0.6 um", "signoff/variant.toml"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_variant_datasheet_names_the_variant(case):
+    status, output = variant_datasheet(case, case / "signoff/spec/values.csv")
+    assert status == 0, output
+    text = (case / "sram8t.md").read_text()
+    assert text.startswith("# sram8t, variant pd060\n")
+    assert "draws sram8t with pulldown_width 0.6 um" in text
+    assert "| Difference from the variant's runs |" in text
+    assert "signoff run signoff/sram.toml --only spec" not in text
+
+
+def test_variant_datasheet_without_values_fails(case):
+    status, output = variant_datasheet(case, case / "none.csv")
+    assert status == 1
+    assert "cannot read" in output and "none.csv" in output
+    assert not (case / "sram8t.md").exists()
+
+
+def test_signoff_and_values_together_fail(case):
+    result = subprocess.run([sys.executable, "cace/datasheet.py", "--cell", "sram8t", "--runs", case / "runs",
+                             "--signoff", case / "signoff", "--values", case / "signoff/spec/values.csv",
+                             "--out", case / "sram8t.md", "--command", "make datasheets"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert "not allowed with argument" in result.stderr

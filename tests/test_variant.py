@@ -31,7 +31,8 @@ BAD = [
     ("a/b", ["--sizes", "pulldown_width 0.60"], "NAME 'a/b' holds a path"),
     ("with space", ["--sizes", "pulldown_width 0.60"], "NAME 'with space' holds a space"),
     ("", ["--sizes", "pulldown_width 0.60"], "NAME is empty"),
-    ("datasheet", ["--sizes", "pulldown_width 0.60", "--datasheet"], "DATASHEET=1 is not built yet"),
+    ("partial_datasheet", ["--sizes", "pulldown_width 0.60", "--datasheet", "--corners", "tt"],
+     "DATASHEET=1 needs every bench at every corner"),
     ("no_signoff", ["--sizes", "pulldown_width 0.60", "--signoff-spec", "tests/cases/variant/none/spec"],
      "no sign-off run to compare with"),
 ]
@@ -146,3 +147,60 @@ def test_jobs_follow_the_rows():
     tt_only = variant.jobs_of(variant.BITCELL_BENCHES, read_limits(variant.LIMITS), ["tt"], 0)
     assert sorted(job[0] for job in tt_only) == sorted(variant.BITCELL_BENCHES)
     assert all(job[1:] == ("tt", 0) for job in tt_only)
+
+
+# DATASHEETS OF A VARIANT
+def test_variant_sheet_points_at_the_variant():
+    import variant
+    folder = ROOT / "build/variants/pd060"
+    sheet = variant.variant_sheet(ROOT / "cace/sram8t.yaml", folder)
+    paths = sheet["paths"]
+    assert paths["root"] == str(ROOT)
+    assert paths["magic"] == "build/variants/pd060/mag"
+    assert paths["netlist"] == "build/variants/pd060/cace/netlist"
+    assert paths["layout"] == "build/variants/pd060/cace/layout"
+    assert paths["runs"] == "build/variants/pd060/cace/runs"
+    assert paths["templates"] == "cace/templates"
+    assert variant.variant_sheet(ROOT / "cace/sram6t.yaml", folder)["paths"]["layout"] == "build/variants/pd060/gds"
+    assert sheet["parameters"] == variant.yaml.safe_load((ROOT / "cace/sram8t.yaml").read_text())["parameters"]
+
+
+def test_variant_sheet_without_paths_fails(tmp_path):
+    import variant
+    from tables import Failure
+    source = tmp_path / "sheet.yaml"
+    source.write_text("name: sram8t\npaths:\n  root: ..\n  magic: build/mag\n")
+    with pytest.raises(Failure, match="gives no paths for root, layout, netlist, runs"):
+        variant.variant_sheet(source, ROOT / "build/variants/pd060")
+    source.write_text("paths:\n  root: ..\n  layout: build/gds\n  netlist: netlist\n  runs: build/cace/runs\n")
+    with pytest.raises(Failure, match="the netlist path netlist lies outside build/"):
+        variant.variant_sheet(source, ROOT / "build/variants/pd060")
+    source.write_text("name: [sram8t\n")
+    with pytest.raises(Failure, match="cannot read"):
+        variant.variant_sheet(source, ROOT / "build/variants/pd060")
+    with pytest.raises(Failure, match="cannot read"):
+        variant.variant_sheet(tmp_path / "none.yaml", ROOT / "build/variants/pd060")
+
+
+def test_area_points_follow_the_report():
+    import variant
+    from tables import Failure, read_limits
+    rows = read_limits(variant.LIMITS)
+    assert variant.area_points(rows, {"sram8t.area_um2": 12.2007}, ["sram6t", "sram8t"]) == {
+        "area_8t": [("the bounding box of sram8t", 12.2007, "signoff")]}
+    with pytest.raises(Failure, match="the build's report gives no sram8t.area_um2"):
+        variant.area_points(rows, {"sram6t.area_um2": 9.5}, ["sram6t", "sram8t"])
+
+
+def test_own_rows_name_the_worst_miss():
+    import variant
+    rows = variant.configuration_rows("signoff/variant.toml")
+    spec_rows = {name: row for name, row in rows.items() if not name.startswith("supply_")}
+    met = {"supply_hold_8t": [("tt", 1.2, "sim"), ("ff_hot", 1.2, "sim")], "supply_read_6t": [("tt", 1.2, "sim")]}
+    assert variant.own_rows_text(met, rows, spec_rows).startswith("The 2 rows of our own")
+    assert "all met" in variant.own_rows_text(met, rows, spec_rows)
+    for first, second in ((1.1985, 1.2005), (1.2005, 1.1985)):
+        found = {"supply_hold_8t": [("tt", first, "sim"), ("ff_hot", second, "sim")]}
+        text = variant.own_rows_text(found, rows, spec_rows)
+        where = "tt" if first < second else "ff_hot"
+        assert f"supply_hold_8t reads 1198.50 mV at {where}" in text, text

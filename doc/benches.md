@@ -162,7 +162,7 @@ The sign-off's spec phase holds the five pattern runs beside the other benches o
 
 `checks/deck_lint.py` runs on every built deck in `make views`, which fails on the first deck that breaks a rule and names its line. A deck holds no `.temp`, no `.lib`, no `.param` that sets vdd, no `option temp` in its control script and no CACE token. Every level of an independent voltage source is 0 or an expression of `{vdd}`. The lint does not read the files that a deck includes.
 
-Rows of our own in `signoff/sram.toml` hold each bench's `supply` within 1 mV of the corner's 1.2 V, and hold_8t's within 1 mV of 0.45 V in the retention_snm runs. A deck that runs on a supply of its own fails them.
+Rows of our own in `signoff/bitcells.toml` and `signoff/array.toml`, which the sign-off and the variant configurations share, hold each bench's `supply` within 1 mV of the corner's 1.2 V, and hold_8t's within 1 mV of 0.45 V in the retention_snm runs. A deck that runs on a supply of its own fails them.
 
 ## CACE templates
 
@@ -170,7 +170,7 @@ CACE 2.13.0 makes the datasheet of each cell from `cace/CELL.yaml`, which carrie
 
 `make views` splits each built deck into those two files with `cace/split_deck.py`. The first is the deck without its control block and without any definition of a library cell, since the deck carries xschem's copy of the schematic and ngspice keeps the first definition that it reads. The second is the control block, as a script that starts with `*ng_script` so that ngspice runs it on the circuit already loaded. The deck's printed lines then land in `run.log` of the run folder as they land in the sign-off's log.
 
-`cace/figures.py` runs the bench's post script, taken from `signoff/sram.toml`, from the project's root with `SIGNOFF_DIR` set to the run folder, as the sign-off does. It then writes the figures that the template names, in that order, into the `.data` file from which CACE reads them. A figure that is missing, garbled or printed twice with different values, or a post script that fails, leaves no `.data` file, and the template ends ngspice with status 1.
+`cace/figures.py` runs the bench's post script, taken from `signoff/sram.toml` and the files it includes, from the project's root with `SIGNOFF_DIR` set to the run folder, as the sign-off does. It then writes the figures that the template names, in that order, into the `.data` file from which CACE reads them. A figure that is missing, garbled or printed twice with different values, or a post script that fails, leaves no `.data` file, and the template ends ngspice with status 1.
 
 - ngspice drops an `option` command from a sourced script. retention_8t tightens gmin and abstol with one, and without it the search read 200 mV at ss_cold under CACE where the sign-off reads 148.4 mV. `cace/split_deck.py` moves an `option` command that comes before the script's first command onto the circuit as a `.option` card, which acts the same there, and refuses one that comes later.
 - The templates load only cornerMOSlv.lib, since every device of the cells and benches is a low-voltage MOS device. The sign-off loads the kit's other libraries as well. We reran the sign-off's deck of the first mismatch sample of read_6t at tt without them, and the SNM was the same to ten digits.
