@@ -171,7 +171,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - One variant with CACE at every corner costs about 20 core-minutes, and the drawn run, the twin and the faulted twin in ``make test`` would take about 30 minutes on 2 cores.
      - serious
      - The runs in CI are at tt without mismatch samples and without CACE, after the sign-off. The twin runs hold_8t alone, and so does the faulted twin in the sign-off's fault phase. The datasheet comes only with ``DATASHEET=1``, with CACE's jobs spread over the cores.
-     - The wall time of ``make check-variant`` that ``.ci/run`` prints, against the plan's budget of 3 minutes on 2 cores. After our sign-off run of branch variant, made before commit 23df578, ``make check-variant CHECK_JOBS=2`` took 71 s on 2 cores of a shared machine, 39 s of it for the drawn sizes at tt. In that run's fault phase the twin check took 30 s on a clean copy and 31 s on the copy with variant_sizes_dropped. The CACE templates are not in this tree yet, and ``DATASHEET=1`` fails before anything is drawn with a message that names the missing ``cace/``.
+     - The wall time of ``make check-variant`` that ``.ci/run`` prints, against the plan's budget of 3 minutes on 2 cores. After our sign-off run of branch variant, made before commit 23df578, ``make check-variant CHECK_JOBS=2`` took 71 s on 2 cores of a shared machine, 39 s of it for the drawn sizes at tt. In that run's fault phase the twin check took 30 s on a clean copy and 31 s on the copy with variant_sizes_dropped. ``make variant NAME=pd060 SIZES="pulldown_width 0.60" VARIANT_JOBS=8 DATASHEET=1`` on commit 92dfe76 took 219 s on 8 cores, 92 s of it for CACE and the comparison of its 202 points with the variant's runs, against 128 s without the datasheet.
    * - R33
      - At the mean plus 3 sigma a 4096-cell array holds about 5.5 failing cells and 0.4% of arrays keep their data, and at the worst of 1000 samples only a few percent do.
      - serious

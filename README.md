@@ -86,14 +86,14 @@ make variant NAME=pd060 SIZES="pulldown_width 0.60"
 It draws sram6t and sram8t with those sizes into `build/variants/NAME/` with the study's variant builder, whose netlist of each cell is the drawn one with the widths and the gate length changed. It passes both cells through DRC, LVS and R+C extraction with `signoff run --only drc,lvs,pex` of `signoff/variant.toml`, whose paths point at `build/variants/$variant` and whose runs are named `variant-NAME`, so they never empty the sign-off's folder. It then runs every bench of the specification, read_8t included, at the corners and samples of its rows, one `signoff sim` run for each bench and corner, and prints a line for each finished run with the count left and its wall time at the end.
 
 - `build/variants/NAME/margins.md` holds every row of the specification with the variant's worst corner and figure beside the drawn cell's figure from the last sign-off run, the change, pass or fail against `signoff/sram.limits.toml`, and the run folders that made both figures. It also gives the pitch and box area of both cells.
-- `build/variants/NAME/values.csv` holds every figure of the variant, in the sign-off's format.
+- `build/variants/NAME/values.csv` holds every figure of the variant, in the sign-off's format, with the rows of our own that hold each bench's supply. `margins.md` says whether those are met.
 - The pattern row is printed as not run on a bitcell variant. `ARRAY=1` tiles the variant's 8x8 array as well and runs the pattern through `signoff/variant_array.toml`.
-- `DATASHEET=1` is not built yet and fails before anything is drawn, since `make datasheets` runs CACE on the drawn cells only. The locked pending list takes no new backlog row, so this item is named here instead.
+- `DATASHEET=1` adds a CACE datasheet of each cell of the variant in `build/variants/NAME/datasheets/`. CACE runs a copy of `cace/CELL.yaml` whose paths under `build/` point at the variant's folder, on the variant's R+C netlist, with the templates of `cace/` as they are and its jobs spread over `VARIANT_JOBS` cores. `cace/datasheet.py` then holds every figure and verdict against the variant's own runs in `values.csv`, and the step fails where one differs.
 - `VARIANT_JOBS` sets how many runs go at once, each on one core, 4 by default, and `SIGNOFF_SPEC` the sign-off run to compare with.
 
 A variant that misses a row is a result, and the command still ends with status 0. It fails only when a step cannot run, as on a DRC or LVS failure, a crash, a missing figure or a missing sign-off run to compare with, and its message then names the step. It refuses bad input before anything is drawn: an unknown size name, a width off the 5 nm grid or below the kit's least width of 0.15 um, a length below 0.13 um, an access width or length off the 10 nm grid that centring on a contact needs, a NAME with a path or a space in it, and an empty SIZES.
 
-The table below comes from `make variant NAME=pd060 SIZES="pulldown_width 0.60" VARIANT_JOBS=3` on the thin cells of commit f4aef47. Its drawn figures come from the whole sign-off run of commit e1c03fc in `build/signoff/sram/`, whose design and benches are the same. Each figure is the worst of its row's corners, in the row's own unit.
+The table below comes from `make variant NAME=pd060 SIZES="pulldown_width 0.60" VARIANT_JOBS=8` on commit 92dfe76. Its drawn figures come from the whole sign-off run of commit d746559 in `build/signoff/sram/`, whose design and benches are the same. The same command on the thin cells of commit f4aef47 gave the same figures. Each figure is the worst of its row's corners, in the row's own unit.
 
 | Row | Unit | Limit | pd060 | Where | Drawn | Change | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The wider pull-down widens both thin cells by 0.30 um, and both keep their heigh
 | sram6t | 4.71 x 1.09 | 10.130 | 4.41 x 1.09 | 9.527 |
 | sram8t | 5.74 x 1.09 | 12.201 | 5.44 x 1.09 | 11.598 |
 
-As a benchmark, not a timed test, that run took 223 s of wall time on 3 cores of a machine that other runs shared, with 607 core-seconds in its 67 simulations. Our target is at most 5 minutes on 8 cores for both cells at every corner without the datasheet. We have not timed it on 8 cores, where the simulations would need about 76 s, an eighth of 607 core-seconds, so the target leaves room.
+Our target is at most 5 minutes on 8 cores for both cells at every corner without the datasheet. As a benchmark, not a timed test, the run of the table took 128 s of wall time on the 8 cores of an otherwise idle machine, with 604 core-seconds in its 77 simulations. The longest single run, retention_8t at ss_cold, took 84 s of it. The same command with `DATASHEET=1` took 219 s, of which CACE and the comparison took 7 s for sram6t (34 points of 4 rows) and 85 s for sram8t (168 points of 18 rows), and every point agreed with the variant's runs. With `ARRAY=1 DATASHEET=1` as well, under the name pd060_array, it took 387 s, the pattern read no wrong bit at its five corners, and the array's datasheet agreed at its 10 points of 2 rows.
 
 In CI, `make check-variant` runs the drawn sizes through the same command at tt without mismatch samples, after the sign-off, and holds every figure within 1 mV of the sign-off's at tt, or within 1% for leakage. It fails when the sign-off's report is missing. The twin check beside it, `make check-variant-twin`, needs no report. It runs hold_8t at tt on the drawn sizes and on pd060 and fails when the two lie within 1 mV, which is how the fault variant_sizes_dropped is caught.
 

@@ -191,6 +191,8 @@ Every bench runs under CACE, so no row takes the plain-ngspice fallback.
 
 `make datasheets` runs `signoff run signoff/sram.toml --only spec` on the same tree, then CACE on each cell on 3 cores. `cace/datasheet.py` first checks that the datasheet carries every row of the cell with the same limits. It then pairs every point that a row names with the CACE run at its conditions and the sign-off's figure there, and fails unless every figure agrees within a millionth, every row is met or missed in both, and no run lies at a point that the row does not name. The sign-off's verdict is its figures against its own limits, so a limit written with the wrong sense in a CACE datasheet shows. A datasheet is written only where all of this holds.
 
+A variant's datasheet comes from `make variant ... DATASHEET=1`. `study/variant.py` copies each cell's datasheet into `build/variants/NAME/cace/` with every path under `build/` moved to the same place in the variant's folder, copies the variant's R+C netlist in as CACE's rcx netlist after the GDS, and runs CACE on it. `cace/datasheet.py` then compares CACE's figures with the variant's own `signoff sim` runs, gathered with the area from the build's report in `build/variants/NAME/values.csv`, by the same rules as above.
+
 ## Results
 
 The figures below come from `signoff run signoff/sram.toml` on the working tree on top of commit c5a91eb, with the benches of this note.
@@ -241,7 +243,7 @@ In `make check-cace-hold` on commit 085e27b, CACE read a hold SNM of 167.98 mV a
 
 `make datasheets` on commit 085e27b wrote the datasheets under `doc/datasheets/`. All 212 points of the 24 rows agree with the sign-off's run on the same tree to the last printed digit, and every row is met or missed in both. The run took 13.0 minutes on 3 cores on a machine that other runs shared, 6.5 for the sign-off's rows and 6.3 for CACE, of which the pattern's five runs took 3.4.
 
-On the thin cells `make check-cace-hold`, in `make test` on commit d822e85, read 167.98 mV from both CACE and `signoff sim` at ff_hot and 0.45 V, 0.00 mV apart. `make datasheets` on commit 8c1b02e rewrote the three datasheets, and all 212 points of the 24 rows again agree with the sign-off's run on the same tree, with the same verdicts. It took 12.1 minutes on 3 cores, beside other work on the machine. On the thin sram8t CACE's magic_area tool measures the drawn cell at 11.537 um2, where the sign-off measures the GDS at 11.598 um2, because Magic's GDS writer grows the pSD of the edge ties 30 nm past the drawn box. The datasheet's area row therefore takes its figure from the GDS bounding box, measured with KLayout, and names that path.
+On the thin cells `make check-cace-hold`, in `make test` on commit d822e85, read 167.98 mV from both CACE and `signoff sim` at ff_hot and 0.45 V, 0.00 mV apart. `make datasheets` on commit 8c1b02e rewrote the three datasheets, and all 212 points of the 24 rows again agree with the sign-off's run on the same tree, with the same verdicts. It took 12.1 minutes on 3 cores, beside other work on the machine. `make variant NAME=pd060 SIZES="pulldown_width 0.60" VARIANT_JOBS=8 DATASHEET=1` on commit 92dfe76 wrote the datasheets of the variant, and all 202 points of its 22 rows agree with the variant's runs, with the same verdicts. On the thin sram8t CACE's magic_area tool measures the drawn cell at 11.537 um2, where the sign-off measures the GDS at 11.598 um2, because Magic's GDS writer grows the pSD of the edge ties 30 nm past the drawn box. The datasheet's area row therefore takes its figure from the GDS bounding box, measured with KLayout, and names that path.
 
 ### Write, retention, leakage and read-bitline results
 
