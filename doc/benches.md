@@ -142,21 +142,21 @@ The read margin and delay are figures that the sign-off does not simulate again,
 
 ### CI budget
 
-We ran `bash .ci/run` on fresh clones with an empty HOME, held to 2 of the machine's 8 cores by `taskset -c 0,1`, while other work loaded the rest of the machine. Both runs ended with exit 0 and SIGNOFF OPEN. The first, of commit 26a9105, ran the tall cells before the CACE comparison and the variant check existed. The second, of commit b367af2, ran the thin cells with every step of the plan. In it each pattern run took 98 to 117 s of wall time, 117 s at ss_cold, by the times of the run folders.
+We ran `bash .ci/run` on fresh clones with an empty HOME, held to 2 of the machine's 8 cores by `taskset -c 0,1`, while other work loaded the rest of the machine. All three runs ended with exit 0 and SIGNOFF OPEN. The first, of commit 26a9105, ran the tall cells before the CACE comparison and the variant check existed. The second, of commit b367af2, ran the thin cells with every step of the plan. The third, of commit 079787c, ran with the variant datasheets built, beside a `make mc N=1000` on the other 6 cores. In it each pattern run took 98 to 117 s of wall time, 117 s at ss_cold, by the times of the run folders.
 
-| Step | Plan's budget | 26a9105 | b367af2 |
-|---|---|---|---|
-| installs | 3 min | 12 s | 16 s |
-| `make views` | 3 min | 3 s | 3 s |
-| `make test`, with the CACE comparison | 6 min | 44 s | 75 s |
-| sign-off, checks and benches | 15 min | 581 s, of which spec 561 s | 650 s, of which spec 631 s |
-| sign-off, faults | 13 min | 618 s | 585 s |
-| `make check-model` | 1 min | 0 s | 0 s |
-| `make check-variant` | 3 min | not built | 82 s |
-| `make study-short` | 5 min | 138 s | 115 s |
-| all | 60 min | 1381 s | 1507 s |
+| Step | Plan's budget | 26a9105 | b367af2 | 079787c |
+|---|---|---|---|---|
+| installs | 3 min | 12 s | 16 s | 14 s |
+| `make views` | 3 min | 3 s | 3 s | 3 s |
+| `make test`, with the CACE comparison | 6 min | 44 s | 75 s | 77 s |
+| sign-off, checks and benches | 15 min | 581 s, of which spec 561 s | 650 s, of which spec 631 s | 508 s, of which spec 508 s |
+| sign-off, faults | 13 min | 618 s | 585 s | 490 s |
+| `make check-model` | 1 min | 0 s | 0 s | 0 s |
+| `make check-variant` | 3 min | not built | 82 s | 69 s |
+| `make study-short` | 5 min | 138 s | 115 s | 121 s |
+| all | 60 min | 1381 s | 1507 s | 1282 s |
 
-The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 9 minutes, while the other faults share the second core. The whole run took 25 minutes against the 60 of the plan.
+The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 9 minutes, while the other faults share the second core. The second run took 25 minutes and the third 21, against the 60 of the plan.
 
 ## Deck lint
 

@@ -130,12 +130,12 @@ The paper finds the noise margins almost unchanged from -40 to 125 C (section 5.
 
 ## Mismatch
 
-`make mc N=1000` runs read_6t and hold_8t at tt over N samples of the kit's mismatch models with fixed seeds, and retention_8t over the same samples as the next section describes. The sign-off's row read_snm_6t_mc takes the first 40 of them. As a check of the statistics, `study/sweep.py mc --samples 40` gave read_6t a mean of 227.7 mV, a sigma of 10.61 mV and a mean minus 3 sigma of 195.9 mV on the working tree on top of commit e0ce5c9, which is the figure of read_snm_6t_mc in the CI sign-off run of that commit, and its 40 samples are the first 40 of the table below. Sigma is the sample deviation, over N - 1.
+`make mc N=1000` runs read_6t and hold_8t at tt over N samples of the kit's mismatch models with fixed seeds, and retention_8t over the same samples as the next section describes. The sign-off's row read_snm_6t_mc takes the first 40 of them. As a check of the statistics, the first 40 read_6t samples of the table below have a mean of 228.1 mV, a sigma of 7.87 mV and a mean minus 3 sigma of 204.47 mV, which is the figure of read_snm_6t_mc in the whole sign-off run of commit d746559. Sigma is the sample deviation, over N - 1.
 
 | Bench | Samples | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean - 4 sigma (mV) | Least sample (mV) |
 |---|---|---|---|---|---|---|
-| read_6t | 1000 | 226.8 | 9.85 | 197.3 | 187.4 | 190.8 |
-| hold_8t | 1000 | 471.7 | 6.66 | 451.7 | 445.0 | 448.8 |
+| read_6t | 1000 | 226.8 | 9.93 | 197.0 | 187.1 | 188.6 |
+| hold_8t | 1000 | 471.9 | 6.89 | 451.2 | 444.3 | 444.2 |
 
 ![Read SNM histogram](study/mc_read_6t.png)
 ![Hold SNM histogram](study/mc_hold_8t.png)
@@ -148,20 +148,20 @@ For an array of n = 4096 cells to keep its data with a yield Y, each cell must f
 
 | Corner | Samples | Mean (mV) | Sigma (mV) | Mean + 3 sigma (mV) | Mean + 4 sigma (mV) | Worst sample (mV) | z | Supply for 99% of arrays (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 153.8 | 11.87 | 189.4 | 201.3 | 207.8 | 4.57 | 209 |
-| fs_cold | 1000 | 226.5 | 17.25 | 278.3 | 295.5 | 296.9 | 4.57 | 306 |
+| tt | 1000 | 153.7 | 12.38 | 190.8 | 203.2 | 204.7 | 4.57 | 211 |
+| fs_cold | 1000 | 226.4 | 17.44 | 278.8 | 296.2 | 289.1 | 4.57 | 307 |
 
 We confirm the supply of the worst corner with hold_8t at that supply over the same N samples, and count the samples whose hold SNM falls below the 30 mV that defines the DRV.
 
 | Corner | Supply (mV) | Samples | Samples below 30 mV | Least hold SNM (mV) |
 |---|---|---|---|---|
-| fs_cold | 306 | 1000 | 0 | 35.3 |
+| fs_cold | 307 | 1000 | 0 | 38.9 |
 
 Taking the DRV as normal, the share of 4096-cell arrays that keep their data follows from each level below. The mean plus 3 sigma leaves most arrays failing. The worst of N samples is a random level itself, expected near the mean plus 3.2 sigma for N = 1000, so it cannot set the supply either, even where one draw falls higher.
 
-- At the mean plus 3 sigma (278.3 mV at fs_cold), a cell fails with a probability of 0.00135, a 4096-cell array holds 5.53 failing cells on average, and 0.395% of arrays keep all their data.
-- At the worst of the 1000 samples, the mean plus 4.08 sigma (296.9 mV at fs_cold), a cell fails with a probability of 2.26e-05, a 4096-cell array holds 0.0925 failing cells on average, and 91.2% of arrays keep all their data.
-- At the supply of 306 mV, the mean plus 4.61 sigma (306.0 mV at fs_cold), a cell fails with a probability of 2.03e-06, a 4096-cell array holds 0.00831 failing cells on average, and 99.2% of arrays keep all their data.
+- At the mean plus 3 sigma (278.8 mV at fs_cold), a cell fails with a probability of 0.00135, a 4096-cell array holds 5.53 failing cells on average, and 0.395% of arrays keep all their data.
+- At the worst of the 1000 samples, the mean plus 3.59 sigma (289.1 mV at fs_cold), a cell fails with a probability of 0.000165, a 4096-cell array holds 0.674 failing cells on average, and 50.9% of arrays keep all their data.
+- At the supply of 307 mV, the mean plus 4.62 sigma (307.0 mV at fs_cold), a cell fails with a probability of 1.92e-06, a 4096-cell array holds 0.00788 failing cells on average, and 99.2% of arrays keep all their data.
 
 ![Retention voltage histogram and hold SNM at the array's supply](study/mc_retention_8t.png)
 
@@ -195,19 +195,19 @@ We took a DC operating point of one extracted sram8t holding 0, with RWL and RBL
 
 The point of each size sweep at the drawn ratio must equal the sign-off's figure at the same corner within 2 mV. `study/agreement.py` compares them with the spec folder of a sign-off run at every corner of the sweeps. `make study` reads the last local run, and `make study SIGNOFF_SPEC=FOLDER SIGNOFF_RUN=WORDS` reads another and names it.
 
-The sign-off figures below come from our whole sign-off run of branch variant in build/signoff/sram/, made before commit 23df578 on the design and benches of commit 26a9105.
+The sign-off figures below come from the whole sign-off run of commit d746559 in build/signoff/sram/, on the thin cells.
 
-- cell_ratio 1.5 at ff_cold: study 239.63 mV, sign-off read_6t.snm 239.63 mV, 0.00 mV apart, agree
-- cell_ratio 1.5 at ff_hot: study 178.79 mV, sign-off read_6t.snm 178.79 mV, 0.00 mV apart, agree
-- cell_ratio 1.5 at fs_cold: study 231.28 mV, sign-off read_6t.snm 231.28 mV, 0.00 mV apart, agree
-- cell_ratio 1.5 at fs_hot: study 173.02 mV, sign-off read_6t.snm 173.02 mV, 0.00 mV apart, agree
-- cell_ratio 1.5 at sf_cold: study 278.32 mV, sign-off read_6t.snm 278.32 mV, 0.00 mV apart, agree
-- cell_ratio 1.5 at sf_hot: study 229.67 mV, sign-off read_6t.snm 229.67 mV, 0.00 mV apart, agree
-- cell_ratio 1.5 at ss_cold: study 269.53 mV, sign-off read_6t.snm 269.53 mV, 0.00 mV apart, agree
-- cell_ratio 1.5 at ss_hot: study 224.79 mV, sign-off read_6t.snm 224.79 mV, 0.00 mV apart, agree
-- cell_ratio 1.5 at tt: study 235.98 mV, sign-off read_6t.snm 235.98 mV, 0.00 mV apart, agree
-- cell_ratio 1.5 at tt_cold: study 255.41 mV, sign-off read_6t.snm 255.41 mV, 0.00 mV apart, agree
-- cell_ratio 1.5 at tt_hot: study 201.78 mV, sign-off read_6t.snm 201.78 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at ff_cold: study 239.63 mV, sign-off read_6t.snm 239.60 mV, 0.03 mV apart, agree
+- cell_ratio 1.5 at ff_hot: study 178.79 mV, sign-off read_6t.snm 178.74 mV, 0.05 mV apart, agree
+- cell_ratio 1.5 at fs_cold: study 231.28 mV, sign-off read_6t.snm 231.26 mV, 0.02 mV apart, agree
+- cell_ratio 1.5 at fs_hot: study 173.02 mV, sign-off read_6t.snm 172.99 mV, 0.03 mV apart, agree
+- cell_ratio 1.5 at sf_cold: study 278.32 mV, sign-off read_6t.snm 278.31 mV, 0.01 mV apart, agree
+- cell_ratio 1.5 at sf_hot: study 229.67 mV, sign-off read_6t.snm 229.64 mV, 0.03 mV apart, agree
+- cell_ratio 1.5 at ss_cold: study 269.53 mV, sign-off read_6t.snm 269.52 mV, 0.01 mV apart, agree
+- cell_ratio 1.5 at ss_hot: study 224.79 mV, sign-off read_6t.snm 224.77 mV, 0.02 mV apart, agree
+- cell_ratio 1.5 at tt: study 235.98 mV, sign-off read_6t.snm 235.96 mV, 0.02 mV apart, agree
+- cell_ratio 1.5 at tt_cold: study 255.41 mV, sign-off read_6t.snm 255.40 mV, 0.01 mV apart, agree
+- cell_ratio 1.5 at tt_hot: study 201.78 mV, sign-off read_6t.snm 201.75 mV, 0.03 mV apart, agree
 - pullup_ratio 0.5 at ff_cold: study 376.65 mV, sign-off write_8t.margin 376.65 mV, 0.00 mV apart, agree
 - pullup_ratio 0.5 at ff_hot: study 441.67 mV, sign-off write_8t.margin 441.67 mV, 0.00 mV apart, agree
 - pullup_ratio 0.5 at fs_cold: study 398.64 mV, sign-off write_8t.margin 398.64 mV, 0.00 mV apart, agree
@@ -222,7 +222,7 @@ The sign-off figures below come from our whole sign-off run of branch variant in
 
 ## Runs
 
-Each CSV file names the commit and the command that made it. The read and hold files come from `make mc N=1000` on the code of commit f26e01d. They say "with changes" because `study/sweep.py` then read the tree's state only after it had opened each file for writing, so git counted the emptied file as a change. It now reads the state once, before it writes anything. The retention part of that run met the one-hour time-out of a `signoff sim` run after all 1000 samples at tt and 831 at fs_cold, so we ran the retention study again on its own with `study/sweep.py retention`, which now gives each corner a run of its own and a time-out that grows with the samples. The retention files name that run.
+Each CSV file names the commit and the command that made it. The mismatch files, for read, hold and retention, come from one run of `make mc N=1000 STUDY_JOBS=6` on the thin cells of commit 079787c, which took 45 minutes on 6 cores. The other files come from the tall cells of the commits that they name, before the cells were made thin. The drawn points of those sweeps still agree with the sign-off run of the thin cells above. An earlier `make mc` met the one-hour time-out of a `signoff sim` run in its retention part, so `study/sweep.py` now gives each corner a retention run of its own, with a time-out that grows with the samples.
 
 | File | Commit | Command |
 |---|---|---|
@@ -230,12 +230,12 @@ Each CSV file names the commit and the command that made it. The read and hold f
 | `butterfly_read_6t.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `cell_ratio.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `crossings.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
-| `mc_hold_8t.csv` | f26e01d with changes | `study/sweep.py mc --samples 1000 --jobs 4 --signoff-values /work/main/build/signoff/sram/spec/values.csv` |
-| `mc_read_6t.csv` | f26e01d with changes | `study/sweep.py mc --samples 1000 --jobs 4 --signoff-values /work/main/build/signoff/sram/spec/values.csv` |
-| `mc_retention.csv` | 42149d5 | `study/sweep.py retention --samples 1000 --jobs 5` |
-| `mc_retention_8t.csv` | 42149d5 | `study/sweep.py retention --samples 1000 --jobs 5` |
-| `mc_retention_hold_8t.csv` | 42149d5 | `study/sweep.py retention --samples 1000 --jobs 5` |
-| `mc_summary.csv` | f26e01d with changes | `study/sweep.py mc --samples 1000 --jobs 4 --signoff-values /work/main/build/signoff/sram/spec/values.csv` |
+| `mc_hold_8t.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
+| `mc_read_6t.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
+| `mc_retention.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
+| `mc_retention_8t.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
+| `mc_retention_hold_8t.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
+| `mc_summary.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
 | `pullup_ratio.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `supply.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `temperature.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
