@@ -17,6 +17,9 @@ proc set_up {} {
     scalegrid 1 2
     snap internal
     drc off
+    # Run in a scratch folder, since the tiler saves the guard ring of a scratch array beside it
+    file mkdir [file join $::root build test magic]
+    cd [file join $::root build test magic]
     load tcltest_scratch -silent
 }
 
