@@ -335,6 +335,10 @@ def margins(options, merged, rows):
     return table
 
 
+def described(overrides):
+    return ", ".join(f"{key} {value:g} um" for key, value in overrides.items())
+
+
 def count(number, noun):
     return f"{number} {noun}{'' if number == 1 else 's'}"
 
@@ -354,7 +358,7 @@ def write_margins(options, table, overrides, seconds, runs, own_text):
         theirs = pitch(ROOT / "build/log" / f"{cell}.magic.log")
         cells.append([cell, f"{ours[0]:g} x {ours[1]:g}", f"{variant_figures[f'{cell}.area_um2']:g}",
                       f"{theirs[0]:g} x {theirs[1]:g}", f"{drawn_figures[f'{cell}.area_um2']:g}"])
-    sizes = ", ".join(f"{key} {value:g} um" for key, value in overrides.items())
+    sizes = described(overrides)
     corners = "each row's own corners" if options.corners is None else "only " + ", ".join(options.corners)
     samples = "each row's own samples" if options.samples is None else f"{options.samples} mismatch samples"
     text = f"""# Margins of the variant {options.name}
@@ -402,7 +406,7 @@ def datasheets(options, cells, overrides):
     if folder.exists():
         shutil.rmtree(folder)
     (options.out / "datasheets").mkdir(exist_ok=True)
-    sizes = ", ".join(f"{key} {value:g} um" for key, value in overrides.items())
+    sizes = described(overrides)
     command = (f'make variant NAME={options.name} SIZES="{options.sizes_text}" DATASHEET=1'
                + " ARRAY=1" * options.array)
     written = []
