@@ -20,7 +20,7 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
 .PHONY: all views layouts netlists benches lef lef-views cace-views test check-layouts check-retention-grid \
-	check-model check-cace-hold bench-pattern datasheets study study-short mc variant check-variant check-variant-twin clean
+	check-model check-cace-hold bench-pattern datasheets study study-short mc retention-sizing variant check-variant check-variant-twin clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -268,6 +268,13 @@ study: views | $(VENV)/installed
 mc: views | $(VENV)/installed
 	$(PYTHON) study/sweep.py mc --samples $(N) --jobs $(STUDY_JOBS) --signoff-values $(SIGNOFF_SPEC)/values.csv
 	$(PYTHON) study/plot.py $(STUDY_DIR) mc
+
+# The pull-up sizing of the 8T runs six variants whole with their samples, outside CI
+SIZING_JOBS ?= 4
+
+retention-sizing: views | $(VENV)/installed
+	$(PYTHON) study/retention_sizing.py --jobs $(SIZING_JOBS) --out $(STUDY_DIR)
+	$(PYTHON) study/plot.py $(STUDY_DIR) retention_sizing
 
 study-short: views | $(VENV)/installed
 	$(PYTHON) study/sweep.py cell_ratio pullup_ratio --corners tt --jobs 2 --out $(SHORT_DIR)

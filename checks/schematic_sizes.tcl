@@ -18,6 +18,14 @@ proc ::schematic_sizes::length {text} {
     }
 }
 
+# The pull-up takes its own length where the sizes give one, and every other device the length
+proc ::schematic_sizes::role_length {sizes role} {
+    if {$role eq "pullup_width" && [dict exists $sizes pullup_length]} {
+        return [dict get $sizes pullup_length]
+    }
+    return [dict get $sizes length]
+}
+
 # Compare each device of a netlist with the sizes every layout is drawn with; return the problems
 proc ::schematic_sizes::check {netlist sizes_file cell} {
     variable roles
@@ -66,7 +74,7 @@ proc ::schematic_sizes::check {netlist sizes_file cell} {
         }
         dict set seen $name 1
         set role [dict get $roles [string range $name 0 2]]
-        foreach {key expected} [list w [dict get $sizes $role] l [dict get $sizes length]] {
+        foreach {key expected} [list w [dict get $sizes $role] l [role_length $sizes $role]] {
             if {![regexp -nocase "\\s$key=(\\S+)" $line -> value]} {
                 lappend problems "$cell: $name has no $key="
                 continue

@@ -37,6 +37,9 @@ proc main {} {
 
 # Magic ends with status 0 after an error in a script, so report it and exit 1 here
 if {[catch main message]} {
+    if {[info exists env(SIZES)]} {
+        append message " (SIZES $env(SIZES))"
+    }
     puts stderr "build: $env(CELL): $message\n$::errorInfo"
     exit 1
 }

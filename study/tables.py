@@ -33,12 +33,13 @@ def least_corner(points):
 
 
 def drawn_sizes(path):
-    """The widths and the length in um that magic/cells/sizes.tcl gives every cell."""
+    """The widths and lengths in um that magic/cells/sizes.tcl gives every cell."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise Failure(f"cannot read {path}: {error.strerror}")
-    sizes = {name: float(value) for name, value in re.findall(r"^\s*(\w+_width|length)\s+([0-9.]+)", text, re.M)}
+    sizes = {name: float(value) for name, value in
+             re.findall(r"^\s*(\w+_width|(?:\w+_)?length)\s+([0-9.]+)", text, re.M)}
     if "access_width" not in sizes:
         raise Failure(f"{path} gives no access_width")
     return sizes

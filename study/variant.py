@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -20,6 +21,9 @@ from signoff_config import ConfigurationError, load  # noqa: E402
 LIMITS = ROOT / "signoff/sram.limits.toml"
 RULES = ROOT / "magic/rules/ihp-sg13g2.tcl"
 SIZES = ROOT / "magic/cells/sizes.tcl"
+DRAW = ROOT / "magic/lib/draw.tcl"
+# Sizes that the cells may leave out, with the size that each then follows
+FOLLOWING = {"pullup_length": "length"}
 CONFIGS = {False: "signoff/variant.toml", True: "signoff/variant_array.toml"}
 CACE = ROOT / ".venv/bin/cace"
 # A datasheet's paths under build/ follow the variant, and its templates, scripts and schematics stay
@@ -55,12 +59,20 @@ def rule_values(path):
     return values
 
 
+def largest_size(path=DRAW):
+    """The largest size in um that the builder draws, from the drawing library."""
+    found = re.findall(r"^\s*variable largest\s+([0-9.]+)\s*$", Path(path).read_text(), re.M)
+    if len(found) != 1:
+        raise Failure(f"{path} does not give the largest size once")
+    return float(found[0])
+
+
 def on_grid(value, grid):
     steps = value / grid
     return abs(steps - round(steps)) < 1e-6
 
 
-def parse_sizes(text, drawn, rules):
+def parse_sizes(text, drawn, rules, largest):
     """The overrides of SIZES as {name: um}, or BadInput with the reason."""
     words = text.split()
     if not words:
@@ -68,21 +80,26 @@ def parse_sizes(text, drawn, rules):
     if len(words) % 2:
         raise BadInput(f"SIZES '{text}' holds a name without a value")
     grid = rules["grid"]
+    known = set(drawn) | set(FOLLOWING)
     sizes = {}
     for key, word in zip(words[::2], words[1::2]):
-        if key not in drawn:
-            raise BadInput(f"unknown size name '{key}'; the sizes are {', '.join(sorted(drawn))}")
+        if key not in known:
+            raise BadInput(f"unknown size name '{key}'; the sizes are {', '.join(sorted(known))}")
         if key in sizes:
             raise BadInput(f"SIZES gives {key} twice")
         try:
             value = float(word)
         except ValueError:
             raise BadInput(f"{key} '{word}' is not a number in um")
+        if not math.isfinite(value):
+            raise BadInput(f"{key} '{word}' is not a finite number in um")
+        if value > largest:
+            raise BadInput(f"{key} {word} um is above the largest size of {largest:g} um that the builder draws")
         if not on_grid(value, grid):
             raise BadInput(f"{key} {word} um is off the {round(grid * 1000)} nm grid")
-        if key == "length":
+        if key.endswith("length"):
             if value < rules["Gat.a"] - 1e-9:
-                raise BadInput(f"length {word} um is below the least gate length of {rules['Gat.a']:g} um (Gat.a)")
+                raise BadInput(f"{key} {word} um is below the least gate length of {rules['Gat.a']:g} um (Gat.a)")
         elif value < rules["Act.a"] - 1e-9:
             raise BadInput(f"{key} {word} um is below the kit's least device width of {rules['Act.a']:g} um (Act.a)")
         # The access device and every gate are centred on a contact, so they need twice the grid
@@ -90,6 +107,12 @@ def parse_sizes(text, drawn, rules):
             raise BadInput(f"{key} {word} um is off the {round(2 * grid * 1000)} nm grid that centring on a "
                            f"contact needs")
         sizes[key] = round(value, 3)
+    # The pull-up gate widens the track, so it is never shorter than the other gates
+    merged = {**drawn, **sizes}
+    for key, followed in FOLLOWING.items():
+        if key in merged and merged[key] < merged[followed] - 1e-9:
+            raise BadInput(f"{key} {merged[key]:g} um is below the length of {merged[followed]:g} um of the other "
+                           f"devices, and the builder draws the pull-up gate as the track widened")
     return sizes
 
 
@@ -470,7 +493,7 @@ def main(arguments):
                 raise BadInput("give SIZES or the drawn sizes, not both")
             overrides = {key: round(value, 3) for key, value in drawn.items()}
         else:
-            overrides = parse_sizes(options.sizes or "", drawn, rule_values(RULES))
+            overrides = parse_sizes(options.sizes or "", drawn, rule_values(RULES), largest_size())
         if options.corners is not None:
             options.corners = options.corners.split(",")
             unknown = set(options.corners) - set(sweep.CORNERS)

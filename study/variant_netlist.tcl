@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. checks schematic_sizes.tcl]
 
 # Write the netlist of a size variant from the drawn cell's netlist, with the widths of each role
-# and the one length of every device, and check it against the variant's sizes as make checks the
+# and the length of every device, and check it against the variant's sizes as make checks the
 # drawn one
 proc variant_netlist {drawn_netlist variant_netlist sizes_file cell overrides} {
     set ::sizes {}
@@ -15,7 +15,7 @@ proc variant_netlist {drawn_netlist variant_netlist sizes_file cell overrides} {
         foreach {prefix key} $::schematic_sizes::roles {
             if {[regexp -nocase "^X$prefix" $line]} {
                 regsub -nocase {\sw=\S+} $line " w=[dict get $sizes $key]u" line
-                regsub -nocase {\sl=\S+} $line " l=[dict get $sizes length]u" line
+                regsub -nocase {\sl=\S+} $line " l=[schematic_sizes::role_length $sizes $key]u" line
             }
         }
         lappend lines $line

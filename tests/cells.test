@@ -28,3 +28,13 @@ test pitch-8t-width {8T width adds the read strip and the word-line split to the
 test pitch-8t-height {8T height is the 6T height, since two Metal3 tracks and the shared rail need only 1.025 um} -body {
     near [dict get [build_sram8t] height] 1.09
 } -result ok
+
+test pitch-8t-pullup-length {a pull-up 0.05 um longer raises its drain and the height by 0.05 um, not the width} -setup {
+    set drawn $::sizes
+    dict set ::sizes pullup_length 0.18
+} -body {
+    set built [build_sram8t]
+    list [near [dict get $built height] 1.14] [near [dict get $built span] 5.44]
+} -cleanup {
+    set ::sizes $drawn
+} -result {ok ok}

@@ -30,6 +30,32 @@ test xpair-length-below {gate length just below Gat.a} -body {
     refused xpair {*}$::pair -length 0.125
 } -result {{xpair: length 0.125 um is below 0.13 um (Gat.a)} painted 0}
 
+test draw-beyond-reach {a shape beyond the reach of the builder} -body {
+    refused draw::units 100000.005
+} -result {{draw: a shape reaches 100000.005 um, beyond the 100000 um from the origin that the builder draws} painted 0}
+
+test xpair-pullup-length-below {pull-up length just below the track's length} -body {
+    refused xpair {*}$::pair -pullup_length 0.125
+} -result {{xpair: pullup_length 0.125 um is below 0.13 um (the track's length)} painted 0}
+
+test xpair-pullup-length-at {pull-up length equal to the track's draws as before} -body {
+    drawn xpair {*}$::pair -pullup_length 0.13
+} -result 1
+
+test xpair-pullup-length-longer {a longer pull-up raises its drain by the added length} -body {
+    set short [dict get [xpair {*}$::pair -dry 1] drain_y]
+    set long [dict get [xpair {*}$::pair -pullup_length 0.18 -dry 1] drain_y]
+    format %.3f [expr {$long - $short}]
+} -result 0.050
+
+test xpair-above-largest {a width above the largest size the builder draws} -body {
+    refused xpair {*}$::pair -pulldown_width 1000.005
+} -result {{xpair: pulldown_width 1000.005 um is above the largest size of 1000 um that the builder draws} painted 0}
+
+test xpair-far-above-largest {the width that crashed Magic's GDS writer} -body {
+    refused xpair {*}$::pair -pulldown_width 1e9
+} -result {{xpair: pulldown_width 1e9 um is above the largest size of 1000 um that the builder draws} painted 0}
+
 test xpair-off-grid {pull-down width off the 5 nm grid} -body {
     refused xpair {*}$::pair -pulldown_width 0.452
 } -result {{xpair: pulldown_width 0.452 um is off the 5 nm grid (grid)} painted 0}

@@ -25,6 +25,16 @@ BAD = [
     ("centred", ["--sizes", "access_width 0.305"], "access_width 0.305 um is off the 10 nm grid"),
     ("odd", ["--sizes", "pulldown_width"], "holds a name without a value"),
     ("not_number", ["--sizes", "pulldown_width wide"], "pulldown_width 'wide' is not a number in um"),
+    ("huge", ["--sizes", "pulldown_width 1e9"], "pulldown_width 1e9 um is above the largest size of 1000 um"),
+    ("just_above_largest", ["--sizes", "pulldown_width 1000.005"],
+     "pulldown_width 1000.005 um is above the largest size of 1000 um"),
+    ("not_finite", ["--sizes", "pullup_width nan"], "pullup_width 'nan' is not a finite number"),
+    ("infinite", ["--sizes", "pullup_width inf"], "pullup_width 'inf' is not a finite number"),
+    ("short_pullup", ["--sizes", "pullup_length 0.125"],
+     "pullup_length 0.125 um is below the least gate length of 0.13 um"),
+    ("pullup_below_length", ["--sizes", "length 0.18 pullup_length 0.15"],
+     "pullup_length 0.15 um is below the length of 0.18 um of the other devices"),
+    ("twice", ["--sizes", "pullup_width 0.20 pullup_width 0.25"], "SIZES gives pullup_width twice"),
     ("empty", ["--sizes", ""], "SIZES is empty"),
     ("blank", ["--sizes", "   "], "SIZES is empty"),
     ("../escape", ["--sizes", "pulldown_width 0.60"], "NAME '../escape' holds a path"),
@@ -113,6 +123,20 @@ def test_length_variant_netlist():
     devices = [line for line in (out / "sram8t.spice").read_text().splitlines() if line.startswith("X")]
     assert len(devices) == 8
     assert all(" l=0.15u " in line for line in devices)
+
+
+def test_pullup_length_variant_netlist():
+    out = ROOT / "build/test/variant_netlist_pullup"
+    shutil.rmtree(out, ignore_errors=True)
+    result = subprocess.run(["tclsh", "study/variant_netlist.tcl", "build/spice/sram8t.spice",
+                             str(out / "sram8t.spice"), "sram8t", "pullup_width 0.20 pullup_length 0.18"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    devices = [line for line in (out / "sram8t.spice").read_text().splitlines() if line.startswith("X")]
+    pullups = [line for line in devices if "pmos" in line]
+    assert len(devices) == 8 and len(pullups) == 2
+    assert all(" w=0.20u l=0.18u " in line for line in pullups)
+    assert all(" l=0.13u " in line for line in devices if "pmos" not in line)
 
 
 def test_length_variant_passes_lvs():

@@ -27,6 +27,14 @@ proc tie_term {} {
     expr {$width / 2.0 + [rules::get pSD.c1] + [rules::get pSD.j]}
 }
 
+# The pull-up's gate length, which is the length of every other device unless the sizes give one
+proc pullup_length {sizes} {
+    if {[dict exists $sizes pullup_length]} {
+        return [dict get $sizes pullup_length]
+    }
+    return [dict get $sizes length]
+}
+
 # The 6T core shared by sram6t and sram8t. Its left strip's outer edge sits at x = left in the
 # cell, its left word-line contact at left_reach beyond that edge, and the right cell edge at
 # right beyond the right strip. Tracks counts the word-line tracks on Metal3 above the VSS rail.
@@ -35,6 +43,7 @@ proc core6t {sizes args} {
     foreach name {pulldown_width access_width pullup_width length} {
         set $name [dict get $sizes $name]
     }
+    set pullup_length [pullup_length $sizes]
     foreach name {Cnt.a M1.b M1.c1 M2.a M2.b M2.c M3.a M3.b M3.c M3.c1 V1.a V1.c V2.a} {
         set r($name) [rules::get $name]
     }
@@ -46,7 +55,8 @@ proc core6t {sizes args} {
     }
 
     # PLAN
-    set plan [xpair -pulldown_width $pulldown_width -pullup_width $pullup_width -length $length -dry 1]
+    set plan [xpair -pulldown_width $pulldown_width -pullup_width $pullup_width -length $length \
+        -pullup_length $pullup_length -dry 1]
     set span [dict get $plan span]
     set centre [dict get $plan centre]
     set x_node [dict get $plan node_x]
@@ -68,7 +78,7 @@ proc core6t {sizes args} {
 
     # DEVICES
     set pair [xpair -pulldown_width $pulldown_width -pullup_width $pullup_width -length $length \
-        -height $height -origin [list $x0 0]]
+        -pullup_length $pullup_length -height $height -origin [list $x0 0]]
     set high [lindex [dict get $pair high] 0]
     set word_line [expr {$m3 + $r(M3.b) + $m3}]
     # Each bitline keeps M2.b from the word-line landing beside its strip

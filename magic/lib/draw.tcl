@@ -1,6 +1,10 @@
 namespace eval ::draw {
     variable origin {0 0}
     variable orient N
+    # Magic crashes without a message on a shape of about 2 m, where its GDS writer overflows, so
+    # the builder refuses any size above the largest and any shape beyond the reach, both in um
+    variable largest 1000
+    variable reach 100000
 }
 
 # PARAMETER CHECKS
@@ -16,6 +20,9 @@ proc ::draw::size {prim name value rule {minimum ""} {centred 0}} {
     }
     if {$value < $minimum - 1e-9} {
         error "$prim: $name [draw::show $value] um is below [draw::show $minimum] um ($rule)"
+    }
+    if {$value > $::draw::largest} {
+        error "$prim: $name $value um is above the largest size of $::draw::largest um that the builder draws"
     }
     draw::on_grid $prim $name $value
     if {$centred} {
@@ -103,6 +110,9 @@ proc ::draw::box {x1 y1 x2 y2} {
 }
 
 proc ::draw::units {value} {
+    if {abs($value) > $::draw::reach} {
+        error "draw: a shape reaches $value um, beyond the $::draw::reach um from the origin that the builder draws"
+    }
     return [expr {round($value / [rules::get grid])}]
 }
 

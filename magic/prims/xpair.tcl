@@ -1,9 +1,15 @@
 proc xpair {args} {
-    set o [draw::options xpair {pulldown_width required pullup_width required length required height "" \
-        origin {0 0} orient N dry 0} $args]
+    set o [draw::options xpair {pulldown_width required pullup_width required length required pullup_length "" \
+        height "" origin {0 0} orient N dry 0} $args]
     set pd [draw::size xpair pulldown_width [dict get $o pulldown_width] Act.a]
     set pu [draw::size xpair pullup_width [dict get $o pullup_width] Act.a]
     set l [draw::size xpair length [dict get $o length] Gat.a {} 1]
+    # The pull-up gate is the track widened over the PMOS strip, so it is never shorter than the track
+    set lp [dict get $o pullup_length]
+    if {$lp eq ""} {
+        set lp $l
+    }
+    set lp [draw::size xpair pullup_length $lp "the track's length" $l]
     draw::point xpair origin [dict get $o origin]
     draw::orientation xpair [dict get $o orient]
 
@@ -24,7 +30,7 @@ proc xpair {args} {
     set node_gap [expr {$r(Cnt.f) + $c / 2.0}]
     # The pull-up drain region and its pSD sit above the lower track, and the mirrored row's pSD
     # must stay further than Magic's pSD closing from it, so that the well tie between stays clear
-    set drain_y [expr {$track + $l + $clear_p + $c / 2.0}]
+    set drain_y [expr {$track + $lp + $clear_p + $c / 2.0}]
     set drain_top [expr {$drain_y + $region / 2.0}]
     set height_min [draw::ceil [expr {max(2 * ($track + $l + $node_gap), \
         $drain_top + $r(pSD.c) + $r(magic_psd_close) + $r(grid))}]]
@@ -53,7 +59,7 @@ proc xpair {args} {
         (2 * $r(magic_psd_close) + $r(grid) + 2 * [draw::ceil [expr {$pu / 2.0}]] + 2 * $r(pSD.i) - $pad - $r(Gat.b)) / 2.0)}]]}]
     set centre [expr {$x_cross + ($pad + $r(Gat.b)) / 2.0}]
     set span [expr {2 * $centre}]
-    set cross_y [expr {[lindex $low 1] + $r(Gat.b) + $pad / 2.0}]
+    set cross_y [expr {$track + $lp + $r(Gat.b) + $pad / 2.0}]
 
     # HALF CELL
     # The left inverter with its gate on the lower track, the Q bar, and the contact of the gate on
@@ -78,6 +84,11 @@ proc xpair {args} {
     lappend shapes [list poly [expr {$x_gate_contact - $pad / 2.0}] [lindex $low 0] \
         [expr {$x_gate_contact + $pad / 2.0}] [expr {$y_gate_contact + $pad / 2.0}]]
     lappend cuts [list poly_contact $x_gate_contact $y_gate_contact]
+    # A longer pull-up widens the track towards its drain, a full end cap past the strip on each side
+    if {$lp > $l + 1e-9} {
+        lappend shapes [list poly [expr {$x_pullup - $half_pu - $r(Gat.c)}] [lindex $low 0] \
+            [expr {$x_pullup + $half_pu + $r(Gat.c)}] [expr {[lindex $low 0] + $lp}]]
+    }
     set end $r(M1.c1)
     lappend shapes [list metal1 [expr {$x_node - $c / 2.0}] [expr {$node_y - $c / 2.0 - $end}] \
         [expr {$x_node + $c / 2.0}] [expr {$node_y + $c / 2.0 + $end}]]
@@ -114,5 +125,5 @@ proc xpair {args} {
         pins $pins span $span height $height height_min $height_min low $low high $high \
         node_x $x_node node_y $node_y inner $inner pullup_x $x_pullup drain_y $drain_y drain_top $drain_top \
         cross_x $x_cross cross_y $cross_y centre $centre well [draw::box {*}$well] contact_region $region \
-        pad $pad track $track]
+        pad $pad track $track pullup_length $lp]
 }
