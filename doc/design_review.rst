@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan", those of "Review of the array, bench and study work" (R13 to R20), and those of the later reviews that the built parts answer so far, R21 to R24 of "Review of the compact floor plan", R25 to R29 of "Review of the pattern, views and thin-cell work", and R30 to R34 of "Review of the variant command", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan", those of "Review of the array, bench and study work" (R13 to R20), and those of the later reviews that the built parts answer so far, R21 to R24 of "Review of the compact floor plan", R25 to R29 of "Review of the pattern, views and thin-cell work", R30 to R34 of "Review of the variant command", and R37 of "Review of the next release", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +182,11 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - moderate
      - The rewrite sets ``l=`` of every device to the variant's length as well.
      - The pytest cases ``test_length_variant_netlist``, which checks ``l=0.15u`` on all eight devices of sram8t, and ``test_length_variant_passes_lvs``, which draws both bitcells at a length of 0.15 um and passes them through DRC and LVS, in ``make test``.
+   * - R37
+     - The locked pending list held ``sram:faults:*``, so any caught fault, bitline_open among them, could come back to the project's list, and the run would still end SIGNOFF OPEN with exit 0. One row cannot be struck from a wildcard, so the fix of R7 does not reach it.
+     - moderate
+     - The lock names the three faults that survive and each new fault of the next release by name. Wildcards stand only for parts not built yet, the rows of the 10T cell, the 64x64 slices and the sky130A cells and faults, and give way to names as each part lands. Our ``signoff/pending`` holds no row that the locked list does not allow.
+     - The sign-off's lock check, which compares the project with the locked list and passes in every whole sign-off run of ``.ci/run``.
 
 Faults
 ------

@@ -202,6 +202,34 @@ def retention(folder):
     save(figure, folder, "mc_retention_8t.png", "mc_retention_8t.csv")
 
 
+def retention_sizing(folder):
+    found = rows(folder, "retention_sizing.csv")
+    figure, (power, write) = plt.subplots(1, 2, figsize=(9.0, 4.0))
+    for length in sorted({row["pullup_length_um"] for row in found}):
+        points = sorted((value(row, "pullup_width_um"), row) for row in found if row["pullup_length_um"] == length)
+        widths = [width for width, _ in points]
+        style = "o-" if float(length) < 0.14 else "s--"
+        for temp, colour in (("27", "tab:blue"), ("85", "tab:red")):
+            power.plot(widths, [value(row, f"power_{temp}c_pw") for _, row in points], style, color=colour,
+                       label=f"{temp} C, L {float(length):g} um")
+        write.plot(widths, [value(row, "write_margin_mv") for _, row in points], style, color="tab:green",
+                   label=f"L {float(length):g} um")
+    power.set_yscale("log")
+    power.set_xlabel("pull-up width (um)")
+    power.set_ylabel("retention power per bit (pW)")
+    power.set_title("Power at the 99% retention supply, tt")
+    power.legend(fontsize=7)
+    power.grid(alpha=0.3)
+    write.axhline(280, linestyle="--", color="black", linewidth=0.8)
+    write.text(write.get_xlim()[0], 280, " 280 mV", va="bottom", fontsize=7)
+    write.set_xlabel("pull-up width (um)")
+    write.set_ylabel("write margin, worst corner (mV)")
+    write.set_title("8T write margin against the pull-up")
+    write.legend(fontsize=7)
+    write.grid(alpha=0.3)
+    save(figure, folder, "retention_sizing.png", "retention_sizing.csv")
+
+
 PLOTS = {
     "butterfly": lambda folder: (butterfly(folder, "hold_8t", "sram8t hold butterfly, tt"),
                                  butterfly(folder, "read_6t", "sram6t read butterfly, tt")),
@@ -215,6 +243,7 @@ PLOTS = {
     "wordline": wordline,
     "mc": lambda folder: (mismatch(folder, "read_6t", "6T read SNM"), mismatch(folder, "hold_8t", "8T hold SNM"),
                           retention(folder)),
+    "retention_sizing": retention_sizing,
 }
 
 

@@ -13,6 +13,7 @@ ROOT = sweep.ROOT
 LIMITS = ROOT / "signoff/sram.limits.toml"
 CONFIG = "signoff/variant.toml"
 BUILD = ROOT / "build/retention_sizing"
+VARIANTS_DIR = ROOT / "build/variants"
 # Pull-up width and length in um; the first is the drawn cell, which the others are held against
 VARIANTS = ((0.15, 0.13), (0.20, 0.13), (0.25, 0.13), (0.30, 0.13), (0.15, 0.18), (0.20, 0.18))
 DRAWN = VARIANTS[0]
@@ -137,7 +138,7 @@ def measure(width, length, rows, jobs, reuse):
     name = name_of(width, length)
     if not reuse:
         variant_run(name, sizes_of(width, length), jobs)
-    values = read_values(ROOT / "build/variants" / name / "values.csv")
+    values = read_values(VARIANTS_DIR / name / "values.csv")
     misses = binding_misses(values, rows)
     write_corner, write = least_write(values)
     worst, second = two_worst_drv(values)

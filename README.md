@@ -91,7 +91,9 @@ It draws sram6t and sram8t with those sizes into `build/variants/NAME/` with the
 - `DATASHEET=1` adds a CACE datasheet of each cell of the variant in `build/variants/NAME/datasheets/`. CACE runs a copy of `cace/CELL.yaml` whose paths under `build/` point at the variant's folder, on the variant's R+C netlist, with the templates of `cace/` as they are and its jobs spread over `VARIANT_JOBS` cores. `cace/datasheet.py` then holds every figure and verdict against the variant's own runs in `values.csv`, and the step fails where one differs.
 - `VARIANT_JOBS` sets how many runs go at once, each on one core, 4 by default, and `SIGNOFF_SPEC` the sign-off run to compare with.
 
-A variant that misses a row is a result, and the command still ends with status 0. It fails only when a step cannot run, as on a DRC or LVS failure, a crash, a missing figure or a missing sign-off run to compare with, and its message then names the step. It refuses bad input before anything is drawn: an unknown size name, a width off the 5 nm grid or below the kit's least width of 0.15 um, a length below 0.13 um, an access width or length off the 10 nm grid that centring on a contact needs, a NAME with a path or a space in it, and an empty SIZES.
+A variant that misses a row is a result, and the command still ends with status 0. It fails only when a step cannot run, as on a DRC or LVS failure, a crash, a missing figure or a missing sign-off run to compare with, and its message then names the step. It refuses bad input before anything is drawn: an unknown size name, a size given twice, a value that is not a finite number, a width off the 5 nm grid or below the kit's least width of 0.15 um, a length below 0.13 um, an access width or length off the 10 nm grid that centring on a contact needs, a size above the 1000 um that the builder draws, a pull-up length below the other devices' length, a NAME with a path or a space in it, and an empty SIZES. Magic's GDS writer crashed without a message on a pull-down of 1e6 um, so the builder itself refuses any size above 1000 um and any shape beyond 100000 um of its origin with the name of the size.
+
+The sizes are `pulldown_width`, `access_width`, `pullup_width`, `read_width` and `length`, as `magic/cells/sizes.tcl` gives them, and `pullup_length`, which follows `length` unless given. A longer pull-up widens the lower gate track over the PMOS strip and raises the cell by the added length, since the pull-up drain's pSD sets the height.
 
 The table below comes from `make variant NAME=pd060 SIZES="pulldown_width 0.60" VARIANT_JOBS=8` on commit 92dfe76. Its drawn figures come from the whole sign-off run of commit d746559 in `build/signoff/sram/`, whose design and benches are the same. The same command on the thin cells of commit f4aef47 gave the same figures. Each figure is the worst of its row's corners, in the row's own unit.
 
