@@ -137,7 +137,7 @@ def test_a_missing_values_file_fails(tmp_path):
 
 # STANDBY
 def test_standby_reads_four_points():
-    current = sizing.standby(CASES / "leakage.log", 319)
+    current = sizing.standby(CASES / "leakage_sim.txt", 319)
     assert sorted(current) == [(0.319, 27), (0.319, 85), (1.2, 27), (1.2, 85)]
     assert all(value > 0 for value in current.values())
     assert current[(0.319, 85)] > current[(0.319, 27)]
@@ -145,7 +145,7 @@ def test_standby_reads_four_points():
 
 def test_standby_without_a_point_fails(tmp_path):
     log = tmp_path / "leakage.log"
-    log.write_text("".join(line + "\n" for line in (CASES / "leakage.log").read_text().splitlines()
+    log.write_text("".join(line + "\n" for line in (CASES / "leakage_sim.txt").read_text().splitlines()
                            if "temp=85.0 vdd=0.319" not in line))
     with pytest.raises(Failure, match="leakage_8t printed nothing at tt temp=85.0 vdd=0.319"):
         sizing.standby(log, 319)
@@ -153,7 +153,7 @@ def test_standby_without_a_point_fails(tmp_path):
 
 def test_standby_garbled_fails(tmp_path):
     log = tmp_path / "leakage.log"
-    text = (CASES / "leakage.log").read_text()
+    text = (CASES / "leakage_sim.txt").read_text()
     log.write_text(text.replace("standby=", "standby=x", 1))
     with pytest.raises(Failure, match="standby holds 'x"):
         sizing.standby(log, 319)
