@@ -181,7 +181,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - ``study/variant_netlist.tcl`` rewrites only ``w=``, so a ``length 0.15`` variant fails its own size check on every device.
      - moderate
      - The rewrite sets ``l=`` of every device to the variant's length as well.
-     - The pytest cases ``test_length_variant_netlist``, which checks ``l=0.15u`` on all eight devices of sram8t, and ``test_length_variant_passes_lvs``, which draws both bitcells at a length of 0.15 um and passes them through DRC and LVS, in ``make test``.
+     - The pytest cases ``test_length_variant_netlist``, which checks ``l=0.15u`` on the six devices of sram8t that take the length and the drawn 0.18 um on the two pull-ups, which have a length of their own, and ``test_length_variant_passes_lvs``, which draws both bitcells at a length of 0.15 um and passes them through DRC and LVS, in ``make test``.
    * - R37
      - The locked pending list held ``sram:faults:*``, so any caught fault, bitline_open among them, could come back to the project's list, and the run would still end SIGNOFF OPEN with exit 0. One row cannot be struck from a wildcard, so the fix of R7 does not reach it.
      - moderate

@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tables import Failure, bench_figures, drawn_sizes, read_rows
+from tables import Failure, bench_figures, drawn_sizes, read_rows, role_ratio
 
 TOLERANCE_MV = 2.0
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,7 +19,7 @@ def drawn_ratio(sizes_file, key):
     sizes = drawn_sizes(sizes_file)
     if key not in sizes:
         raise Failure(f"{sizes_file} gives no {key}")
-    return round(sizes[key] / sizes["access_width"], 3)
+    return role_ratio(sizes, key)
 
 
 def study_figure(folder, sweep, ratio, column, corner):

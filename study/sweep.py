@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from statistics import NormalDist
 
-from tables import Failure, drawn_sizes, worst_corners
+from tables import Failure, drawn_sizes, role_ratio, role_width, worst_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 # The parser of signoff sim's result lines lives with the check that reads them too
@@ -39,13 +39,6 @@ ARRAY_CELLS = 4096
 ARRAY_YIELD = 0.99
 HOLD_LIMIT_MV = 30.0
 CROSSINGS = (("slow_cold", "ss_cold", 1.2), ("slow_cold", "ss_cold", 0.4), ("fast_hot", "ff_hot", 0.4))
-
-# SIZES
-
-def width(ratio, sizes):
-    """A width that sets (W/L) against the access device to the ratio, on the 5 nm grid."""
-    return round(round(ratio * sizes["access_width"] / 0.005) * 0.005, 3)
-
 
 # VARIANTS
 
@@ -179,12 +172,12 @@ def in_parallel(jobs, function, items):
 def ratio_sweep(options, sweep, key, bench, figures):
     """Redraw the cell at each ratio of KEY against the access width and measure FIGURES with BENCH."""
     sizes = drawn_sizes(ROOT / "magic/cells/sizes.tcl")
-    drawn = round(sizes[key] / sizes["access_width"], 3)
+    drawn = role_ratio(sizes, key)
     ratios = sorted({drawn, *RATIOS}) if sweep == "pullup_ratio" else RATIOS
 
     def point(ratio):
         name = f"{sweep}_{round(ratio * 100):03d}"
-        size = width(ratio, sizes)
+        size = role_width(ratio, sizes, key)
         build_variant(name, {key: size})
         found, _ = simulate(name, [bench], options.corners, sweep)
         return [[ratio, size, corner, *(millivolts(number(found, bench, corner, figure)) for figure in figures)]

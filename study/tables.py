@@ -45,6 +45,24 @@ def drawn_sizes(path):
     return sizes
 
 
+def role_length(sizes, key):
+    """The gate length of a sized role; the pull-up takes its own where the sizes give one."""
+    if key == "pullup_width" and "pullup_length" in sizes:
+        return sizes["pullup_length"]
+    return sizes["length"]
+
+
+def role_ratio(sizes, key):
+    """(W/L) of a role over (W/L) of the access device, as the paper sets its ratios."""
+    return round(sizes[key] / role_length(sizes, key) * sizes["length"] / sizes["access_width"], 3)
+
+
+def role_width(ratio, sizes, key):
+    """The width that sets a role's ratio against the access device, on the 5 nm grid."""
+    width = ratio * sizes["access_width"] * role_length(sizes, key) / sizes["length"]
+    return round(round(width / 0.005) * 0.005, 3)
+
+
 # WORST CORNERS
 
 def read_limits(path):

@@ -18,7 +18,7 @@ test pitch-6t-width {6T width adds the tie term and the edge term to the core} -
 } -result ok
 
 test pitch-6t-height {6T height is set by the pull-up drain's pSD and Magic's pSD closing} -body {
-    near [dict get [build_sram6t] height] 1.09
+    near [dict get [build_sram6t] height] 1.14
 } -result ok
 
 test pitch-8t-width {8T width adds the read strip and the word-line split to the 6T width} -body {
@@ -26,15 +26,19 @@ test pitch-8t-width {8T width adds the read strip and the word-line split to the
 } -result ok
 
 test pitch-8t-height {8T height is the 6T height, since two Metal3 tracks and the shared rail need only 1.025 um} -body {
-    near [dict get [build_sram8t] height] 1.09
+    near [dict get [build_sram8t] height] 1.14
 } -result ok
 
-test pitch-8t-pullup-length {a pull-up 0.05 um longer raises its drain and the height by 0.05 um, not the width} -setup {
+test pitch-8t-pullup-length {each 0.05 um of pull-up length moves the height by 0.05 um and not the width} -setup {
     set drawn $::sizes
-    dict set ::sizes pullup_length 0.18
 } -body {
-    set built [build_sram8t]
-    list [near [dict get $built height] 1.14] [near [dict get $built span] 5.44]
+    set found {}
+    foreach {length height} {0.13 1.09 0.23 1.19} {
+        dict set ::sizes pullup_length $length
+        set built [build_sram8t]
+        lappend found [near [dict get $built height] $height] [near [dict get $built span] 5.44]
+    }
+    set found
 } -cleanup {
     set ::sizes $drawn
-} -result {ok ok}
+} -result {ok ok ok ok}

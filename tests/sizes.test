@@ -21,7 +21,7 @@ test sizes-wide {a pull-down 5 nm wider than the layout fails} -body {
 
 test sizes-long {a pull-up 5 nm longer than the layout fails} -body {
     sizes_of sram6t_pullup_long.spice
-} -result {{sram6t: MPUL l=0.135u but the layout draws 0.13 um}}
+} -result {{sram6t: MPUL l=0.185u but the layout draws 0.18 um}}
 
 test sizes-garbled {a width that is not a length fails} -body {
     sizes_of sram6t_garbled.spice

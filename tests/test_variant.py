@@ -122,7 +122,8 @@ def test_length_variant_netlist():
     assert result.returncode == 0, result.stderr
     devices = [line for line in (out / "sram8t.spice").read_text().splitlines() if line.startswith("X")]
     assert len(devices) == 8
-    assert all(" l=0.15u " in line for line in devices)
+    assert all(" l=0.15u " in line for line in devices if "pmos" not in line)
+    assert all(" l=0.18u " in line for line in devices if "pmos" in line)
 
 
 def test_pullup_length_variant_netlist():
@@ -144,6 +145,14 @@ def test_length_variant_passes_lvs():
     folder = ROOT / "build/variants/test_length_015"
     sweep.build_variant("test_length_015", {"length": 0.15}, folder=folder, config="signoff/variant.toml",
                         checks=("drc", "lvs"))
+    assert "sram8t" in (folder / "drc_lvs.log").read_text()
+
+
+def test_odd_pullup_width_passes_lvs():
+    import sweep
+    folder = ROOT / "build/variants/test_pullup_0155"
+    sweep.build_variant("test_pullup_0155", {"pullup_width": 0.155, "pullup_length": 0.13}, folder=folder,
+                        config="signoff/variant.toml", checks=("drc", "lvs"))
     assert "sram8t" in (folder / "drc_lvs.log").read_text()
 
 

@@ -47,8 +47,8 @@ N 470 0 480 0 {lab=VSS}
 N 470 0 470 50 {lab=VSS}
 N 420 50 470 50 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 1 {name=MPUL
-l=0.13u
-w=0.15u
+l=0.18u
+w=0.20u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -63,8 +63,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -60 0 0 {name=MPUR
-l=0.13u
-w=0.15u
+l=0.18u
+w=0.20u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -2,7 +2,8 @@
 set ::sizes [dict create \
     pulldown_width 0.45 \
     access_width   0.30 \
-    pullup_width   0.15 \
+    pullup_width   0.20 \
+    pullup_length  0.18 \
     read_width     0.30 \
     length         0.13 \
 ]

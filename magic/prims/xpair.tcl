@@ -70,8 +70,10 @@ proc xpair {args} {
     lappend shapes [list ndiff 0 [expr {-$region / 2.0}] $inner [expr {max($node_y, [lindex $low 1] + $r(Act.c))}]]
     lappend shapes [list ndiff 0 [expr {$node_y - $region / 2.0}] $region [expr {$node_y + $region / 2.0}]]
     lappend cuts [list ndiff_contact $x_node 0] [list ndiff_contact $x_node $node_y]
-    set half_pu [expr {$pu / 2.0}]
-    lappend shapes [list pdiff [expr {$x_pullup - $half_pu}] [expr {-$region / 2.0}] [expr {$x_pullup + $half_pu}] $drain_top]
+    # Draw the strip from its grid-rounded left edge, so that a width of an odd number of grid steps keeps its width
+    set half_pu [draw::ceil [expr {$pu / 2.0}]]
+    lappend shapes [list pdiff [expr {$x_pullup - $half_pu}] [expr {-$region / 2.0}] [expr {$x_pullup - $half_pu + $pu}] \
+        $drain_top]
     foreach y [list 0 $drain_y] {
         lappend shapes [list pdiff [expr {$x_pullup - $region / 2.0}] [expr {$y - $region / 2.0}] \
             [expr {$x_pullup + $region / 2.0}] [expr {$y + $region / 2.0}]]
@@ -86,8 +88,9 @@ proc xpair {args} {
     lappend cuts [list poly_contact $x_gate_contact $y_gate_contact]
     # A longer pull-up widens the track towards its drain, a full end cap past the strip on each side
     if {$lp > $l + 1e-9} {
-        lappend shapes [list poly [expr {$x_pullup - $half_pu - $r(Gat.c)}] [lindex $low 0] \
-            [expr {$x_pullup + $half_pu + $r(Gat.c)}] [expr {[lindex $low 0] + $lp}]]
+        set cap [expr {$half_pu + $r(Gat.c)}]
+        lappend shapes [list poly [expr {$x_pullup - $cap}] [lindex $low 0] [expr {$x_pullup + $cap}] \
+            [expr {[lindex $low 0] + $lp}]]
     }
     set end $r(M1.c1)
     lappend shapes [list metal1 [expr {$x_node - $c / 2.0}] [expr {$node_y - $c / 2.0 - $end}] \

@@ -207,7 +207,7 @@ The figures below come from `signoff run signoff/sram.toml` on the working tree 
 | snm_methods_read | read_6t.method_delta | at most 5 mV | 0.064 mV | fs_cold |
 | read_snm_8t (stretch) | read_8t.snm | at least 300 mV | 416.4 mV | ff_hot |
 
-The 40 mismatch samples of read_6t at tt have a mean of 227.7 mV and a sigma of 10.6 mV. The read port of sram8t does not load the storage nodes, so read_8t gives the hold figure to within 0.1 mV.
+These are the cells with the 0.15 um pull-up at 0.13 um. Section "Pull-up sizing" of `doc/cells.md` sets the worst figures of the cells with the 0.20 by 0.18 um pull-up beside them. The 40 mismatch samples of read_6t at tt have a mean of 227.7 mV and a sigma of 10.6 mV. The read port of sram8t does not load the storage nodes, so read_8t gives the hold figure to within 0.1 mV.
 
 The plan's schematic estimate gave a hold SNM near 450 mV at 1.2 V and near 145 mV at 0.45 V, and a read SNM of about 175 mV at fs, 125 C. The extracted cells read 479.1 mV at tt and 416.4 mV at ff_hot in hold, 146.5 mV at 0.45 V and fs_hot, and 173.0 mV in a read at fs_hot. The hold figure at ff_hot lies 34 mV under the estimate. The same bench on the schematic netlist (`signoff sim signoff/sram.toml hold_8t --schematic --corner tt`) reads 479.2 mV at 1.2 V and 180.0 mV at 0.45 V, within 0.1 mV of the extracted cell, so the wiring does not account for it. The estimate did not name the corner of its hold figure, and at tt the cell lies 29 mV above it. We take the low figure at ff_hot to come from the lower thresholds and gain of fast devices at 125 C, which narrow the lobes, but we have not run a sweep that isolates it.
 

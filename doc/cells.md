@@ -20,9 +20,15 @@ The 6T and 8T cells share one thin core, drawn by `core6t` in `magic/cells/core.
 |---|---|---|---|
 | pull-down | MPDL, MPDR | 0.45 | 0.13 |
 | access | MAXL, MAXR | 0.30 | 0.13 |
-| pull-up | MPUL, MPUR | 0.15 | 0.13 |
+| pull-up | MPUL, MPUR | 0.20 | 0.18 |
 | read stack, gate RWL | MRDU | 0.30 | 0.13 |
 | read stack, gate QB | MRDL | 0.30 | 0.13 |
+
+## Pull-up sizing
+
+We draw the pull-up 0.20 um wide and 0.18 um long, from the retention sizing of the 8T in the study note (section "Retention sizing of the 8T"). A retention memory is judged by the lowest supply at which a 4096-cell array keeps its data at 99% yield, and by the power each bit draws there. Of six pull-ups, 0.15 to 0.30 um wide at 0.13 um and 0.15 and 0.20 um wide at 0.18 um, this one needs the lowest supply over 40 samples, 256 mV against 319 mV for the 0.15 um pull-up at 0.13 um. It meets every binding row at every corner, its write margin rises, and its retention power per bit is 9.5% lower at 27 C and 14.3% lower at 85 C. The longer gate costs 0.05 um of cell height, 4.6% of the pitch, and the stretch row area_8t was missed before and still is.
+
+@SIZING_TABLE@
 
 ## Core
 
@@ -32,7 +38,7 @@ The cell is wide and short, and point-symmetric about its centre. The diffusion 
 - the NWell column with both pull-ups, shared by every row of an array,
 - the right NMOS strip, the half turn of the left one, with BLB on the bottom edge and VSS on the top edge.
 
-The lower track carries the gate of the left inverter (QB) and the right access gate, and the upper track carries the gate of the right inverter (Q) and the left access gate. xpair draws the left inverter with its gate, its Q bar on Metal1 and the contact of the opposite gate, and then draws the same half turned about the cell centre. The two gate contacts sit side by side in the middle of the NWell column, each at Cnt.e from the pull-up drain beside it and Gat.b from each other. Each pull-up is 0.15 um wide, narrower than a contacted diffusion, so it is a dogbone, and its contact regions keep Gat.d from the gates. The pull-down keeps its full width Act.c past its gate before the strip narrows to the access width.
+The lower track carries the gate of the left inverter (QB) and the right access gate, and the upper track carries the gate of the right inverter (Q) and the left access gate. xpair draws the left inverter with its gate, its Q bar on Metal1 and the contact of the opposite gate, and then draws the same half turned about the cell centre. The two gate contacts sit side by side in the middle of the NWell column, each at Cnt.e from the pull-up drain beside it and Gat.b from each other. Each pull-up is 0.20 um wide, narrower than a contacted diffusion, so it is a dogbone, and its contact regions keep Gat.d from the gates. The pull-up is 0.18 um long, so the track is widened over the PMOS strip towards the drain, with a full end cap past the strip on each side. The pull-down keeps its full width Act.c past its gate before the strip narrows to the access width.
 
 Every contact on a row edge is drawn whole in both mirrored rows, so an array pays half of it.
 
@@ -54,10 +60,10 @@ We put VSS on Metal3 and not on Metal4 inside the cell. A Via3 stack from a VSS 
 
 | VSS choice | Metal3 sum (um) | Cell height (um) |
 |---|---|---|
-| rail on the shared bottom edge (built) | 0.10 + 2 x (0.21 + 0.20) + 0.105 = 1.025 | 1.09, set by the pSD sum |
+| rail on the shared bottom edge (built) | 0.10 + 2 x (0.21 + 0.20) + 0.105 = 1.025 | 1.14, set by the pSD sum |
 | third Metal3 track inside the cell | 3 x (M3.a + M3.b) = 1.23 | 1.23 |
 | Metal4 inside the cell, Metal3 landings on both edges | 2 x 0.5 x 0.41 + 2 x 0.41 = 1.23 | 1.23 |
-| Metal4 inside the cell, both landings on the bottom edge | 1.025 | 1.09, plus Via3, Via4 and Metal5 straps |
+| Metal4 inside the cell, both landings on the bottom edge | 1.025 | 1.14, plus Via3, Via4 and Metal5 straps |
 
 ## Word-line contacts
 
@@ -80,21 +86,21 @@ The pitch is the abutment box that the builders set. The tests in `tests/cells.t
 
 | Cell | Width (um) | Height (um) | Pitch area (um2) |
 |---|---|---|---|
-| sram6t | 4.41 | 1.09 | 4.81 |
-| sram8t | 5.44 | 1.09 | 5.93 |
+| sram6t | 4.41 | 1.14 | 5.03 |
+| sram8t | 5.44 | 1.14 | 6.20 |
 
 The height is the sum of these rows, measured from the bottom edge.
 
 | Part | um | Rules |
 |---|---|---|
 | edge contact centre to the lower gate, through the pull-up dogbone | 0.22 | Cnt.a, Cnt.c, Gat.d |
-| lower gate | 0.13 | Gat.a |
+| lower gate, widened to the pull-up's length | 0.18 | the pull-up's length |
 | gate to the pull-up drain region | 0.07 | Gat.d |
 | pull-up drain region | 0.30 | Cnt.a, Cnt.c |
 | pSD enclosure of the drain region | 0.18 | pSD.c |
 | half of Magic's pSD closing and one grid step | 0.19 | Magic's GDS writer |
 
-Magic's GDS writer grows pSD by 0.185 um, merges and shrinks it back, so the pSD of two mirrored drain heads must lie more than 0.37 um apart, or the closed gap covers the NWell tie between them. The other sums come out lower. The storage contact between the tracks needs 1.08 um (Cnt.f), the Metal1 of the upper gate contact below the edge strip 1.045 um (M1.b) and the Metal3 of the 8T 1.025 um (M3.b).
+Magic's GDS writer grows pSD by 0.185 um, merges and shrinks it back, so the pSD of two mirrored drain heads must lie more than 0.37 um apart, or the closed gap covers the NWell tie between them. The other sums come out lower. Every 0.05 um of pull-up length beyond the track's 0.13 um adds 0.05 um to the height, and at the track's length the height would be 1.09 um. The storage contact between the tracks needs 1.08 um (Cnt.f), the Metal1 of the upper gate contact below the edge strip 1.045 um (M1.b) and the Metal3 of the 8T 1.025 um (M3.b).
 
 The width of the core is 3.66 um from the outer edge of one NMOS strip to that of the other.
 
@@ -109,7 +115,7 @@ The width of the core is 3.66 um from the outer edge of one NMOS strip to that o
 
 sram6t adds the tie term on the left (0.48) and the edge term on the right (0.27). The edge term keeps Gat.b between the end caps of the Q gate and its mirror in the neighbouring cell (0.18 + 0.09), which is more than the word-line contact on the edge needs (0.22). sram8t adds, from its read-side edge, the tie term (0.48), the read strip (0.30) and the word-line split (0.73), which is the read gate's end cap, Gat.b, the word-line contact pad and Cnt.e to the left strip.
 
-A pull-up as wide as its contact region or wider is no dogbone, and xpair then widens the cell in two places. The strip's outer edge keeps NW.c and NW.d from the pull-down, and the gate contact beside it keeps Gat.d from the strip. The pSD of the two pull-ups reaches pSD.i past each gate, and the two must lie further apart than the 0.37 um that Magic's GDS writer closes, or the closed gap leaves a pSD neck under pSD.a. The tracks keep the dogbone's clearance at every width, so the height does not change. At the drawn 0.15 um none of these terms binds. The pull-up sweep of the study, from 0.30 to 0.75 um, passes DRC and LVS at every point (`study/sweep.py pullup_ratio --corners tt` on the working tree on top of commit eadb200).
+A pull-up as wide as its contact region or wider is no dogbone, and xpair then widens the cell in two places. The strip's outer edge keeps NW.c and NW.d from the pull-down, and the gate contact beside it keeps Gat.d from the strip. The pSD of the two pull-ups reaches pSD.i past each gate, and the two must lie further apart than the 0.37 um that Magic's GDS writer closes, or the closed gap leaves a pSD neck under pSD.a. The tracks keep the dogbone's clearance at every width, so the height does not change. At the drawn 0.20 um none of these terms binds. The pull-up sweep of the study, from 0.30 to 0.75 um, passes DRC and LVS at every point (`study/sweep.py pullup_ratio --corners tt` on the working tree on top of commit eadb200). xpair draws the pull-up strip from its left edge rounded to the grid, so a width of an odd number of 5 nm steps keeps its width. Drawn centred, a 0.155 um pull-up came out 0.15 um wide in the 6T and a 0.305 um one 0.31 um wide in the 8T, and LVS failed on both. The pytest case `test_odd_pullup_width_passes_lvs` now draws both cells at 0.155 um through DRC and LVS.
 
 ## Area attempts
 
@@ -135,8 +141,8 @@ Columns alternate between the drawn cell and its mirror about x, so the read-sid
 
 | Quantity | Value |
 |---|---|
-| cell pitch | 5.44 by 1.09 um |
-| tiled block | 43.52 by 8.72 um |
+| cell pitch | 5.44 by 1.14 um |
+| tiled block | 43.52 by 9.12 um |
 | VSS rails, Metal3 | 5 |
 | VDD lines, Metal2 | 8 |
 | VDD buses, Metal3 | 2 |
