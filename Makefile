@@ -74,8 +74,10 @@ build/spice/array8x8.spice: xschem/array8x8.sch xschem/array8x8.sym xschem/sram8
 	tclsh checks/schematic_sizes.tcl $@ magic/cells/sizes.tcl sram8t
 
 # BENCHES
-# A built deck takes its corner, temperature and supply from the sign-off, so the lint runs on every deck
-build/benches/%.spice: xschem/tb/%.sch xschem/sram6t.sym xschem/sram8t.sym checks/deck_lint.py
+# A built deck takes its corner, temperature and supply from the sign-off, so the lint runs on every deck.
+# Each deck carries the cells' schematic subcircuits, so it follows the cells' sheets as well as their symbols.
+build/benches/%.spice: xschem/tb/%.sch xschem/sram6t.sym xschem/sram8t.sym xschem/sram6t.sch xschem/sram8t.sch \
+		checks/deck_lint.py
 	@mkdir -p build/benches build/log $(HOME)/.xschem
 	$(XSCHEM_BENCH) -o $(CURDIR)/build/benches -N $*.spice $< > build/log/$*.bench.log 2>&1 || { cat build/log/$*.bench.log; exit 1; }
 	python3 checks/deck_lint.py $@

@@ -28,7 +28,22 @@ The 6T and 8T cells share one thin core, drawn by `core6t` in `magic/cells/core.
 
 We draw the pull-up 0.20 um wide and 0.18 um long, from the retention sizing of the 8T in the study note (section "Retention sizing of the 8T"). A retention memory is judged by the lowest supply at which a 4096-cell array keeps its data at 99% yield, and by the power each bit draws there. Of six pull-ups, 0.15 to 0.30 um wide at 0.13 um and 0.15 and 0.20 um wide at 0.18 um, this one needs the lowest supply over 40 samples, 256 mV against 319 mV for the 0.15 um pull-up at 0.13 um. It meets every binding row at every corner, its write margin rises, and its retention power per bit is 9.5% lower at 27 C and 14.3% lower at 85 C. The longer gate costs 0.05 um of cell height, 4.6% of the pitch, and the stretch row area_8t was missed before and still is.
 
-@SIZING_TABLE@
+The cells before and after, each row's worst figure with its corner. The figures before come from the variant sizing_pu015_l013 of `make retention-sizing` at commit 5b275ee, which redraws the 0.15 um pull-up and gives the sign-off's figures of that cell at every row, and those after from the whole sign-off run of commit 4f1b80d. The 99% supply comes from `make mc N=1000` on each cell, at commit 079787c before and at commit 4f1b80d after, each at the corner of the greatest DRV of its sign-off run. hold_8t at 253 mV over the same 1000 samples at fs_hot keeps every sample above 30 mV, the least at 37.6 mV. The standby current at that supply comes from `signoff sim ... leakage_8t --corner tt --at vdd=S --at temp=27,85` on the extracted cell of each, the variant's before and the sign-off's after.
+
+| Figure | 0.15 um at 0.13 um | 0.20 um at 0.18 um |
+|---|---|---|
+| hold SNM | 416.4 mV, ff_hot | 410.1 mV, ff_hot |
+| 6T read SNM | 173.0 mV, fs_hot | 157.9 mV, ff_hot |
+| 6T read SNM, mean minus 3 sigma of 40 samples | 204.5 mV, tt | 186.4 mV, tt |
+| write margin | 302.6 mV, sf_cold | 349.6 mV, sf_cold |
+| DRV | 214.1 mV, fs_cold | 182.8 mV, fs_hot |
+| hold SNM at 0.45 V | 146.5 mV, fs_hot | 156.3 mV, fs_hot |
+| standby at 1.2 V, tt, 27 and 85 C | 39.0 and 355.8 pA | 42.5 and 374.9 pA |
+| 99% supply of a 4096-cell array, 1000 samples | 307 mV, fs_cold | 253 mV, fs_hot |
+| standby at that supply, tt, 27 and 85 C | 9.97 and 158.5 pA | 11.39 and 171.3 pA |
+| retention power per bit, 27 and 85 C | 3.06 and 48.7 pW | 2.88 and 43.3 pW |
+| pitch | 5.44 by 1.09 um, 5.93 um2 | 5.44 by 1.14 um, 6.20 um2 |
+| box of the lone 8T | 11.60 um2 | 11.89 um2 |
 
 ## Core
 
@@ -129,7 +144,9 @@ The sign-off measures `CELL.area_um2` on the bounding box of the lone cell. That
 | sram8t, thin, VSS on Metal4 inside the cell (sum) | 5.44 by 1.09 | 5.93 | 5.77 by 2.01 | 11.60 | pSD.c, or M3.b at 1.23 um when the landings sit on both edges | as built |
 | sram6t, thin (built) | 4.41 by 1.09 | 4.81 | 4.74 by 2.01 | 9.53 | pSD.c and Magic's pSD closing | as the 8T core, with the tie term and the edge term |
 
-The stretch row area_8t is still missed. The box of the thin 8T is 11.60 um2 against 8 um2, because the NWell's NW.c on both edges (0.92 um) is larger than the cell height itself, and the box carries the tie's pSD and the shared word-line pad on its two sides (0.33 um). The memory marker layer relaxes NW.c, Cnt.c and the end caps, and we do not use it. The pitch is 68% of the tall one, and the array gains that.
+The whole sign-off run of commit 4f1b80d, with the 0.18 um pull-up, gives the built cells 0.05 um more height, a pitch of 5.44 by 1.14 um (6.20 um2) and a box of 11.89 um2 for sram8t, and 4.41 by 1.14 um (5.03 um2) and 9.76 um2 for sram6t.
+
+The stretch row area_8t is still missed. The box of the thin 8T with the 0.15 um pull-up was 11.60 um2 against 8 um2, because the NWell's NW.c on both edges (0.92 um) is larger than the cell height itself, and the box carries the tie's pSD and the shared word-line pad on its two sides (0.33 um). The memory marker layer relaxes NW.c, Cnt.c and the end caps, and we do not use it. The pitch is 68% of the tall one, and the array gains that.
 
 # Array floor plan
 

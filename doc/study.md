@@ -11,7 +11,7 @@ We rerun the sweeps of "Static-Noise-Margin Analysis of Conventional 6T SRAM Cel
 | Sweep | Cell | Bench | Points | Corners |
 |---|---|---|---|---|
 | Cell ratio | sram6t | read_6t | 1.0 to 2.5 in steps of 0.25 | all 11 |
-| Pull-up ratio | sram8t | write_8t_overdrive | the drawn 0.5, and 1.0 to 2.5 in steps of 0.25 | all 11 |
+| Pull-up ratio | sram8t | write_8t_overdrive | the drawn 0.481, and 1.0 to 2.5 in steps of 0.25 | all 11 |
 | Supply | sram8t, sram6t | hold_8t, read_6t, write_8t_overdrive, leakage_8t | 0.4 to 1.2 V in steps of 0.1 V | tt and the worst corner of each figure |
 | Word-line voltage | sram6t | read_6t_wordline | 0 to 1.2 V in steps of 0.1 V, VDD 1.2 V | tt and fs_hot |
 | Temperature | both | hold_8t, read_6t, write_8t_overdrive, retention_8t, leakage_8t | -40, 27, 100 and 125 C | tt and the worst corner of each figure, with its temperature replaced |
@@ -19,9 +19,9 @@ We rerun the sweeps of "Static-Noise-Margin Analysis of Conventional 6T SRAM Cel
 | Retention under mismatch | sram8t | retention_8t, and hold_8t at the array's supply | the same N samples | tt and the worst DRV corner |
 | Crossings | both | hold_8t, read_6t, write_8t, rbl_8t | ss at -40 C and 1.2 V and 0.4 V, ff at 125 C and 0.4 V | those three |
 
-The worst corner of a ratio sweep in the tables and plots is the corner of its least figure over the sweep. The ratios follow the paper, (W/L) of the pull-down or the pull-up over (W/L) of the access device. All devices have the same length, so a ratio is a width ratio, and every width lies on the 5 nm grid. The drawn cell has a cell ratio of 1.5 and a pull-up ratio of 0.5.
+The worst corner of a ratio sweep in the tables and plots is the corner of its least figure over the sweep. The ratios follow the paper, (W/L) of the pull-down or the pull-up over (W/L) of the access device. The pull-up is 0.18 um long and every other device 0.13 um, so the pull-up's width at a ratio carries the factor 0.18 / 0.13 of the lengths, and every width is rounded to the 5 nm grid. The drawn cell has a cell ratio of 1.5 and a pull-up ratio of 0.481, its 0.20 um pull-up at 0.18 um.
 
-Two decks of the study are the built decks with one line changed, and `study/sweep.py` writes them into `build/study/decks/`. write_8t_overdrive sweeps each word line to 1.5 V, the devices' rated maximum, in place of VDD, so that a cell that only flips above VDD gets a negative margin and not a failed run. read_6t_wordline drives the word line from a parameter `wordline` in place of `{vdd}`. `study/sweep.py` reads the worst corner of each figure from the `values.csv` of the last sign-off run, or of the run that `SIGNOFF_SPEC` names, and fails when the file or a row is missing. The worst corner of a row is the one nearest its limit, the least hold SNM, read SNM and write margin and the greatest DRV. The leakage row holds at tt only, so the worst leakage corner is that of the highest standby current of leakage_8t over the run's corners. The supply and temperature sweeps below ran when these corners were fixed from the sign-off run of commit e0ce5c9, ff_hot for hold SNM, fs_hot for read SNM, sf_cold for the write margin, fs_cold for the DRV and ff_hot for leakage, and our sign-off run of branch variant gives the same five corners.
+Two decks of the study are the built decks with one line changed, and `study/sweep.py` writes them into `build/study/decks/`. write_8t_overdrive sweeps each word line to 1.5 V, the devices' rated maximum, in place of VDD, so that a cell that only flips above VDD gets a negative margin and not a failed run. read_6t_wordline drives the word line from a parameter `wordline` in place of `{vdd}`. `study/sweep.py` reads the worst corner of each figure from the `values.csv` of the last sign-off run, or of the run that `SIGNOFF_SPEC` names, and fails when the file or a row is missing. The worst corner of a row is the one nearest its limit, the least hold SNM, read SNM and write margin and the greatest DRV. The leakage row holds at tt only, so the worst leakage corner is that of the highest standby current of leakage_8t over the run's corners. The supply and temperature sweeps below ran when these corners were fixed from the sign-off run of commit e0ce5c9, ff_hot for hold SNM, fs_hot for read SNM, sf_cold for the write margin, fs_cold for the DRV and ff_hot for leakage, and our sign-off run of branch variant gives the same five corners. On the cells of commit 4f1b80d, with the 0.20 um pull-up at 0.18 um, the sign-off run gives ff_hot for read SNM and fs_hot for the DRV, and the other three as before, and `make mc` ran at those.
 
 ## Butterfly curves
 
@@ -32,15 +32,15 @@ Two decks of the study are the built decks with one line changed, and `study/swe
 
 The paper finds that the read SNM rises with the cell ratio, from 70 mV at 1.0 to 161 mV at 2.5 (its Table 1, section 5.4.1). The trend checks of `make study` hold our read SNM to a monotonic rise at tt and at the worst corner, and the table sets it beside the paper's figures.
 
-| Cell ratio | Pull-down width (um) | Read SNM at tt (mV) | Read SNM at fs_hot (mV) | Paper, 45 nm (mV) |
+| Cell ratio | Pull-down width (um) | Read SNM at tt (mV) | Read SNM at ff_hot (mV) | Paper, 45 nm (mV) |
 |---|---|---|---|---|
-| 1 | 0.3 | 212.6 | 146.5 | 70 |
-| 1.25 | 0.375 | 224.8 | 160.7 |  |
-| 1.5 | 0.45 | 236.0 | 173.0 | 131 |
-| 1.75 | 0.525 | 245.9 | 183.6 |  |
-| 2 | 0.6 | 254.8 | 192.7 | 150 |
-| 2.25 | 0.675 | 262.7 | 200.5 |  |
-| 2.5 | 0.75 | 269.7 | 207.3 | 161 |
+| 1 | 0.3 | 200.9 | 132.3 | 70 |
+| 1.25 | 0.375 | 213.3 | 146.0 |  |
+| 1.5 | 0.45 | 224.6 | 157.9 | 131 |
+| 1.75 | 0.525 | 234.8 | 168.1 |  |
+| 2 | 0.6 | 243.8 | 176.8 | 150 |
+| 2.25 | 0.675 | 251.9 | 184.2 |  |
+| 2.5 | 0.75 | 259.0 | 190.7 | 161 |
 
 ![Read SNM against cell ratio](study/cell_ratio.png)
 
@@ -48,16 +48,16 @@ The paper finds that the read SNM rises with the cell ratio, from 70 mV at 1.0 t
 
 The paper finds that the write margin falls as the pull-up ratio rises from 1 to 2.5 (section 5.4.2). The trend checks hold our write margin to a monotonic fall at tt and at the worst corner. A negative margin in the table would mean that the cell flips only with the word line above VDD.
 
-| Pull-up ratio | Pull-up width (um) | Margin at tt (mV) | Write 0 at sf_hot (mV) | Write 1 at sf_hot (mV) | Margin at sf_hot (mV) |
+| Pull-up ratio | Pull-up width (um) | Margin at tt (mV) | Write 0 at sf_cold (mV) | Write 1 at sf_cold (mV) | Margin at sf_cold (mV) |
 |---|---|---|---|---|---|
-| 0.5 | 0.15 | 376.6 | 363.7 | 363.7 | 363.7 |
-| 1 | 0.3 | 336.6 | 296.6 | 296.6 | 296.6 |
-| 1.25 | 0.375 | 301.6 | 254.7 | 254.7 | 254.7 |
-| 1.5 | 0.45 | 270.6 | 217.7 | 217.7 | 217.7 |
-| 1.75 | 0.525 | 242.6 | 184.7 | 184.7 | 184.7 |
-| 2 | 0.6 | 216.6 | 154.7 | 154.7 | 154.7 |
-| 2.25 | 0.675 | 193.6 | 126.7 | 126.7 | 126.7 |
-| 2.5 | 0.75 | 172.6 | 101.7 | 101.7 | 101.7 |
+| 0.481 | 0.2 | 427.6 | 349.6 | 349.6 | 349.6 |
+| 1 | 0.415 | 336.6 | 263.6 | 263.6 | 263.6 |
+| 1.25 | 0.52 | 300.6 | 228.6 | 228.6 | 228.6 |
+| 1.5 | 0.625 | 269.6 | 198.6 | 198.6 | 198.6 |
+| 1.75 | 0.725 | 243.6 | 172.6 | 172.6 | 172.6 |
+| 2 | 0.83 | 218.6 | 148.6 | 148.6 | 148.6 |
+| 2.25 | 0.935 | 195.6 | 126.6 | 125.6 | 125.6 |
+| 2.5 | 1.04 | 174.6 | 105.6 | 105.6 | 105.6 |
 
 ![Write margin against pull-up ratio](study/pullup_ratio.png)
 
@@ -130,12 +130,12 @@ The paper finds the noise margins almost unchanged from -40 to 125 C (section 5.
 
 ## Mismatch
 
-`make mc N=1000` runs read_6t and hold_8t at tt over N samples of the kit's mismatch models with fixed seeds, and retention_8t over the same samples as the next section describes. The sign-off's row read_snm_6t_mc takes the first 40 of them. As a check of the statistics, the first 40 read_6t samples of the table below have a mean of 228.1 mV, a sigma of 7.87 mV and a mean minus 3 sigma of 204.47 mV, which is the figure of read_snm_6t_mc in the whole sign-off run of commit d746559. Sigma is the sample deviation, over N - 1.
+`make mc N=1000` runs read_6t and hold_8t at tt over N samples of the kit's mismatch models with fixed seeds, and retention_8t over the same samples as the next section describes. The sign-off's row read_snm_6t_mc takes the first 40 of them. As a check of the statistics, the first 40 read_6t samples of the table below have a mean of 212.65 mV, a sigma of 8.73 mV and a mean minus 3 sigma of 186.45 mV, which is the figure of read_snm_6t_mc in the whole sign-off run of commit 4f1b80d. Sigma is the sample deviation, over N - 1.
 
 | Bench | Samples | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean - 4 sigma (mV) | Least sample (mV) |
 |---|---|---|---|---|---|---|
-| read_6t | 1000 | 226.8 | 9.93 | 197.0 | 187.1 | 188.6 |
-| hold_8t | 1000 | 471.9 | 6.89 | 451.2 | 444.3 | 444.2 |
+| read_6t | 1000 | 215.0 | 9.36 | 186.9 | 177.6 | 174.1 |
+| hold_8t | 1000 | 467.2 | 7.21 | 445.6 | 438.4 | 442.5 |
 
 ![Read SNM histogram](study/mc_read_6t.png)
 ![Hold SNM histogram](study/mc_hold_8t.png)
@@ -148,22 +148,71 @@ For an array of n = 4096 cells to keep its data with a yield Y, each cell must f
 
 | Corner | Samples | Mean (mV) | Sigma (mV) | Mean + 3 sigma (mV) | Mean + 4 sigma (mV) | Worst sample (mV) | z | Supply for 99% of arrays (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 153.7 | 12.38 | 190.8 | 203.2 | 204.7 | 4.57 | 211 |
-| fs_cold | 1000 | 226.4 | 17.44 | 278.8 | 296.2 | 289.1 | 4.57 | 307 |
+| tt | 1000 | 144.5 | 9.14 | 172.0 | 181.1 | 184.4 | 4.57 | 187 |
+| fs_hot | 1000 | 196.2 | 12.25 | 232.9 | 245.2 | 237.5 | 4.57 | 253 |
 
 We confirm the supply of the worst corner with hold_8t at that supply over the same N samples, and count the samples whose hold SNM falls below the 30 mV that defines the DRV.
 
 | Corner | Supply (mV) | Samples | Samples below 30 mV | Least hold SNM (mV) |
 |---|---|---|---|---|
-| fs_cold | 307 | 1000 | 0 | 38.9 |
+| fs_hot | 253 | 1000 | 0 | 37.6 |
 
 Taking the DRV as normal, the share of 4096-cell arrays that keep their data follows from each level below. The mean plus 3 sigma leaves most arrays failing. The worst of N samples is a random level itself, expected near the mean plus 3.2 sigma for N = 1000, so it cannot set the supply either, even where one draw falls higher.
 
-- At the mean plus 3 sigma (278.8 mV at fs_cold), a cell fails with a probability of 0.00135, a 4096-cell array holds 5.53 failing cells on average, and 0.395% of arrays keep all their data.
-- At the worst of the 1000 samples, the mean plus 3.59 sigma (289.1 mV at fs_cold), a cell fails with a probability of 0.000165, a 4096-cell array holds 0.674 failing cells on average, and 50.9% of arrays keep all their data.
-- At the supply of 307 mV, the mean plus 4.62 sigma (307.0 mV at fs_cold), a cell fails with a probability of 1.92e-06, a 4096-cell array holds 0.00788 failing cells on average, and 99.2% of arrays keep all their data.
+- At the mean plus 3 sigma (232.9 mV at fs_hot), a cell fails with a probability of 0.00135, a 4096-cell array holds 5.53 failing cells on average, and 0.395% of arrays keep all their data.
+- At the worst of the 1000 samples, the mean plus 3.37 sigma (237.5 mV at fs_hot), a cell fails with a probability of 0.00037, a 4096-cell array holds 1.51 failing cells on average, and 22% of arrays keep all their data.
+- At the supply of 253 mV, the mean plus 4.64 sigma (253.0 mV at fs_hot), a cell fails with a probability of 1.75e-06, a 4096-cell array holds 0.00715 failing cells on average, and 99.3% of arrays keep all their data.
 
 ![Retention voltage histogram and hold SNM at the array's supply](study/mc_retention_8t.png)
+
+## Retention sizing of the 8T
+
+A retention memory is judged by the supply at which a whole array keeps its data and by the power each bit draws there. At fs_cold a weak pull-up holds the high node against fast NMOS leakage, so the 0.15 um pull-up that the cells had before this sizing set the 8T's retention supply there. `make retention-sizing` redraws both bitcells at four pull-up widths at the track's 0.13 um length and at two widths at 0.18 um, each with `study/variant.py`, so each variant passes DRC, LVS and R+C extraction and runs every bench of the specification at every corner. It then runs retention_8t over 40 fixed-seed samples at the two corners of each variant's greatest DRV, and leakage_8t at tt at 1.2 V and at the variant's retention supply, at 27 and 85 C. The retention supply is that of a 4096-cell array at 99% yield, the mean plus 4.57 sigma at the worse of the two corners, as in the section above.
+
+The retention power per bit is the supply times the standby current of leakage_8t at that supply. A variant qualifies when it meets every binding row of the specification at every corner, keeps a write margin of at least 280 mV at its worst corner, and draws at most 5% more retention power than the 0.15 um pull-up at 0.13 um at 27 and at 85 C. Among those, the lowest retention supply wins. Every variant here is held against the 0.15 um pull-up at 0.13 um of the same run, with the same 40 samples. The pattern row needs the tiled array and is not run on a bitcell variant.
+
+| Pull-up W / L (um) | Binding rows | Write margin (mV) | Worst DRV (mV) | Second DRV (mV) | 99% supply (mV) | Standby 1.2 V, 27 C (pA) | Standby 1.2 V, 85 C (pA) | Standby at supply, 27 C (pA) | Standby at supply, 85 C (pA) | Power, 27 C (pW) | Power, 85 C (pW) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.15 / 0.13 | all met | 302.6 (sf_cold) | 214.1 (fs_cold) | 209.4 (fs_hot) | 319 (fs_cold) | 39.02 | 355.8 | 10.14 | 161.0 | 3.24 | 51.4 | qualifies, supply 319 mV |
+| 0.2 / 0.13 | all met | 303.6 (sf_cold) | 195.3 (fs_hot) | 181.2 (sf_hot) | 277 (fs_hot) | 43.89 | 399.8 | 11.52 | 175.2 | 3.19 | 48.5 | qualifies, supply 277 mV |
+| 0.25 / 0.13 | all met | 286.6 (sf_cold) | 192.2 (sf_cold) | 190.6 (sf_hot) | 274 (sf_cold) | 49.02 | 446.7 | 13.50 | 198.0 | 3.70 | 54.2 | power 3.7 pW at 27 C above 3.4 pW; power 54.2 pW at 85 C above 53.9 pW |
+| 0.3 / 0.13 | all met | 263.6 (sf_cold) | 198.4 (sf_cold) | 198.4 (sf_hot) | 283 (sf_cold) | 53.63 | 489.9 | 15.37 | 220.9 | 4.35 | 62.5 | write margin 263.6 mV below 280 mV; power 4.35 pW at 27 C above 3.4 pW; power 62.5 pW at 85 C above 53.9 pW |
+| 0.15 / 0.18 | all met | 360.6 (sf_cold) | 190.6 (fs_hot) | 176.6 (sf_hot) | 272 (fs_hot) | 40.40 | 361.3 | 10.87 | 166.2 | 2.96 | 45.2 | qualifies, supply 272 mV |
+| 0.2 / 0.18 | all met | 349.6 (sf_cold) | 182.8 (fs_hot) | 178.1 (sf_hot) | 256 (fs_hot) | 42.46 | 374.9 | 11.43 | 171.9 | 2.93 | 44.0 | chosen |
+
+![Retention power per bit and write margin against the pull-up](study/retention_sizing.png)
+
+The samples at the two corners of each variant give these supplies.
+
+| Pull-up W / L (um) | Corner | Mean DRV (mV) | Sigma (mV) | Supply for 99% of arrays (mV) |
+|---|---|---|---|---|
+| 0.15 / 0.13 | fs_cold | 227.6 | 19.89 | 319 |
+| 0.15 / 0.13 | fs_hot | 224.8 | 18.89 | 312 |
+| 0.2 / 0.13 | fs_hot | 213.0 | 13.95 | 277 |
+| 0.2 / 0.13 | sf_hot | 195.0 | 14.01 | 259 |
+| 0.25 / 0.13 | sf_cold | 203.7 | 15.32 | 274 |
+| 0.25 / 0.13 | sf_hot | 205.3 | 13.55 | 268 |
+| 0.3 / 0.13 | sf_cold | 208.5 | 16.12 | 283 |
+| 0.3 / 0.13 | sf_hot | 209.5 | 14.96 | 278 |
+| 0.15 / 0.18 | fs_hot | 202.5 | 15.14 | 272 |
+| 0.15 / 0.18 | sf_hot | 192.2 | 13.20 | 253 |
+| 0.2 / 0.18 | fs_hot | 198.9 | 12.35 | 256 |
+| 0.2 / 0.18 | sf_hot | 188.0 | 12.46 | 245 |
+
+The 0.20 um pull-up at 0.18 um needs the lowest supply, 256 mV against 319 mV for the drawn cell with the same 40 samples, and draws 9.5% less retention power at 27 C and 14.3% less at 85 C. The longer pull-up is weaker in a write, so its write margin rises to 349.6 mV. A wider pull-up at the track's length lowers the DRV at the fs corners, and from 0.25 um the sf corners take over, where the stronger PMOS fights the write and the retention. A wider pull-up adds standby current, but the current at the retention supply is a quarter of that at 1.2 V and still falls with the supply, so the lower supply saves more than the added width costs.
+
+We compared the standby current at the retention supply once with a sum of device currents. For the drawn cell at 319 mV, tt and 27 C, a scratch deck outside the repository held each of the eight schematic devices of sram8t at the terminal voltages of the state Q = 0 (Q, RX, WL and RWL at 0 V, QB, VDD, BL, BLB and RBL at 319 mV), with one source on each terminal, in an operating point of ngspice on the kit's tt models. The currents that the 319 mV sources deliver are these.
+
+| Device | State | Current (pA) |
+|---|---|---|
+| MPDR, pull-down under QB | off, 319 mV across it | 4.002 |
+| MAXL, access from BL to Q | off, 319 mV across it | 2.555 |
+| MRDU, upper read device from RBL to RX | off, 319 mV across it | 2.555 |
+| MPUL, pull-up over Q | off, 319 mV across it | 0.989 |
+| gate currents of the on devices and the rest | | 0.071 |
+| sum | | 10.17 |
+
+leakage_8t gave 10.14 pA in the same state on the extracted cell, in the run of `make retention-sizing` named below, so the two agree within 0.3%. A factor of 2 in the supply current, a swap of the stored state or a current counted at the wrong supply would show.
 
 ## Crossings
 
@@ -195,48 +244,50 @@ We took a DC operating point of one extracted sram8t holding 0, with RWL and RBL
 
 The point of each size sweep at the drawn ratio must equal the sign-off's figure at the same corner within 2 mV. `study/agreement.py` compares them with the spec folder of a sign-off run at every corner of the sweeps. `make study` reads the last local run, and `make study SIGNOFF_SPEC=FOLDER SIGNOFF_RUN=WORDS` reads another and names it.
 
-The sign-off figures below come from the whole sign-off run of commit d746559 in build/signoff/sram/, on the thin cells.
+The sign-off figures below come from the whole sign-off run of commit 4f1b80d.
 
-- cell_ratio 1.5 at ff_cold: study 239.63 mV, sign-off read_6t.snm 239.60 mV, 0.03 mV apart, agree
-- cell_ratio 1.5 at ff_hot: study 178.79 mV, sign-off read_6t.snm 178.74 mV, 0.05 mV apart, agree
-- cell_ratio 1.5 at fs_cold: study 231.28 mV, sign-off read_6t.snm 231.26 mV, 0.02 mV apart, agree
-- cell_ratio 1.5 at fs_hot: study 173.02 mV, sign-off read_6t.snm 172.99 mV, 0.03 mV apart, agree
-- cell_ratio 1.5 at sf_cold: study 278.32 mV, sign-off read_6t.snm 278.31 mV, 0.01 mV apart, agree
-- cell_ratio 1.5 at sf_hot: study 229.67 mV, sign-off read_6t.snm 229.64 mV, 0.03 mV apart, agree
-- cell_ratio 1.5 at ss_cold: study 269.53 mV, sign-off read_6t.snm 269.52 mV, 0.01 mV apart, agree
-- cell_ratio 1.5 at ss_hot: study 224.79 mV, sign-off read_6t.snm 224.77 mV, 0.02 mV apart, agree
-- cell_ratio 1.5 at tt: study 235.98 mV, sign-off read_6t.snm 235.96 mV, 0.02 mV apart, agree
-- cell_ratio 1.5 at tt_cold: study 255.41 mV, sign-off read_6t.snm 255.40 mV, 0.01 mV apart, agree
-- cell_ratio 1.5 at tt_hot: study 201.78 mV, sign-off read_6t.snm 201.75 mV, 0.03 mV apart, agree
-- pullup_ratio 0.5 at ff_cold: study 376.65 mV, sign-off write_8t.margin 376.65 mV, 0.00 mV apart, agree
-- pullup_ratio 0.5 at ff_hot: study 441.67 mV, sign-off write_8t.margin 441.67 mV, 0.00 mV apart, agree
-- pullup_ratio 0.5 at fs_cold: study 398.64 mV, sign-off write_8t.margin 398.64 mV, 0.00 mV apart, agree
-- pullup_ratio 0.5 at fs_hot: study 471.67 mV, sign-off write_8t.margin 471.67 mV, 0.00 mV apart, agree
-- pullup_ratio 0.5 at sf_cold: study 302.63 mV, sign-off write_8t.margin 302.63 mV, 0.00 mV apart, agree
-- pullup_ratio 0.5 at sf_hot: study 363.66 mV, sign-off write_8t.margin 363.66 mV, 0.00 mV apart, agree
-- pullup_ratio 0.5 at ss_cold: study 328.61 mV, sign-off write_8t.margin 328.61 mV, 0.00 mV apart, agree
-- pullup_ratio 0.5 at ss_hot: study 394.64 mV, sign-off write_8t.margin 394.64 mV, 0.00 mV apart, agree
-- pullup_ratio 0.5 at tt: study 376.64 mV, sign-off write_8t.margin 376.64 mV, 0.00 mV apart, agree
-- pullup_ratio 0.5 at tt_cold: study 343.64 mV, sign-off write_8t.margin 343.64 mV, 0.00 mV apart, agree
-- pullup_ratio 0.5 at tt_hot: study 417.66 mV, sign-off write_8t.margin 417.66 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at ff_cold: study 221.17 mV, sign-off read_6t.snm 221.17 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at ff_hot: study 157.89 mV, sign-off read_6t.snm 157.89 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at fs_cold: study 223.77 mV, sign-off read_6t.snm 223.77 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at fs_hot: study 161.20 mV, sign-off read_6t.snm 161.20 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at sf_cold: study 266.80 mV, sign-off read_6t.snm 266.80 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at sf_hot: study 214.96 mV, sign-off read_6t.snm 214.96 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at ss_cold: study 269.05 mV, sign-off read_6t.snm 269.05 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at ss_hot: study 219.28 mV, sign-off read_6t.snm 219.28 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at tt: study 224.63 mV, sign-off read_6t.snm 224.63 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at tt_cold: study 245.45 mV, sign-off read_6t.snm 245.45 mV, 0.00 mV apart, agree
+- cell_ratio 1.5 at tt_hot: study 187.92 mV, sign-off read_6t.snm 187.92 mV, 0.00 mV apart, agree
+- pullup_ratio 0.481 at ff_cold: study 428.65 mV, sign-off write_8t.margin 428.65 mV, 0.00 mV apart, agree
+- pullup_ratio 0.481 at ff_hot: study 503.68 mV, sign-off write_8t.margin 503.68 mV, 0.00 mV apart, agree
+- pullup_ratio 0.481 at fs_cold: study 436.64 mV, sign-off write_8t.margin 436.64 mV, 0.00 mV apart, agree
+- pullup_ratio 0.481 at fs_hot: study 516.66 mV, sign-off write_8t.margin 516.66 mV, 0.00 mV apart, agree
+- pullup_ratio 0.481 at sf_cold: study 349.64 mV, sign-off write_8t.margin 349.64 mV, 0.00 mV apart, agree
+- pullup_ratio 0.481 at sf_hot: study 420.66 mV, sign-off write_8t.margin 420.66 mV, 0.00 mV apart, agree
+- pullup_ratio 0.481 at ss_cold: study 359.62 mV, sign-off write_8t.margin 359.62 mV, 0.00 mV apart, agree
+- pullup_ratio 0.481 at ss_hot: study 430.65 mV, sign-off write_8t.margin 430.65 mV, 0.00 mV apart, agree
+- pullup_ratio 0.481 at tt: study 427.65 mV, sign-off write_8t.margin 427.65 mV, 0.00 mV apart, agree
+- pullup_ratio 0.481 at tt_cold: study 393.63 mV, sign-off write_8t.margin 393.63 mV, 0.00 mV apart, agree
+- pullup_ratio 0.481 at tt_hot: study 469.66 mV, sign-off write_8t.margin 469.66 mV, 0.00 mV apart, agree
 
 ## Runs
 
-Each CSV file names the commit and the command that made it. The mismatch files, for read, hold and retention, come from one run of `make mc N=1000 STUDY_JOBS=6` on the thin cells of commit 079787c, which took 45 minutes on 6 cores. The other files come from the tall cells of the commits that they name, before the cells were made thin. The drawn points of those sweeps still agree with the sign-off run of the thin cells above. An earlier `make mc` met the one-hour time-out of a `signoff sim` run in its retention part, so `study/sweep.py` now gives each corner a retention run of its own, with a time-out that grows with the samples.
+Each CSV file names the commit and the command that made it. The mismatch files, for read, hold and retention, come from one run of `make mc N=1000 STUDY_JOBS=6` on the cells of commit 4f1b80d, with the 0.20 um pull-up at 0.18 um, which took 46 minutes on 6 cores beside other runs. The cell-ratio and pull-up sweeps come from `study/sweep.py cell_ratio pullup_ratio --jobs 2` on the same commit. The retention sizing files come from one run of `make retention-sizing SIZING_JOBS=7` at commit 5b275ee, which took 23 minutes on 7 cores. The supply, temperature, word-line, crossing and butterfly files come from the tall cells of the commits that they name, before the cells were made thin and before the pull-up was resized, so those sections describe the earlier cells. An earlier `make mc` met the one-hour time-out of a `signoff sim` run in its retention part, so `study/sweep.py` now gives each corner a retention run of its own, with a time-out that grows with the samples.
 
 | File | Commit | Command |
 |---|---|---|
 | `butterfly_hold_8t.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `butterfly_read_6t.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
-| `cell_ratio.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
+| `cell_ratio.csv` | 4f1b80d with changes | `study/sweep.py cell_ratio pullup_ratio --jobs 2 --signoff-values build/signoff/sram/spec/values.csv` |
 | `crossings.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
-| `mc_hold_8t.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
-| `mc_read_6t.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
-| `mc_retention.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
-| `mc_retention_8t.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
-| `mc_retention_hold_8t.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
-| `mc_summary.csv` | 079787c | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
-| `pullup_ratio.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
+| `mc_hold_8t.csv` | 4f1b80d | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
+| `mc_read_6t.csv` | 4f1b80d | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
+| `mc_retention.csv` | 4f1b80d | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
+| `mc_retention_8t.csv` | 4f1b80d | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
+| `mc_retention_hold_8t.csv` | 4f1b80d | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
+| `mc_summary.csv` | 4f1b80d | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
+| `pullup_ratio.csv` | 4f1b80d with changes | `study/sweep.py cell_ratio pullup_ratio --jobs 2 --signoff-values build/signoff/sram/spec/values.csv` |
+| `retention_sizing.csv` | 5b275ee | `study/retention_sizing.py`, 1374 s on 7 cores |
+| `retention_sizing_mc.csv` | 5b275ee | `study/retention_sizing.py`, 1374 s on 7 cores |
 | `supply.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `temperature.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `wordline.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
