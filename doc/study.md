@@ -277,7 +277,7 @@ Each CSV file names the commit and the command that made it. The mismatch files,
 |---|---|---|
 | `butterfly_hold_8t.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `butterfly_read_6t.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
-| `cell_ratio.csv` | 4f1b80d with changes | `study/sweep.py cell_ratio pullup_ratio --jobs 2 --signoff-values build/signoff/sram/spec/values.csv` |
+| `cell_ratio.csv` | dbc110f | `study/sweep.py cell_ratio pullup_ratio --jobs 2 --signoff-values build/signoff/sram/spec/values.csv` |
 | `crossings.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
 | `mc_hold_8t.csv` | 4f1b80d | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
 | `mc_read_6t.csv` | 4f1b80d | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
@@ -285,7 +285,7 @@ Each CSV file names the commit and the command that made it. The mismatch files,
 | `mc_retention_8t.csv` | 4f1b80d | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
 | `mc_retention_hold_8t.csv` | 4f1b80d | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
 | `mc_summary.csv` | 4f1b80d | `study/sweep.py mc --samples 1000 --jobs 6 --signoff-values build/signoff/sram/spec/values.csv` |
-| `pullup_ratio.csv` | 4f1b80d with changes | `study/sweep.py cell_ratio pullup_ratio --jobs 2 --signoff-values build/signoff/sram/spec/values.csv` |
+| `pullup_ratio.csv` | dbc110f | `study/sweep.py cell_ratio pullup_ratio --jobs 2 --signoff-values build/signoff/sram/spec/values.csv` |
 | `retention_sizing.csv` | 5b275ee | `study/retention_sizing.py`, 1374 s on 7 cores |
 | `retention_sizing_mc.csv` | 5b275ee | `study/retention_sizing.py`, 1374 s on 7 cores |
 | `supply.csv` | 14cd725 | `study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs 6` |
