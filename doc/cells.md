@@ -130,7 +130,7 @@ The width of the core is 3.66 um from the outer edge of one NMOS strip to that o
 
 sram6t adds the tie term on the left (0.48) and the edge term on the right (0.27). The edge term keeps Gat.b between the end caps of the Q gate and its mirror in the neighbouring cell (0.18 + 0.09), which is more than the word-line contact on the edge needs (0.22). sram8t adds, from its read-side edge, the tie term (0.48), the read strip (0.30) and the word-line split (0.73), which is the read gate's end cap, Gat.b, the word-line contact pad and Cnt.e to the left strip.
 
-A pull-up as wide as its contact region or wider is no dogbone, and xpair then widens the cell in two places. The strip's outer edge keeps NW.c and NW.d from the pull-down, and the gate contact beside it keeps Gat.d from the strip. The pSD of the two pull-ups reaches pSD.i past each gate, and the two must lie further apart than the 0.37 um that Magic's GDS writer closes, or the closed gap leaves a pSD neck under pSD.a. The tracks keep the dogbone's clearance at every width, so the height does not change. At the drawn 0.20 um none of these terms binds. The pull-up sweep of the study, from 0.30 to 0.75 um, passes DRC and LVS at every point (`study/sweep.py pullup_ratio --corners tt` on the working tree on top of commit eadb200). xpair draws the pull-up strip from its left edge rounded to the grid, so a width of an odd number of 5 nm steps keeps its width. Drawn centred, a 0.155 um pull-up came out 0.15 um wide in the 6T and a 0.305 um one 0.31 um wide in the 8T, and LVS failed on both. The pytest case `test_odd_pullup_width_passes_lvs` now draws both cells at 0.155 um through DRC and LVS.
+A pull-up as wide as its contact region or wider is no dogbone, and xpair then widens the cell in two places. The strip's outer edge keeps NW.c and NW.d from the pull-down, and the gate contact beside it keeps Gat.d from the strip. The pSD of the two pull-ups reaches pSD.i past each gate, and the two must lie further apart than the 0.37 um that Magic's GDS writer closes, or the closed gap leaves a pSD neck under pSD.a. The tracks keep the dogbone's clearance at every width, so the height does not change. At the drawn 0.20 um none of these terms binds. The pull-up sweep of the study, from 0.415 to 1.04 um at the drawn 0.18 um length, passes DRC and LVS at every point (`study/sweep.py cell_ratio pullup_ratio --jobs 2` on commit dbc110f). xpair draws the pull-up strip from its left edge rounded to the grid, so a width of an odd number of 5 nm steps keeps its width. Drawn centred, a 0.155 um pull-up came out 0.15 um wide in the 6T and a 0.305 um one 0.31 um wide in the 8T, and LVS failed on both. The pytest case `test_odd_pullup_width_passes_lvs` now draws both cells at 0.155 um through DRC and LVS.
 
 ## Area attempts
 

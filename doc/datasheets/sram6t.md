@@ -1,6 +1,6 @@
 # sram6t
 
-`make datasheets` generated this datasheet on commit 8c1b02e, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram6t from `cace/sram6t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
+`make datasheets` generated this datasheet on commit b59ac54, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram6t from `cace/sram6t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
 
 ## Design
 
@@ -40,9 +40,9 @@ Each row gives its worst figure, the one nearest its limit over the points that 
 
 | Row | Figure | Limit | Worst | Where | Status | Path |
 |---|---|---|---|---|---|---|
-| read_snm_6t | read_6t.snm | at least 120 mV | 172.99 mV | fs_hot | met | CACE, ngspice on read_6t.sch |
-| read_snm_6t_mc | read_6t.snm | at least 40 mV | 204.47 mV | tt, 3sigma of 40 samples | met | CACE, ngspice on read_6t.sch |
-| snm_methods_read | read_6t.method_delta | at most 5 mV | 0.063849 mV | fs_cold | met | CACE, ngspice on read_6t.sch |
+| read_snm_6t | read_6t.snm | at least 120 mV | 157.89 mV | ff_hot | met | CACE, ngspice on read_6t.sch |
+| read_snm_6t_mc | read_6t.snm | at least 40 mV | 186.45 mV | tt, 3sigma of 40 samples | met | CACE, ngspice on read_6t.sch |
+| snm_methods_read | read_6t.method_delta | at most 5 mV | 0.052874 mV | fs_cold | met | CACE, ngspice on read_6t.sch |
 | supply_read_6t | read_6t.supply | at least 1199 mV, at most 1201 mV | 1200 mV | tt | met | CACE, ngspice on read_6t.sch |
 
 The rows measure the following.
@@ -54,33 +54,33 @@ The rows measure the following.
 
 ## Every point
 
-Each figure at every point that its row names, beside the largest difference from the sign-off's figure at the same point.
+Each figure at every point that its row names, beside the largest difference from the figure of the sign-off at the same point.
 
 | Row | Where | Figure | Difference from the sign-off |
 |---|---|---|---|
-| read_snm_6t | tt | 235.96 mV | 0 mV |
-| read_snm_6t | tt_cold | 255.4 mV | 0 mV |
-| read_snm_6t | tt_hot | 201.75 mV | 0 mV |
-| read_snm_6t | ss_cold | 269.52 mV | 0 mV |
-| read_snm_6t | ss_hot | 224.77 mV | 0 mV |
-| read_snm_6t | ff_cold | 239.6 mV | 0 mV |
-| read_snm_6t | ff_hot | 178.74 mV | 0 mV |
-| read_snm_6t | sf_cold | 278.31 mV | 0 mV |
-| read_snm_6t | sf_hot | 229.64 mV | 0 mV |
-| read_snm_6t | fs_cold | 231.26 mV | 0 mV |
-| read_snm_6t | fs_hot | 172.99 mV | 0 mV |
-| read_snm_6t_mc | tt, 3sigma of 40 samples | 204.47 mV, 251.71 mV | 0 mV |
-| snm_methods_read | tt | 0.041946 mV | 0 mV |
-| snm_methods_read | tt_cold | 0.002596 mV | 0 mV |
-| snm_methods_read | tt_hot | 0.027197 mV | 0 mV |
-| snm_methods_read | ss_cold | 0.032798 mV | 0 mV |
-| snm_methods_read | ss_hot | 0.03791 mV | 0 mV |
-| snm_methods_read | ff_cold | 0.039714 mV | 0 mV |
-| snm_methods_read | ff_hot | 0.0096962 mV | 0 mV |
-| snm_methods_read | sf_cold | 0.019016 mV | 0 mV |
-| snm_methods_read | sf_hot | 0.027834 mV | 0 mV |
-| snm_methods_read | fs_cold | 0.063849 mV | 0 mV |
-| snm_methods_read | fs_hot | 0.025354 mV | 0 mV |
+| read_snm_6t | tt | 224.63 mV | 0 mV |
+| read_snm_6t | tt_cold | 245.45 mV | 0 mV |
+| read_snm_6t | tt_hot | 187.92 mV | 0 mV |
+| read_snm_6t | ss_cold | 269.05 mV | 0 mV |
+| read_snm_6t | ss_hot | 219.28 mV | 0 mV |
+| read_snm_6t | ff_cold | 221.17 mV | 0 mV |
+| read_snm_6t | ff_hot | 157.89 mV | 0 mV |
+| read_snm_6t | sf_cold | 266.8 mV | 0 mV |
+| read_snm_6t | sf_hot | 214.96 mV | 0 mV |
+| read_snm_6t | fs_cold | 223.77 mV | 0 mV |
+| read_snm_6t | fs_hot | 161.2 mV | 0 mV |
+| read_snm_6t_mc | tt, 3sigma of 40 samples | 186.45 mV, 238.85 mV | 0 mV |
+| snm_methods_read | tt | 0.033664 mV | 0 mV |
+| snm_methods_read | tt_cold | 0.0098784 mV | 0 mV |
+| snm_methods_read | tt_hot | 0.024164 mV | 0 mV |
+| snm_methods_read | ss_cold | 0.02151 mV | 0 mV |
+| snm_methods_read | ss_hot | 0.029843 mV | 0 mV |
+| snm_methods_read | ff_cold | 0.030825 mV | 0 mV |
+| snm_methods_read | ff_hot | 0.010756 mV | 0 mV |
+| snm_methods_read | sf_cold | 0.0030751 mV | 0 mV |
+| snm_methods_read | sf_hot | 0.019261 mV | 0 mV |
+| snm_methods_read | fs_cold | 0.052874 mV | 0 mV |
+| snm_methods_read | fs_hot | 0.022414 mV | 0 mV |
 | supply_read_6t | tt | 1200 mV | 0 mV |
 | supply_read_6t | tt_cold | 1200 mV | 0 mV |
 | supply_read_6t | tt_hot | 1200 mV | 0 mV |

@@ -1,6 +1,6 @@
 # sram8t
 
-`make datasheets` generated this datasheet on commit 8c1b02e, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram8t from `cace/sram8t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree. The area row takes its figure from the GDS, as the paths at the end say.
+`make datasheets` generated this datasheet on commit b59ac54, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram8t from `cace/sram8t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree. The area row takes its figure from the GDS, as the paths at the end say.
 
 ## Design
 
@@ -42,16 +42,16 @@ Each row gives its worst figure, the one nearest its limit over the points that 
 
 | Row | Figure | Limit | Worst | Where | Status | Path |
 |---|---|---|---|---|---|---|
-| hold_snm | hold_8t.snm | at least 300 mV | 416.44 mV | ff_hot | met | CACE, ngspice on hold_8t.sch |
-| write_margin | write_8t.margin | at least 250 mV | 302.63 mV | sf_cold | met | CACE, ngspice on write_8t.sch |
-| retention_drv | retention_8t.drv | at most 450 mV | 214.06 mV | fs_cold | met | CACE, ngspice on retention_8t.sch |
-| retention_snm | hold_8t.snm | at least 30 mV | 146.48 mV | fs_hot vdd=0.45 | met | CACE, ngspice on hold_8t.sch |
-| standby_leakage | leakage_8t.standby | at most 200 pA | 39.022 pA | tt | met | CACE, ngspice on leakage_8t.sch |
-| snm_methods_hold | hold_8t.method_delta | at most 5 mV | 0.058905 mV | ss_cold | met | CACE, ngspice on hold_8t.sch |
-| area_8t (stretch) | sram8t.area_um2 | at most 8 um2 | 11.598 um2 | the bounding box of sram8t | missed | KLayout, GDS bounding box |
+| hold_snm | hold_8t.snm | at least 300 mV | 410.09 mV | ff_hot | met | CACE, ngspice on hold_8t.sch |
+| write_margin | write_8t.margin | at least 250 mV | 349.64 mV | sf_cold | met | CACE, ngspice on write_8t.sch |
+| retention_drv | retention_8t.drv | at most 450 mV | 182.81 mV | fs_hot | met | CACE, ngspice on retention_8t.sch |
+| retention_snm | hold_8t.snm | at least 30 mV | 156.33 mV | fs_hot vdd=0.45 | met | CACE, ngspice on hold_8t.sch |
+| standby_leakage | leakage_8t.standby | at most 200 pA | 42.458 pA | tt | met | CACE, ngspice on leakage_8t.sch |
+| snm_methods_hold | hold_8t.method_delta | at most 5 mV | 0.046771 mV | ss_cold | met | CACE, ngspice on hold_8t.sch |
+| area_8t (stretch) | sram8t.area_um2 | at most 8 um2 | 11.886 um2 | the bounding box of sram8t | missed | KLayout, GDS bounding box |
 | rbl_discharge (stretch) | rbl_8t.discharge | at least 100 mV | 1199.9 mV | ff_hot | met | CACE, ngspice on rbl_8t.sch |
-| leakage_85c (stretch) | leakage_8t.standby | at most 200 pA | 355.75 pA | tt temp=85 | missed | CACE, ngspice on leakage_8t.sch |
-| read_snm_8t (stretch) | read_8t.snm | at least 300 mV | 416.2 mV | ff_hot | met | CACE, ngspice on read_8t.sch |
+| leakage_85c (stretch) | leakage_8t.standby | at most 200 pA | 374.86 pA | tt temp=85 | missed | CACE, ngspice on leakage_8t.sch |
+| read_snm_8t (stretch) | read_8t.snm | at least 300 mV | 409.87 mV | ff_hot | met | CACE, ngspice on read_8t.sch |
 | supply_hold_8t | hold_8t.supply | at least 1199 mV, at most 1201 mV | 1200 mV | tt | met | CACE, ngspice on hold_8t.sch |
 | supply_read_8t | read_8t.supply | at least 1199 mV, at most 1201 mV | 1200 mV | tt | met | CACE, ngspice on read_8t.sch |
 | supply_write_8t | write_8t.supply | at least 1199 mV, at most 1201 mV | 1200 mV | tt | met | CACE, ngspice on write_8t.sch |
@@ -84,67 +84,67 @@ The rows measure the following.
 
 ## Every point
 
-Each figure at every point that its row names, beside the largest difference from the sign-off's figure at the same point.
+Each figure at every point that its row names, beside the largest difference from the figure of the sign-off at the same point.
 
 | Row | Where | Figure | Difference from the sign-off |
 |---|---|---|---|
-| hold_snm | tt | 479.11 mV | 0 mV |
-| hold_snm | tt_cold | 500.58 mV | 0 mV |
-| hold_snm | tt_hot | 442.52 mV | 0 mV |
-| hold_snm | ss_cold | 522.93 mV | 0 mV |
-| hold_snm | ss_hot | 468.52 mV | 0 mV |
-| hold_snm | ff_cold | 475.54 mV | 0 mV |
-| hold_snm | ff_hot | 416.44 mV | 0 mV |
-| hold_snm | sf_cold | 503.49 mV | 0 mV |
-| hold_snm | sf_hot | 453.05 mV | 0 mV |
-| hold_snm | fs_cold | 485.81 mV | 0 mV |
-| hold_snm | fs_hot | 425.62 mV | 0 mV |
-| write_margin | tt | 376.64 mV | 0 mV |
-| write_margin | tt_cold | 343.64 mV | 0 mV |
-| write_margin | tt_hot | 417.66 mV | 0 mV |
-| write_margin | ss_cold | 328.61 mV | 0 mV |
-| write_margin | ss_hot | 394.64 mV | 0 mV |
-| write_margin | ff_cold | 376.65 mV | 0 mV |
-| write_margin | ff_hot | 441.67 mV | 0 mV |
-| write_margin | sf_cold | 302.63 mV | 0 mV |
-| write_margin | sf_hot | 363.66 mV | 0 mV |
-| write_margin | fs_cold | 398.64 mV | 0 mV |
-| write_margin | fs_hot | 471.67 mV | 0 mV |
-| retention_drv | tt | 139.06 mV | 0 mV |
-| retention_drv | tt_cold | 132.81 mV | 0 mV |
-| retention_drv | tt_hot | 154.69 mV | 0 mV |
-| retention_drv | ss_cold | 148.44 mV | 0 mV |
-| retention_drv | ss_hot | 156.25 mV | 0 mV |
-| retention_drv | ff_cold | 118.75 mV | 0 mV |
-| retention_drv | ff_hot | 151.56 mV | 0 mV |
-| retention_drv | sf_cold | 143.75 mV | 0 mV |
-| retention_drv | sf_hot | 170.31 mV | 0 mV |
-| retention_drv | fs_cold | 214.06 mV | 0 mV |
-| retention_drv | fs_hot | 209.38 mV | 0 mV |
-| retention_snm | tt vdd=0.45 | 179.98 mV | 0 mV |
-| retention_snm | tt_cold vdd=0.45 | 185.06 mV | 0 mV |
-| retention_snm | tt_hot vdd=0.45 | 170.51 mV | 0 mV |
-| retention_snm | ss_cold vdd=0.45 | 182.11 mV | 0 mV |
-| retention_snm | ss_hot vdd=0.45 | 169.76 mV | 0 mV |
-| retention_snm | ff_cold vdd=0.45 | 189.73 mV | 0 mV |
-| retention_snm | ff_hot vdd=0.45 | 167.98 mV | 0 mV |
-| retention_snm | sf_cold vdd=0.45 | 180.09 mV | 0 mV |
-| retention_snm | sf_hot vdd=0.45 | 165.19 mV | 0 mV |
-| retention_snm | fs_cold vdd=0.45 | 149.36 mV | 0 mV |
-| retention_snm | fs_hot vdd=0.45 | 146.48 mV | 0 mV |
-| standby_leakage | tt | 39.022 pA | 0 pA |
-| snm_methods_hold | tt | 0.028281 mV | 0 mV |
-| snm_methods_hold | tt_cold | 0.034464 mV | 0 mV |
-| snm_methods_hold | tt_hot | 0.0074113 mV | 0 mV |
-| snm_methods_hold | ss_cold | 0.058905 mV | 0 mV |
-| snm_methods_hold | ss_hot | 0.023108 mV | 0 mV |
-| snm_methods_hold | ff_cold | 0.030428 mV | 0 mV |
-| snm_methods_hold | ff_hot | 0.053988 mV | 0 mV |
-| snm_methods_hold | sf_cold | 0.043751 mV | 0 mV |
-| snm_methods_hold | sf_hot | 0.0071419 mV | 0 mV |
-| snm_methods_hold | fs_cold | 0.018938 mV | 0 mV |
-| snm_methods_hold | fs_hot | 0.0029228 mV | 0 mV |
-| area_8t | the bounding box of sram8t | 11.598 um2 | 0 um2 |
+| hold_snm | tt | 474.05 mV | 0 mV |
+| hold_snm | tt_cold | 497.07 mV | 0 mV |
+| hold_snm | tt_hot | 436.12 mV | 0 mV |
+| hold_snm | ss_cold | 522.42 mV | 0 mV |
+| hold_snm | ss_hot | 464.66 mV | 0 mV |
+| hold_snm | ff_cold | 472.54 mV | 0 mV |
+| hold_snm | ff_hot | 410.09 mV | 0 mV |
+| hold_snm | sf_cold | 507.68 mV | 0 mV |
+| hold_snm | sf_hot | 452.1 mV | 0 mV |
+| hold_snm | fs_cold | 480.1 mV | 0 mV |
+| hold_snm | fs_hot | 417.15 mV | 0 mV |
+| write_margin | tt | 427.65 mV | 0 mV |
+| write_margin | tt_cold | 393.63 mV | 0 mV |
+| write_margin | tt_hot | 469.66 mV | 0 mV |
+| write_margin | ss_cold | 359.62 mV | 0 mV |
+| write_margin | ss_hot | 430.65 mV | 0 mV |
+| write_margin | ff_cold | 428.65 mV | 0 mV |
+| write_margin | ff_hot | 503.68 mV | 0 mV |
+| write_margin | sf_cold | 349.64 mV | 0 mV |
+| write_margin | sf_hot | 420.66 mV | 0 mV |
+| write_margin | fs_cold | 436.64 mV | 0 mV |
+| write_margin | fs_hot | 516.66 mV | 0 mV |
+| retention_drv | tt | 131.25 mV | 0 mV |
+| retention_drv | tt_cold | 118.75 mV | 0 mV |
+| retention_drv | tt_hot | 151.56 mV | 0 mV |
+| retention_drv | ss_cold | 126.56 mV | 0 mV |
+| retention_drv | ss_hot | 145.31 mV | 0 mV |
+| retention_drv | ff_cold | 123.44 mV | 0 mV |
+| retention_drv | ff_hot | 154.69 mV | 0 mV |
+| retention_drv | sf_cold | 176.56 mV | 0 mV |
+| retention_drv | sf_hot | 178.12 mV | 0 mV |
+| retention_drv | fs_cold | 157.81 mV | 0 mV |
+| retention_drv | fs_hot | 182.81 mV | 0 mV |
+| retention_snm | tt vdd=0.45 | 183.58 mV | 0 mV |
+| retention_snm | tt_cold vdd=0.45 | 190.8 mV | 0 mV |
+| retention_snm | tt_hot vdd=0.45 | 171.6 mV | 0 mV |
+| retention_snm | ss_cold vdd=0.45 | 193.95 mV | 0 mV |
+| retention_snm | ss_hot vdd=0.45 | 176.37 mV | 0 mV |
+| retention_snm | ff_cold vdd=0.45 | 189.53 mV | 0 mV |
+| retention_snm | ff_hot vdd=0.45 | 167.04 mV | 0 mV |
+| retention_snm | sf_cold vdd=0.45 | 172.73 mV | 0 mV |
+| retention_snm | sf_hot vdd=0.45 | 165.13 mV | 0 mV |
+| retention_snm | fs_cold vdd=0.45 | 170.71 mV | 0 mV |
+| retention_snm | fs_hot vdd=0.45 | 156.33 mV | 0 mV |
+| standby_leakage | tt | 42.458 pA | 0 pA |
+| snm_methods_hold | tt | 0.012332 mV | 0 mV |
+| snm_methods_hold | tt_cold | 0.025112 mV | 0 mV |
+| snm_methods_hold | tt_hot | 0.0089739 mV | 0 mV |
+| snm_methods_hold | ss_cold | 0.046771 mV | 0 mV |
+| snm_methods_hold | ss_hot | 0.013798 mV | 0 mV |
+| snm_methods_hold | ff_cold | 0.0042112 mV | 0 mV |
+| snm_methods_hold | ff_hot | 0.0074731 mV | 0 mV |
+| snm_methods_hold | sf_cold | 0.041156 mV | 0 mV |
+| snm_methods_hold | sf_hot | 0.021436 mV | 0 mV |
+| snm_methods_hold | fs_cold | 0.0011307 mV | 0 mV |
+| snm_methods_hold | fs_hot | 0.0021551 mV | 0 mV |
+| area_8t | the bounding box of sram8t | 11.886 um2 | 1.6156e-15 um2 |
 | rbl_discharge | tt | 1200 mV | 0 mV |
 | rbl_discharge | tt_cold | 1200 mV | 0 mV |
 | rbl_discharge | tt_hot | 1200 mV | 0 mV |
@@ -156,18 +156,18 @@ Each figure at every point that its row names, beside the largest difference fro
 | rbl_discharge | sf_hot | 1200 mV | 0 mV |
 | rbl_discharge | fs_cold | 1200 mV | 0 mV |
 | rbl_discharge | fs_hot | 1199.9 mV | 0 mV |
-| leakage_85c | tt temp=85 | 355.75 pA | 0 pA |
-| read_snm_8t | tt | 479.01 mV | 0 mV |
-| read_snm_8t | tt_cold | 500.51 mV | 0 mV |
-| read_snm_8t | tt_hot | 442.38 mV | 0 mV |
-| read_snm_8t | ss_cold | 522.9 mV | 0 mV |
-| read_snm_8t | ss_hot | 468.44 mV | 0 mV |
-| read_snm_8t | ff_cold | 475.38 mV | 0 mV |
-| read_snm_8t | ff_hot | 416.2 mV | 0 mV |
-| read_snm_8t | sf_cold | 503.44 mV | 0 mV |
-| read_snm_8t | sf_hot | 452.93 mV | 0 mV |
-| read_snm_8t | fs_cold | 485.71 mV | 0 mV |
-| read_snm_8t | fs_hot | 425.44 mV | 0 mV |
+| leakage_85c | tt temp=85 | 374.86 pA | 0 pA |
+| read_snm_8t | tt | 473.96 mV | 0 mV |
+| read_snm_8t | tt_cold | 497.01 mV | 0 mV |
+| read_snm_8t | tt_hot | 435.98 mV | 0 mV |
+| read_snm_8t | ss_cold | 522.39 mV | 0 mV |
+| read_snm_8t | ss_hot | 464.58 mV | 0 mV |
+| read_snm_8t | ff_cold | 472.4 mV | 0 mV |
+| read_snm_8t | ff_hot | 409.87 mV | 0 mV |
+| read_snm_8t | sf_cold | 507.63 mV | 0 mV |
+| read_snm_8t | sf_hot | 451.99 mV | 0 mV |
+| read_snm_8t | fs_cold | 480.01 mV | 0 mV |
+| read_snm_8t | fs_hot | 416.99 mV | 0 mV |
 | supply_hold_8t | tt | 1200 mV | 0 mV |
 | supply_hold_8t | tt_cold | 1200 mV | 0 mV |
 | supply_hold_8t | tt_hot | 1200 mV | 0 mV |
@@ -259,4 +259,4 @@ Each figure at every point that its row names, beside the largest difference fro
 
 ## Paths
 
-Every bench ran under CACE, through ngspice on its template under `cace/templates/`, which includes the built deck of the bench and runs its control script. CACE's magic_area tool measured the drawn cell in Magic at 11.537 um2. The sign-off measures the bounding box of the GDS that Magic writes, where the pSD of the edge ties grows past the drawn box, so the area row takes its figure from that GDS, measured with KLayout, and its verdict from CACE. No bench needed the plain-ngspice fallback.
+Every bench ran under CACE, through ngspice on its template under `cace/templates/`, which includes the built deck of the bench and runs its control script. CACE's magic_area tool measured the drawn cell in Magic at 11.824 um2. The sign-off measures the bounding box of the GDS that Magic writes, where the pSD of the edge ties grows past the drawn box, so the area row takes its figure from that GDS, measured with KLayout, and its verdict from CACE. No bench needed the plain-ngspice fallback.
