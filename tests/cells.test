@@ -1,6 +1,6 @@
 source [file join $root magic cells sizes.tcl]
 source [file join $root magic cells core.tcl]
-foreach cell {sram6t sram8t} {
+foreach cell {sram6t sram8t sram10t} {
     source [file join $root magic cells $cell.tcl]
 }
 
@@ -42,3 +42,17 @@ test pitch-8t-pullup-length {each 0.05 um of pull-up length moves the height by 
 } -cleanup {
     set ::sizes $drawn
 } -result {ok ok ok ok}
+
+test pitch-10t-width {10T width adds a feedback term on each side of the 6T core} -body {
+    set built [build_sram10t]
+    list [near [dict get $built core_span] 3.66] [near [dict get $built left] 0.795] [near [dict get $built span] 5.25]
+} -result {ok ok ok}
+
+test pitch-10t-height {10T height is the storage strip with its three tracks and the feedback bridge} -body {
+    near [dict get [build_sram10t] height] 1.47
+} -result ok
+
+test pitch-10t-target {the 10T pitch stays within the target of 8 um2} -body {
+    set built [build_sram10t]
+    expr {[dict get $built span] * [dict get $built height] <= 8.0}
+} -result 1

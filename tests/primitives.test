@@ -3,6 +3,7 @@ set pair {-pulldown_width 0.45 -pullup_width 0.15 -length 0.13}
 set device {-width 0.30 -length 0.13}
 set stack {-height 1.09 -tracks {0.22 0.74}}
 set gate {-height 1.09 -track 0.74}
+set schmitt {-pulldown_width 0.45 -feedback_width 0.15 -pullup_width 0.15 -length 0.13}
 
 # KIT RULES
 test rules-nokit {a kit with no rules file stops with a clear error} -body {
@@ -92,6 +93,92 @@ test readstack-required {a read width left out} -body {
 test xpair-option {unknown option} -body {
     refused xpair {*}$::pair -widht 0.45
 } -match glob -result {{xpair: unknown option '-widht' *} painted 0}
+
+# STPAIR
+test stpair-draws {the pair at the drawn sizes of the 10T draws} -body {
+    drawn stpair {*}$::schmitt
+} -result 1
+
+test stpair-plan {a dry run paints nothing and gives the least height of the pair} -body {
+    set ::painted 0
+    set plan [stpair {*}$::schmitt -dry 1]
+    list $::painted [draw::show [dict get $plan height]] [draw::show [dict get $plan node_y]]
+} -result {0 1.47 0.96}
+
+test stpair-pulldown-below {NL1 width just below Act.a} -body {
+    refused stpair {*}$::schmitt -pulldown_width 0.145
+} -result {{stpair: pulldown_width 0.145 um is below 0.15 um (Act.a)} painted 0}
+
+test stpair-pulldown-at {NL1 and NL2 at Act.a draw as dogbones} -body {
+    drawn stpair {*}$::schmitt -pulldown_width 0.15
+} -result 1
+
+test stpair-foot-below {NL2 width just below Act.a} -body {
+    refused stpair {*}$::schmitt -foot_width 0.145
+} -result {{stpair: foot_width 0.145 um is below 0.15 um (Act.a)} painted 0}
+
+test stpair-foot-wider {an NL2 wider than NL1 moves the upper track up to keep Act.c past the lower gate} -body {
+    set even [dict get [stpair {*}$::schmitt -dry 1] upper]
+    set wide [dict get [stpair {*}$::schmitt -foot_width 0.60 -dry 1] upper]
+    list [draw::show [expr {[lindex $wide 0] - [lindex $even 0]}]] [drawn stpair {*}$::schmitt -foot_width 0.60]
+} -result {0.01 1}
+
+test stpair-feedback-below {NFL width just below Act.a} -body {
+    refused stpair {*}$::schmitt -feedback_width 0.145
+} -result {{stpair: feedback_width 0.145 um is below 0.15 um (Act.a)} painted 0}
+
+test stpair-feedback-centring {an NFL width that cannot be centred on its drain contact} -body {
+    refused stpair {*}$::schmitt -feedback_width 0.155
+} -result {{stpair: feedback_width 0.155 um is off the 10 nm grid that centring on a contact needs (grid)} painted 0}
+
+test stpair-feedback-wide {an NFL as wide as its contact region draws} -body {
+    drawn stpair {*}$::schmitt -feedback_width 0.30
+} -result 1
+
+test stpair-pullup-below {PL width just below Act.a} -body {
+    refused stpair {*}$::schmitt -pullup_width 0.145
+} -result {{stpair: pullup_width 0.145 um is below 0.15 um (Act.a)} painted 0}
+
+test stpair-length-below {gate length just below Gat.a} -body {
+    refused stpair {*}$::schmitt -length 0.125
+} -result {{stpair: length 0.125 um is below 0.13 um (Gat.a)} painted 0}
+
+test stpair-length-centring {a gate length on the 5 nm grid but not on 10 nm cannot be centred} -body {
+    refused stpair {*}$::schmitt -length 0.135
+} -result {{stpair: length 0.135 um is off the 10 nm grid that centring on a contact needs (grid)} painted 0}
+
+test stpair-off-grid {NL1 width off the 5 nm grid} -body {
+    refused stpair {*}$::schmitt -pulldown_width 0.452
+} -result {{stpair: pulldown_width 0.452 um is off the 5 nm grid (grid)} painted 0}
+
+test stpair-not-number {NFL width that is not a number} -body {
+    refused stpair {*}$::schmitt -feedback_width narrow
+} -result {{stpair: feedback_width 'narrow' is not a number in um (Act.a)} painted 0}
+
+test stpair-height-below {cell height just below the least that leaves room for the access device} -body {
+    refused stpair {*}$::schmitt -height 1.465
+} -result {{stpair: height 1.465 um is below 1.47 um (Cnt.f, pSD.c)} painted 0}
+
+test stpair-origin-off-grid {origin off the grid} -body {
+    refused stpair {*}$::schmitt -origin {0 0.003}
+} -result {{stpair: origin 0.003 um is off the 5 nm grid (grid)} painted 0}
+
+test stpair-orientation {unknown orientation} -body {
+    refused stpair {*}$::schmitt -orient W
+} -result {{stpair: orientation 'W' is not one of N S FN FS R90 R270} painted 0}
+
+test stpair-turned {a pair turned R90 maps its Q contact with the turn} -body {
+    set plan [stpair {*}$::schmitt -origin {10 0} -orient R90 -dry 1]
+    lmap value [dict get $plan pins q] {draw::show $value}
+} -result {9.04 0.15}
+
+test stpair-required {the NFL width left out} -body {
+    refused stpair -pulldown_width 0.45 -pullup_width 0.15 -length 0.13
+} -result {{stpair: option -feedback_width is required} painted 0}
+
+test stpair-option {unknown option} -body {
+    refused stpair {*}$::schmitt -feedback 0.15
+} -match glob -result {{stpair: unknown option '-feedback' *} painted 0}
 
 # ACCESS
 test access-width-below {access width just below Act.a} -body {

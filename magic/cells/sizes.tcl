@@ -6,4 +6,7 @@ set ::sizes [dict create \
     pullup_length  0.18 \
     read_width     0.30 \
     length         0.13 \
+    st_pulldown_width 0.45 \
+    st_feedback_width 0.15 \
+    st_pullup_width   0.15 \
 ]
