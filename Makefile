@@ -2,7 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KIT ?= ihp-sg13g2
 
-CELLS := sram6t sram8t array8x8
+CELLS := sram6t sram8t sram10t array8x8
 MAGIC := magic -dnull -noconsole -norcfile
 XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_BASE := xschem --rcfile $(XSCHEM_RC) -n -s -q -x -r
@@ -76,8 +76,8 @@ build/spice/array8x8.spice: xschem/array8x8.sch xschem/array8x8.sym xschem/sram8
 # BENCHES
 # A built deck takes its corner, temperature and supply from the sign-off, so the lint runs on every deck.
 # Each deck carries the cells' schematic subcircuits, so it follows the cells' sheets as well as their symbols.
-build/benches/%.spice: xschem/tb/%.sch xschem/sram6t.sym xschem/sram8t.sym xschem/sram6t.sch xschem/sram8t.sch \
-		checks/deck_lint.py
+BENCH_CELLS := sram6t sram8t sram10t
+build/benches/%.spice: xschem/tb/%.sch $(BENCH_CELLS:%=xschem/%.sym) $(BENCH_CELLS:%=xschem/%.sch) checks/deck_lint.py
 	@mkdir -p build/benches build/log $(HOME)/.xschem
 	$(XSCHEM_BENCH) -o $(CURDIR)/build/benches -N $*.spice $< > build/log/$*.bench.log 2>&1 || { cat build/log/$*.bench.log; exit 1; }
 	python3 checks/deck_lint.py $@
@@ -213,13 +213,15 @@ check-cace-hold: views build/cace/netlist/rcx/sram8t.spice | $(VENV)/installed
 # status from CACE's summary.
 DATASHEET_SIGNOFF := build/datasheets/signoff
 DATASHEET_COMMAND := make datasheets
+# sram10t gets its CACE datasheet with its other views in the next issue
+DATASHEET_CELLS := $(filter-out sram10t,$(CELLS))
 
 .NOTPARALLEL: datasheets
-datasheets: views $(CELLS:%=build/cace/netlist/rcx/%.spice) | $(VENV)/installed
+datasheets: views $(DATASHEET_CELLS:%=build/cace/netlist/rcx/%.spice) | $(VENV)/installed
 	@mkdir -p build/datasheets doc/datasheets
 	signoff run signoff/sram.toml --only spec -j $(CACE_JOBS) --out $(DATASHEET_SIGNOFF) \
 		> build/datasheets/signoff.log; status=$$?; tail -n 1 build/datasheets/signoff.log; test $$status -le 1
-	for cell in $(CELLS); do \
+	for cell in $(DATASHEET_CELLS); do \
 		rm -rf build/cace/runs/$$cell; \
 		ROOT=$(CURDIR) $(CACE) cace/$$cell.yaml -s rcx --no-progress-bar -j $(CACE_JOBS) --parallel-parameters $(CACE_JOBS) \
 			--run-path build/cace/runs/$$cell > build/datasheets/$$cell.cace.log 2>&1; status=$$?; \

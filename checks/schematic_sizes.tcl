@@ -1,9 +1,14 @@
 namespace eval ::schematic_sizes {
-    # Device name prefix of each sized role in the bitcell schematics
-    variable roles {MPD pulldown_width MPU pullup_width MAX access_width MRD read_width}
+    # Device name prefix of each sized role in each bitcell schematic
+    variable roles {
+        sram6t {MPD pulldown_width MPU pullup_width MAX access_width}
+        sram8t {MPD pulldown_width MPU pullup_width MAX access_width MRD read_width}
+        sram10t {MPD st_pulldown_width MPU st_pullup_width MFB st_feedback_width MAX access_width}
+    }
     variable devices {
         sram6t {MPDL MPDR MPUL MPUR MAXL MAXR}
         sram8t {MPDL MPDR MPUL MPUR MAXL MAXR MRDU MRDL}
+        sram10t {MPDL1 MPDL2 MPDR1 MPDR2 MPUL MPUR MFBL MFBR MAXL MAXR}
     }
 }
 
@@ -73,7 +78,7 @@ proc ::schematic_sizes::check {netlist sizes_file cell} {
             lappend problems "$cell: $name appears twice"
         }
         dict set seen $name 1
-        set role [dict get $roles [string range $name 0 2]]
+        set role [dict get $roles $cell [string range $name 0 2]]
         foreach {key expected} [list w [dict get $sizes $role] l [role_length $sizes $role]] {
             if {![regexp -nocase "\\s$key=(\\S+)" $line -> value]} {
                 lappend problems "$cell: $name has no $key="

@@ -12,7 +12,7 @@ proc variant_netlist {drawn_netlist variant_netlist sizes_file cell overrides} {
     close $handle
     set lines {}
     foreach line [split $text \n] {
-        foreach {prefix key} $::schematic_sizes::roles {
+        foreach {prefix key} [dict get $::schematic_sizes::roles $cell] {
             if {[regexp -nocase "^X$prefix" $line]} {
                 regsub -nocase {\sw=\S+} $line " w=[dict get $sizes $key]u" line
                 regsub -nocase {\sl=\S+} $line " l=[schematic_sizes::role_length $sizes $key]u" line

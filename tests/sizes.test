@@ -50,3 +50,15 @@ test sizes-unknown-cell {a cell with no device list fails} -body {
 test sizes-8t-short {the 6T netlist read as the 8T misses the read stack} -body {
     sizes_of sram6t_good.spice sram8t
 } -result {{no subcircuit sram8t}}
+
+test sizes-10t-good {the 10T netlist drawn at the layout's sizes passes} -body {
+    sizes_of sram10t_good.spice sram10t
+} -result {}
+
+test sizes-10t-feedback {a 10T feedback device wider than the layout fails} -body {
+    sizes_of sram10t_feedback_wide.spice sram10t
+} -result {{sram10t: MFBR w=0.20u but the layout draws 0.15 um}}
+
+test sizes-10t-pullup-length {the 10T pull-up takes the shared length, not the 8T's pull-up length} -body {
+    sizes_of sram10t_pullup_long.spice sram10t
+} -result {{sram10t: MPUL l=0.18u but the layout draws 0.13 um}}
