@@ -6,7 +6,8 @@ import numpy as np
 
 from run_files import Failure, read_text, run_folder
 
-# The following node may rise this much, in V, above its running minimum before a sweep is refused
+# The following node may rise this much, in V, above its running minimum, and the sweep down may lie this
+# much above the sweep up, before a file is refused
 RISE_TOLERANCE = 1e-3
 MINIMUM_POINTS = 10
 GRID_POINTS = 20001
@@ -17,8 +18,9 @@ SNM_LINE = re.compile(r"^\s*snm\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?
 
 # INPUTS
 
-def sweep(path, forced, following):
-    """Read one wrdata sweep and give V(Q) and V(QB) after checking that it is monotonic."""
+def branches(path, forced, following):
+    """Read the two wrdata sweeps of one forced node, and give its up and its down branch as V(Q) and V(QB)
+    in rising order of the forced node."""
     text = read_text(path)
     rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not rows:
@@ -27,21 +29,49 @@ def sweep(path, forced, following):
     for name in (forced, following):
         if name not in header:
             raise Failure(f"{path}: no column {name} in the header line '{' '.join(rows[0][1])}'")
-    lines = [number for number, _ in rows[1:]]
-    values = []
-    for number, fields in rows[1:]:
+
+    # SWEEPS
+    # wrdata repeats the header line above each sweep that it appends
+    sweeps = []
+    for number, fields in rows:
+        if [field.lower() for field in fields] == header:
+            sweeps.append(([], []))
+            continue
         if len(fields) != len(header):
             raise Failure(f"{path}: line {number} holds {len(fields)} values for {len(header)} columns")
         try:
-            values.append([float(field) for field in fields])
+            values = [float(field) for field in fields]
         except ValueError:
             raise Failure(f"{path}: line {number} holds a value that is not a number") from None
+        sweeps[-1][0].append(number)
+        sweeps[-1][1].append(values)
+    if len(sweeps) != 2:
+        raise Failure(f"{path}: {len(sweeps)} sweep{'' if len(sweeps) == 1 else 's'} under header lines, "
+                      f"where the butterfly needs one up and one down")
+    found = {}
+    for lines, values in sweeps:
+        direction, columns = branch(path, forced, following, header, lines, values)
+        if direction in found:
+            raise Failure(f"{path}: both sweeps run {direction}, where the butterfly needs one up and one down")
+        found[direction] = columns
+    loop_sense(path, forced, following, found["up"], found["down"])
+    return {direction: (columns["v(q)"], columns["v(qb)"]) for direction, columns in found.items()}
+
+
+def branch(path, forced, following, header, lines, values):
+    """Check one sweep and give its direction and its columns in rising order of the forced node."""
     if len(values) < MINIMUM_POINTS:
-        raise Failure(f"{path}: {len(values)} points, fewer than the {MINIMUM_POINTS} a butterfly curve needs")
+        raise Failure(f"{path}: a sweep of {len(values)} points, fewer than the {MINIMUM_POINTS} "
+                      f"a butterfly curve needs")
     table = np.array(values)
     if not np.isfinite(table).all():
         line = lines[int(np.flatnonzero(~np.isfinite(table).all(axis=1))[0])]
         raise Failure(f"{path}: line {line} holds a value that is not finite")
+    lines = np.array(lines)
+    driven = table[:, header.index(forced)]
+    direction = "up" if driven[-1] > driven[0] else "down"
+    if direction == "down":
+        table, lines = table[::-1], lines[::-1]
     columns = {name: table[:, header.index(name)] for name in (forced, following)}
 
     # MONOTONIC CURVE
@@ -49,16 +79,33 @@ def sweep(path, forced, following):
     steps = np.flatnonzero(np.diff(driven) <= 0)
     if steps.size:
         point = steps[0] + 1
-        raise Failure(f"{path}: {forced} does not rise at line {lines[point]} "
-                      f"({driven[point]:.6g} V after {driven[point - 1]:.6g} V)")
+        raise Failure(f"{path}: {forced} turns back at line {lines[point]} in the sweep {direction} "
+                      f"({driven[point]:.6g} V beside {driven[point - 1]:.6g} V)")
     rise = follower - np.minimum.accumulate(follower)
     rising = np.flatnonzero(rise > RISE_TOLERANCE)
     if rising.size:
         point = rising[0]
-        raise Failure(f"{path}: {following} rises {rise[point] * 1e3:.2f} mV above its running minimum at line "
-                      f"{lines[point]} ({forced} = {driven[point]:.6g} V), more than the "
+        raise Failure(f"{path}: {following} rises {rise[point] * 1e3:.2f} mV above its running minimum along "
+                      f"rising {forced} at line {lines[point]} ({forced} = {driven[point]:.6g} V), more than the "
                       f"{RISE_TOLERANCE * 1e3:g} mV allowed")
-    return columns["v(q)"], columns["v(qb)"]
+    return direction, columns
+
+
+def loop_sense(path, forced, following, up, down):
+    """Refuse a down branch above the up branch, which no static cell gives.
+
+    A half with hysteresis holds its output high further on the way up than on the way down. Both
+    branches are polylines, so their greatest gap lies on a vertex of one of them.
+    """
+    vertices = np.union1d(up[forced], down[forced])
+    vertices = vertices[(vertices >= max(up[forced][0], down[forced][0]))
+                        & (vertices <= min(up[forced][-1], down[forced][-1]))]
+    gap = np.interp(vertices, down[forced], down[following]) - np.interp(vertices, up[forced], up[following])
+    if vertices.size and gap.max() > RISE_TOLERANCE:
+        point = int(np.argmax(gap))
+        raise Failure(f"{path}: the sweep down lies {gap[point] * 1e3:.2f} mV above the sweep up at "
+                      f"{forced} = {vertices[point]:.6g} V, more than the {RISE_TOLERANCE * 1e3:g} mV allowed, "
+                      f"so the loop runs the wrong way round")
 
 
 def rotated_snm(path):
@@ -98,36 +145,63 @@ def crossings(x, y, targets):
     return least, greatest
 
 
-def square_sides(q_curve, qb_curve):
-    """Side of the largest square in the Q-high and in the Q-low lobe of the eye, taken along the diagonals x - y = c."""
+def lobe_runs(q_curve, qb_curve):
+    """Runs of the diagonals x - y = c on which the QB-forced curve lies to the upper right of the Q-forced one
+    (sign 1, the Q-high side) or to its lower left (sign -1), each as its sign, the largest square side in it,
+    and its first and last c. None where the curves share no diagonal."""
     q_diagonal = q_curve[0] - q_curve[1]
     qb_diagonal = qb_curve[0] - qb_curve[1]
     low = max(q_diagonal.min(), qb_diagonal.min())
     high = min(q_diagonal.max(), qb_diagonal.max())
     if low > high:
-        return None, None
+        return None
     targets = np.concatenate([q_diagonal, qb_diagonal, np.linspace(low, high, GRID_POINTS)])
     targets = np.unique(targets[(targets >= low) & (targets <= high)])
     q_least, q_greatest = crossings(*q_curve, targets)
     qb_least, qb_greatest = crossings(*qb_curve, targets)
-    # The QB-forced curve lies to the upper right of the Q-forced one in the Q-high lobe
     high_side = qb_least - q_greatest
     low_side = q_least - qb_greatest
     sign = np.where(high_side > 0, 1, np.where(low_side > 0, -1, 0))
     side = np.where(sign > 0, high_side, np.where(sign < 0, low_side, 0.0))
-
-    # EYE LOBES
-    # The eye is the Q-low region and the Q-high region on either side of the metastable crossing,
-    # each up to the next crossing, so that no sliver beyond a stable point counts as a lobe
     boundaries = np.flatnonzero(np.diff(sign) != 0) + 1
     starts = np.concatenate([[0], boundaries])
     ends = np.concatenate([boundaries, [sign.size]])
-    runs = [(int(sign[start]), float(side[start:end].max())) for start, end in zip(starts, ends) if sign[start] != 0]
-    best = (0.0, 0.0)
-    for (first_sign, first_side), (second_sign, second_side) in zip(runs, runs[1:]):
-        if (first_sign, second_sign) == (-1, 1) and min(first_side, second_side) > min(best):
-            best = (second_side, first_side)
-    return best
+    return [(int(sign[start]), float(side[start:end].max()), float(targets[start]), float(targets[end - 1]))
+            for start, end in zip(starts, ends) if sign[start] != 0]
+
+
+def q_high_lobe(runs):
+    """The Q-high lobe ends at the Q-high stable point, where Q exceeds QB, or at the end of the curves.
+
+    Beyond a stable point the curves of a read part again into a sliver of the other sign, which is
+    no part of the eye. The last run of sign 1 that ends where Q exceeds QB is the lobe, and a cell
+    without one holds no Q-high state.
+    """
+    for sign, side, _, last in reversed(runs):
+        if sign > 0:
+            return side if last > 0 else 0.0
+    return 0.0
+
+
+def q_low_lobe(runs):
+    for sign, side, first, _ in runs:
+        if sign < 0:
+            return side if first < 0 else 0.0
+    return 0.0
+
+
+def square_sides(q_branches, qb_branches):
+    """Side of the largest square in the Q-high and in the Q-low lobe of the eye.
+
+    Each lobe is bounded by the branches that the cell follows while it holds that state, the Q-forced
+    curve swept from Q's level in the state and the QB-forced curve swept from QB's. A half with
+    hysteresis keeps its output longer on those branches, so they give the larger lobe.
+    """
+    high_runs = lobe_runs(q_branches["down"], qb_branches["up"])
+    low_runs = lobe_runs(q_branches["up"], qb_branches["down"])
+    if high_runs is None or low_runs is None:
+        return None, None
+    return q_high_lobe(high_runs), q_low_lobe(low_runs)
 
 
 # MAIN
@@ -136,9 +210,9 @@ def main(arguments):
     folder = run_folder("snm_square.py", arguments)
     q_path = folder / "butterfly_q.txt"
     qb_path = folder / "butterfly_qb.txt"
-    q_curve = sweep(q_path, "v(q)", "v(qb)")
-    qb_curve = sweep(qb_path, "v(qb)", "v(q)")
-    q_high, q_low = square_sides(q_curve, qb_curve)
+    q_branches = branches(q_path, "v(q)", "v(qb)")
+    qb_branches = branches(qb_path, "v(qb)", "v(q)")
+    q_high, q_low = square_sides(q_branches, qb_branches)
     if q_high is None:
         raise Failure(f"{q_path}, {qb_path}: the two curves share no diagonal x - y")
     if not min(q_high, q_low) > 0:

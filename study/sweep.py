@@ -399,7 +399,12 @@ def butterfly(options, command):
             path = folder / f"butterfly_{forced}.txt"
             if not path.is_file():
                 raise Failure(f"{bench}: no {path}")
-            points = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+            lines = path.read_text().splitlines()
+            if not lines:
+                raise Failure(f"{bench}: {path} is empty")
+            # Plot the sweep up, which ends where the header line of the sweep down repeats
+            end = lines.index(lines[0], 1) if lines[0] in lines[1:] else len(lines)
+            points = [line.split() for line in lines[1:end] if line.strip()]
             # Keep every fifth point of the 1 mV raw sweep, which is enough for a plot
             curves.append([(float(point[1]), float(point[2])) for point in points[::5]])
         rows = [["q_forced", q, qb] for q, qb in curves[0]] + [["qb_forced", q, qb] for q, qb in curves[1]]

@@ -24,20 +24,39 @@ def sweep(knees):
     return np.union1d(np.round(np.linspace(0, VDD, 121), 6), [knee for knee in knees if 0 < knee < VDD])
 
 
-def write_sweep(path, scale, q, qb, names=NAMES):
-    columns = {"v(q)": q, "v(qb)": qb}
-    table = np.column_stack([scale] + [columns[name.lower()] for name in names[1:]])
-    rows = [" ".join(names)] + [" ".join(f"{value: e}" for value in row) for row in table]
+def write_sweeps(path, sweeps, names=NAMES):
+    """Write each sweep under a header line of its own, as wrdata does when it appends."""
+    rows = []
+    for scale, q, qb in sweeps:
+        columns = {"v(q)": q, "v(qb)": qb}
+        table = np.column_stack([scale] + [columns[name.lower()] for name in names[1:]])
+        rows += [" ".join(names)] + [" ".join(f"{value: e}" for value in row) for row in table]
     path.write_text("\n".join(rows) + "\n")
 
 
-def butterfly(folder, q_to_qb, qb_to_q, snm=0.36, names=NAMES):
-    """Write both sweeps of a cell from the knees of its two inverters, and a run log carrying snm."""
+def branch(knees, direction):
+    node = sweep(knees)
+    return node if direction == "up" else node[::-1]
+
+
+def butterfly(folder, q_to_qb, qb_to_q, snm=0.36, names=NAMES, q_down=None, qb_down=None, order=("up", "down")):
+    """Write both sweeps of a cell from the knees of its two inverters, and a run log carrying snm.
+
+    Each file holds the sweep up and the sweep down in the given order. A half with hysteresis takes
+    the knees of its sweep down from q_down or qb_down.
+    """
     folder.mkdir(exist_ok=True)
-    q = sweep(q_to_qb)
-    write_sweep(folder / "butterfly_q.txt", q, q, inverter(q_to_qb, q), names)
-    qb = sweep(qb_to_q)
-    write_sweep(folder / "butterfly_qb.txt", qb, inverter(qb_to_q, qb), qb, names)
+    q_knees = {"up": q_to_qb, "down": q_down or q_to_qb}
+    qb_knees = {"up": qb_to_q, "down": qb_down or qb_to_q}
+    q_sweeps = []
+    qb_sweeps = []
+    for direction in order:
+        q = branch(q_knees[direction], direction)
+        q_sweeps.append((q, q, inverter(q_knees[direction], q)))
+        qb = branch(qb_knees[direction], direction)
+        qb_sweeps.append((qb, inverter(qb_knees[direction], qb), qb))
+    write_sweeps(folder / "butterfly_q.txt", q_sweeps, names)
+    write_sweeps(folder / "butterfly_qb.txt", qb_sweeps, names)
     (folder / "run.log").write_text(f"supply = 1.200000e+00\n   snm = {snm:.6e}\n")
     return folder
 
@@ -103,6 +122,73 @@ def test_columns_found_by_name(tmp_path):
     assert (side, high, low) == pytest.approx((0.3, 0.55, 0.3), abs=5e-4)
 
 
+# HYSTERESIS
+
+SCHMITT_RIGHT = {"q_to_qb": (0.7, 0.9), "q_down": (0.3, 0.5)}
+SCHMITT_LEFT = {"qb_to_q": (0.7, 0.9), "qb_down": (0.5, 0.7)}
+MIRROR = {"q_to_qb": "qb_to_q", "qb_to_q": "q_to_qb", "q_down": "qb_down", "qb_down": "q_down"}
+
+
+def swapped(half):
+    return {MIRROR[name]: knees for name, knees in half.items()}
+
+
+@pytest.mark.parametrize("order", [("up", "down"), ("down", "up")])
+@pytest.mark.parametrize("halves, q_high, q_low", [
+    ((SCHMITT_RIGHT, SCHMITT_LEFT), 0.7, 3.7 / 7),
+    ((swapped(SCHMITT_LEFT), swapped(SCHMITT_RIGHT)), 3.7 / 7, 0.7),
+])
+def test_hysteretic_pair(tmp_path, order, halves, q_high, q_low):
+    """Both halves fall with a slope of -6. The right half, driven by Q, falls over 0.7 to 0.9 V on the way
+    up and over 0.3 to 0.5 V on the way down. The left half, driven by QB, falls over 0.7 to 0.9 V up and
+    over 0.5 to 0.7 V down.
+
+    Q-high lobe, between the Q-forced sweep down and the QB-forced sweep up: the lower-left corner is the
+    knee (0.5, 0) on x - y = 0.5 and the upper-right corner the knee (1.2, 0.7), a side of 0.7 V, more than
+    VDD/2. Off that diagonal the side falls, as (5 c + 2.4) / 7 below it and as 1.2 - c above it.
+    Q-low lobe, between the Q-forced sweep up and the QB-forced sweep down: the upper-right corner is the
+    knee (0.7, 1.2) on x - y = -0.5. The slope x = 6 (0.7 - y) meets that diagonal where 4.2 - 7 y = -0.5,
+    so y = 4.7 / 7 and x = 1.2 / 7, a side of 3.7 / 7 = 0.5286 V.
+    Exchanging the halves swaps the lobes, and the order of the sweeps in a file changes nothing.
+    """
+    right, left = halves
+    folder = butterfly(tmp_path / "run", snm=3.7 / 7, order=order, **right, **left)
+    side, delta, high, low = figures(run(folder))
+    assert high == pytest.approx(q_high, abs=5e-4)
+    assert low == pytest.approx(q_low, abs=5e-4)
+    assert max(high, low) > VDD / 2
+    assert side == pytest.approx(3.7 / 7, abs=5e-4)
+    assert delta < 5e-4
+
+
+def test_sweeps_up_alone_read_low(tmp_path):
+    """The hysteretic pair above with its sweeps down made equal to its sweeps up.
+
+    Both halves then fall over 0.7 to 0.9 V and the butterfly is symmetric. In the Q-high lobe the Q-forced
+    slope x = (c + 5.4) / 7 and the QB-forced rail x = 1.2 give a side of (3 - c) / 7 for c from 0.5 to 0.9,
+    and the QB-forced slope gives 5 c / 7 below 0.5, so the square is 5 / 14 = 0.3571 V at c = 0.5. A one-way
+    sweep of the hysteretic cell reads 171 mV low.
+    """
+    folder = butterfly(tmp_path / "run", (0.7, 0.9), (0.7, 0.9))
+    side, _, high, low = figures(run(folder))
+    assert (side, high, low) == pytest.approx((5 / 14, 5 / 14, 5 / 14), abs=5e-4)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.0002, True), (0.0003, False)])
+def test_loop_the_wrong_way_round(tmp_path, shift, passes):
+    """A Q-forced sweep down that falls 0.2 mV later than the sweep up lies 0.8 mV above it on a slope of -4,
+    within the 1 mV allowed. At 0.3 mV later it lies 1.2 mV above, and the file is refused."""
+    folder = butterfly(tmp_path / "run", (0.3, 0.6), (0.3, 0.6), q_down=(0.3 + shift, 0.6 + shift))
+    result = run(folder)
+    if passes:
+        side, _, _, _ = figures(result)
+        assert side == pytest.approx(0.36, abs=5e-4)
+    else:
+        assert result.returncode == 1
+        assert result.stdout == ""
+        assert "butterfly_q.txt" in result.stderr and "wrong way round" in result.stderr, result.stderr
+
+
 # NARROW LOBES
 
 def test_lobe_of_two_millivolts_passes(tmp_path):
@@ -148,9 +234,11 @@ def test_sliver_beyond_a_stable_point_is_no_lobe(tmp_path):
     q_points = np.array([(0, 1.2), (0.5, 1.2), (0.7, 0.3), (1.2, 0.2)])
     qb_points = np.array([(0.85, 0), (0.8, 0.3), (0.6, 0.7), (0.55, 1.2)])
     q = np.union1d(np.round(np.linspace(0, VDD, 121), 6), q_points[:, 0])
-    write_sweep(folder / "butterfly_q.txt", q, q, np.interp(q, q_points[:, 0], q_points[:, 1]))
+    q_curve = (q, q, np.interp(q, q_points[:, 0], q_points[:, 1]))
+    write_sweeps(folder / "butterfly_q.txt", [q_curve, tuple(column[::-1] for column in q_curve)])
     qb = np.union1d(np.round(np.linspace(0, VDD, 121), 6), qb_points[:, 1])
-    write_sweep(folder / "butterfly_qb.txt", qb, np.interp(qb, qb_points[:, 1], qb_points[:, 0]), qb)
+    qb_curve = (qb, np.interp(qb, qb_points[:, 1], qb_points[:, 0]), qb)
+    write_sweeps(folder / "butterfly_qb.txt", [qb_curve, tuple(column[::-1] for column in qb_curve)])
     (folder / "run.log").write_text("snm = 9.090909e-03\n")
     side, _, high, low = figures(run(folder))
     assert low == pytest.approx(1 / 110, abs=5e-4)
@@ -194,6 +282,15 @@ BAD = {
     "garbled file": (lambda folder: alter(folder / "butterfly_q.txt", 60, 1, "5.9O0000e-01"), "butterfly_q.txt"),
     "missing column": (lambda folder: edit(folder / "butterfly_qb.txt",
                                            lambda text: text.replace("v(qb)", "v(q_b)", 1)), "butterfly_qb.txt"),
+    # A header, 121 points up, a header and 9 points down
+    "short sweep down": (lambda folder: edit(folder / "butterfly_qb.txt",
+                                             lambda text: "\n".join(text.splitlines()[:132]) + "\n"),
+                         "butterfly_qb.txt"),
+    "one sweep": (lambda folder: butterfly(folder, (0.3, 0.6), (0.3, 0.6), order=("up",)), "butterfly_q.txt"),
+    "two sweeps up": (lambda folder: butterfly(folder, (0.3, 0.6), (0.3, 0.6), order=("up", "up")),
+                      "butterfly_q.txt"),
+    "three sweeps": (lambda folder: butterfly(folder, (0.3, 0.6), (0.3, 0.6), order=("up", "down", "up")),
+                     "butterfly_q.txt"),
     "missing run log": (lambda folder: (folder / "run.log").unlink(), "run.log"),
     "run log without snm": (lambda folder: (folder / "run.log").write_text(
         "supply = 1.200000e+00\nsnm_square = 3.6e-01\nmethod_delta = 0\nsnm = nan\n"), "run.log"),
