@@ -13,6 +13,10 @@ REVERSED = [
     ("write_8t_one_reversed", "write_8t", "write_8t: the cell written with 1 does not start at Q = 0"),
     ("leakage_8t_zero_reversed", "leakage_8t", "leakage_8t: the cell meant to store 0 does not hold Q = 0"),
     ("leakage_8t_one_reversed", "leakage_8t", "leakage_8t: the cell meant to store 1 does not hold Q = 1"),
+    ("write_10t_reversed", "write_10t", "write_10t: the cell written with 0 does not start at Q = 1"),
+    ("write_10t_one_reversed", "write_10t", "write_10t: the cell written with 1 does not start at Q = 0"),
+    ("leakage_10t_zero_reversed", "leakage_10t", "leakage_10t: the cell meant to store 0 does not hold Q = 0"),
+    ("leakage_10t_one_reversed", "leakage_10t", "leakage_10t: the cell meant to store 1 does not hold Q = 1"),
 ]
 
 

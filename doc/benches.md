@@ -9,6 +9,8 @@ Each measurement has one xschem testbench under `xschem/tb/`, with its control s
 | hold_8t | sram8t | WL and RWL at 0, BL, BLB and RBL at VDD | supply, snm, snm_square, method_delta |
 | read_6t | sram6t | WL, BL and BLB at VDD | supply, snm, snm_square, method_delta |
 | read_8t | sram8t | RWL, RBL, BL and BLB at VDD, WL at 0 | supply, snm |
+| hold_10t | sram10t | WL at 0, BL and BLB at VDD | supply, snm, hysteresis_left, hysteresis_right, hysteresis, snm_square, method_delta |
+| read_10t | sram10t | WL, BL and BLB at VDD | supply, snm, snm_square, method_delta |
 
 Every deck first takes an operating point and prints the voltage at the cell's VDD pin as `supply`. The butterfly steps then run on that supply, so the same code serves 1.2 V and the 0.45 V runs of retention_snm.
 
@@ -20,9 +22,33 @@ The lobes are the runs of positive and of negative difference on either side of 
 
 ### Square search on the raw curves
 
-`benches/butterfly_raw.inc` forces Q and then QB from 0 to the supply in 1 mV steps through a second pair of sources and resistors, and writes the points to `butterfly_q.txt` and `butterfly_qb.txt` in the run folder. After each run of hold_8t and read_6t the sign-off calls `benches/snm_square.py`, which shares no code with the first method. It reads the two curves, checks that each is monotonic, and searches for the largest axis-aligned square in each lobe of the eye. Its candidate corners are every raw point of both curves and 20001 diagonals x - y = c across the span that both curves cover. It prints `snm_square` and `method_delta`, the absolute difference from the `snm` that the deck printed.
+`benches/butterfly_raw.inc` forces Q from 0 to the supply and back to 0 in 1 mV steps through a second pair of sources and resistors, and then QB in the same way. It writes the two sweeps of Q to `butterfly_q.txt` and those of QB to `butterfly_qb.txt` in the run folder, each sweep under a header line of its own. After each run of hold_8t, read_6t, hold_10t and read_10t the sign-off calls `benches/snm_square.py`, which shares no code with the first method. It reads the four branches, checks that each is monotonic, and searches for the largest axis-aligned square in each lobe of the eye. Its candidate corners are every raw point of both curves and 20001 diagonals x - y = c across the span that both curves cover. It prints `snm_square` and `method_delta`, the absolute difference from the `snm` that the deck printed.
 
-The script exits with status 1, and prints no figure, on a missing, short or garbled points file, a curve that rises by more than 1 mV, a missing lobe, or a run log without `snm`.
+Each lobe is bounded by the branches that the cell follows while it holds that state.
+
+| Lobe | Q-forced branch | QB-forced branch |
+|---|---|---|
+| Q high | swept down, from the supply | swept up, from 0 |
+| Q low | swept up, from 0 | swept down, from the supply |
+
+In a cell without hysteresis the two branches of a node coincide and the choice changes nothing. Each half of sram10t is a Schmitt trigger, which keeps its output past the trip point of the other way. The branches in the table are then the ones that trip late, so they give each lobe its larger size, and a lobe may exceed half the supply.
+
+In its pair of branches the Q-high lobe is the last run of diagonals on which the QB-forced curve lies to the upper right of the Q-forced one, and it must end where Q exceeds QB. The Q-low lobe is the first run of the other sign, and it must start where QB exceeds Q. A sliver beyond a stable point therefore counts for neither lobe.
+
+The script exits with status 1, and prints no figure, on a missing, short or garbled points file, a file that does not hold one sweep up and one sweep down, a curve that rises by more than 1 mV, a sweep down that lies more than 1 mV above the sweep up, a missing lobe, or a run log without `snm`.
+
+We ran `signoff run signoff/sram.toml --only spec` on the working tree on top of commit 4f1b80d with the sweep from 0 alone and with the sweep both ways. The squares of hold_8t and read_6t moved by at most 2.3 uV at any corner or sample, and every other 6T and 8T row gave the same figure. The one-way sweep read the 10T's least hold square as 416.2 mV at sf_cold. Both ways it reads 543.4 mV there, as the rotated-axis method does.
+
+| Row | Worst, sweep from 0 | Worst, sweep both ways |
+|---|---|---|
+| snm_methods_hold | 0.047 mV at ss_cold | 0.047 mV at ss_cold |
+| snm_methods_read | 0.053 mV at fs_cold | 0.053 mV at fs_cold |
+| snm_methods_hold_10t | 146.1 mV at ss_cold, missed | 0.16 mV at ff_hot |
+| snm_methods_read_10t | 0.14 mV at ss_cold | 0.14 mV at ss_cold |
+
+### Hysteresis
+
+hold_10t also measures the hysteresis of each half. It forces Q through the plain sweep source from 0 to the supply and back down in 1 mV steps, and `benches/trip_point.inc` interpolates the input at which the output QB crosses half the supply on each way. The up trip less the down trip is `hysteresis_right`, the right half's gap. Forcing QB gives `hysteresis_left` in the same way, and `hysteresis` is the smaller. A half whose output never crosses half the supply ends the run with status 1. The row hysteresis_10t holds the reason for the cell, and the fault st_feedback_removed, which takes both feedback devices out, must fail it.
 
 ## Write, retention and leakage benches
 
@@ -32,6 +58,11 @@ The script exits with status 1, and prints no figure, on a missing, short or gar
 | retention_8t | sram8t | VDD, BL, BLB and RBL stepped down together, WL and RWL at 0 | supply, snm_450mv, drv, drv_supply, drv_supply_offset |
 | rbl_8t | 128 sram8t | two read bitlines of 64 cells, RWL of row 0 of each rising at 0 | supply, discharge, droop |
 | leakage_8t | two sram8t | hold, each cell on its own VDD, BL, BLB, RBL, WL and RWL sources | supply, start_q_zero, start_q_one, standby_zero, standby_one, standby, standby_vdd, standby_bl, standby_blb, standby_rbl |
+| write_10t | two sram10t | as write_8t | supply, start_q_write_zero, start_q_write_one, margin_write_zero, margin_write_one, margin, trip |
+| retention_10t | sram10t | VDD, BL and BLB stepped down together, WL at 0 | supply, snm_450mv, drv, drv_supply, drv_supply_offset |
+| leakage_10t | two sram10t | hold, each cell on its own VDD, BL, BLB and WL sources | supply, start_q_zero, start_q_one, standby_zero, standby_one, standby, standby_vdd, standby_bl, standby_blb |
+
+The 10T decks are the 8T's without the read port, with the same start-state checks and search.
 
 ### Write margin
 
@@ -65,7 +96,7 @@ The rising RWL couples into the droop bitline through the upper read device, and
 
 ### Tests of the start states
 
-`tests/test_start_states.py` in `make test` runs four decks under `tests/cases/benches/` through `signoff sim` on the extracted cell at tt. They are copies of the built write_8t and leakage_8t decks with one change to the nodeset: both cells of write_8t reversed, only its write-1 cell reversed, and each cell of leakage_8t reversed in turn. Each run must fail with the sentence of the start check that it breaks, and each deck must differ from the built one in its `.nodeset` line alone, so the cases follow the sheets.
+`tests/test_start_states.py` in `make test` runs eight decks under `tests/cases/benches/` through `signoff sim` on the extracted cell at tt. They are copies of the built write_8t, leakage_8t, write_10t and leakage_10t decks with one change to the nodeset: both cells of a write deck reversed, only its write-1 cell reversed, and each cell of a leakage deck reversed in turn. Each run must fail with the sentence of the start check that it breaks, and each deck must differ from the built one in its `.nodeset` line alone, so the cases follow the sheets.
 
 ### Retention grid check
 

@@ -1,6 +1,6 @@
 # Bitcell floor plan
 
-The 6T and 8T cells share one thin core, drawn by `core6t` in `magic/cells/core.tcl` from the primitives xpair, access and tapstrap. The 8T adds the readstack primitive on the left of the core. Every size comes from `magic/cells/sizes.tcl`, and `make views` fails when the schematic netlist carries other sizes.
+The 6T and 8T cells share one thin core, drawn by `core6t` in `magic/cells/core.tcl` from the primitives xpair, access and tapstrap. The 8T adds the readstack primitive on the left of the core. The Schmitt-trigger 10T has a floor plan of its own, described after the 8T's. Every size comes from `magic/cells/sizes.tcl`, and `make views` fails when the schematic netlist carries other sizes.
 
 ## Ports
 
@@ -147,6 +147,95 @@ The sign-off measures `CELL.area_um2` on the bounding box of the lone cell. That
 The whole sign-off run of commit 4f1b80d, with the 0.18 um pull-up, gives the built cells 0.05 um more height, a pitch of 5.44 by 1.14 um (6.20 um2) and a box of 11.89 um2 for sram8t, and 4.41 by 1.14 um (5.03 um2) and 9.76 um2 for sram6t.
 
 The stretch row area_8t is still missed. The box of the thin 8T with the 0.15 um pull-up was 11.60 um2 against 8 um2, because the NWell's NW.c on both edges (0.92 um) is larger than the cell height itself, and the box carries the tie's pSD and the shared word-line pad on its two sides (0.33 um). The memory marker layer relaxes NW.c, Cnt.c and the end caps, and we do not use it. The pitch is 68% of the tall one, and the array gains that.
+
+# Schmitt-trigger 10T floor plan
+
+sram10t is drawn by `build_sram10t` in `magic/cells/sram10t.tcl` from the primitives stpair, access and tapstrap. stpair draws both Schmitt-trigger halves, and the cell adds the two access devices, the supplies, the ties and the ports. Its sizes are the `st_` entries of `magic/cells/sizes.tcl`, with the access width and the length shared with the other cells.
+
+## Devices
+
+| Device | Schematic | Role | W (um) | L (um) |
+|---|---|---|---|---|
+| PL, PR | MPUL, MPUR | pull-up | 0.15 | 0.13 |
+| NL1, NR1 | MPDL1, MPDR1 | pull-down at the storage node | 0.45 | 0.13 |
+| NL2, NR2 | MPDL2, MPDR2 | pull-down at VSS | 0.45 | 0.13 |
+| NFL, NFR | MFBL, MFBR | feedback from VDD to the node between the pull-downs | 0.15 | 0.13 |
+| access | MAXL, MAXR | joins Q to BL and QB to BLB, gate WL | 0.30 | 0.13 |
+
+The schematic `xschem/sram10t.sch` names the nodes between the pull-downs XL and XR. `checks/schematic_sizes.tcl` gives each cell its own map from device prefix to size, because the 10T's pull-up and pull-downs take the `st_` widths, and its pull-up takes the shared length and not the 8T's pull-up length.
+
+## Halves
+
+The cell keeps the point symmetry of the 6T core. The left storage strip carries, from the bottom edge up:
+
+- the VSS contact on the bottom edge,
+- NL2 on the lower track,
+- the node between NL2 and NL1, which needs no contact,
+- NL1 on the upper track,
+- the Q contact,
+- the access device on a third track, and BL on the top edge.
+
+The two pull-down gates are joined by a short vertical poly just inside the strip, and the lower track goes on across the well as the gate of PL and up to its gate contact, as in the 6T core. The right half is the half turn of the left one.
+
+NFL sits outside the strip. The diffusion leaves the strip between the two tracks as a bridge as wide as NFL, Gat.d from each track, crosses the vertical gate of NFL and ends on a VDD contact on the cell edge, which the neighbouring column shares. The gate contact of NFL is centred on its gate at the height of Q and joins Q on Metal1. The pad of that contact keeps Gat.b from the end caps of the tracks, which sets how far NFL lies from the strip.
+
+The Q bar runs down the strip on Metal1 and crosses the gap to the well at the height of the pull-up drain. The gap above it is therefore free, and the access device is drawn mirrored so that its word-line contact sits there, on the inner side of the strip. On the outer side that contact would fall on the gate contact of NFL.
+
+## Track plan
+
+| Net | Layer | Shape |
+|---|---|---|
+| BL, BLB | Metal2 | vertical lines over the strips, M2.b from the word-line landings |
+| VSS | Metal3 | rail on the bottom edge, shared with the mirrored row |
+| WL | Metal3 | first track above the rail |
+| VDD | Metal3 | second track, joined to the Metal2 line over the well and to both feedback drains |
+| VDD | Metal2 | vertical line over the middle of the well, with a Metal1 strip on each edge to the pull-ups |
+
+The left VSS contact drops to the rail through Via1 and Via2 outside BL. The right VSS contact is on the top edge and comes down a Metal2 line outside BLB. Each feedback drain reaches the VDD track through Via1 and Via2 on its cell edge. VDD takes the second track because the landing of the right feedback drain would come within M2.b of the substrate tie's Metal2 bar on the first.
+
+## Ports
+
+| Port | Metal | Shape |
+|---|---|---|
+| BL, BLB | Metal2 | vertical lines |
+| WL | Metal3 | first track above the rail |
+| Q, QB | Metal1 | storage contacts |
+| VDD | Metal2 | line over the middle of the well |
+| VSS | Metal3 | rail on the bottom edge |
+
+## Ties
+
+- The substrate tie is centred on the bottom right corner, shared by the four cells that meet there, and a Metal2 bar joins it to the right VSS line beside it. On the bottom left corner the feedback drains of the cell and of its mirrored row lie 0.69 um apart, too close for a tie between them under Act.b.
+- The NWell tie sits on the top edge over the drain head of the left pull-up, as in the 6T core.
+
+## Pitch
+
+The pitch is 5.25 by 1.47 um, 7.72 um2 against the target of 8 um2. `tests/cells.test` compares the built pitch with the sums below.
+
+The height is the left storage strip, from the bottom edge up.
+
+| Part | um | Rules |
+|---|---|---|
+| VSS contact centre to the lower gate, through the pull-up dogbone | 0.22 | Cnt.a, Cnt.c, Gat.d |
+| NL2 gate | 0.13 | Gat.a |
+| feedback bridge between the tracks | 0.29 | Gat.d, NFL width |
+| NL1 gate | 0.13 | Gat.a |
+| NL1 gate to the Q contact centre | 0.19 | Cnt.f, Cnt.a |
+| Q contact centre to the access gate | 0.19 | Cnt.a, Cnt.f |
+| access gate | 0.13 | Gat.a |
+| access gate to the BL contact centre | 0.19 | Cnt.f, Cnt.a |
+
+The Metal3 rail and two tracks need 1.025 um and the pull-up drain's pSD 1.09 um, so neither binds.
+
+The width adds a feedback term on each side of the 6T core of 3.66 um.
+
+| Part | um | Rules |
+|---|---|---|
+| feedback drain contact centre, on the cell edge, to the NFL gate through the dogbone | 0.22 | Cnt.a, Cnt.c, Gat.d |
+| half the NFL gate | 0.065 | Gat.a |
+| half its gate contact pad | 0.15 | Cnt.a, Cnt.d |
+| pad to the end caps of the tracks | 0.18 | Gat.b |
+| end cap past the storage strip | 0.18 | Gat.c |
 
 # Array floor plan
 
