@@ -17,7 +17,7 @@ We draw every cell under the kit's ordinary logic rules with no memory marker la
 - `benches/` holds what the decks and the sign-off share. `snm_rotated.inc` measures the static noise margin on the rotated axis, `butterfly_raw.inc` writes the raw butterfly curves, and `snm_square.py` measures the same margin from them as the largest axis-aligned square. `write_trip.inc` finds the word-line voltage at which a written cell flips. `pattern.tcl` describes the write-then-read pattern of the array once, and `pattern_reads.py` reads the pattern bench's strobes and writes the words read. `doc/benches.md` describes the benches and both methods.
 - `views/verilog/` holds the hand-written behavioural Verilog of the three cells, with the cells' ports in their order. The 8T model takes the 6T model as its core and drives RBL only low, and the array's RBL nets are `tri1`, standing for the precharge. `benches/pattern_model.tcl` writes an Icarus Verilog bench of the pattern from `benches/pattern.tcl`, and `checks/model_words.py` compares each word that the model reads with the word that the tt pattern run read.
 
-The primitives are xpair, access, readstack, tapstrap, guardring and tiler. Device sizes are parameters of the primitives, set for every cell in `magic/cells/sizes.tcl`. `make views` fails when a schematic netlist carries other sizes, so the layout and the schematic change together. The bitcells are thin and point-symmetric, with the diffusion strips running up the cell and the gates across it on two tracks. Each carries one substrate tie on a bottom corner, shared by the four cells that meet there, and one NWell tie on its top edge, shared with the mirrored row, both drawn by tapstrap at their shortest length, so a lone cell passes the latch-up rules. `doc/cells.md` describes the floor plan of the cells. Everything under `build/` is made and never committed.
+The primitives are xpair, stpair, access, readstack, tapstrap, guardring and tiler. stpair draws the two Schmitt-trigger halves of sram10t, each a pull-up, two series pull-downs and a feedback NMOS from VDD to the node between them, gated by the half's own storage node. Device sizes are parameters of the primitives, set for every cell in `magic/cells/sizes.tcl`. `make views` fails when a schematic netlist carries other sizes, so the layout and the schematic change together. The bitcells are thin and point-symmetric, with the diffusion strips running up the cell and the gates across it on two tracks. Each carries one substrate tie on a bottom corner, shared by the four cells that meet there, and one NWell tie on its top edge, shared with the mirrored row, both drawn by tapstrap at their shortest length, so a lone cell passes the latch-up rules. `doc/cells.md` describes the floor plan of the cells. Everything under `build/` is made and never committed.
 
 ## Cells
 
@@ -25,6 +25,7 @@ The primitives are xpair, access, readstack, tapstrap, guardring and tiler. Devi
 |---|---|---|---|
 | sram6t | 6 | BL BLB WL Q QB VDD VSS | built |
 | sram8t | 8 | BL BLB WL RWL RBL Q QB VDD VSS | built |
+| sram10t | 10 | BL BLB WL Q QB VDD VSS | built and signed off; its LEF is committed, its CACE datasheet, Verilog model and study come next |
 | array8x8 | 512 | WL0..7 RWL0..7 BL0..7 BLB0..7 RBL0..7 VDD VSS | built |
 
 Q and QB are labelled ports, so a bench can force a storage node of the extracted cell without breaking the loop. The read stack of sram8t is two series NMOS from RBL to VSS, gated by RWL and QB, so RBL reads Q directly. In array8x8 the Q and QB nets of the instances are internal, and the 64 Q nets carry plain labels in the top cell under the schematic's names, so a bench can set them by `.ic` even on a faulted layout. The tiler mirrors its columns and rows, joins the VSS rails with vertical Metal4 straps and the VDD lines of the columns with Metal3 buses beyond the ring, and wraps the array in a guard ring, and `doc/cells.md` gives its floor plan.
@@ -50,7 +51,7 @@ make test
 `make` is the main job. It builds every layout, netlist and view. `make datasheets` writes the datasheets outside CI, since it repeats the sign-off's simulations. `make test` builds the views, runs three sets of tests and then our own layout checks, the retention grid check and the CACE comparison.
 
 - The tcltest cases give the primitives bad input, run the schematic size check on its own cases, compare the pitch of both cells with the sums in `doc/cells.md`, compare the tiler's tie-row count with hand counts and check where it puts the storage-node labels.
-- The pytest cases run the three layout checks on geometry that `tests/cases/layout_cases.py` writes at test time, run the deck lint on the decks under `tests/cases/decks/`, run `benches/snm_square.py` on butterfly curves whose squares the tests work out by hand, run `benches/pattern_reads.py` on small pattern runs that the tests write, run `checks/retention_grid.py` on the outputs under `tests/cases/retention_grid/`, and run the study's trend and agreement checks on the cases under `tests/cases/trend/` and `tests/cases/agreement/`. They run the model check on the words files under `tests/cases/model/` and check that the model reads back the pattern. They pick the worst corners of the sign-off rows from the files under `tests/cases/worst/`, give `make variant` each kind of bad input, run the variant's agreement and twin checks on the cases under `tests/cases/variant/`, and draw both bitcells at a gate length of 0.15 um and at a pull-up width of 0.155 um, an odd number of grid steps, and pass them through DRC and LVS. They hold the pick of the retention sizing to its bars with unequal figures in both orders, and feed it a variant that misses a binding row and missing, short or garbled result files under `tests/cases/retention_sizing/`. They also run the write_8t and leakage_8t decks of `tests/cases/benches/`, each with a reversed start state, through `signoff sim`, and each must fail. For CACE they run `cace/split_deck.py` and `cace/figures.py` on the cases of `tests/cases/cace_views/`, `checks/cace_lint.py` on those of `tests/cases/cace_lint/`, `checks/cace_hold.py` on a CACE run under `tests/cases/cace_hold/` and `cace/datasheet.py` on one under `tests/cases/datasheet/`, each also changed at test time to break one rule.
+- The pytest cases run the three layout checks on geometry that `tests/cases/layout_cases.py` writes at test time, run the deck lint on the decks under `tests/cases/decks/`, run `benches/snm_square.py` on butterfly curves whose squares the tests work out by hand, run `benches/pattern_reads.py` on small pattern runs that the tests write, run `checks/retention_grid.py` on the outputs under `tests/cases/retention_grid/`, and run the study's trend and agreement checks on the cases under `tests/cases/trend/` and `tests/cases/agreement/`. They run the model check on the words files under `tests/cases/model/` and check that the model reads back the pattern. They pick the worst corners of the sign-off rows from the files under `tests/cases/worst/`, give `make variant` each kind of bad input, run the variant's agreement and twin checks on the cases under `tests/cases/variant/`, and draw both bitcells at a gate length of 0.15 um and at a pull-up width of 0.155 um, an odd number of grid steps, and pass them through DRC and LVS. They hold the pick of the retention sizing to its bars with unequal figures in both orders, and feed it a variant that misses a binding row and missing, short or garbled result files under `tests/cases/retention_sizing/`. They plant the three layout faults that survived a random fault draw on the built GDS with `tests/cases/layout_faults/plant.py` and hold what DRC, LVS and our layout checks say on each, since each stays on the pending list as a `miss:layout:` row. They run `benches/snm_square.py` on hysteretic curves swept both ways, whose squares the tests work out by hand. They also run the write_8t and leakage_8t decks of `tests/cases/benches/`, each with a reversed start state, through `signoff sim`, and each must fail. For CACE they run `cace/split_deck.py` and `cace/figures.py` on the cases of `tests/cases/cace_views/`, `checks/cace_lint.py` on those of `tests/cases/cace_lint/`, `checks/cace_hold.py` on a CACE run under `tests/cases/cace_hold/` and `cace/datasheet.py` on one under `tests/cases/datasheet/`, each also changed at test time to break one rule.
 - The layout checks run on every built layout. Each prints what it measured.
 - `make check-retention-grid` runs retention_8t and hold_8t at 0.45 V at tt and fails if their SNMs lie more than 2 mV apart.
 - `make check-cace-hold` runs CACE on hold_8t at ff_hot and a supply of 0.45 V, away from the default corner and supply, and `signoff sim` on the same point. It fails if the two SNMs lie more than 1 mV apart, or if the netlist that CACE ran holds any definition of sram8t but the extracted one.
