@@ -76,7 +76,7 @@ retention_8t carries the same forcing sources as hold_8t and calls the same `ben
 
 At each passing level the deck reads the net `vdd`, on which the VDD pin of xdut sits, from the second DC sweep of that step, which is the current plot when the include returns. It prints the reading of the step that `drv` reports as `drv_supply`, and the reading less `drv` as `drv_supply_offset`, which the row supply_retention_drv holds within 1 mV. The deck reads the pin at the step itself because the search may end on a later failing level, whose plot is then current, and the operating point before the search sees only the corner's supply.
 
-A healthy cell always fails at 50 mV, since a square cannot exceed half the supply. A search that still passes there has no failing level, so the deck says so in its log and prints the 50 mV step as `drv`, an upper bound. A bench that leaves the cell supply at the corner's supply ends this way, and supply_retention_drv then fails on the offset, where a voided run would count as a crash. The loop runs at most 30 levels, and the deck ends with status 1 if it runs out before the fifth halving. A cell below 30 mV at the corner's supply also ends the run with status 1 and prints no drv.
+The square of a cell without hysteresis cannot exceed half the supply, so a healthy 6T or 8T always fails at 50 mV. The halves of the 10T have hysteresis and its square can exceed half the supply, so for it the 50 mV step is no bound by argument. In the sign-off run of the tree that became commit cab09bb its search found a failing level at all 11 corners. A search that still passes there has no failing level, so the deck says so in its log and prints the 50 mV step as `drv`, an upper bound. A bench that leaves the cell supply at the corner's supply ends this way, and supply_retention_drv then fails on the offset, where a voided run would count as a crash. The loop runs at most 30 levels, and the deck ends with status 1 if it runs out before the fifth halving. A cell below 30 mV at the corner's supply also ends the run with status 1 and prints no drv.
 
 In the signoff sim of retention_8t on commit 89a8337 at all 11 corners, `drv_supply` equals `drv` at every corner and `drv_supply_offset` is 0. With `tests/faults/retention_supply_fixed.patch` applied to a copy of that commit, the signoff sim at tt printed a `drv` of 50 mV, a `drv_supply` of 1.2 V and an offset of 1.15 V, and supply_retention_drv failed.
 

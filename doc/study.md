@@ -216,7 +216,7 @@ leakage_8t gave 10.14 pA in the same state on the extracted cell, in the run of 
 
 ## Crossings
 
-The specification's ranges cross at slow and cold, ss at -40 C at 1.2 V and 0.4 V, and at fast and hot at low supply, ff at 125 C and 0.4 V. The rows are stated at 1.2 V, and a square cannot exceed half the supply, so at 0.4 V the cells are judged on function and the margins stand beside them without a pass mark. The functions are a hold SNM of at least 30 mV, a write that flips the cell with the word line at the supply (write_8t prints a margin only then), a 6T read that leaves the cell bistable (a read SNM above 0), and an 8T read after which the discharge bitline has fallen by more than half the supply and the droop bitline by less, while rbl_8t checks that every cell keeps its state. Our cells hold no passive device, and the kit gives one wiring extraction, so the passives crossing reduces to the nominal wiring against each transistor corner.
+The specification's ranges cross at slow and cold, ss at -40 C at 1.2 V and 0.4 V, and at fast and hot at low supply, ff at 125 C and 0.4 V. The rows are stated at 1.2 V, and the square of a cell without hysteresis cannot exceed half the supply, so at 0.4 V the cells are judged on function and the margins stand beside them without a pass mark. The functions are a hold SNM of at least 30 mV, a write that flips the cell with the word line at the supply (write_8t prints a margin only then), a 6T read that leaves the cell bistable (a read SNM above 0), and an 8T read after which the discharge bitline has fallen by more than half the supply and the droop bitline by less, while rbl_8t checks that every cell keeps its state. Our cells hold no passive device, and the kit gives one wiring extraction, so the passives crossing reduces to the nominal wiring against each transistor corner.
 
 | Crossing | Corner | Supply (V) | Bench | Figure | Value | Function |
 |---|---|---|---|---|---|---|
