@@ -312,3 +312,44 @@ At tt the read bitline empties within the 8 ns, so `discharge` is the full 1.2 V
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | droop (mV) | -4.44 | -4.84 | -0.85 | -6.09 | -3.81 | -4.70 | 12.42 | -4.98 | -3.03 | -4.77 | 3.26 |
 
+## Test cases
+
+`make test` runs three sets of tests and then our own layout checks, the retention grid check and the CACE comparison. The inputs that we write stay under `tests/cases/`, and the faults that the sign-off plants under `tests/faults/`.
+
+- The tcltest cases give the primitives bad input, run the schematic size check on its own cases, compare the pitch of both cells with the sums in `doc/cells.md`, compare the tiler's tie-row count with hand counts and check where it puts the storage-node labels.
+- The pytest cases run the three layout checks on geometry that `tests/cases/layout_cases.py` writes at test time, run the deck lint on the decks under `tests/cases/decks/`, run `benches/snm_square.py` on butterfly curves whose squares the tests work out by hand, run `benches/pattern_reads.py` on small pattern runs that the tests write, run `checks/retention_grid.py` on the outputs under `tests/cases/retention_grid/`, and run the study's trend and agreement checks on the cases under `tests/cases/trend/` and `tests/cases/agreement/`. They run the model check on the words files under `tests/cases/model/` and check that the model reads back the pattern. They pick the worst corners of the sign-off rows from the files under `tests/cases/worst/`, give `make variant` each kind of bad input, run the variant's agreement and twin checks on the cases under `tests/cases/variant/`, and draw both bitcells at a gate length of 0.15 um and at a pull-up width of 0.155 um, an odd number of grid steps, and pass them through DRC and LVS. They hold the pick of the retention sizing to its bars with unequal figures in both orders, and feed it a variant that misses a binding row and missing, short or garbled result files under `tests/cases/retention_sizing/`. They plant the three layout faults that survived a random fault draw on the built GDS with `tests/cases/layout_faults/plant.py` and hold what DRC, LVS and our layout checks say on each, since each stays on the pending list as a `miss:layout:` row. They run `benches/snm_square.py` on hysteretic curves swept both ways, whose squares the tests work out by hand. They also run the write_8t and leakage_8t decks of `tests/cases/benches/`, each with a reversed start state, through `signoff sim`, and each must fail. For CACE they run `cace/split_deck.py` and `cace/figures.py` on the cases of `tests/cases/cace_views/`, `checks/cace_lint.py` on those of `tests/cases/cace_lint/`, `checks/cace_hold.py` on a CACE run under `tests/cases/cace_hold/` and `cace/datasheet.py` on one under `tests/cases/datasheet/`, each also changed at test time to break one rule.
+- The layout checks run on every built layout. Each prints what it measured.
+- `make check-retention-grid` runs retention_8t and hold_8t at 0.45 V at tt and fails if their SNMs lie more than 2 mV apart.
+- `make check-cace-hold` runs CACE on hold_8t at ff_hot and a supply of 0.45 V, away from the default corner and supply, and `signoff sim` on the same point. It fails if the two SNMs lie more than 1 mV apart, or if the netlist that CACE ran holds any definition of sram8t but the extracted one.
+
+## Variant example
+
+The table below comes from `make variant NAME=pd060 SIZES="pulldown_width 0.60" VARIANT_JOBS=2` on commit 4f1b80d, whose cells have the 0.20 um pull-up at 0.18 um. Its drawn figures come from the whole sign-off run of the same commit in `build/signoff/sram/`. Each figure is the worst of its row's corners, in the row's own unit.
+
+| Row | Unit | Limit | pd060 | Where | Drawn | Change | Verdict |
+|---|---|---|---|---|---|---|---|
+| hold_snm | mV | >= 300.00 | 398.96 | ff_hot | 410.09 | -11.14 | pass |
+| read_snm_6t | mV | >= 120.00 | 176.77 | ff_hot | 157.89 | +18.88 | pass |
+| read_snm_6t_mc | mV | >= 40.00 | 216.39 | tt, 3sigma of 40 samples | 186.45 | +29.94 | pass |
+| write_margin | mV | >= 250.00 | 342.63 | sf_cold | 349.64 | -7.00 | pass |
+| retention_drv | mV | <= 450.00 | 190.62 | fs_hot | 182.81 | +7.81 | pass |
+| retention_snm | mV | >= 30.00 | 151.16 | fs_hot vdd=0.45 | 156.33 | -5.17 | pass |
+| standby_leakage | pA | <= 200.00 | 51.75 | tt | 42.46 | +9.29 | pass |
+| snm_methods_hold | mV | <= 5.00 | 0.05 | ss_cold | 0.05 | +0.00 | pass |
+| snm_methods_read | mV | <= 5.00 | 0.06 | fs_cold | 0.05 | +0.00 | pass |
+| pattern | bits | <= 0 | not run on a bitcell variant | | | | |
+| area_8t (stretch) | um2 | <= 8.000 | 12.504 | bounding box | 11.886 | +0.618 | fail |
+| rbl_discharge (stretch) | mV | >= 100.00 | 1199.87 | ff_hot | 1199.87 | +0.00 | pass |
+| leakage_85c (stretch) | pA | <= 200.00 | 437.81 | tt temp=85 | 374.86 | +62.95 | fail |
+| read_snm_8t (stretch) | mV | >= 300.00 | 398.75 | ff_hot | 409.87 | -11.12 | pass |
+
+The wider pull-down widens both thin cells by 0.30 um, and both keep their height.
+
+| Cell | Variant pitch (um) | Variant box area (um2) | Drawn pitch (um) | Drawn box area (um2) |
+|---|---|---|---|---|
+| sram6t | 4.71 x 1.14 | 10.382 | 4.41 x 1.14 | 9.764 |
+| sram8t | 5.74 x 1.14 | 12.504 | 5.44 x 1.14 | 11.886 |
+
+Our target is at most 5 minutes on 8 cores for both cells at every corner without the datasheet. The run of the table took 292 s on 2 cores, with 564 core-seconds in its 77 simulations, beside a run of `make mc` on 6 other cores. As a benchmark, not a timed test, the same command on commit 92dfe76 took 128 s of wall time on the 8 cores of an otherwise idle machine, with 604 core-seconds in its 77 simulations. The longest single run, retention_8t at ss_cold, took 84 s of it. The same command with `DATASHEET=1` took 219 s, of which CACE and the comparison took 7 s for sram6t (34 points of 4 rows) and 85 s for sram8t (168 points of 18 rows), and every point agreed with the variant's runs. With `ARRAY=1 DATASHEET=1` as well, under the name pd060_array, it took 387 s, the pattern read no wrong bit at its five corners, and the array's datasheet agreed at its 10 points of 2 rows.
+
+In CI, `make check-variant` runs the drawn sizes through the same command at tt without mismatch samples, after the sign-off, and holds every figure within 1 mV of the sign-off's at tt, or within 1% for leakage. It fails when the sign-off's report is missing. The twin check beside it, `make check-variant-twin`, needs no report. It runs hold_8t at tt on the drawn sizes and on pd060 and fails when the two lie within 1 mV, which is how the fault variant_sizes_dropped is caught.
