@@ -20,7 +20,7 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
 .PHONY: all views layouts netlists benches lef lef-views cace-views test check-layouts check-retention-grid \
-	check-model check-cace-hold bench-pattern datasheets study study-short mc retention-sizing variant check-variant check-variant-twin clean
+	check-model check-model-sram10t check-cace-hold bench-pattern datasheets study study-short mc retention-sizing variant check-variant check-variant-twin clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -185,6 +185,16 @@ build/model/words.csv: build/model/pattern_8x8.vvp
 
 check-model: build/model/words.csv | $(VENV)/installed
 	$(PYTHON) checks/model_words.py $< "$(WORDS)"
+	@$(MAKE) --no-print-directory check-model-sram10t
+
+# The 10T is in no array and no pattern, so a bench of its own steps one cell through writes, holds
+# and reads
+build/model/sram10t_steps.vvp: benches/sram10t_steps.v views/verilog/sram6t.v views/verilog/sram10t.v
+	@mkdir -p build/model
+	iverilog -g2005 -Wall -Wno-timescale -s sram10t_steps -o $@ $^
+
+check-model-sram10t: build/model/sram10t_steps.vvp
+	vvp -n $<
 
 # CACE AGAINST THE SIGN-OFF
 # The comparison runs off the default corner and supply, so that a token that fell back to tt or
@@ -213,15 +223,13 @@ check-cace-hold: views build/cace/netlist/rcx/sram8t.spice | $(VENV)/installed
 # status from CACE's summary.
 DATASHEET_SIGNOFF := build/datasheets/signoff
 DATASHEET_COMMAND := make datasheets
-# sram10t gets its CACE datasheet with its other views in the next issue
-DATASHEET_CELLS := $(filter-out sram10t,$(CELLS))
 
 .NOTPARALLEL: datasheets
-datasheets: views $(DATASHEET_CELLS:%=build/cace/netlist/rcx/%.spice) | $(VENV)/installed
+datasheets: views $(CELLS:%=build/cace/netlist/rcx/%.spice) | $(VENV)/installed
 	@mkdir -p build/datasheets doc/datasheets
 	signoff run signoff/sram.toml --only spec -j $(CACE_JOBS) --out $(DATASHEET_SIGNOFF) \
 		> build/datasheets/signoff.log; status=$$?; tail -n 1 build/datasheets/signoff.log; test $$status -le 1
-	for cell in $(DATASHEET_CELLS); do \
+	for cell in $(CELLS); do \
 		rm -rf build/cace/runs/$$cell; \
 		ROOT=$(CURDIR) $(CACE) cace/$$cell.yaml -s rcx --no-progress-bar -j $(CACE_JOBS) --parallel-parameters $(CACE_JOBS) \
 			--run-path build/cace/runs/$$cell > build/datasheets/$$cell.cace.log 2>&1; status=$$?; \

@@ -116,7 +116,8 @@ def signoff_rows(path, cell):
     except ConfigurationError as error:
         raise Failure(str(error)) from None
     corners = {corner["name"]: corner for corner in configuration.get("corner", [])}
-    cells = [entry["name"] for entry in configuration.get("cell", [])]
+    # A figure CELL.area_um2 may name any cell of the library, with or without a [[cell]] entry
+    cells = {entry["name"] for entry in configuration.get("cell", [])} | set(configuration.get("library", {}).get("cells", []))
     rows = []
     for entry in configuration.get("spec", []):
         source = entry.get("figure", ".").split(".", 1)[0]

@@ -239,6 +239,9 @@ The faults planted so far are these.
    * - model_swapped_bitlines
      - the 6T bitcell model, the core of the 8T model, stores BLB instead of BL
      - ``make check-model`` on the committed words of ``tests/cases/model/right.csv``, by its message
+   * - model_10t_swapped_nodes
+     - the 10T model joins Q of its 6T core to its QB port and QB to its Q port
+     - ``make check-model-sram10t``, by its message on the first write
    * - variant_sizes_dropped
      - the variant builder draws the layouts and writes the netlists without the SIZES overrides, so every variant is the drawn cell and passes LVS
      - ``make check-variant-twin``, by its message that pd060's hold SNM equals the drawn cell's

@@ -187,3 +187,49 @@ def test_signoff_and_values_together_fail(case):
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 2
     assert "not allowed with argument" in result.stderr
+
+
+# ROWS OF A CELL
+# An area row names its cell only by its figure, and sram10t stands in the library without a [[cell]] entry
+
+AREA_ROWS = """
+[library]
+cells = ["sram8t", "sram10t"]
+
+[[cell]]
+name = "sram8t"
+
+[[spec]]
+name = "area_8t"
+figure = "sram8t.area_um2"
+max = 8.0
+unit = "um2"
+
+[[spec]]
+name = "area_10t"
+figure = "sram10t.area_um2"
+max = 8.0
+unit = "um2"
+"""
+
+
+def rows_of(tmp_path, text, cell):
+    (tmp_path / "signoff.toml").write_text(text)
+    spec = importlib.util.spec_from_file_location("datasheet", ROOT / "cace/datasheet.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    try:
+        return [row.name for row in module.signoff_rows(tmp_path / "signoff.toml", cell)]
+    except module.Failure as failure:
+        return str(failure)
+
+
+def test_area_row_of_a_library_cell_without_a_cell_entry(tmp_path):
+    assert rows_of(tmp_path, AREA_ROWS, "sram10t") == ["area_10t"]
+    assert rows_of(tmp_path, AREA_ROWS, "sram8t") == ["area_8t"]
+
+
+def test_area_row_of_a_cell_outside_the_library_is_no_row(tmp_path):
+    text = AREA_ROWS.replace('cells = ["sram8t", "sram10t"]', 'cells = ["sram8t"]')
+    assert rows_of(tmp_path, text, "sram10t").endswith("holds no row for sram10t")
+    assert rows_of(tmp_path, text, "sram8t") == ["area_8t"]

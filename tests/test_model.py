@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -82,3 +83,74 @@ def test_empty_words_path_fails():
     status, output = make("check-model", "WORDS=")
     assert status != 0
     assert "usage" in output
+
+
+# 10T MODEL
+STEPS = 16
+
+
+def test_sram10t_model_holds_the_6t_states():
+    status, output = make("check-model-sram10t")
+    assert status == 0, output
+    assert f"model check: sram10t holds the state of the 6T model at all {STEPS} steps" in output
+
+
+def test_check_model_runs_the_sram10t_steps():
+    status, output = make("check-model", f"WORDS={CASES}/right.csv")
+    assert status == 0, output
+    assert f"sram10t holds the state of the 6T model at all {STEPS} steps" in output
+
+
+def model_copy(tmp_path):
+    for name in ("Makefile", "views/verilog", "benches/sram10t_steps.v"):
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, tmp_path / name)
+        else:
+            (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(source, tmp_path / name)
+    return tmp_path
+
+
+def make_in(folder, *arguments):
+    result = subprocess.run(["make", "--no-print-directory", "-C", folder, *arguments],
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_sram10t_model_with_swapped_nodes_fails(tmp_path):
+    folder = model_copy(tmp_path)
+    patch = ROOT / "tests/faults/model_10t_swapped_nodes.patch"
+    planted = subprocess.run(["patch", "-p1", "-d", folder, "-i", patch], capture_output=True, text=True, timeout=60)
+    assert planted.returncode == 0, planted.stdout + planted.stderr
+    status, output = make_in(folder, "check-model-sram10t")
+    assert status != 0, output
+    assert "sram10t step 2, write 1, leaves Q at 0 and QB at 1, where the rules of sram6t give 1 and 0" in output
+    assert f"sram10t leaves a wrong state at 11 of {STEPS} steps" in output
+
+
+def test_sram10t_model_that_keeps_no_state_fails(tmp_path):
+    folder = model_copy(tmp_path)
+    model = folder / "views/verilog/sram10t.v"
+    model.write_text(model.read_text().replace(".Q(Q), .QB(QB)", ".Q(), .QB()")
+                     .replace("endmodule", "    assign Q = 1'b0;\n    assign QB = 1'b1;\nendmodule"))
+    status, output = make_in(folder, "check-model-sram10t")
+    assert status != 0, output
+    assert "step 1, hold before any write, leaves Q at 0 and QB at 1" in output
+
+
+def test_sram10t_model_missing_fails(tmp_path):
+    folder = model_copy(tmp_path)
+    (folder / "views/verilog/sram10t.v").unlink()
+    status, output = make_in(folder, "check-model-sram10t")
+    assert status != 0, output
+    assert "sram10t.v" in output
+
+
+def test_sram10t_model_garbled_fails(tmp_path):
+    folder = model_copy(tmp_path)
+    model = folder / "views/verilog/sram10t.v"
+    model.write_text(model.read_text().replace("endmodule", ""))
+    status, output = make_in(folder, "check-model-sram10t")
+    assert status != 0, output
+    assert "sram10t.v" in output

@@ -143,6 +143,10 @@ The sign-off then calls `benches/pattern_reads.py`, which reads those lines and 
 
 The script exits with status 1, and prints no figure, on a missing run log or waveform file, a garbled or short line, a missing column, no supply, no read line, a strobe outside the waveforms, an RWL that does not rise before its strobe, or a read of 0 whose sense output was high before RWL rose. The pytest cases of `tests/test_pattern_reads.py` write small two-column runs at test time. They hold a sense output 1 mV either side of half the supply, a wrong bit, the smallest margin and the slowest delay in both orders, and each of the failures above.
 
+### 10T model
+
+`views/verilog/sram10t.v` takes the 6T model as its core, since the feedback devices of the 10T change no logic state. The 10T is in no array, so the pattern's words never reach its model. `make check-model` therefore also runs `make check-model-sram10t`, in which `benches/sram10t_steps.v` steps one cell through 16 writes, holds and reads, including both bitlines low and an unknown or floating word line or bitline. It fails where Q or QB differs from the state that the rules of sram6t give. The pytest cases of `tests/test_model.py` run it on the clean model, which must pass, and on a copy with the sign-off's fault model_10t_swapped_nodes, a model that drives a fixed state, and a missing and a garbled model file, which must each fail.
+
 ### Run time
 
 The cost of the run is set by the source breakpoints and by the factorisation of the RC network. The step is capped at one cycle, since without a cap ngspice takes the smaller of the print step and a fiftieth of the run. KLU factorises the 3495 equations of the array and its periphery in about 14 ms, which no step setting changes, so the lever is the count of points.
@@ -197,7 +201,7 @@ Rows of our own in `signoff/bitcells.toml` and `signoff/array.toml`, which the s
 
 ## CACE templates
 
-CACE 2.13.0 makes the datasheet of each cell from `cace/CELL.yaml`, which carries every row of `signoff/sram.limits.toml` for that cell with its limit, its corners and its other conditions. CACE takes its testbenches only as xschem sheets, so each bench has a thin template under `cace/templates/` that holds no circuit of its own. Its first block loads the section `CACE{corner}` of the kit's cornerMOSlv.lib, sets `.temp CACE{temperature}` and `.param vdd=CACE{vdd}`, and includes the extracted cell and `build/cace/benches/BENCH.spice`. Its second block sets one thread and ten printed digits, as the sign-off's start-up file does, sources `build/cace/benches/BENCH.control` with its output into `run.log`, and calls `cace/figures.py`.
+CACE 2.13.0 makes the datasheet of each cell from `cace/CELL.yaml`, which carries every row of the specification for that cell, from `signoff/sram.limits.toml` and `signoff/bitcells.toml`, with its limit, its corners and its other conditions. CACE takes its testbenches only as xschem sheets, so each bench has a thin template under `cace/templates/` that holds no circuit of its own. Its first block loads the section `CACE{corner}` of the kit's cornerMOSlv.lib, sets `.temp CACE{temperature}` and `.param vdd=CACE{vdd}`, and includes the extracted cell and `build/cace/benches/BENCH.spice`. Its second block sets one thread and ten printed digits, as the sign-off's start-up file does, sources `build/cace/benches/BENCH.control` with its output into `run.log`, and calls `cace/figures.py`.
 
 `make views` splits each built deck into those two files with `cace/split_deck.py`. The first is the deck without its control block and without any definition of a library cell, since the deck carries xschem's copy of the schematic and ngspice keeps the first definition that it reads. The second is the control block, as a script that starts with `*ng_script` so that ngspice runs it on the circuit already loaded. The deck's printed lines then land in `run.log` of the run folder as they land in the sign-off's log.
 
@@ -213,6 +217,7 @@ A row that holds at every corner takes two parameters, because a product of cond
 
 - read_snm_6t_mc runs the 40 seeds of the sign-off under the section mos_tt_mismatch, collated into one set. `cace/scripts/three_sigma.py` gives the mean minus and plus three sigma with the sample sigma, and both are held to 40 mV, as the sign-off holds both. Each sample is the sign-off's, and the sixth, for one, reads 230.67 mV in both.
 - area_8t is measured by CACE's magic_area on the drawn cell `build/mag/sram8t.mag`. Read back from the GDS, Magic's box of sram8t is 3.800 by 3.305 um, since Magic derives layers from the GDS, against 3.775 by 3.240 um for the drawn shapes that the sign-off measures. sram8t's datasheet therefore names the drawn cell and keeps the GDS that CACE writes from it under `build/cace/layout/`.
+- sram10t's datasheet carries the 10T rows of `signoff/bitcells.toml` in the same way. Its hold_10t template writes the hysteresis of each Schmitt-trigger half and the smaller of the two beside the SNM, read_10t takes the seeds of read_6t, and area_10t is measured as area_8t is. sram10t has no `[[cell]]` entry, so `cace/datasheet.py` takes the cell of an area row from the cells of the library, as the sign-off does.
 
 Every bench runs under CACE, so no row takes the plain-ngspice fallback.
 
@@ -275,6 +280,8 @@ In `make check-cace-hold` on commit 085e27b, CACE read a hold SNM of 167.98 mV a
 `make datasheets` on commit 085e27b wrote the datasheets under `doc/datasheets/`. All 212 points of the 24 rows agree with the sign-off's run on the same tree to the last printed digit, and every row is met or missed in both. The run took 13.0 minutes on 3 cores on a machine that other runs shared, 6.5 for the sign-off's rows and 6.3 for CACE, of which the pattern's five runs took 3.4.
 
 On the thin cells `make check-cace-hold`, in `make test` on commit d822e85, read 167.98 mV from both CACE and `signoff sim` at ff_hot and 0.45 V, 0.00 mV apart. `make datasheets` on commit 8c1b02e rewrote the three datasheets, and all 212 points of the 24 rows again agree with the sign-off's run on the same tree, with the same verdicts. It took 12.1 minutes on 3 cores, beside other work on the machine. `make variant NAME=pd060 SIZES="pulldown_width 0.60" VARIANT_JOBS=8 DATASHEET=1` on commit 92dfe76 wrote the datasheets of the variant, and all 202 points of its 22 rows agree with the variant's runs, with the same verdicts. On the thin sram8t CACE's magic_area tool measures the drawn cell at 11.537 um2, where the sign-off measures the GDS at 11.598 um2, because Magic's GDS writer grows the pSD of the edge ties 30 nm past the drawn box. The datasheet's area row therefore takes its figure from the GDS bounding box, measured with KLayout, and names that path.
+
+`make datasheets CACE_JOBS=4` on the working tree on top of commit 7bb23fd wrote the four datasheets, sram10t's for the first time. All 381 points of the 43 rows agree with the sign-off's run on the same tree, with the same verdicts, 169 points of 19 rows for sram10t. At sf_cold, for one, hold_snm_10t reads 0.54342496694 V in both. The run took 11.0 minutes on 4 cores, 4.7 for the sign-off's rows and 6.2 for CACE, of which sram10t took 0.9. CACE's magic_area measures the drawn sram10t at 13.826 um2, and the GDS that the sign-off measures at 13.898 um2.
 
 ### Write, retention, leakage and read-bitline results
 
