@@ -28,7 +28,7 @@ Device sizes are parameters of the primitives, set for every cell in `magic/cell
 |---|---|---|---|
 | sram6t | 6 | BL BLB WL Q QB VDD VSS | built |
 | sram8t | 8 | BL BLB WL RWL RBL Q QB VDD VSS | built |
-| sram10t | 10 | BL BLB WL Q QB VDD VSS | built and signed off; its LEF is committed, its CACE datasheet, Verilog model and study come next |
+| sram10t | 10 | BL BLB WL Q QB VDD VSS | built, with its LEF, Verilog model and CACE datasheet; its mismatch runs and study come next |
 | array8x8 | 512 | WL0..7 RWL0..7 BL0..7 BLB0..7 RBL0..7 VDD VSS | built |
 
 Q and QB are labelled ports, so a bench can force a storage node of the extracted cell without breaking the loop. The read stack of sram8t is two series NMOS from RBL to VSS, gated by RWL and QB, so RBL reads Q directly. In array8x8 the Q and QB nets of the instances are internal, and the 64 Q nets carry plain labels in the top cell under the schematic's names, so a bench can set them by `.ic` even on a faulted layout. The tiler mirrors its columns and rows, joins the VSS rails with vertical Metal4 straps and the VDD lines of the columns with Metal3 buses beyond the ring, and wraps the array in a guard ring, and `doc/cells.md` gives its floor plan.
@@ -60,7 +60,7 @@ make test
 | layout checks | `make test`, `make check-layouts` | latch-up, wide metal and the guard ring on every built layout |
 | retention grid | `make test`, `make check-retention-grid` | the retention search against hold_8t at 0.45 V |
 | CACE hold | `make test`, `make check-cace-hold` | CACE against `signoff sim` on hold_8t at ff_hot and 0.45 V |
-| model | CI after the sign-off, `make check-model` | the Verilog array model against the words of the tt pattern run |
+| model | CI after the sign-off, `make check-model` | the Verilog array model against the words of the tt pattern run, and the 10T model through the 16 steps of `benches/sram10t_steps.v` |
 | variant | CI after the sign-off, `make check-variant` | the drawn sizes through the variant command against the sign-off at tt, and the twin check |
 | short study | CI after the sign-off, `make study-short` | the cell-ratio and pull-up sweeps at tt with their trend and agreement checks |
 
