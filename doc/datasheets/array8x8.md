@@ -1,6 +1,6 @@
 # array8x8
 
-`make datasheets` generated this datasheet on commit b59ac54, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for array8x8 from `cace/array8x8.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
+`make datasheets` generated this datasheet on commit dec202f, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for array8x8 from `cace/array8x8.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
 
 ## Design
 

@@ -1,6 +1,6 @@
 # sram6t
 
-`make datasheets` generated this datasheet on commit b59ac54, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram6t from `cace/sram6t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
+`make datasheets` generated this datasheet on commit dec202f, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram6t from `cace/sram6t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree.
 
 ## Design
 
@@ -42,7 +42,7 @@ Each row gives its worst figure, the one nearest its limit over the points that 
 |---|---|---|---|---|---|---|
 | read_snm_6t | read_6t.snm | at least 120 mV | 157.89 mV | ff_hot | met | CACE, ngspice on read_6t.sch |
 | read_snm_6t_mc | read_6t.snm | at least 40 mV | 186.45 mV | tt, 3sigma of 40 samples | met | CACE, ngspice on read_6t.sch |
-| snm_methods_read | read_6t.method_delta | at most 5 mV | 0.052874 mV | fs_cold | met | CACE, ngspice on read_6t.sch |
+| snm_methods_read | read_6t.method_delta | at most 5 mV | 0.052869 mV | fs_cold | met | CACE, ngspice on read_6t.sch |
 | supply_read_6t | read_6t.supply | at least 1199 mV, at most 1201 mV | 1200 mV | tt | met | CACE, ngspice on read_6t.sch |
 
 The rows measure the following.
@@ -70,16 +70,16 @@ Each figure at every point that its row names, beside the largest difference fro
 | read_snm_6t | fs_cold | 223.77 mV | 0 mV |
 | read_snm_6t | fs_hot | 161.2 mV | 0 mV |
 | read_snm_6t_mc | tt, 3sigma of 40 samples | 186.45 mV, 238.85 mV | 0 mV |
-| snm_methods_read | tt | 0.033664 mV | 0 mV |
-| snm_methods_read | tt_cold | 0.0098784 mV | 0 mV |
-| snm_methods_read | tt_hot | 0.024164 mV | 0 mV |
-| snm_methods_read | ss_cold | 0.02151 mV | 0 mV |
-| snm_methods_read | ss_hot | 0.029843 mV | 0 mV |
-| snm_methods_read | ff_cold | 0.030825 mV | 0 mV |
-| snm_methods_read | ff_hot | 0.010756 mV | 0 mV |
-| snm_methods_read | sf_cold | 0.0030751 mV | 0 mV |
-| snm_methods_read | sf_hot | 0.019261 mV | 0 mV |
-| snm_methods_read | fs_cold | 0.052874 mV | 0 mV |
+| snm_methods_read | tt | 0.033659 mV | 0 mV |
+| snm_methods_read | tt_cold | 0.0098857 mV | 0 mV |
+| snm_methods_read | tt_hot | 0.024162 mV | 0 mV |
+| snm_methods_read | ss_cold | 0.02152 mV | 0 mV |
+| snm_methods_read | ss_hot | 0.029838 mV | 0 mV |
+| snm_methods_read | ff_cold | 0.030821 mV | 0 mV |
+| snm_methods_read | ff_hot | 0.010757 mV | 0 mV |
+| snm_methods_read | sf_cold | 0.0030842 mV | 0 mV |
+| snm_methods_read | sf_hot | 0.019257 mV | 0 mV |
+| snm_methods_read | fs_cold | 0.052869 mV | 0 mV |
 | snm_methods_read | fs_hot | 0.022414 mV | 0 mV |
 | supply_read_6t | tt | 1200 mV | 0 mV |
 | supply_read_6t | tt_cold | 1200 mV | 0 mV |

@@ -1,6 +1,6 @@
 # sram8t
 
-`make datasheets` generated this datasheet on commit b59ac54, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram8t from `cace/sram8t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree. The area row takes its figure from the GDS, as the paths at the end say.
+`make datasheets` generated this datasheet on commit dec202f, and a new run of the command replaces it. CACE 2.13.0 ran every row of the specification for sram8t from `cace/sram8t.yaml` on the netlist that the sign-off extracts with R and C (`signoff extract`, then `cace -s rcx`). Every figure and every verdict below agrees with `signoff run signoff/sram.toml --only spec` on the same tree. The area row takes its figure from the GDS, as the paths at the end say.
 
 ## Design
 
@@ -47,7 +47,7 @@ Each row gives its worst figure, the one nearest its limit over the points that 
 | retention_drv | retention_8t.drv | at most 450 mV | 182.81 mV | fs_hot | met | CACE, ngspice on retention_8t.sch |
 | retention_snm | hold_8t.snm | at least 30 mV | 156.33 mV | fs_hot vdd=0.45 | met | CACE, ngspice on hold_8t.sch |
 | standby_leakage | leakage_8t.standby | at most 200 pA | 42.458 pA | tt | met | CACE, ngspice on leakage_8t.sch |
-| snm_methods_hold | hold_8t.method_delta | at most 5 mV | 0.046771 mV | ss_cold | met | CACE, ngspice on hold_8t.sch |
+| snm_methods_hold | hold_8t.method_delta | at most 5 mV | 0.046603 mV | ss_cold | met | CACE, ngspice on hold_8t.sch |
 | area_8t (stretch) | sram8t.area_um2 | at most 8 um2 | 11.886 um2 | the bounding box of sram8t | missed | KLayout, GDS bounding box |
 | rbl_discharge (stretch) | rbl_8t.discharge | at least 100 mV | 1199.9 mV | ff_hot | met | CACE, ngspice on rbl_8t.sch |
 | leakage_85c (stretch) | leakage_8t.standby | at most 200 pA | 374.86 pA | tt temp=85 | missed | CACE, ngspice on leakage_8t.sch |
@@ -133,17 +133,17 @@ Each figure at every point that its row names, beside the largest difference fro
 | retention_snm | fs_cold vdd=0.45 | 170.71 mV | 0 mV |
 | retention_snm | fs_hot vdd=0.45 | 156.33 mV | 0 mV |
 | standby_leakage | tt | 42.458 pA | 0 pA |
-| snm_methods_hold | tt | 0.012332 mV | 0 mV |
-| snm_methods_hold | tt_cold | 0.025112 mV | 0 mV |
-| snm_methods_hold | tt_hot | 0.0089739 mV | 0 mV |
-| snm_methods_hold | ss_cold | 0.046771 mV | 0 mV |
-| snm_methods_hold | ss_hot | 0.013798 mV | 0 mV |
-| snm_methods_hold | ff_cold | 0.0042112 mV | 0 mV |
-| snm_methods_hold | ff_hot | 0.0074731 mV | 0 mV |
-| snm_methods_hold | sf_cold | 0.041156 mV | 0 mV |
-| snm_methods_hold | sf_hot | 0.021436 mV | 0 mV |
-| snm_methods_hold | fs_cold | 0.0011307 mV | 0 mV |
-| snm_methods_hold | fs_hot | 0.0021551 mV | 0 mV |
+| snm_methods_hold | tt | 0.012381 mV | 0 mV |
+| snm_methods_hold | tt_cold | 0.025193 mV | 0 mV |
+| snm_methods_hold | tt_hot | 0.0090017 mV | 0 mV |
+| snm_methods_hold | ss_cold | 0.046603 mV | 0 mV |
+| snm_methods_hold | ss_hot | 0.013841 mV | 0 mV |
+| snm_methods_hold | ff_cold | 0.0042596 mV | 0 mV |
+| snm_methods_hold | ff_hot | 0.0074932 mV | 0 mV |
+| snm_methods_hold | sf_cold | 0.041358 mV | 0 mV |
+| snm_methods_hold | sf_hot | 0.021485 mV | 0 mV |
+| snm_methods_hold | fs_cold | 0.0010921 mV | 0 mV |
+| snm_methods_hold | fs_hot | 0.0021386 mV | 0 mV |
 | area_8t | the bounding box of sram8t | 11.886 um2 | 1.6156e-15 um2 |
 | rbl_discharge | tt | 1200 mV | 0 mV |
 | rbl_discharge | tt_cold | 1200 mV | 0 mV |
