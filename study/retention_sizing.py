@@ -42,16 +42,9 @@ def sizes_of(width, length):
     return f"pullup_width {width:g}" + ("" if abs(length - 0.13) < 1e-9 else f" pullup_length {length:g}")
 
 
-def run(command, log, timeout):
-    log.parent.mkdir(parents=True, exist_ok=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
-    return result.returncode, log.read_text()
-
-
 def variant_run(name, sizes, jobs):
     """Draw, check, extract and measure a variant with every bench at every corner."""
-    status, _ = run([sys.executable, "study/variant.py", "--name", name, "--sizes", sizes, "--jobs", str(jobs)],
+    status, _ = sweep.run([sys.executable, "study/variant.py", "--name", name, "--sizes", sizes, "--jobs", str(jobs)],
                     BUILD / f"{name}.variant.log", timeout=7200)
     if status:
         raise Failure(f"{name}: the variant run ended with {status}, see {BUILD / f'{name}.variant.log'}")
@@ -61,7 +54,7 @@ def mismatch_run(name, corners, jobs):
     out = BUILD / name / "mismatch"
     command = ["signoff", "sim", CONFIG, "-D", f"variant={name}", "-j", str(jobs), "--out", str(out), "--corner",
                ",".join(corners), "retention_8t", "--samples", str(SAMPLES)]
-    status, _ = run(command, BUILD / name / "mismatch.log", timeout=3600 + 60 * SAMPLES * len(corners) / jobs)
+    status, _ = sweep.run(command, BUILD / name / "mismatch.log", timeout=3600 + 60 * SAMPLES * len(corners) / jobs)
     if status > 1:
         raise Failure(f"{name}: signoff sim of the samples ended with {status}, see {BUILD / name / 'mismatch.log'}")
     return out
@@ -72,7 +65,7 @@ def leakage_run(name, supply_mv, jobs):
                str(BUILD / name / "leakage"), "--corner", "tt", "leakage_8t", "--samples", "0",
                "--at", f"vdd={NOMINAL_SUPPLY},{supply_mv / 1e3:g}", "--at", "temp=" + ",".join(map(str, TEMPERATURES))]
     log = BUILD / name / "leakage.log"
-    status, _ = run(command, log, timeout=1800)
+    status, _ = sweep.run(command, log, timeout=1800)
     if status > 1:
         raise Failure(f"{name}: signoff sim of leakage_8t ended with {status}, see {log}")
     return log
@@ -137,6 +130,7 @@ def measure(width, length, rows, jobs, reuse):
     """Every figure of one variant, as a dict of the CSV's columns and the samples of its two corners."""
     name = name_of(width, length)
     if not reuse:
+        (BUILD / name).mkdir(parents=True, exist_ok=True)
         variant_run(name, sizes_of(width, length), jobs)
     values = read_values(VARIANTS_DIR / name / "values.csv")
     misses = binding_misses(values, rows)

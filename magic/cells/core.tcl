@@ -27,6 +27,25 @@ proc tie_term {} {
     expr {$width / 2.0 + [rules::get pSD.c1] + [rules::get pSD.j]}
 }
 
+# The VDD of the well column, shared by the 6T core and the 10T. The well tie sits over the left
+# pull-up's drain head and is shared with the mirrored row, a Metal1 strip on each edge joins a
+# pull-up source to the VDD line, and the line runs on Metal2 over the middle of the well.
+proc well_supply {pullup_x pullup_right_x vdd_x height region} {
+    set landing [expr {[rules::get V1.a] / 2.0 + [rules::get M2.c]}]
+    set end [expr {[rules::get V1.a] / 2.0 + [rules::get M2.c1]}]
+    set well_strap [tapstrap -kind well -dry 1]
+    set tie_x [expr {$pullup_x - ([dict get $well_strap length] - $region) / 2.0}]
+    set well_tie [tapstrap -kind well -origin [list $tie_x $height]]
+    draw::place {0 0} N
+    edge_strip $pullup_x $vdd_x 0
+    edge_strip $tie_x $pullup_right_x $height
+    foreach y [list 0 $height] {
+        draw::cut via1 $vdd_x $y
+    }
+    draw::rect metal2 [expr {$vdd_x - $landing}] [expr {-$end}] [expr {$vdd_x + $landing}] [expr {$height + $end}]
+    return $well_tie
+}
+
 # The pull-up's gate length, which is the length of every other device unless the sizes give one
 proc pullup_length {sizes} {
     if {[dict exists $sizes pullup_length]} {
@@ -113,17 +132,7 @@ proc core6t {sizes args} {
     draw::cut via2 $vss_right_x 0
     draw::rect metal2 [expr {$vss_right_x - $landing}] [expr {-$end}] [expr {$vss_right_x + $landing}] [expr {$height + $end}]
 
-    # The well tie sits over the left pull-up's drain head and is shared with the mirrored row
-    set well_strap [tapstrap -kind well -dry 1]
-    set tie_x [expr {$pullup_x - ([dict get $well_strap length] - [dict get $plan contact_region]) / 2.0}]
-    set well_tie [tapstrap -kind well -origin [list $tie_x $height]]
-    draw::place {0 0} N
-    edge_strip $pullup_x $vdd_x 0
-    edge_strip $tie_x $pullup_right_x $height
-    foreach y [list 0 $height] {
-        draw::cut via1 $vdd_x $y
-    }
-    draw::rect metal2 [expr {$vdd_x - $landing}] [expr {-$end}] [expr {$vdd_x + $landing}] [expr {$height + $end}]
+    set well_tie [well_supply $pullup_x $pullup_right_x $vdd_x $height [dict get $plan contact_region]]
 
     # METAL3
     set overhang [expr {$r(V2.a) / 2.0 + $r(M3.c1)}]

@@ -83,16 +83,7 @@ proc build_sram10t {} {
     set vdd_x [expr {$left + [dict get $plan centre]}]
     set pullup_x [expr {$left + [dict get $plan pullup_x]}]
     set pullup_right_x [expr {$width - $pullup_x}]
-    set well_strap [tapstrap -kind well -dry 1]
-    set tie_x [expr {$pullup_x - ([dict get $well_strap length] - $region) / 2.0}]
-    set well_tie [tapstrap -kind well -origin [list $tie_x $height]]
-    draw::place {0 0} N
-    edge_strip $pullup_x $vdd_x 0
-    edge_strip $tie_x $pullup_right_x $height
-    foreach y [list 0 $height] {
-        draw::cut via1 $vdd_x $y
-    }
-    draw::rect metal2 [expr {$vdd_x - $landing}] [expr {-$end}] [expr {$vdd_x + $landing}] [expr {$height + $end}]
+    set well_tie [well_supply $pullup_x $pullup_right_x $vdd_x $height $region]
     draw::cut via2 $vdd_x $vdd_y
     lassign [draw::via1_pad] pad_x pad_y
     foreach {x y} [list 0 $middle_y $width [expr {$height - $middle_y}]] {

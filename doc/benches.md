@@ -281,7 +281,7 @@ In `make check-cace-hold` on commit 085e27b, CACE read a hold SNM of 167.98 mV a
 
 On the thin cells `make check-cace-hold`, in `make test` on commit d822e85, read 167.98 mV from both CACE and `signoff sim` at ff_hot and 0.45 V, 0.00 mV apart. `make datasheets` on commit 8c1b02e rewrote the three datasheets, and all 212 points of the 24 rows again agree with the sign-off's run on the same tree, with the same verdicts. It took 12.1 minutes on 3 cores, beside other work on the machine. `make variant NAME=pd060 SIZES="pulldown_width 0.60" VARIANT_JOBS=8 DATASHEET=1` on commit 92dfe76 wrote the datasheets of the variant, and all 202 points of its 22 rows agree with the variant's runs, with the same verdicts. On the thin sram8t CACE's magic_area tool measures the drawn cell at 11.537 um2, where the sign-off measures the GDS at 11.598 um2, because Magic's GDS writer grows the pSD of the edge ties 30 nm past the drawn box. The datasheet's area row therefore takes its figure from the GDS bounding box, measured with KLayout, and names that path.
 
-`make datasheets CACE_JOBS=4` on the working tree on top of commit 7bb23fd wrote the four datasheets, sram10t's for the first time. All 381 points of the 43 rows agree with the sign-off's run on the same tree, with the same verdicts, 169 points of 19 rows for sram10t. At sf_cold, for one, hold_snm_10t reads 0.54342496694 V in both. The run took 11.0 minutes on 4 cores, 4.7 for the sign-off's rows and 6.2 for CACE, of which sram10t took 0.9. CACE's magic_area measures the drawn sram10t at 13.826 um2, and the GDS that the sign-off measures at 13.898 um2.
+`make datasheets CACE_JOBS=7` on commit dec202f wrote the four committed datasheets, sram10t's for the first time. All 381 points of the 43 rows agree with the sign-off's run on the same tree, with the same verdicts, 169 points of 19 rows for sram10t, and the run took 6.9 minutes on 7 cores. An earlier run with `CACE_JOBS=4` on the working tree on top of commit 7bb23fd gave the same agreement, with hold_snm_10t at 0.54342496694 V at sf_cold in both, and took 11.0 minutes on 4 cores, 4.7 for the sign-off's rows and 6.2 for CACE, of which sram10t took 0.9. CACE's magic_area measures the drawn sram10t at 13.826 um2, and the GDS that the sign-off measures at 13.898 um2.
 
 ### Write, retention, leakage and read-bitline results
 
