@@ -2,7 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KIT ?= ihp-sg13g2
 
-CELLS := sram6t sram8t sram10t array8x8
+LIBRARY_CELLS := sram6t sram8t sram10t array8x8
 MAGIC := magic -dnull -noconsole -norcfile
 XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_BASE := xschem --rcfile $(XSCHEM_RC) -n -s -q -x -r
@@ -28,13 +28,13 @@ all: views
 # The sign-off's post scripts run in the environment, so the views bring it along
 views: layouts netlists benches lef cace-views | $(VENV)/installed
 
-layouts: $(CELLS:%=build/gds/%.gds)
+layouts: $(LIBRARY_CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/spice/%.spice)
+netlists: $(LIBRARY_CELLS:%=build/spice/%.spice)
 
 benches: $(BENCHES:%=build/benches/%.spice)
 
-lef: $(CELLS:%=build/lef/%.lef)
+lef: $(LIBRARY_CELLS:%=build/lef/%.lef)
 
 # LAYOUTS
 build/gds/%.gds: magic/cells/%.tcl $(MAGIC_SOURCES)
@@ -57,7 +57,7 @@ build/lef/sram8t.lef: | build/gds/array8x8.gds
 # compares the committed files with fresh ones.
 lef-views: lef
 	@mkdir -p views/lef
-	cp $(CELLS:%=build/lef/%.lef) views/lef/
+	cp $(LIBRARY_CELLS:%=build/lef/%.lef) views/lef/
 
 # SCHEMATICS
 # The schematic must carry the sizes that the layout is drawn with
@@ -98,7 +98,7 @@ cace-views: $(CACE_BENCHES) | $(VENV)/installed
 
 build/cace/benches/%.spice build/cace/benches/%.control: build/benches/%.spice cace/split_deck.py $(wildcard benches/*.inc)
 	@mkdir -p build/cace/benches
-	python3 cace/split_deck.py $< build/cace/benches/$*.spice build/cace/benches/$*.control $(CELLS)
+	python3 cace/split_deck.py $< build/cace/benches/$*.spice build/cace/benches/$*.control $(LIBRARY_CELLS)
 
 # EXTRACTED CELLS
 # CACE takes the sign-off's R+C netlist of each cell as its rcx netlist, which must be newer than the
@@ -155,7 +155,7 @@ check-wide-metal-%: build/gds/%.gds | $(VENV)/installed
 check-guard-ring-%: build/gds/%.gds | $(VENV)/installed
 	$(PYTHON) checks/guard_ring.py $<
 
-check-layouts: $(CELLS:%=check-latchup-%) $(CELLS:%=check-wide-metal-%) check-guard-ring-array8x8
+check-layouts: $(LIBRARY_CELLS:%=check-latchup-%) $(LIBRARY_CELLS:%=check-wide-metal-%) check-guard-ring-array8x8
 
 # RETENTION GRID
 # Exit status 1 of signoff sim only says that a row missed at this supply, so the check reads the
@@ -225,11 +225,11 @@ DATASHEET_SIGNOFF := build/datasheets/signoff
 DATASHEET_COMMAND := make datasheets
 
 .NOTPARALLEL: datasheets
-datasheets: views $(CELLS:%=build/cace/netlist/rcx/%.spice) | $(VENV)/installed
+datasheets: views $(LIBRARY_CELLS:%=build/cace/netlist/rcx/%.spice) | $(VENV)/installed
 	@mkdir -p build/datasheets doc/datasheets
 	signoff run signoff/sram.toml --only spec -j $(CACE_JOBS) --out $(DATASHEET_SIGNOFF) \
 		> build/datasheets/signoff.log; status=$$?; tail -n 1 build/datasheets/signoff.log; test $$status -le 1
-	for cell in $(CELLS); do \
+	for cell in $(LIBRARY_CELLS); do \
 		rm -rf build/cace/runs/$$cell; \
 		ROOT=$(CURDIR) $(CACE) cace/$$cell.yaml -s rcx --no-progress-bar -j $(CACE_JOBS) --parallel-parameters $(CACE_JOBS) \
 			--run-path build/cace/runs/$$cell > build/datasheets/$$cell.cace.log 2>&1; status=$$?; \
@@ -270,7 +270,8 @@ study: views | $(VENV)/installed
 	$(PYTHON) study/sweep.py cell_ratio pullup_ratio supply temperature wordline crossings butterfly --jobs $(STUDY_JOBS) \
 		--signoff-values $(SIGNOFF_SPEC)/values.csv
 	$(MAKE) --no-print-directory mc
-	$(PYTHON) study/plot.py $(STUDY_DIR) butterfly cell_ratio pullup_ratio supply temperature wordline
+	$(PYTHON) study/sweep.py retention_cells --jobs $(STUDY_JOBS) --signoff-values $(SIGNOFF_SPEC)/values.csv
+	$(PYTHON) study/plot.py $(STUDY_DIR) butterfly cell_ratio pullup_ratio supply temperature wordline retention_cells
 	$(TREND) $(STUDY_DIR)/cell_ratio.csv $(CELL_RATIO_TREND) --corner tt $(TREND_PENDING):cell_ratio_tt
 	$(TREND) $(STUDY_DIR)/cell_ratio.csv $(CELL_RATIO_TREND) --corner worst $(TREND_PENDING):cell_ratio_worst
 	$(TREND) $(STUDY_DIR)/pullup_ratio.csv $(PULLUP_RATIO_TREND) --corner tt $(TREND_PENDING):pullup_ratio_tt
@@ -301,10 +302,10 @@ study-short: views | $(VENV)/installed
 VARIANT_JOBS ?= 4
 CHECK_JOBS ?= 2
 VARIANT := $(PYTHON) study/variant.py
-VARIANT_ARGUMENTS = --name "$(NAME)" --sizes "$(SIZES)" --jobs $(VARIANT_JOBS) \
+VARIANT_ARGUMENTS = --name "$(NAME)" --sizes "$(SIZES)" --jobs $(VARIANT_JOBS) $(if $(CELLS),--cells "$(CELLS)") \
 	$(if $(filter 1,$(ARRAY)),--array) $(if $(filter 1,$(DATASHEET)),--datasheet) \
 	--signoff-spec $(SIGNOFF_SPEC) --signoff-run "$(SIGNOFF_RUN)"
-TWIN := --benches hold_8t --corners tt --samples 0 --jobs 1
+TWIN := --cells sram6t,sram8t --benches hold_8t --corners tt --samples 0 --jobs 1
 
 variant: | $(VENV)/installed
 	@$(VARIANT) $(VARIANT_ARGUMENTS) --check-input

@@ -170,19 +170,20 @@ def mismatch(folder, bench, title):
     save(figure, folder, f"mc_{bench}.png", f"mc_{bench}.csv")
 
 
-def retention(folder):
-    found = rows(folder, "mc_retention_8t.csv")
-    summary = {row["corner"]: row for row in rows(folder, "mc_retention.csv")}
-    hold = [value(row, "snm_mv") for row in rows(folder, "mc_retention_hold_8t.csv")]
+def retention(folder, bench, title):
+    suffix = bench.split("_")[-1]
+    found = rows(folder, f"mc_{bench}.csv")
+    summary = {row["corner"]: row for row in rows(folder, "mc_retention.csv") if row["bench"] == bench}
+    hold = [value(row, "snm_mv") for row in rows(folder, f"mc_retention_hold_{suffix}.csv")]
     confirmed = [corner for corner, row in summary.items() if row["hold_samples"] not in ("", None)]
     if len(confirmed) != 1:
-        raise Failure(f"mc_retention.csv confirms the supply at {len(confirmed)} corners, not one")
+        raise Failure(f"mc_retention.csv confirms the supply of {bench} at {len(confirmed)} corners, not one")
     worst = confirmed[0]
     figure, (drv, snm) = plt.subplots(1, 2, figsize=(9.0, 4.0))
     for corner, colour in zip(summary, ("tab:blue", "tab:red")):
         column = f"drv_{corner}_mv"
         if column not in found[0]:
-            raise Failure(f"mc_retention_8t.csv has no column {column}")
+            raise Failure(f"mc_{bench}.csv has no column {column}")
         drv.hist([value(row, column) for row in found], bins=40, color=colour, alpha=0.6, label=corner)
     for column, label in (("mean_plus_3sigma_mv", "mean + 3 sigma"), ("supply_mv", "99% supply, 4096 cells")):
         level = value(summary[worst], column)
@@ -191,15 +192,34 @@ def retention(folder):
                  fontsize=7)
     drv.set_xlabel("DRV (mV)")
     drv.set_ylabel("samples")
-    drv.set_title(f"8T retention voltage, {len(found)} samples")
+    drv.set_title(f"{title} retention voltage, {len(found)} samples")
     drv.legend(fontsize=8)
     snm.hist(hold, bins=40, color="tab:red", alpha=0.8)
     snm.axvline(30, linestyle="--", color="black", linewidth=0.8)
     snm.text(30, 0.98, " 30 mV", transform=snm.get_xaxis_transform(), rotation=90, va="top", fontsize=7)
     snm.set_xlabel("hold SNM (mV)")
     snm.set_ylabel("samples")
-    snm.set_title(f"8T hold SNM at {value(summary[worst], 'supply_mv'):g} mV, {worst}")
-    save(figure, folder, "mc_retention_8t.png", "mc_retention_8t.csv")
+    snm.set_title(f"{title} hold SNM at {value(summary[worst], 'supply_mv'):g} mV, {worst}")
+    save(figure, folder, f"mc_{bench}.png", f"mc_{bench}.csv")
+
+
+def retention_cells(folder):
+    found = rows(folder, "retention_cells_hold.csv")
+    figure, axes = plt.subplots(figsize=SIZE)
+    colours = {"sram10t": "tab:green", "sram8t": "tab:purple"}
+    for cell, corner in sorted({(row["cell"], row["corner"]) for row in found}):
+        points = sorted((value(row, "supply_v"), value(row, "hold_snm_mv")) for row in found
+                        if row["cell"] == cell and row["corner"] == corner)
+        axes.plot(*zip(*points), "o-" if corner == "tt" else "s--", markersize=3, color=colours.get(cell),
+                  label=f"{cell}, {corner}")
+    axes.axhline(30, linestyle="--", color="black", linewidth=0.8)
+    axes.text(axes.get_xlim()[0], 30, " 30 mV", va="bottom", fontsize=7)
+    axes.set_xlabel("supply (V)")
+    axes.set_ylabel("hold SNM (mV)")
+    axes.set_title("Hold SNM against supply, 10T and 8T")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    save(figure, folder, "retention_cells.png", "retention_cells_hold.csv")
 
 
 def retention_sizing(folder):
@@ -242,7 +262,9 @@ PLOTS = {
     "temperature": temperature,
     "wordline": wordline,
     "mc": lambda folder: (mismatch(folder, "read_6t", "6T read SNM"), mismatch(folder, "hold_8t", "8T hold SNM"),
-                          retention(folder)),
+                          mismatch(folder, "read_10t", "10T read SNM"), mismatch(folder, "hold_10t", "10T hold SNM"),
+                          retention(folder, "retention_8t", "8T"), retention(folder, "retention_10t", "10T")),
+    "retention_cells": retention_cells,
     "retention_sizing": retention_sizing,
 }
 

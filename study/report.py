@@ -115,43 +115,78 @@ def mismatch(folder):
                   for row in found])
 
 
+CELL_OF = {"retention_8t": "sram8t", "retention_10t": "sram10t"}
+
+
 def retention(folder):
     found = rows(folder, "mc_retention.csv")
-    body = [[row["corner"], row["samples"], figure(row["mean_mv"]), figure(row["sigma_mv"], 2),
-             figure(row["mean_plus_3sigma_mv"]), figure(row["mean_plus_4sigma_mv"]), figure(row["greatest_mv"]),
-             figure(row["z"], 2), figure(row["supply_mv"], 0)] for row in found]
-    return table(["Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Mean + 3 sigma (mV)", "Mean + 4 sigma (mV)",
-                  "Worst sample (mV)", "z", "Supply for 99% of arrays (mV)"], body)
+    body = [[CELL_OF.get(row["bench"], row["bench"]), row["corner"], row["samples"], figure(row["mean_mv"]),
+             figure(row["sigma_mv"], 2), figure(row["mean_plus_3sigma_mv"]), figure(row["mean_plus_4sigma_mv"]),
+             figure(row["greatest_mv"]), figure(row["z"], 2), figure(row["supply_mv"], 0)] for row in found]
+    return table(["Cell", "Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Mean + 3 sigma (mV)",
+                  "Mean + 4 sigma (mV)", "Worst sample (mV)", "z", "Supply for 99% of arrays (mV)"], body)
+
+
+def confirmed(folder):
+    """The row of each retention bench whose supply the hold bench confirms, in the file's order."""
+    found = [row for row in rows(folder, "mc_retention.csv") if row["hold_samples"] not in ("", None)]
+    benches = [row["bench"] for row in found]
+    if not found or len(set(benches)) != len(benches):
+        raise Failure(f"mc_retention.csv confirms {len(found)} supplies, not one for each cell")
+    return found
 
 
 def retention_hold(folder):
-    found = [row for row in rows(folder, "mc_retention.csv") if row["hold_samples"] not in ("", None)]
-    if len(found) != 1:
-        raise Failure(f"mc_retention.csv confirms the supply at {len(found)} corners, not one")
-    row = found[0]
-    return table(["Corner", "Supply (mV)", "Samples", "Samples below 30 mV", "Least hold SNM (mV)"],
-                 [[row["corner"], figure(row["supply_mv"], 0), row["hold_samples"], row["hold_below_30mv"],
-                   figure(row["hold_least_mv"])]])
+    return table(["Cell", "Corner", "Supply (mV)", "Samples", "Samples below 30 mV", "Least hold SNM (mV)"],
+                 [[CELL_OF.get(row["bench"], row["bench"]), row["corner"], figure(row["supply_mv"], 0),
+                   row["hold_samples"], row["hold_below_30mv"], figure(row["hold_least_mv"])]
+                  for row in confirmed(folder)])
 
 
 def retention_yield(folder):
     """The share of arrays that keep their data at the mean plus 3 sigma and at the worst sample."""
-    found = [row for row in rows(folder, "mc_retention.csv") if row["hold_samples"] not in ("", None)]
-    if len(found) != 1:
-        raise Failure(f"mc_retention.csv confirms the supply at {len(found)} corners, not one")
-    row = found[0]
-    mean, sigma, cells = float(row["mean_mv"]), float(row["sigma_mv"]), int(row["array_cells"])
     lines = []
-    for label, z in (("the mean plus 3 sigma", 3.0),
-                     (f"the worst of the {row['samples']} samples, the mean plus "
-                      f"{(float(row['greatest_mv']) - mean) / sigma:.2f} sigma", (float(row["greatest_mv"]) - mean) / sigma),
-                     (f"the supply of {figure(row['supply_mv'], 0)} mV, the mean plus "
-                      f"{(float(row['supply_mv']) - mean) / sigma:.2f} sigma", (float(row["supply_mv"]) - mean) / sigma)):
-        failing = 1 - NormalDist().cdf(z)
-        lines.append(f"- At {label} ({mean + z * sigma:.1f} mV at {row['corner']}), a cell fails with a probability "
-                     f"of {failing:.3g}, a {cells}-cell array holds {failing * cells:.3g} failing cells on average, "
-                     f"and {(1 - failing) ** cells * 100:.3g}% of arrays keep all their data.")
+    for row in confirmed(folder):
+        cell = CELL_OF.get(row["bench"], row["bench"])
+        mean, sigma, cells = float(row["mean_mv"]), float(row["sigma_mv"]), int(row["array_cells"])
+        worst_z = (float(row["greatest_mv"]) - mean) / sigma
+        supply_z = (float(row["supply_mv"]) - mean) / sigma
+        for label, z in (("the mean plus 3 sigma", 3.0),
+                         (f"the worst of the {row['samples']} samples, the mean plus {worst_z:.2f} sigma", worst_z),
+                         (f"the supply of {figure(row['supply_mv'], 0)} mV, the mean plus {supply_z:.2f} sigma",
+                          supply_z)):
+            failing = 1 - NormalDist().cdf(z)
+            lines.append(f"- {cell}: at {label} ({mean + z * sigma:.1f} mV at {row['corner']}), a cell fails with a "
+                         f"probability of {failing:.3g}, a {cells}-cell array holds {failing * cells:.3g} failing "
+                         f"cells on average, and {(1 - failing) ** cells * 100:.3g}% of arrays keep all their data.")
     return "\n".join(lines)
+
+
+def retention_cells_hold(folder):
+    found = rows(folder, "retention_cells_hold.csv")
+    series = sorted({(row["cell"], row["corner"]) for row in found},
+                    key=lambda key: (key[0] != "sram10t", key[1] != "tt", key[1]))
+    levels = sorted({float(row["supply_v"]) for row in found})
+    value = {(row["cell"], row["corner"], float(row["supply_v"])): row["hold_snm_mv"] for row in found}
+    return table(["Supply (V)"] + [f"{cell} at {corner} (mV)" for cell, corner in series],
+                 [[f"{level:g}"] + [figure(value.get((*key, level))) for key in series] for level in levels])
+
+
+def retention_cells_drv(folder):
+    found = rows(folder, "retention_cells_drv.csv")
+    corners = list(dict.fromkeys(row["corner"] for row in found))
+    value = {(row["cell"], row["corner"]): row["drv_mv"] for row in found}
+    return table(["Corner", "sram10t DRV (mV)", "sram8t DRV (mV)"],
+                 [[corner, figure(value.get(("sram10t", corner))), figure(value.get(("sram8t", corner)))]
+                  for corner in corners])
+
+
+def retention_cells_standby(folder):
+    found = rows(folder, "retention_cells_standby.csv")
+    found.sort(key=lambda row: (row["cell"] != "sram10t", row["supply"] != "nominal", float(row["temp_c"])))
+    return table(["Cell", "Supply (mV)", "Temperature (C)", "Standby (pA)", "Power per bit (pW)"],
+                 [[row["cell"], figure(float(row["supply_v"]) * 1e3, 0), row["temp_c"], figure(row["standby_pa"], 2),
+                   figure(row["power_pw"], 2)] for row in found])
 
 
 def retention_sizing(folder):
@@ -222,6 +257,8 @@ TABLES = {"cell_ratio": cell_ratio, "pullup_ratio": pullup_ratio, "supply": supp
           "temperature": temperature, "wordline": wordline, "mc": mismatch, "retention": retention,
           "retention_hold": retention_hold,
           "retention_yield": retention_yield, "crossings": crossings, "runs": runs,
+          "retention_cells_hold": retention_cells_hold, "retention_cells_drv": retention_cells_drv,
+          "retention_cells_standby": retention_cells_standby,
           "retention_sizing": retention_sizing, "retention_sizing_samples": retention_sizing_samples}
 
 

@@ -44,8 +44,8 @@ def sizes_of(width, length):
 
 def variant_run(name, sizes, jobs):
     """Draw, check, extract and measure a variant with every bench at every corner."""
-    status, _ = sweep.run([sys.executable, "study/variant.py", "--name", name, "--sizes", sizes, "--jobs", str(jobs)],
-                    BUILD / f"{name}.variant.log", timeout=7200)
+    status, _ = sweep.run([sys.executable, "study/variant.py", "--name", name, "--sizes", sizes,
+                           "--cells", "sram6t,sram8t", "--jobs", str(jobs)], BUILD / f"{name}.variant.log", timeout=7200)
     if status:
         raise Failure(f"{name}: the variant run ended with {status}, see {BUILD / f'{name}.variant.log'}")
 

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from statistics import NormalDist
 
-from tables import Failure, drawn_sizes, role_ratio, role_width, worst_corners
+from tables import TEN_T_ROWS, Failure, drawn_sizes, read_rows, role_ratio, role_width, worst_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 # The parser of signoff sim's result lines lives with the check that reads them too
@@ -20,24 +20,32 @@ from sim_output import results  # noqa: E402
 
 CONFIG = "study/study.toml"
 BUILD = ROOT / "build/study"
-CELLS = ("sram6t", "sram8t")
+CELLS = ("sram6t", "sram8t", "sram10t")
+# The ratio sweeps change sizes that only the 6T and the 8T are drawn with
+RATIO_CELLS = ("sram6t", "sram8t")
 CORNERS = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot",
            "sf_cold", "sf_hot", "fs_cold", "fs_hot")
 RATIOS = (1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5)
 SUPPLIES = tuple(round(0.4 + 0.1 * step, 1) for step in range(9))
+HOLD_SUPPLIES = tuple(round(0.15 + 0.05 * step, 2) for step in range(22))
 WORDLINES = tuple(round(0.1 * step, 1) for step in range(13))
 TEMPERATURES = (-40, 27, 100, 125)
 LIMITS = ROOT / "signoff/sram.limits.toml"
+BITCELL_ROWS = ROOT / "signoff/bitcells.toml"
 SIGNOFF_VALUES = "build/signoff/sram/spec/values.csv"
 # The worst corner of each figure, read from the last sign-off run by main for the studies that need it
 WORST = {}
-NEEDS_WORST = {"supply", "temperature", "wordline", "mc", "retention"}
+NEEDS_WORST = {"supply", "temperature", "wordline", "mc", "retention", "retention_cells"}
 # The commit that the run starts from, which every file it writes names
 MADE_AT = "no commit"
 # The retention supply is stated for this array and yield, and holds where every cell keeps 30 mV
 ARRAY_CELLS = 4096
 ARRAY_YIELD = 0.99
 HOLD_LIMIT_MV = 30.0
+# The retention benches of each bitcell, and the study figure whose worst corner they run at
+RETENTION = {"sram8t": ("retention_8t", "hold_8t", "leakage_8t", "drv"),
+             "sram10t": ("retention_10t", "hold_10t", "leakage_10t", "drv_10t")}
+STANDBY_TEMPERATURES = (27, 85)
 CROSSINGS = (("slow_cold", "ss_cold", 1.2), ("slow_cold", "ss_cold", 0.4), ("fast_hot", "ff_hot", 0.4))
 
 # VARIANTS
@@ -49,18 +57,26 @@ def run(command, log, env=None, timeout=3600):
     return result.returncode, Path(log).read_text()
 
 
-def build_variant(name, overrides, folder=None, config=CONFIG, cells=CELLS, checks=("drc", "lvs"), cores=1):
-    """Draw the cells with the overrides, write their netlists and pass them through the checks."""
+def copy_drawn(folder, cells):
+    for kind in ("gds", "spice"):
+        (folder / kind).mkdir(exist_ok=True)
+        for cell in cells:
+            shutil.copy(ROOT / "build" / kind / f"{cell}.{kind}", folder / kind)
+
+
+def build_variant(name, overrides, folder=None, config=CONFIG, cells=CELLS, checks=("drc", "lvs"), cores=1,
+                  drawn=()):
+    """Draw the cells with the overrides, write their netlists and pass them through the checks.
+
+    The cells of DRAWN are copied from the drawn build, for a configuration that lists them too."""
     folder = folder or BUILD / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     if not overrides:
-        for kind, suffix in (("gds", "gds"), ("spice", "spice")):
-            (folder / kind).mkdir()
-            for cell in cells:
-                shutil.copy(ROOT / "build" / kind / f"{cell}.{suffix}", folder / kind)
+        copy_drawn(folder, cells)
         return
+    copy_drawn(folder, drawn)
     sizes = " ".join(f"{key} {value}" for key, value in overrides.items())
     for cell in cells:
         status, text = run(["magic", "-dnull", "-noconsole", "-norcfile", "magic/build.tcl"],
@@ -178,7 +194,7 @@ def ratio_sweep(options, sweep, key, bench, figures):
     def point(ratio):
         name = f"{sweep}_{round(ratio * 100):03d}"
         size = role_width(ratio, sizes, key)
-        build_variant(name, {key: size})
+        build_variant(name, {key: size}, cells=RATIO_CELLS, drawn=sorted(set(CELLS) - set(RATIO_CELLS)))
         found, _ = simulate(name, [bench], options.corners, sweep)
         return [[ratio, size, corner, *(millivolts(number(found, bench, corner, figure)) for figure in figures)]
                 for corner in options.corners]
@@ -311,7 +327,8 @@ def retention_supply(mean, sigma, array_yield=ARRAY_YIELD, cells=ARRAY_CELLS):
 def mismatch(options, command):
     drawn_variant()
     summary = []
-    for bench, tag in (("read_6t", "mc_read"), ("hold_8t", "mc_hold")):
+    for bench, tag in (("read_6t", "mc_read"), ("hold_8t", "mc_hold"), ("read_10t", "mc_read_10t"),
+                       ("hold_10t", "mc_hold_10t")):
         _, out = simulate("drawn", [bench], ["tt"], tag, samples=options.samples, cores=options.jobs)
         values = [value * 1e3 for value in sample_values(out, bench, "tt", "snm", options.samples)]
         write_csv(options.out / f"mc_{bench}.csv", ["sample", "snm_mv"],
@@ -325,25 +342,35 @@ def mismatch(options, command):
 
 
 def retention(options, command, drawn=False):
-    """The DRV over the samples at tt and its worst corner, and hold_8t at the array's supply there."""
+    """The DRV of each bitcell over the samples at tt and its worst corner, and its hold SNM at the array's supply."""
     if not drawn:
         drawn_variant()
-    worst = WORST["drv"]
+    rows = []
+    for bench, hold_bench, _, key in RETENTION.values():
+        rows += retention_of(options, command, bench, hold_bench, WORST[key])
+    write_csv(options.out / "mc_retention.csv",
+              ["bench", "corner", "samples", "mean_mv", "sigma_mv", "mean_plus_3sigma_mv", "mean_plus_4sigma_mv",
+               "greatest_mv", "array_cells", "array_yield", "z", "supply_mv", "hold_samples",
+               "hold_below_30mv", "hold_least_mv"], rows, command)
+
+
+def retention_of(options, command, bench, hold_bench, worst):
     corners = ["tt"] if worst == "tt" else ["tt", worst]
+    suffix = bench.split("_")[-1]
     drv = {}
     for corner in corners:
-        _, out = simulate("drawn", ["retention_8t"], [corner], f"mc_retention_{corner}", samples=options.samples,
+        _, out = simulate("drawn", [bench], [corner], f"mc_{bench}_{corner}", samples=options.samples,
                           cores=options.jobs)
-        drv[corner] = [value * 1e3 for value in sample_values(out, "retention_8t", corner, "drv", options.samples)]
-    write_csv(options.out / "mc_retention_8t.csv", ["sample", *(f"drv_{corner}_mv" for corner in corners)],
+        drv[corner] = [value * 1e3 for value in sample_values(out, bench, corner, "drv", options.samples)]
+    write_csv(options.out / f"mc_{bench}.csv", ["sample", *(f"drv_{corner}_mv" for corner in corners)],
               [[index + 1, *(drv[corner][index] for corner in corners)] for index in range(options.samples)],
               command)
     supply_mv, z = retention_supply(*statistics(drv[worst]))
-    _, out = simulate("drawn", ["hold_8t"], [worst], "mc_retention_hold", at=[f"vdd={supply_mv / 1e3:g}"],
+    _, out = simulate("drawn", [hold_bench], [worst], f"mc_{bench}_hold", at=[f"vdd={supply_mv / 1e3:g}"],
                       samples=options.samples, cores=options.jobs)
     where = f"{worst}_vdd_{supply_mv / 1e3:g}"
-    hold = [value * 1e3 for value in sample_values(out, "hold_8t", where, "snm", options.samples)]
-    write_csv(options.out / "mc_retention_hold_8t.csv", ["sample", "snm_mv"],
+    hold = [value * 1e3 for value in sample_values(out, hold_bench, where, "snm", options.samples)]
+    write_csv(options.out / f"mc_retention_hold_{suffix}.csv", ["sample", "snm_mv"],
               [[index + 1, value] for index, value in enumerate(hold)], command)
     rows = []
     for corner in corners:
@@ -351,12 +378,63 @@ def retention(options, command, drawn=False):
         supply, _ = retention_supply(mean, sigma)
         confirmed = [len(hold), sum(value < HOLD_LIMIT_MV for value in hold), min(hold)] if corner == worst \
             else ["", "", ""]
-        rows.append([corner, len(drv[corner]), mean, sigma, mean + 3 * sigma, mean + 4 * sigma, max(drv[corner]),
-                     ARRAY_CELLS, ARRAY_YIELD, z, supply, *confirmed])
-    write_csv(options.out / "mc_retention.csv",
-              ["corner", "samples", "mean_mv", "sigma_mv", "mean_plus_3sigma_mv", "mean_plus_4sigma_mv",
-               "greatest_mv", "array_cells", "array_yield", "z", "supply_mv", "hold_samples",
-               "hold_below_30mv", "hold_least_mv"], rows, command)
+        rows.append([bench, corner, len(drv[corner]), mean, sigma, mean + 3 * sigma, mean + 4 * sigma,
+                     max(drv[corner]), ARRAY_CELLS, ARRAY_YIELD, z, supply, *confirmed])
+    return rows
+
+
+def retention_supplies(folder):
+    """The 99% supply of each retention bench in mV, from the row of mc_retention.csv that confirms it."""
+    supplies = {}
+    for row in read_rows(folder / "mc_retention.csv"):
+        if row["hold_samples"] not in ("", None):
+            if row["bench"] in supplies:
+                raise Failure(f"mc_retention.csv confirms {row['bench']} at two corners")
+            supplies[row["bench"]] = int(float(row["supply_mv"]))
+    missing = [bench for bench, *_ in RETENTION.values() if bench not in supplies]
+    if missing:
+        raise Failure(f"mc_retention.csv confirms no supply of {', '.join(missing)}; run make mc first")
+    return supplies
+
+
+def retention_cells(options, command):
+    """The 10T against the 8T in retention: hold SNM against supply, the DRV at each corner and the standby."""
+    drawn_variant()
+    supplies = retention_supplies(options.out)
+    at = "vdd=" + ",".join(map(str, HOLD_SUPPLIES))
+    jobs = [("hold", cell, corner) for cell, (*_, key) in RETENTION.items() for corner in sorted({"tt", WORST[key]})]
+    jobs += [("drv", cell, None) for cell in RETENTION]
+    jobs += [("standby", cell, temp) for cell in RETENTION for temp in STANDBY_TEMPERATURES]
+
+    def point(job):
+        kind, cell, where = job
+        bench, hold_bench, leakage_bench, _ = RETENTION[cell]
+        if kind == "hold":
+            found, _ = simulate("drawn", [hold_bench], [where], f"cells_hold_{cell}_{where}", [at])
+            return kind, [[cell, where, level, millivolts(number(found, hold_bench, where_of(where, level), "snm"))]
+                          for level in HOLD_SUPPLIES]
+        if kind == "drv":
+            found, _ = simulate("drawn", [bench], list(CORNERS), f"cells_drv_{cell}")
+            return kind, [[cell, corner, corner_temperature(corner), millivolts(number(found, bench, corner, "drv"))]
+                          for corner in CORNERS]
+        levels = (1.2, supplies[bench] / 1e3)
+        found, _ = simulate("drawn", [leakage_bench], ["tt"], f"cells_standby_{cell}_{where}",
+                            ["vdd=" + ",".join(f"{level:g}" for level in levels), f"temp={where}"])
+        rows = []
+        for level, name in zip(levels, ("nominal", "retention")):
+            current = number(found, leakage_bench, where_of("tt", f"{level:g}", where), "standby")
+            rows.append([cell, name, level, where, current * 1e12, current * level * 1e12])
+        return kind, rows
+
+    results_by_kind = {"hold": [], "drv": [], "standby": []}
+    for kind, rows in in_parallel(options.jobs, point, jobs):
+        results_by_kind[kind] += rows
+    write_csv(options.out / "retention_cells_hold.csv", ["cell", "corner", "supply_v", "hold_snm_mv"],
+              results_by_kind["hold"], command)
+    write_csv(options.out / "retention_cells_drv.csv", ["cell", "corner", "temp_c", "drv_mv"],
+              results_by_kind["drv"], command)
+    write_csv(options.out / "retention_cells_standby.csv",
+              ["cell", "supply", "supply_v", "temp_c", "standby_pa", "power_pw"], results_by_kind["standby"], command)
 
 
 def crossings(options, command):
@@ -429,7 +507,8 @@ def derive_decks():
 
 
 STUDIES = {"cell_ratio": cell_ratio, "pullup_ratio": pullup_ratio, "supply": supply, "temperature": temperature,
-           "wordline": wordline, "mc": mismatch, "retention": retention, "crossings": crossings, "butterfly": butterfly}
+           "wordline": wordline, "mc": mismatch, "retention": retention, "crossings": crossings, "butterfly": butterfly,
+           "retention_cells": retention_cells}
 
 
 def main(arguments):
@@ -454,6 +533,7 @@ def main(arguments):
     try:
         if NEEDS_WORST & set(options.studies):
             WORST.update(worst_corners(ROOT / options.signoff_values, LIMITS, CORNERS))
+            WORST.update(worst_corners(ROOT / options.signoff_values, BITCELL_ROWS, CORNERS, TEN_T_ROWS, leakage=None))
             print("study: worst corners of " + options.signoff_values + ": " +
                   ", ".join(f"{figure} {corner}" for figure, corner in WORST.items()))
         derive_decks()

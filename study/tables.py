@@ -139,6 +139,8 @@ def worst_point(points, row):
 STUDY_ROWS = {"hold": "hold_snm", "read": "read_snm_6t", "write": "write_margin", "drv": "retention_drv"}
 # standby_leakage is stated at tt only, so the worst leakage corner comes from the runs of its bench
 LEAKAGE = ("standby_leakage", "leakage_8t", "standby")
+# The 10T's rows stand in the bitcells' configuration, beside the locked limits
+TEN_T_ROWS = {"drv_10t": "retention_drv_10t"}
 
 
 def bench_figures(spec_folder, bench, name, corners):
@@ -160,12 +162,12 @@ def bench_figures(spec_folder, bench, name, corners):
     return points
 
 
-def worst_corners(values_path, limits_path, corners):
+def worst_corners(values_path, limits_path, corners, study_rows=STUDY_ROWS, leakage=LEAKAGE):
     """The worst corner of each study figure in a sign-off run, from its values.csv and run folders."""
     values = read_values(values_path)
     rows = read_limits(limits_path)
     worst = {}
-    for figure, name in STUDY_ROWS.items():
+    for figure, name in study_rows.items():
         if name not in rows:
             raise Failure(f"{limits_path} has no row {name}")
         points = [(where, value) for where, value in values.get(name, []) if where in corners]
@@ -176,7 +178,9 @@ def worst_corners(values_path, limits_path, corners):
         if missing:
             raise Failure(f"{values_path} has no figure of row {name} at {', '.join(missing)}, so it is no whole run")
         worst[figure] = worst_point(points, rows[name])[0]
-    row, bench, name = LEAKAGE
+    if leakage is None:
+        return worst
+    row, bench, name = leakage
     if row not in rows:
         raise Failure(f"{limits_path} has no row {row}")
     spec_folder = Path(values_path).parent

@@ -28,7 +28,20 @@ CONFIGS = {False: "signoff/variant.toml", True: "signoff/variant_array.toml"}
 CACE = ROOT / ".venv/bin/cace"
 # A datasheet's paths under build/ follow the variant, and its templates, scripts and schematics stay
 SHEET_PATHS = ("layout", "netlist", "runs")
-BITCELL_BENCHES = ("hold_8t", "read_6t", "read_8t", "write_8t", "leakage_8t", "retention_8t", "rbl_8t")
+# The benches of each bitcell, and the sizes that each is drawn with beside access_width and length
+CELL_BENCHES = {
+    "sram6t": ("read_6t",),
+    "sram8t": ("hold_8t", "read_8t", "write_8t", "leakage_8t", "retention_8t", "rbl_8t"),
+    "sram10t": ("hold_10t", "read_10t", "write_10t", "leakage_10t", "retention_10t"),
+}
+BITCELLS = tuple(CELL_BENCHES)
+BITCELL_BENCHES = tuple(bench for benches in CELL_BENCHES.values() for bench in benches)
+SHARED_SIZES = ("access_width", "length")
+CELL_SIZES = {
+    "sram6t": ("pulldown_width", "pullup_width", "pullup_length"),
+    "sram8t": ("pulldown_width", "pullup_width", "pullup_length", "read_width"),
+    "sram10t": ("st_pulldown_width", "st_feedback_width", "st_pullup_width"),
+}
 ARRAY_BENCHES = ("pattern_8x8",)
 # Rough core seconds of one run, so that the long runs start first
 COST = {"pattern_8x8": 150, "rbl_8t": 45, "retention_8t": 9}
@@ -138,6 +151,44 @@ def configuration_rows(config):
     if not rows or None in rows:
         raise Failure(f"{config} holds no named [[spec]] rows")
     return rows
+
+
+def parse_cells(text, array):
+    """The bitcells that a variant draws, all of them by default."""
+    if text is None:
+        return list(BITCELLS)
+    cells = text.replace(",", " ").split()
+    if not cells:
+        raise BadInput(f"CELLS is empty; give one or more of {', '.join(BITCELLS)}")
+    unknown = [cell for cell in cells if cell not in BITCELLS]
+    if unknown:
+        raise BadInput(f"unknown cell '{unknown[0]}'; the bitcells are {', '.join(BITCELLS)}")
+    if len(set(cells)) != len(cells):
+        raise BadInput(f"CELLS '{text}' names a cell twice")
+    if array and "sram8t" not in cells:
+        raise BadInput("ARRAY=1 tiles sram8t, so CELLS must hold sram8t")
+    return [cell for cell in BITCELLS if cell in cells]
+
+
+def check_sizes_drawn(overrides, cells):
+    """Each override must be a size that one of the chosen cells is drawn with."""
+    for key in overrides:
+        owners = [cell for cell in BITCELLS if key in SHARED_SIZES or key in CELL_SIZES[cell]]
+        if not owners:
+            raise Failure(f"no bitcell is known to be drawn with {key}")
+        if not set(owners) & set(cells):
+            raise BadInput(f"{key} sizes only {', '.join(owners)}, which CELLS leaves out")
+
+
+def table_rows(rows, spec_rows):
+    """The rows of the margins table: the specification's, and the 10T's rows of our own under their names."""
+    return {**spec_rows, **{name: row for name, row in rows.items() if name not in spec_rows
+                            and row_cell(row) == "sram10t" and not name.startswith("supply_")}}
+
+
+def row_cell(row):
+    """The cell that a row judges, from its cell key or the cell of an area figure."""
+    return row.get("cell") or row["figure"].split(".")[0]
 
 
 # SIMULATION
@@ -250,7 +301,7 @@ def write_values(path, merged, rows):
 
 def own_rows_text(merged, rows, spec_rows):
     """A sentence on the rows of our own, which check that each bench ran as it should."""
-    own = [name for name in rows if name not in spec_rows and name in merged]
+    own = [name for name in rows if name not in spec_rows and name.startswith("supply_") and name in merged]
     missed = []
     for name in own:
         where, value = worst_point([(where, value) for where, value, _ in merged[name]], rows[name])
@@ -337,6 +388,10 @@ def margins(options, merged, rows):
             table.append([label, UNITS.get(unit, (unit,))[0], limit_text(row), "not run on a bitcell variant", "", "",
                           "", "", "", ""])
             continue
+        if row_cell(row) not in options.cells and bench not in ARRAY_BENCHES:
+            table.append([label, UNITS.get(unit, (unit,))[0], limit_text(row),
+                          f"not run, CELLS leaves out {row_cell(row)}", "", "", "", "", "", ""])
+            continue
         if printed == "area_um2":
             if figure not in variant_figures or figure not in drawn_figures:
                 raise StepFailure("margins", f"no figure {figure} in the reports of the build and the sign-off")
@@ -376,17 +431,20 @@ def write_margins(options, table, overrides, seconds, runs, own_text):
     variant_figures, _ = report_figures(options.out / "signoff" / "report.json")
     drawn_figures, _ = report_figures(Path(options.signoff_spec).parent / "report.json")
     cells = []
-    for cell in sweep.CELLS:
+    for cell in options.cells:
         ours = pitch(options.out / f"{cell}.magic.log")
         theirs = pitch(ROOT / "build/log" / f"{cell}.magic.log")
         cells.append([cell, f"{ours[0]:g} x {ours[1]:g}", f"{variant_figures[f'{cell}.area_um2']:g}",
                       f"{theirs[0]:g} x {theirs[1]:g}", f"{drawn_figures[f'{cell}.area_um2']:g}"])
     sizes = described(overrides)
+    left_out = [cell for cell in BITCELLS if cell not in options.cells]
+    copied = (f" The configuration lists {' and '.join(left_out)} too, so the drawn layout of each is copied in, "
+              f"checked and extracted with the rest, and none of its benches is run.") if left_out else ""
     corners = "each row's own corners" if options.corners is None else "only " + ", ".join(options.corners)
     samples = "each row's own samples" if options.samples is None else f"{options.samples} mismatch samples"
     text = f"""# Margins of the variant {options.name}
 
-The variant draws sram6t and sram8t with {sizes}, and the other sizes as drawn. `make variant` passed the cells through DRC, LVS and R+C extraction and ran {runs} simulations of the specification's benches, at {corners} and with {samples}, in {seconds:.0f} s on {count(options.jobs, 'core')}. The drawn figures come from {options.signoff_run}, in `{shorter(options.signoff_spec)}`. Each figure is the worst over its row's corners, and a row passes when that figure meets the limit of `signoff/sram.limits.toml`.
+The variant draws {' and '.join(options.cells)} with {sizes}, and the other sizes as drawn.{copied} `make variant` passed the cells through DRC, LVS and R+C extraction and ran {runs} simulations of the specification's benches, at {corners} and with {samples}, in {seconds:.0f} s on {count(options.jobs, 'core')}. The drawn figures come from {options.signoff_run}, in `{shorter(options.signoff_spec)}`. Each figure is the worst over its row's corners, and a row passes when that figure meets the limit of `signoff/sram.limits.toml`, or for the 10T the same limit under the row's own name in `signoff/bitcells.toml`.
 
 {markdown(["Row", "Unit", "Limit", "Variant", "Where", "Drawn", "Where", "Change", "Verdict",
            "Runs, variant and drawn"], table)}
@@ -472,6 +530,7 @@ def main(arguments):
     parser.add_argument("--name", required=True)
     parser.add_argument("--sizes", default=None, help="overrides as \"NAME VALUE ...\", in um")
     parser.add_argument("--drawn-sizes", action="store_true", help="give every drawn size as an override")
+    parser.add_argument("--cells", default=None, help="the bitcells to draw, with commas; all by default")
     parser.add_argument("--array", action="store_true", help="tile the variant's 8x8 array and run the pattern")
     parser.add_argument("--datasheet", action="store_true")
     # A run with fewer benches, corners or samples than the rows name writes no margins table
@@ -494,12 +553,16 @@ def main(arguments):
             overrides = {key: round(value, 3) for key, value in drawn.items()}
         else:
             overrides = parse_sizes(options.sizes or "", drawn, rule_values(RULES), largest_size())
+        options.cells = parse_cells(options.cells, options.array)
+        if not options.drawn_sizes:
+            check_sizes_drawn(overrides, options.cells)
         if options.corners is not None:
             options.corners = options.corners.split(",")
             unknown = set(options.corners) - set(sweep.CORNERS)
             if unknown:
                 raise BadInput(f"unknown corners {', '.join(sorted(unknown))}")
-        benches = list(BITCELL_BENCHES) + (list(ARRAY_BENCHES) if options.array else [])
+        benches = [bench for cell in options.cells for bench in CELL_BENCHES[cell]] + \
+            (list(ARRAY_BENCHES) if options.array else [])
         if options.benches is not None:
             unknown = set(options.benches.split(",")) - set(benches)
             if unknown:
@@ -525,15 +588,19 @@ def main(arguments):
     try:
         spec_rows = read_limits(LIMITS)
         rows = configuration_rows(options.config)
+        spec_rows = table_rows(rows, spec_rows)
     except Failure as error:
         print(f"variant: {error}", file=sys.stderr)
         return 2
     try:
-        cells = list(sweep.CELLS) + (["array8x8"] if options.array else [])
+        cells = options.cells + (["array8x8"] if options.array else [])
+        # The configuration lists every bitcell, so the ones left out are copied as drawn
+        drawn_copies = [cell for cell in BITCELLS if cell not in options.cells]
         try:
             sweep.derive_decks()
             sweep.build_variant(options.name, overrides, folder=options.out, config=options.config, cells=cells,
-                                checks=("drc", "lvs", "pex"), cores=min(options.jobs, len(cells)))
+                                checks=("drc", "lvs", "pex"), cores=min(options.jobs, len(cells) + len(drawn_copies)),
+                                drawn=drawn_copies)
         except (Failure, subprocess.TimeoutExpired, OSError) as error:
             raise StepFailure("build", str(error))
         print(f"variant {options.name}: drawn, DRC, LVS and extraction pass in {options.out.relative_to(ROOT)}",

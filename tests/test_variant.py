@@ -45,6 +45,22 @@ BAD = [
      "DATASHEET=1 needs every bench at every corner"),
     ("no_signoff", ["--sizes", "pulldown_width 0.60", "--signoff-spec", "tests/cases/variant/none/spec"],
      "no sign-off run to compare with"),
+    ("narrow_feedback", ["--sizes", "st_feedback_width 0.145"],
+     "st_feedback_width 0.145 um is below the kit's least device width"),
+    ("off_grid_schmitt", ["--sizes", "st_pulldown_width 0.452"], "st_pulldown_width 0.452 um is off the 5 nm grid"),
+    ("huge_schmitt", ["--sizes", "st_pullup_width 1000.005"],
+     "st_pullup_width 1000.005 um is above the largest size of 1000 um"),
+    ("unknown_schmitt", ["--sizes", "st_feedback_length 0.15"], "unknown size name 'st_feedback_length'"),
+    ("schmitt_twice", ["--sizes", "st_pullup_width 0.20 st_pullup_width 0.25"], "SIZES gives st_pullup_width twice"),
+    ("foreign_to_10t", ["--cells", "sram10t", "--sizes", "pulldown_width 0.60"],
+     "pulldown_width sizes only sram6t, sram8t, which CELLS leaves out"),
+    ("foreign_to_8t", ["--cells", "sram6t,sram8t", "--sizes", "st_feedback_width 0.20"],
+     "st_feedback_width sizes only sram10t, which CELLS leaves out"),
+    ("unknown_cell", ["--cells", "sram9t", "--sizes", "length 0.15"], "unknown cell 'sram9t'"),
+    ("no_cells", ["--cells", " ", "--sizes", "length 0.15"], "CELLS is empty"),
+    ("cell_twice", ["--cells", "sram10t,sram10t", "--sizes", "length 0.15"], "names a cell twice"),
+    ("array_without_8t", ["--cells", "sram10t", "--array", "--sizes", "st_feedback_width 0.20"],
+     "ARRAY=1 tiles sram8t, so CELLS must hold sram8t"),
 ]
 
 
@@ -172,14 +188,36 @@ def test_a_run_without_a_row_figure_fails():
 def test_jobs_follow_the_rows():
     import variant
     from tables import read_limits
-    jobs = variant.jobs_of(variant.BITCELL_BENCHES, read_limits(variant.LIMITS), None, None)
+    benches = variant.CELL_BENCHES["sram6t"] + variant.CELL_BENCHES["sram8t"]
+    jobs = variant.jobs_of(benches, read_limits(variant.LIMITS), None, None)
     assert len(jobs) == 6 * 11 + 1
     assert ("leakage_8t", "tt", 0) in jobs and not any(job[:2] == ("leakage_8t", "ff_hot") for job in jobs)
     assert ("read_6t", "tt", None) in jobs
     assert jobs[0][0] == "rbl_8t"
-    tt_only = variant.jobs_of(variant.BITCELL_BENCHES, read_limits(variant.LIMITS), ["tt"], 0)
-    assert sorted(job[0] for job in tt_only) == sorted(variant.BITCELL_BENCHES)
+    tt_only = variant.jobs_of(benches, read_limits(variant.LIMITS), ["tt"], 0)
+    assert sorted(job[0] for job in tt_only) == sorted(benches)
     assert all(job[1:] == ("tt", 0) for job in tt_only)
+
+
+def test_jobs_of_the_10t_follow_its_rows():
+    import variant
+    rows = variant.configuration_rows("signoff/variant.toml")
+    jobs = variant.jobs_of(variant.CELL_BENCHES["sram10t"], rows, None, None)
+    # The supply row of leakage_10t holds at every corner, so that bench runs at all of them here
+    assert len(jobs) == 5 * 11
+    assert ("leakage_10t", "ff_hot", 0) in jobs
+    assert ("read_10t", "tt", None) in jobs
+
+
+def test_table_rows_take_the_10t_rows_and_no_supply_row():
+    import variant
+    from tables import read_limits
+    rows = variant.configuration_rows("signoff/variant.toml")
+    table = variant.table_rows(rows, read_limits(variant.LIMITS))
+    assert {"hold_snm", "retention_drv_10t", "area_10t", "hysteresis_10t"} <= set(table)
+    assert not any(name.startswith("supply_") for name in table)
+    assert variant.row_cell(table["area_10t"]) == "sram10t"
+    assert variant.row_cell(table["area_8t"]) == "sram8t"
 
 
 # DATASHEETS OF A VARIANT

@@ -5,10 +5,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "study"))
-from tables import Failure, margin, read_limits, read_values, worst_corners, worst_point  # noqa: E402
+from tables import TEN_T_ROWS, Failure, margin, read_limits, read_values, worst_corners, worst_point  # noqa: E402
 
 CASES = ROOT / "tests/cases/worst"
 LIMITS = ROOT / "signoff/sram.limits.toml"
+BITCELL_ROWS = ROOT / "signoff/bitcells.toml"
 CORNERS = ("tt", "ff_hot", "fs_hot", "sf_cold", "fs_cold")
 EXPECTED = {"hold": "ff_hot", "read": "fs_hot", "write": "sf_cold", "drv": "fs_cold", "leakage": "ff_hot"}
 
@@ -17,6 +18,24 @@ EXPECTED = {"hold": "ff_hot", "read": "fs_hot", "write": "sf_cold", "drv": "fs_c
 @pytest.mark.parametrize("corners", [CORNERS, tuple(reversed(CORNERS))], ids=["forward", "reversed"])
 def test_worst_corners_in_both_orders(case, corners):
     assert worst_corners(CASES / f"{case}.csv", LIMITS, corners) == EXPECTED
+
+
+@pytest.mark.parametrize("case", ["least_first", "least_last"])
+@pytest.mark.parametrize("corners", [CORNERS + ("sf_hot",), tuple(reversed(CORNERS + ("sf_hot",)))],
+                         ids=["forward", "reversed"])
+def test_worst_10t_drv_in_both_orders(case, corners):
+    assert worst_corners(CASES / f"{case}.csv", BITCELL_ROWS, corners, TEN_T_ROWS, leakage=None) == \
+        {"drv_10t": "sf_hot"}
+
+
+def test_10t_drv_missing_at_a_corner_fails():
+    with pytest.raises(Failure, match="no figure of row retention_drv_10t at ss_cold"):
+        worst_corners(CASES / "least_first.csv", BITCELL_ROWS, CORNERS + ("ss_cold",), TEN_T_ROWS, leakage=None)
+
+
+def test_10t_drv_missing_fails():
+    with pytest.raises(Failure, match="has no figure of row retention_drv_10t"):
+        worst_corners(CASES / "missing_row.csv", BITCELL_ROWS, CORNERS, TEN_T_ROWS, leakage=None)
 
 
 @pytest.mark.parametrize("points", [[("tt", 0.48), ("ff_hot", 0.41)], [("ff_hot", 0.41), ("tt", 0.48)]])
