@@ -318,6 +318,8 @@ check-variant: views | $(VENV)/installed
 	$(PYTHON) checks/variant_agreement.py $(SIGNOFF_SPEC)
 	$(VARIANT) --name check_drawn --drawn-sizes --corners tt --samples 0 --jobs $(CHECK_JOBS)
 	$(PYTHON) checks/variant_agreement.py $(SIGNOFF_SPEC) build/variants/check_drawn/values.csv --corner tt
+	$(PYTHON) checks/variant_agreement.py $(SIGNOFF_SPEC) build/variants/check_drawn/values.csv --corner tt \
+		--limits signoff/bitcells.toml
 	@$(MAKE) --no-print-directory check-variant-twin
 
 # pd060 holds 7 mV less than the drawn cell at tt, so equal figures mean that its sizes were lost

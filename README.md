@@ -90,9 +90,9 @@ Our users redraw a bitcell variant and re-measure its margins. One command takes
 make variant NAME=pd060 SIZES="pulldown_width 0.60"
 ```
 
-It draws sram6t and sram8t with those sizes into `build/variants/NAME/`, passes both through DRC, LVS and R+C extraction with `signoff/variant.toml`, runs every bench of the specification at the corners and samples of its rows, and writes `build/variants/NAME/margins.md`, every row's worst figure beside the drawn cell's from the last sign-off run, with the run folders of both. `ARRAY=1` also tiles the 8x8 array and runs the pattern, `DATASHEET=1` adds a CACE datasheet of each cell, `VARIANT_JOBS` sets the cores, 4 by default, and `SIGNOFF_SPEC` the sign-off run to compare with.
+It draws every bitcell that uses one of those sizes into `build/variants/NAME/`, sram6t, sram8t and sram10t unless `CELLS` names fewer, passes them through DRC, LVS and R+C extraction with `signoff/variant.toml`, runs every bench of the specification at the corners and samples of its rows, and writes `build/variants/NAME/margins.md`, every row's worst figure beside the drawn cell's from the last sign-off run, with the run folders of both. `ARRAY=1` also tiles the 8x8 array and runs the pattern, `DATASHEET=1` adds a CACE datasheet of each cell, `VARIANT_JOBS` sets the cores, 4 by default, and `SIGNOFF_SPEC` the sign-off run to compare with.
 
-The sizes are `pulldown_width`, `access_width`, `pullup_width`, `read_width` and `length`, and `pullup_length`, which follows `length` unless given. A variant that misses a row is a result, and the command ends with status 0. It fails only when a step cannot run, and its message names the step. It refuses bad input before anything is drawn: an unknown size name, a size given twice, a value that is not a finite number, a width off the 5 nm grid or below the kit's least width of 0.15 um, a length below 0.13 um, an access width or length off the 10 nm grid, a size above the 1000 um that the builder draws, a pull-up length below the other devices' length, a NAME with a path or a space in it, and an empty SIZES. The section "Variant example" of `doc/benches.md` gives the margins of pd060 and the command's run times. A single cell is drawn with other sizes into a folder of its own with `CELL=sram6t SIZES="pulldown_width 0.60" BUILD_DIR=/tmp/variant magic -dnull -noconsole -norcfile magic/build.tcl`, where BUILD_DIR is an absolute path.
+The sizes are `pulldown_width`, `access_width`, `pullup_width`, `read_width` and `length`, and `pullup_length`, which follows `length` unless given, and for the 10T `st_pulldown_width`, `st_feedback_width` and `st_pullup_width`. A bitcell that `CELLS` leaves out is copied as drawn, since the configuration lists all three, and none of its benches runs. A variant that misses a row is a result, and the command ends with status 0. It fails only when a step cannot run, and its message names the step. It refuses bad input before anything is drawn: an unknown size name, a size given twice, a value that is not a finite number, a width off the 5 nm grid or below the kit's least width of 0.15 um, a length below 0.13 um, an access width or length off the 10 nm grid, a size above the 1000 um that the builder draws, a pull-up length below the other devices' length, a NAME with a path or a space in it, an empty SIZES, an unknown, repeated or empty CELLS, a size that no cell of CELLS is drawn with, and `ARRAY=1` without sram8t. The section "Variant example" of `doc/benches.md` gives the margins of pd060 and the command's run times. A single cell is drawn with other sizes into a folder of its own with `CELL=sram6t SIZES="pulldown_width 0.60" BUILD_DIR=/tmp/variant magic -dnull -noconsole -norcfile magic/build.tcl`, where BUILD_DIR is an absolute path.
 
 ## Studies
 
@@ -100,8 +100,8 @@ The sizes are `pulldown_width`, `access_width`, `pullup_width`, `read_width` and
 
 | Target | What it does |
 |---|---|
-| `make study` | runs every sweep and `make mc`, draws the plots, runs the trend checks and writes `doc/study.md`, comparing with the sign-off run in `SIGNOFF_SPEC`, the last local one by default, which `SIGNOFF_RUN` names |
-| `make mc N=1000` | runs read_6t and hold_8t over N fixed-seed mismatch samples at tt, and retention_8t over the same samples at tt and at its worst corner, with hold_8t at the supply that keeps 99% of 4096-cell arrays |
+| `make study` | runs every sweep, `make mc` and the 10T against the 8T, draws the plots, runs the trend checks and writes `doc/study.md`, comparing with the sign-off run in `SIGNOFF_SPEC`, the last local one by default, which `SIGNOFF_RUN` names |
+| `make mc N=1000` | runs read_6t, hold_8t, read_10t and hold_10t over N fixed-seed mismatch samples at tt, and retention_8t and retention_10t over the same samples at tt and at each one's worst corner, with hold_8t and hold_10t at the supply that keeps 99% of 4096-cell arrays |
 | `make retention-sizing` | redraws the 8T at six pull-ups through `study/variant.py`, runs retention_8t over 40 samples at each one's two worst DRV corners and leakage_8t at its 99% retention supply, and picks the pull-up by the bars of `doc/cells.md`, section "Pull-up sizing"; outside CI, 23 minutes on 7 cores at commit 5b275ee |
 | `make study-short` | runs the cell-ratio and pull-up sweeps at tt with their trend checks and the agreement at tt, as CI does after the sign-off |
 
