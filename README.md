@@ -92,7 +92,12 @@ make variant NAME=pd060 SIZES="pulldown_width 0.60"
 
 It draws every bitcell that uses one of those sizes into `build/variants/NAME/`, sram6t, sram8t and sram10t unless `CELLS` names fewer, passes them through DRC, LVS and R+C extraction with `signoff/variant.toml`, runs every bench of the specification at the corners and samples of its rows, and writes `build/variants/NAME/margins.md`, every row's worst figure beside the drawn cell's from the last sign-off run, with the run folders of both. `ARRAY=1` also tiles the 8x8 array and runs the pattern, `DATASHEET=1` adds a CACE datasheet of each cell, `VARIANT_JOBS` sets the cores, 4 by default, and `SIGNOFF_SPEC` the sign-off run to compare with.
 
-The sizes are `pulldown_width`, `access_width`, `pullup_width`, `read_width` and `length`, and `pullup_length`, which follows `length` unless given, and for the 10T `st_pulldown_width`, `st_feedback_width` and `st_pullup_width`. A bitcell that `CELLS` leaves out is copied as drawn, since the configuration lists all three, and none of its benches runs. A variant that misses a row is a result, and the command ends with status 0. It fails only when a step cannot run, and its message names the step. It refuses bad input before anything is drawn: an unknown size name, a size given twice, a value that is not a finite number, a width off the 5 nm grid or below the kit's least width of 0.15 um, a length below 0.13 um, an access width or length off the 10 nm grid, a size above the 1000 um that the builder draws, a pull-up length below the other devices' length, a NAME with a path or a space in it, an empty SIZES, an unknown, repeated or empty CELLS, a size that no cell of CELLS is drawn with, and `ARRAY=1` without sram8t. The section "Variant example" of `doc/benches.md` gives the margins of pd060 and the command's run times. A single cell is drawn with other sizes into a folder of its own with `CELL=sram6t SIZES="pulldown_width 0.60" BUILD_DIR=/tmp/variant magic -dnull -noconsole -norcfile magic/build.tcl`, where BUILD_DIR is an absolute path.
+The sizes are `pulldown_width`, `access_width`, `pullup_width`, `read_width` and `length`, and `pullup_length`, which follows `length` unless given, and for the 10T `st_pulldown_width`, `st_feedback_width` and `st_pullup_width`. A bitcell that `CELLS` leaves out is copied as drawn, since the configuration lists all three, and none of its benches runs. A variant that misses a row is a result, and the command ends with status 0. It fails only when a step cannot run, and its message names the step. It refuses bad input before anything is drawn: an unknown size name, a size given twice, a value that is not a finite number, a width off the 5 nm grid or below the kit's least width of 0.15 um, a length below 0.13 um, an access width or length off the 10 nm grid, a size above the 1000 um that the builder draws, a pull-up length below the other devices' length, a NAME with a path or a space in it, an empty SIZES, an unknown, repeated or empty CELLS, a size that no cell of CELLS is drawn with, and `ARRAY=1` without sram8t. The section "Variant example" of `doc/benches.md` gives the margins of the runs below and the command's run times. A single cell is drawn with other sizes into a folder of its own with `CELL=sram6t SIZES="pulldown_width 0.60" BUILD_DIR=/tmp/variant magic -dnull -noconsole -norcfile magic/build.tcl`, where BUILD_DIR is an absolute path.
+
+| Variant | Command | Result | Run |
+|---|---|---|---|
+| pd060 | `make variant NAME=pd060 SIZES="pulldown_width 0.60"` | every binding row met, read SNM of the 6T up by 18.9 mV at ff_hot, standby of the 8T up by 9.3 pA | commit 4f1b80d, 292 s on 2 cores |
+| stpd060 | `make variant NAME=stpd060 SIZES="st_pulldown_width 0.60" CELLS=sram10t` | every binding 10T row met, worst DRV down from 187.5 to 176.6 mV at sf_hot, standby up from 41.1 to 55.0 pA, the cell 0.30 um wider | commit e55200f, 165 s on 2 cores |
 
 ## Studies
 

@@ -359,4 +359,23 @@ The wider pull-down widens both thin cells by 0.30 um, and both keep their heigh
 
 Our target is at most 5 minutes on 8 cores for both cells at every corner without the datasheet. The run of the table took 292 s on 2 cores, with 564 core-seconds in its 77 simulations, beside a run of `make mc` on 6 other cores. As a benchmark, not a timed test, the same command on commit 92dfe76 took 128 s of wall time on the 8 cores of an otherwise idle machine, with 604 core-seconds in its 77 simulations. The longest single run, retention_8t at ss_cold, took 84 s of it. The same command with `DATASHEET=1` took 219 s, of which CACE and the comparison took 7 s for sram6t (34 points of 4 rows) and 85 s for sram8t (168 points of 18 rows), and every point agreed with the variant's runs. With `ARRAY=1 DATASHEET=1` as well, under the name pd060_array, it took 387 s, the pattern read no wrong bit at its five corners, and the array's datasheet agreed at its 10 points of 2 rows.
 
-In CI, `make check-variant` runs the drawn sizes through the same command at tt without mismatch samples, after the sign-off, and holds every figure within 1 mV of the sign-off's at tt, or within 1% for leakage. It fails when the sign-off's report is missing. The twin check beside it, `make check-variant-twin`, needs no report. It runs hold_8t at tt on the drawn sizes and on pd060 and fails when the two lie within 1 mV, which is how the fault variant_sizes_dropped is caught.
+The 10T takes its variants the same way. `make variant NAME=stpd060 SIZES="st_pulldown_width 0.60" CELLS=sram10t VARIANT_JOBS=2` on commit e55200f widened both stacked pull-downs of each half, ran the 55 simulations of the 10T's rows in 165 s on 2 cores, and compared them with the whole sign-off run of commit 911154c. The 6T's and the 8T's rows read "not run", since CELLS leaves those cells out.
+
+| Row | Unit | Limit | stpd060 | Where | Drawn | Change | Verdict |
+|---|---|---|---|---|---|---|---|
+| hold_snm_10t | mV | >= 300.00 | 555.41 | sf_cold | 543.42 | +11.99 | pass |
+| read_snm_10t | mV | >= 120.00 | 313.70 | ff_hot | 302.87 | +10.83 | pass |
+| read_snm_mc_10t | mV | >= 40.00 | 319.66 | tt, 3sigma of 40 samples | 305.26 | +14.40 | pass |
+| write_margin_10t | mV | >= 250.00 | 310.64 | sf_cold | 318.64 | -8.00 | pass |
+| retention_drv_10t | mV | <= 450.00 | 176.56 | sf_hot | 187.50 | -10.94 | pass |
+| retention_snm_10t | mV | >= 30.00 | 171.07 | sf_hot vdd=0.45 | 164.74 | +6.33 | pass |
+| standby_leakage_10t | pA | <= 200.00 | 54.98 | tt | 41.09 | +13.89 | pass |
+| snm_methods_hold_10t | mV | <= 5.00 | 0.19 | ff_hot | 0.16 | +0.03 | pass |
+| snm_methods_read_10t | mV | <= 5.00 | 0.17 | fs_cold | 0.14 | +0.03 | pass |
+| hysteresis_10t | mV | >= 50.00 | 101.71 | sf_hot | 111.73 | -10.02 | pass |
+| leakage_85c_10t (stretch) | pA | <= 200.00 | 388.35 | tt temp=85 | 326.78 | +61.57 | fail |
+| area_10t (stretch) | um2 | <= 8.000 | 14.615 | bounding box | 13.898 | +0.717 | fail |
+
+The wider pull-downs hold the low node harder against the strong PMOS of sf_hot, so the DRV falls by 10.9 mV there, and the write margin loses 8 mV, which we take to come from the access device on the bitline at VDD, which must now lift the low node against a stronger stack. We did not probe the write to confirm it. The standby rises by a third, and the cell grows from 5.25 to 5.55 um wide at its 1.47 um height.
+
+In CI, `make check-variant` runs the drawn sizes through the same command at tt without mismatch samples, after the sign-off, and holds every figure within 1 mV of the sign-off's at tt, or within 1% for leakage, for the rows of the specification and then for the rows of `signoff/bitcells.toml`, the 10T's among them. It fails when the sign-off's report is missing. The twin check beside it, `make check-variant-twin`, needs no report. It runs hold_8t at tt on the drawn sizes and on pd060 and fails when the two lie within 1 mV, which is how the fault variant_sizes_dropped is caught.
