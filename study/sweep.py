@@ -38,6 +38,7 @@ WORST = {}
 NEEDS_WORST = {"supply", "temperature", "wordline", "mc", "retention", "retention_cells"}
 # The commit that the run starts from, which every file it writes names
 MADE_AT = "no commit"
+STUDY_OUTPUTS = ("doc/study", "doc/study.md")
 # The retention supply is stated for this array and yield, and holds where every cell keeps 30 mV
 ARRAY_CELLS = 4096
 ARRAY_YIELD = 0.99
@@ -153,9 +154,10 @@ def where_of(corner, supply=None, temp=None, wordline=None):
 # OUTPUT
 
 def commit():
+    """The commit of the sources; the study's own outputs, which make study rewrites step by step, do not count."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            *(f":(exclude){path}" for path in STUDY_OUTPUTS)], cwd=ROOT, capture_output=True, text=True)
     if head.returncode:
         return "no commit"
     return head.stdout.strip() + (" with changes" if dirty.stdout.strip() else "")
