@@ -392,7 +392,10 @@ def retention_supplies(folder):
         if row["hold_samples"] not in ("", None):
             if row["bench"] in supplies:
                 raise Failure(f"mc_retention.csv confirms {row['bench']} at two corners")
-            supplies[row["bench"]] = int(float(row["supply_mv"]))
+            try:
+                supplies[row["bench"]] = int(float(row["supply_mv"]))
+            except ValueError:
+                raise Failure(f"mc_retention.csv: the supply of {row['bench']} is {row['supply_mv']!r}, not a number")
     missing = [bench for bench, *_ in RETENTION.values() if bench not in supplies]
     if missing:
         raise Failure(f"mc_retention.csv confirms no supply of {', '.join(missing)}; run make mc first")

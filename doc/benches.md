@@ -324,7 +324,7 @@ At tt the read bitline empties within the 8 ns, so `discharge` is the full 1.2 V
 `make test` runs three sets of tests and then our own layout checks, the retention grid check and the CACE comparison. The inputs that we write stay under `tests/cases/`, and the faults that the sign-off plants under `tests/faults/`.
 
 - The tcltest cases give the primitives bad input, run the schematic size check on its own cases, compare the pitch of both cells with the sums in `doc/cells.md`, compare the tiler's tie-row count with hand counts and check where it puts the storage-node labels.
-- The pytest cases run the three layout checks on geometry that `tests/cases/layout_cases.py` writes at test time, run the deck lint on the decks under `tests/cases/decks/`, run `benches/snm_square.py` on butterfly curves whose squares the tests work out by hand, run `benches/pattern_reads.py` on small pattern runs that the tests write, run `checks/retention_grid.py` on the outputs under `tests/cases/retention_grid/`, and run the study's trend and agreement checks on the cases under `tests/cases/trend/` and `tests/cases/agreement/`. They run the model check on the words files under `tests/cases/model/` and check that the model reads back the pattern. They pick the worst corners of the sign-off rows from the files under `tests/cases/worst/`, the 10T's DRV among them, give `make variant` each kind of bad input, the 10T's size names and CELLS among them, run the variant's agreement and twin checks on the cases under `tests/cases/variant/`, and draw both bitcells at a gate length of 0.15 um and at a pull-up width of 0.155 um, an odd number of grid steps, and pass them through DRC and LVS. They hold the pick of the retention sizing to its bars with unequal figures in both orders, and feed it a variant that misses a binding row and missing, short or garbled result files under `tests/cases/retention_sizing/`. They plant the three layout faults that survived a random fault draw on the built GDS with `tests/cases/layout_faults/plant.py` and hold what DRC, LVS and our layout checks say on each, since each stays on the pending list as a `miss:layout:` row. They run `benches/snm_square.py` on hysteretic curves swept both ways, whose squares the tests work out by hand. They also run the write_8t and leakage_8t decks of `tests/cases/benches/`, each with a reversed start state, through `signoff sim`, and each must fail. For CACE they run `cace/split_deck.py` and `cace/figures.py` on the cases of `tests/cases/cace_views/`, `checks/cace_lint.py` on those of `tests/cases/cace_lint/`, `checks/cace_hold.py` on a CACE run under `tests/cases/cace_hold/` and `cace/datasheet.py` on one under `tests/cases/datasheet/`, each also changed at test time to break one rule.
+- The pytest cases run the three layout checks on geometry that `tests/cases/layout_cases.py` writes at test time, run the deck lint on the decks under `tests/cases/decks/`, run `benches/snm_square.py` on butterfly curves whose squares the tests work out by hand, run `benches/pattern_reads.py` on small pattern runs that the tests write, run `checks/retention_grid.py` on the outputs under `tests/cases/retention_grid/`, and run the study's trend and agreement checks on the cases under `tests/cases/trend/` and `tests/cases/agreement/`. They work out the 99% retention supply by hand, read each cell's confirmed supply from the summaries under `tests/cases/study_runs/`, one of them garbled, one without the 10T and one confirming the 10T twice, and check in a scratch repository that the study's own outputs do not mark a run's commit as changed while a source does. They run the model check on the words files under `tests/cases/model/` and check that the model reads back the pattern. They pick the worst corners of the sign-off rows from the files under `tests/cases/worst/`, the 10T's DRV among them, give `make variant` each kind of bad input, the 10T's size names and CELLS among them, run the variant's agreement and twin checks on the cases under `tests/cases/variant/`, and draw both bitcells at a gate length of 0.15 um and at a pull-up width of 0.155 um, an odd number of grid steps, and pass them through DRC and LVS. They hold the pick of the retention sizing to its bars with unequal figures in both orders, and feed it a variant that misses a binding row and missing, short or garbled result files under `tests/cases/retention_sizing/`. They plant the three layout faults that survived a random fault draw on the built GDS with `tests/cases/layout_faults/plant.py` and hold what DRC, LVS and our layout checks say on each, since each stays on the pending list as a `miss:layout:` row. They run `benches/snm_square.py` on hysteretic curves swept both ways, whose squares the tests work out by hand. They also run the write_8t and leakage_8t decks of `tests/cases/benches/`, each with a reversed start state, through `signoff sim`, and each must fail. For CACE they run `cace/split_deck.py` and `cace/figures.py` on the cases of `tests/cases/cace_views/`, `checks/cace_lint.py` on those of `tests/cases/cace_lint/`, `checks/cace_hold.py` on a CACE run under `tests/cases/cace_hold/` and `cace/datasheet.py` on one under `tests/cases/datasheet/`, each also changed at test time to break one rule.
 - The layout checks run on every built layout. Each prints what it measured.
 - `make check-retention-grid` runs retention_8t and hold_8t at 0.45 V at tt and fails if their SNMs lie more than 2 mV apart.
 - `make check-cace-hold` runs CACE on hold_8t at ff_hot and a supply of 0.45 V, away from the default corner and supply, and `signoff sim` on the same point. It fails if the two SNMs lie more than 1 mV apart, or if the netlist that CACE ran holds any definition of sram8t but the extracted one.
