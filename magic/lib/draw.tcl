@@ -5,6 +5,9 @@ namespace eval ::draw {
     # the builder refuses any size above the largest and any shape beyond the reach, both in um
     variable largest 1000
     variable reach 100000
+    # The word-line driver is sized for at most this many columns, so the tiler takes no more
+    # rows or columns than this either
+    variable most_lines 64
 }
 
 # PARAMETER CHECKS
