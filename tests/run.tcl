@@ -52,7 +52,7 @@ proc drawn {args} {
 if {[catch {
     set_up
     count_paint
-    foreach file {primitives.test sizes.test cells.test tiling.test} {
+    foreach file {primitives.test sizes.test cells.test tiling.test wldriver.test} {
         source [file join $root tests $file]
     }
 } message]} {
