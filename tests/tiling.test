@@ -59,6 +59,18 @@ test tiler-columns-negative {a negative column count stops} -body {
     refused tiler -cell bare -rows 8 -columns -2
 } -result {{tiler: columns -2 is not a positive count} painted 0}
 
+test tiler-rows-above {a row count just above 64 stops} -body {
+    refused tiler -cell bare -rows 65 -columns 8
+} -result {{tiler: rows 65 is above 64, the most that the word-line driver is sized for} painted 0}
+
+test tiler-columns-above {a column count just above 64 stops} -body {
+    refused tiler -cell bare -rows 8 -columns 65
+} -result {{tiler: columns 65 is above 64, the most that the word-line driver is sized for} painted 0}
+
+test tiler-columns-one {a single row of a single column is planned} -body {
+    dict get [tiler -cell bare -rows 1 -columns 1 -dry 1] width
+} -result 3.3
+
 test tiler-rows-fraction {a row count that is not whole stops} -body {
     refused tiler -cell bare -rows 2.5 -columns 8
 } -result {{tiler: rows '2.5' is not a whole number} painted 0}

@@ -13,6 +13,9 @@ proc tiler {args} {
         if {$value < 1} {
             error "tiler: $count $value is not a positive count"
         }
+        if {$value > $::draw::most_lines} {
+            error "tiler: $count $value is above $::draw::most_lines, the most that the word-line driver is sized for"
+        }
         set $count $value
     }
     set tile [dict get $::tiles $name]
