@@ -286,3 +286,58 @@ The Q and QB nets of the instances are internal. The 64 Q nets carry plain label
 - The pSD of two mirrored pull-up drain heads would be closed across by Magic's GDS writer over the NWell tie, which the height sum prevents.
 - The end caps of the Q gates of back-to-back cells meet across the right edge, which the edge term spaces at Gat.b.
 - The word-line and read word-line pads on the column edges are drawn whole by both neighbours and merge, which is right, since both cells of a row share the line.
+
+# Word-line driver
+
+`wldriver` in `magic/prims/wldriver.tcl` draws the drivers of one row of sram8t. Each line has a two-stage buffer, so WS drives WL and RS drives RWL without inversion. The driver reads the row height and the y of the WL and RWL tracks from the tile entry that `build_sram8t` gives the tiler, so a driver and its mirror about the shared upper edge fit a mirrored row pair. Its output stages are sized from the column count that it is given, from 1 to 64.
+
+## Floor plan
+
+Every device is two fingers. The gates run along x, the sources sit on both row edges and are shared with the mirrored row, and the drain sits at mid-height. From left to right we have:
+
+- the WS pad and the first WL stage, N then P,
+- a well tie on the upper edge, then the WL output stage, P then N, whose output climbs to the WL track in the gap between its islands,
+- a substrate tie on the lower edge, then the RS pad and the first RWL stage, N then P,
+- a well tie on the upper edge, then the RWL output stage, P then N, whose output climbs to the RWL track.
+
+Each drain bar runs on Metal1 at mid-height from the first stage to the gate contact of the output stage. The islands of one type beside each other share their edge strips and one vertical Metal2 supply line over the tie between them. A Metal3 VSS rail on the lower edge joins the VSS lines, as the bitcell's rail does, and a Metal3 VDD rail on the upper edge joins the VDD lines. The VDD rail stops M3.b short of the RWL track, which the mirrored row has on its side of the same edge.
+
+| Port | Metal | Place |
+|---|---|---|
+| WS, RS | Metal1 | pad beside the gate contact of the first stage |
+| WL, RWL | Metal3 | the bitcell's tracks, out to the right edge |
+| VDD | Metal3 | rail on the upper edge |
+| VSS | Metal3 | rail on the lower edge |
+
+At 64 columns one row is 15.185 um wide and 1.14 um high, the sram8t row height, and a mirrored pair is 15.185 by 2.28 um.
+
+## Sizing
+
+The load of a line is its gate capacitance and its wiring, both per cell. The WL carries the two access gates of each cell, and the RWL the upper read gate.
+
+- We took the gate capacitance from an ngspice transient of one sg13_lv_nmos of 0.30 by 0.13 um at tt, with the gate ramped from 0 to 1.2 V and the charge that it took divided by 1.2 V. With source and drain at 0 V it is 0.51 fF, and with the drain at 1.2 V 0.45 fF. We size with 0.51 fF for both devices.
+- The wiring comes from `signoff extract signoff/sram.toml array8x8`, the R+C netlist of the 8x8. WL3 carries 27.1 fF over its 8 cells, 11.1 fF of it to VSS and 10.1 fF to RWL3, so 3.39 fF a cell. RWL3 carries 17.5 fF there, 4.6 fF of it to RWL2. The plan gives 18.9 fF, 6.0 fF of it to RWL2, and we size the RWL with the plan's 2.36 fF a cell.
+- Each line's Metal3 runs 4.8 ohm a cell, from the same netlist.
+
+The output pull-up is 0.02 um wide for each fF of load, rounded up to 10 nm, and the pull-down half of that. The first stage of each line is 1.00 um of PMOS and 0.50 um of NMOS. Every width is at least 0.30 um, two fingers of Act.a.
+
+| Line | Load a cell (fF) | Load at 64 columns (fF) | Pull-up (um) | Pull-down (um) |
+|---|---|---|---|---|
+| WL | 2 x 0.51 + 3.39 = 4.41 | 282.2 | 5.65 | 2.83 |
+| RWL | 0.51 + 2.36 = 2.87 | 183.7 | 3.68 | 1.84 |
+
+We checked the widths with a one-row ngspice estimate in a scratch folder outside the repository. The first stage is driven by a 0.1 ns ramp, and the output stage drives 64 sections of 4.8 ohm and the load of one cell. The rise is the far end's, 10 to 90%, at the five corners of the pattern row. The worst rise, 0.46 ns at fs_hot, leaves more than half of the 1.0 ns of wl_rise_64.
+
+| Line | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| WL rise (ns) | 0.40 | 0.44 | 0.34 | 0.34 | 0.46 |
+| WL fall (ns) | 0.35 | 0.39 | 0.35 | 0.36 | 0.37 |
+| RWL rise (ns) | 0.37 | 0.42 | 0.32 | 0.32 | 0.43 |
+| RWL fall (ns) | 0.34 | 0.39 | 0.34 | 0.36 | 0.36 |
+| WL rise at the least stage, 0.30 um both (ns) | 2.55 | 2.95 | 2.35 | 2.18 | 3.28 |
+
+The last row is the fault wl_driver_minimum of the plan, which wl_rise_64 must catch. The estimate leaves out the driver's own drain and the wiring between the driver and the array, which the extracted row slice will carry.
+
+## Checks
+
+`magic/cells/wldriver_pair.tcl` draws a mirrored pair of drivers for 64 columns as a scratch cell, with the ports WS0, RS0, WL0, RWL0, WS1, RS1, WL1, RWL1, VDD and VSS. `magic/cells/wldriver_pair_netlist.tcl` types its schematic with the widths of the table above. Built with `CELL=wldriver_pair magic -dnull -noconsole -norcfile magic/build.tcl`, the pair has no error in Magic's full DRC, and `signoff run build/scratch.toml --only drc,lvs` passes both, with 16 devices and 10 ports matching. LVS compares the widths: the netlist with a WL pull-up of 5.00 um fails on both rows' pull-ups.
