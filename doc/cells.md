@@ -340,4 +340,4 @@ The last row is the fault wl_driver_minimum of the plan, which wl_rise_64 must c
 
 ## Checks
 
-`magic/cells/wldriver_pair.tcl` draws a mirrored pair of drivers for 64 columns as a scratch cell, with the ports WS0, RS0, WL0, RWL0, WS1, RS1, WL1, RWL1, VDD and VSS. `magic/cells/wldriver_pair_netlist.tcl` types its schematic with the widths of the table above. Built with `CELL=wldriver_pair magic -dnull -noconsole -norcfile magic/build.tcl`, the pair has no error in Magic's full DRC, and `signoff run build/scratch.toml --only drc,lvs` passes both, with 16 devices and 10 ports matching. LVS compares the widths: the netlist with a WL pull-up of 5.00 um fails on both rows' pull-ups.
+`magic/cells/wldriver_pair.tcl` draws a mirrored pair of drivers for 64 columns as a scratch cell, with the ports WS0, RS0, WL0, RWL0, WS1, RS1, WL1, RWL1, VDD and VSS. `magic/cells/wldriver_pair_netlist.tcl` types its schematic with the widths of the table above. Built with `CELL=wldriver_pair magic -dnull -noconsole -norcfile magic/build.tcl`, the pair has no error in Magic's full DRC, and `signoff run build/scratch.toml --only drc,lvs` passes both. That scratch configuration lists the pair alone, with kind analog, kit ihp-sg13g2, its GDS from the build and the typed netlist under build/, and is not committed. The run matches 16 devices and 10 ports. LVS compares the widths: the netlist with a WL pull-up of 5.00 um fails on both rows' pull-ups.
