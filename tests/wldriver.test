@@ -103,3 +103,30 @@ test wldriver-mirrored {a driver mirrored onto row 1 puts its lines where the ti
         draw::show [expr {[lindex [dict get $plan pins $line] 2] - (2 * $h - [lindex [dict get $tile lines $line] 2])}]
     }
 } -result {0 0}
+
+# TILER WITH DRIVERS
+test tiler-driver-flag {a driver option that is not 0 or 1 stops} -body {
+    refused tiler -cell sram8t -rows 8 -columns 8 -driver yes -dry 1
+} -result {{tiler: driver 'yes' is not 0 or 1} painted 0}
+
+test tiler-driver-lines {a tile without a read word line takes no drivers} -body {
+    refused tiler -cell bare -rows 2 -columns 2 -driver 1 -dry 1
+} -result {{wldriver: cell 'bare' has no horizontal RWL line to drive (lines)} painted 0}
+
+test tiler-driver-ties {the driver column does not run across tie rows} -body {
+    dict set ::tiles bare_driven [dict replace [dict get $::tiles bare] lines \
+        {WL {metal3 horizontal 0.4 0.1} RWL {metal3 horizontal 0.9 0.1}}]
+    refused tiler -cell bare_driven -rows 16 -columns 16 -driver 1 -dry 1
+} -result {{tiler: the driver column cannot run across the tie rows that 1 gaps of bare_driven need} painted 0}
+
+test tiler-driver-ports {with drivers, WS and RS are the row ports and WL and RWL inner nets} -body {
+    set array [tiler -cell sram8t -rows 8 -columns 8 -driver 1 -dry 1]
+    list [lsort [lsearch -all -inline -regexp [dict keys [dict get $array pins]] {^(WS|RS|WL|RWL)[0-9]}]] \
+        [lsort [dict keys [dict get $array inner]]] [dict get $array driver sizes word_line_pmos_width]
+} -result {{RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 WS0 WS1 WS2 WS3 WS4 WS5 WS6 WS7} {RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7} 0.71}
+
+test tiler-driver-left {the driver column lies left of the array and the ring encloses it} -body {
+    set array [tiler -cell sram8t -rows 8 -columns 8 -driver 1 -dry 1]
+    set x [dict get $array driver x]
+    list [expr {$x + [dict get $array driver width] < 0}] [expr {[lindex [dict get $array ring inner] 0] < $x}]
+} -result {1 1}

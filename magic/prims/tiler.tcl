@@ -1,5 +1,5 @@
 proc tiler {args} {
-    set o [draw::options tiler {cell required rows required columns required ring {} strap_width "" dry 0} $args]
+    set o [draw::options tiler {cell required rows required columns required ring {} strap_width "" driver 0 dry 0} $args]
     set name [dict get $o cell]
     if {![info exists ::tiles] || ![dict exists $::tiles $name]} {
         set known [expr {[info exists ::tiles] ? [join [dict keys $::tiles] {, }] : ""}]
@@ -32,6 +32,10 @@ proc tiler {args} {
     }
     set strap [draw::size tiler strap_width $strap M4.a]
     set dry [dict get $o dry]
+    set driven [dict get $o driver]
+    if {$driven ni {0 1}} {
+        error "tiler: driver '$driven' is not 0 or 1"
+    }
     if {!$dry && [lsearch -exact [cellname list allcells] $name] < 0} {
         error "tiler: cell '$name' is described but not drawn"
     }
@@ -45,6 +49,17 @@ proc tiler {args} {
         [apply $at_x $w [expr {$columns - 1}] $bx1]]
     set box_x1 [tcl::mathfunc::min {*}$xs]
     set box_x2 [tcl::mathfunc::max {*}$xs]
+
+    # DRIVER COLUMN
+    # The drivers sit left of the array, their end caps kept from the array's box by the largest
+    # space between an NFET and a substrate tie or between two shapes of one layer
+    if {$driven} {
+        set driver [wldriver -cell $name -columns $columns -dry 1]
+        set driver_gap [draw::ceil [expr {max([rules::get pSD.j] + [rules::get pSD.c1], [rules::get Gat.b], \
+            [rules::get M1.b], [rules::get M2.b], [rules::get M3.b])}]]
+        set driver_x [draw::floor [expr {$box_x1 - $driver_gap - [dict get $driver width]}]]
+        set box_x1 $driver_x
+    }
     set ring_options [dict get $o ring]
     set probe [guardring -box [list $box_x1 0 $box_x2 [expr {$rows * $h}]] -dry 1 {*}$ring_options]
     set margin [dict get $probe space]
@@ -103,6 +118,10 @@ proc tiler {args} {
         }
     }
 
+    if {$driven && [llength $ties]} {
+        error "tiler: the driver column cannot run across the tie rows that [llength $ties] gaps of $name need"
+    }
+
     # Each row moves up by the gaps of the tie rows below it
     set shifts {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -119,6 +138,13 @@ proc tiler {args} {
     foreach row [list 0 [expr {$rows - 1}]] {
         foreach y [list $by1 $by2] {
             lappend ys [expr {[apply $at_y $h $row $y] + [lindex $shifts $row]}]
+        }
+    }
+    if {$driven} {
+        foreach row [list 0 [expr {$rows - 1}]] {
+            foreach y [list [lindex [dict get $driver bbox] 1] [lindex [dict get $driver bbox] 3]] {
+                lappend ys [apply $at_y $h $row $y]
+            }
         }
     }
     set extent [list $box_x1 [tcl::mathfunc::min {*}$ys] $box_x2 [tcl::mathfunc::max {*}$ys]]
@@ -157,6 +183,26 @@ proc tiler {args} {
         }
     }
 
+    # DRIVER PINS
+    # The row inputs become the array's ports, and the word lines inner nets between driver and array
+    set inner [dict create]
+    set drivers {}
+    if {$driven} {
+        for {set row 0} {$row < $rows} {incr row} {
+            set orient [expr {$row % 2 ? "FS" : "N"}]
+            set y [expr {$row % 2 ? ($row + 1) * $h : $row * $h}]
+            set plan [wldriver -cell $name -columns $columns -origin [list $driver_x $y] -orient $orient -dry 1]
+            lappend drivers [list $driver_x $y $orient]
+            foreach input {WS RS} {
+                dict set pins $input$row [dict get $plan pins $input]
+            }
+            foreach line {WL RWL} {
+                dict set inner $line$row [dict get $pins $line$row]
+                dict unset pins $line$row
+            }
+        }
+    }
+
     # STORAGE NODES
     # Each inner net the tile names is returned for every instance, under the array schematic's name
     set nodes [dict create]
@@ -170,7 +216,10 @@ proc tiler {args} {
         }
     }
     set result [dict create bbox $outer array $extent width [expr {$columns * $w}] \
-        height $height tie_rows [llength $ties] ties $ties ring $ring pins $pins nodes $nodes]
+        height $height tie_rows [llength $ties] ties $ties ring $ring pins $pins nodes $nodes inner $inner]
+    if {$driven} {
+        dict set result driver [dict create x $driver_x width [dict get $driver width] sizes [dict get $driver sizes]]
+    }
     if {$dry} {
         return $result
     }
@@ -185,6 +234,24 @@ proc tiler {args} {
             magic::getcell $name {*}$flip child 0 0 parent $x $y
             magic::identify x${row}_$column
         }
+    }
+
+    # DRIVERS
+    # Each row's WL, RWL and lower-edge VSS rail cross the gap to the array on Metal3
+    foreach placement $drivers {
+        lassign $placement x y orient
+        wldriver -cell $name -columns $columns -origin [list $x $y] -orient $orient
+        draw::place [list $x $y] $orient
+        dict for {line spec} [dict get $tile lines] {
+            lassign $spec layer direction at half
+            if {$direction eq "horizontal"} {
+                draw::rect $layer [expr {[dict get $driver width] - $half}] [expr {$at - $half}] \
+                    [expr {-$driver_x}] [expr {$at + $half}]
+            }
+        }
+        set rail [expr {[rules::get M3.a] / 2.0}]
+        draw::rect metal3 [expr {[dict get $driver width] - $rail}] [expr {-$rail}] [expr {-$driver_x}] $rail
+        draw::place {0 0} N
     }
 
     # TIE ROW SHAPES
@@ -262,6 +329,14 @@ proc tiler {args} {
         set xs {}
         for {set column 0} {$column < $columns} {incr column} {
             lappend xs [apply $at_x $w $column $at]
+        }
+        if {$driven} {
+            foreach line [dict get $driver supply_lines] {
+                lassign $line net x
+                if {$net eq $supply} {
+                    lappend xs [expr {$driver_x + $x}]
+                }
+            }
         }
         foreach x $xs {
             draw::rect $layer [expr {$x - $half}] [expr {[lindex $bus_ys 0] - $via_end}] \

@@ -341,3 +341,9 @@ The last row is the fault wl_driver_minimum of the plan, which wl_rise_64 must c
 ## Checks
 
 `magic/cells/wldriver_pair.tcl` draws a mirrored pair of drivers for 64 columns as a scratch cell, with the ports WS0, RS0, WL0, RWL0, WS1, RS1, WL1, RWL1, VDD and VSS. `magic/cells/wldriver_pair_netlist.tcl` types its schematic with the widths of the table above. Built with `CELL=wldriver_pair magic -dnull -noconsole -norcfile magic/build.tcl`, the pair has no error in Magic's full DRC, and `signoff run build/scratch.toml --only drc,lvs` passes both. That scratch configuration lists the pair alone, with kind analog, kit ihp-sg13g2, its GDS from the build and the typed netlist under build/, and is not committed. The run matches 16 devices and 10 ports. LVS compares the widths: the netlist with a WL pull-up of 5.00 um fails on both rows' pull-ups.
+
+## Driver column of the tiler
+
+`tiler -driver 1` places one driver on the left of each row, mirrored as the bitcell rows are, sized for the array's column count. The driver column keeps 0.33 um from the array's box, pSD.j and pSD.c1 between the N islands of the output stages and the bitcells' substrate ties, and each row's WL, RWL and VSS rail cross that gap on Metal3. The driver's VDD lines run over the ring to the Metal3 buses, and the ring encloses the driver column. WS0.. and RS0.. become the array's row ports, and the tiler returns WL0.. and RWL0.. as inner nets, which the builder labels in the top cell without making them ports. The tiler refuses drivers on a cell whose array needs tie rows, since the driver column has no gap for them.
+
+`magic/cells/array8x8_driven.tcl` draws the 8x8 with its drivers as a scratch cell, and `magic/cells/array8x8_driven_netlist.tcl` types its schematic around the built sram8t subcircuit, with the driver widths of 8 columns. On that cell Magic's full DRC finds no error, a scratch configuration like the pair's passes `--only drc,lvs` with 576 devices and 42 ports matching, and the LU.b, guard-ring and wide-metal checks of `checks/` pass.
