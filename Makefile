@@ -3,6 +3,8 @@ export PDK := ihp-sg13g2
 export KIT ?= ihp-sg13g2
 
 LIBRARY_CELLS := sram6t sram8t sram10t array8x8
+# The 64-column slices have a sign-off of their own and no views
+SLICE_CELLS := rowpair64
 MAGIC := magic -dnull -noconsole -norcfile
 XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_BASE := xschem --rcfile $(XSCHEM_RC) -n -s -q -x -r
@@ -19,7 +21,7 @@ MAGIC_SOURCES := $(wildcard magic/lib/*.tcl magic/rules/$(KIT).tcl) \
 	$(filter-out $(ARRAY_PRIMITIVES),$(wildcard magic/prims/*.tcl)) \
 	magic/build.tcl magic/cells/sizes.tcl magic/cells/core.tcl
 
-.PHONY: all views layouts netlists benches lef lef-views cace-views test check-layouts check-retention-grid \
+.PHONY: all views layouts netlists benches lef lef-views cace-views slices test check-layouts check-retention-grid \
 	check-model check-model-sram10t check-cace-hold bench-pattern datasheets study study-short mc retention-sizing variant check-variant check-variant-twin clean
 .DELETE_ON_ERROR:
 
@@ -44,6 +46,9 @@ build/gds/%.gds: magic/cells/%.tcl $(MAGIC_SOURCES)
 
 # The array builder redraws its bitcell, so it runs after the bitcell's own build
 build/gds/array8x8.gds: $(ARRAY_PRIMITIVES) magic/cells/sram8t.tcl | build/gds/sram8t.gds
+
+# The row pair redraws the bitcell too, so it waits for every other build that reads sram8t.mag
+build/gds/rowpair64.gds: $(ARRAY_PRIMITIVES) magic/cells/sram8t.tcl | build/gds/array8x8.gds build/lef/sram8t.lef
 
 # LEF
 build/lef/%.lef: build/gds/%.gds magic/lef.tcl magic/lib/rules.tcl magic/rules/$(KIT).tcl
@@ -73,6 +78,12 @@ build/spice/array8x8.spice: xschem/array8x8.sch xschem/array8x8.sym xschem/sram8
 	$(XSCHEM) -o $(CURDIR)/build/spice -N array8x8.spice $< > build/log/array8x8.xschem.log 2>&1 || { cat build/log/array8x8.xschem.log; exit 1; }
 	tclsh checks/schematic_sizes.tcl $@ magic/cells/sizes.tcl sram8t
 
+# The row pair's netlist is typed around the bitcell's built subcircuit
+build/spice/rowpair64.spice: magic/cells/rowpair64_netlist.tcl build/spice/sram8t.spice magic/cells/sizes.tcl \
+		checks/schematic_sizes.tcl
+	tclsh $< build/spice/sram8t.spice $@
+	tclsh checks/schematic_sizes.tcl $@ magic/cells/sizes.tcl sram8t
+
 # BENCHES
 # A built deck takes its corner, temperature and supply from the sign-off, so the lint runs on every deck.
 # Each deck carries the cells' schematic subcircuits, so it follows the cells' sheets as well as their symbols.
@@ -85,6 +96,18 @@ build/benches/%.spice: xschem/tb/%.sch $(BENCH_CELLS:%=xschem/%.sym) $(BENCH_CEL
 build/benches/rbl_8t.spice: build/generated/rbl_8t.ok
 
 build/benches/pattern_8x8.spice: build/generated/pattern_8x8.ok xschem/array8x8.sym
+
+# The word-line deck is typed by its script, and the committed deck must equal a fresh one
+build/benches/wordline_64.spice: benches/wordline_64.tcl benches/pattern.tcl benches/wordline_64.spice checks/deck_lint.py
+	@mkdir -p build/benches
+	tclsh $< $@
+	@diff benches/wordline_64.spice $@ > $@.diff || \
+		{ echo "benches/wordline_64.spice differs from the output of $<, see $@.diff"; rm -f $@; exit 1; }
+	python3 checks/deck_lint.py $@
+
+# SLICES
+# What signoff/array64.toml reads: the slices' layouts, netlists and decks
+slices: $(SLICE_CELLS:%=build/gds/%.gds) $(SLICE_CELLS:%=build/spice/%.spice) build/benches/wordline_64.spice
 
 # CACE VIEWS
 # A template includes its bench's deck less the cells' own definitions and sources the deck's
@@ -145,7 +168,7 @@ $(VENV)/installed: requirements.txt
 	@touch $@
 
 # OWN LAYOUT CHECKS
-# LU.b and the wide-metal rules on every layout, and the guard ring on the array
+# LU.b and the wide-metal rules on every layout, and the guard ring on the array and the slices
 check-latchup-%: build/gds/%.gds | $(VENV)/installed
 	$(PYTHON) checks/latchup.py $<
 
@@ -155,7 +178,8 @@ check-wide-metal-%: build/gds/%.gds | $(VENV)/installed
 check-guard-ring-%: build/gds/%.gds | $(VENV)/installed
 	$(PYTHON) checks/guard_ring.py $<
 
-check-layouts: $(LIBRARY_CELLS:%=check-latchup-%) $(LIBRARY_CELLS:%=check-wide-metal-%) check-guard-ring-array8x8
+check-layouts: $(LIBRARY_CELLS:%=check-latchup-%) $(LIBRARY_CELLS:%=check-wide-metal-%) check-guard-ring-array8x8 \
+	$(SLICE_CELLS:%=check-latchup-%) $(SLICE_CELLS:%=check-wide-metal-%) $(SLICE_CELLS:%=check-guard-ring-%)
 
 # RETENTION GRID
 # Exit status 1 of signoff sim only says that a row missed at this supply, so the check reads the
