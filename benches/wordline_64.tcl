@@ -145,7 +145,9 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 
 # SETUP
-lappend lines ".options klu"
+# Integrate with Gear, since the trapezoidal rule stops on a step too small in the slow rise of a
+# minimum output stage, which the fault wl_driver_minimum draws
+lappend lines ".options klu method=gear"
 for {set index 0} {$index < $rows} {incr index} {
     set line ".ic"
     for {set column 0} {$column < $columns} {incr column} {

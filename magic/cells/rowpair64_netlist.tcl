@@ -27,8 +27,8 @@ if {![regexp -line {^\.subckt sram8t BL BLB WL RWL RBL Q QB VDD VSS$} $bitcell]}
 }
 
 # NETLIST
-# Put the supplies first. ngspice braces a node past the 100th port of a subcircuit that shares
-# its name with a parameter, as VDD does with the sign-off's vdd, and so cuts it from the port.
+# Put the supplies first. Past about the 100th port, ngspice braces a node named like a parameter,
+# as VDD is named like the sign-off's vdd, and so cuts the cell's VDD net from its port.
 set ports {VDD VSS}
 for {set row 0} {$row < $rows} {incr row} {
     lappend ports WS$row RS$row

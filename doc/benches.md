@@ -193,6 +193,45 @@ We ran `bash .ci/run` on fresh clones with an empty HOME, held to 2 of the machi
 
 The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 9 minutes, while the other faults share the second core. The second run took 25 minutes and the third 21, against the 60 of the plan.
 
+## Word-line bench
+
+wordline_64 runs a trimmed pattern on one row of the R+C extracted rowpair64 through the row's own drivers. `benches/wordline_64.tcl` types the deck `benches/wordline_64.spice` with the cycle of `benches/pattern.tcl`, and `make slices` fails when a fresh run of the script differs from the committed deck, then lints the copy under `build/benches/`.
+
+| Bench | Cell | Stimulus | Figures |
+|---|---|---|---|
+| wordline_64 | rowpair64 | 4 words written into row 0 and read back, 8 cycles of 10 ns | supply, points, rise, errors |
+
+### Periphery and sequence
+
+Row 0 is driven through WS0 and RS0, and the sources hold WS1 and RS1 at 0, so the drivers of row 1 hold its WL and RWL low while row 0 runs. Each column has the pattern bench's kit-transistor periphery, a write-driver inverter on BL and on BLB, a precharge PMOS on RBL and a sense inverter, with the same sizes and the same switching-point copy. Sources feed only the supply and the inputs of the drivers and the periphery.
+
+Every one of the 128 cells starts at Q = 1 by an `.ic` without uic, and the deck ends with status 1 if any does not start above half the supply. The words are all zeros, all ones, the checkerboard with 1 in even columns and its complement. Each is written in one cycle and read in the next, so every cell of row 0 is written from 1 to 0 and from 0 to 1, and every bitline toggles between the last two words. A cycle opens at 1 ns and closes at 6 ns, with the strobe at 5.5 ns, as in the pattern bench.
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| supply | V(vdd) at the cell's VDD pin at time 0 |
+| points | accepted time points |
+| rise | the slowest 10 to 90% rise over the four WL edges of the writes and the four RWL edges of the reads, at the far end of each line |
+| errors | bits read wrong over the four reads, 256 bits, with a sense output below half the supply read as 1 |
+
+Each rise is a measure that starts at the opening of its own cycle, since the edges of one line couple bumps of up to 0.14 V into the other. The WS0 and RS0 sources carry a point every 50 ps for 2 ns after each rising edge. Each point is a breakpoint, so the far ends are sampled finely while the step stays capped at one cycle elsewhere. The deck integrates with Gear. With the trapezoidal rule, the runs of wl_driver_minimum at tt, ss_cold and sf_cold stopped at 23.4 to 24.1 ns on a step too small at a source node of a read stack in row 1, during the slow rise of the second write, and a run that stops catches no fault.
+
+### Results
+
+The sign-off run of `signoff/array64.toml` read no wrong bit at any of the five corners, and the supply row held 1.2 V at each. The rises are the slowest of each line's four edges, in ns. They lie within 0.035 ns of the one-row estimate in the driver note of doc/cells.md, and the worst, 0.45 ns at ss_cold, leaves more than half of the 1.0 ns of wl_rise_64.
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| WL rise (ns) | 0.386 | 0.436 | 0.329 | 0.342 | 0.437 |
+| RWL rise (ns) | 0.398 | 0.453 | 0.335 | 0.353 | 0.446 |
+| rise (ns) | 0.398 | 0.453 | 0.335 | 0.353 | 0.446 |
+| errors | 0 | 0 | 0 | 0 | 0 |
+| points | 1685 | 1675 | 1673 | 1675 | 1692 |
+
+One run at ss_cold took 81.8 s of wall time on one core, for 1660 points, run by hand with `/usr/bin/time` on the deck that `signoff sim signoff/array64.toml wordline_64 --corner ss_cold` left. It is under the 2 minutes that the pattern bench keeps to.
+
 ## Deck lint
 
 `checks/deck_lint.py` runs on every built deck in `make views`, which fails on the first deck that breaks a rule and names its line. A deck holds no `.temp`, no `.lib`, no `.param` that sets vdd, no `option temp` in its control script and no CACE token. Every level of an independent voltage source is 0 or an expression of `{vdd}`. The lint does not read the files that a deck includes.

@@ -336,14 +336,36 @@ We checked the widths with a one-row ngspice estimate in a scratch folder outsid
 | RWL fall (ns) | 0.34 | 0.39 | 0.34 | 0.36 | 0.36 |
 | WL rise at the least stage, 0.30 um both (ns) | 2.55 | 2.95 | 2.35 | 2.18 | 3.28 |
 
-The last row is the fault wl_driver_minimum of the plan, which wl_rise_64 must catch. The estimate leaves out the driver's own drain and the wiring between the driver and the array, which the extracted row slice will carry.
-
-## Checks
-
-`magic/cells/wldriver_pair.tcl` draws a mirrored pair of drivers for 64 columns as a scratch cell, with the ports WS0, RS0, WL0, RWL0, WS1, RS1, WL1, RWL1, VDD and VSS. `magic/cells/wldriver_pair_netlist.tcl` types its schematic with the widths of the table above. Built with `CELL=wldriver_pair magic -dnull -noconsole -norcfile magic/build.tcl`, the pair has no error in Magic's full DRC, and `signoff run build/scratch.toml --only drc,lvs` passes both. That scratch configuration lists the pair alone, with kind analog, kit ihp-sg13g2, its GDS from the build and the typed netlist under build/, and is not committed. The run matches 16 devices and 10 ports. LVS compares the widths: the netlist with a WL pull-up of 5.00 um fails on both rows' pull-ups.
+The last row is the fault wl_driver_minimum of the plan, which wl_rise_64 must catch. The estimate leaves out the driver's own drain and the wiring between the driver and the array, which the extracted row pair carries.
 
 ## Driver column of the tiler
 
 `tiler -driver 1` places one driver on the left of each row, mirrored as the bitcell rows are, sized for the array's column count. The driver column keeps 0.33 um from the array's box, pSD.j and pSD.c1 between the N islands of the output stages and the bitcells' substrate ties, and each row's WL, RWL and VSS rail cross that gap on Metal3. The driver's VDD lines run over the ring to the Metal3 buses, and the ring encloses the driver column. WS0.. and RS0.. become the array's row ports, and the tiler returns WL0.. and RWL0.. as inner nets, which the builder labels in the top cell without making them ports. The tiler refuses drivers on a cell whose array needs tie rows, since the driver column has no gap for them.
 
-`magic/cells/array8x8_driven.tcl` draws the 8x8 with its drivers as a scratch cell, and `magic/cells/array8x8_driven_netlist.tcl` types its schematic around the built sram8t subcircuit, with the driver widths of 8 columns. On that cell Magic's full DRC finds no error, a scratch configuration like the pair's passes `--only drc,lvs` with 576 devices and 42 ports matching, and the LU.b, guard-ring and wide-metal checks of `checks/` pass.
+## Row pair
+
+rowpair64 in `magic/cells/rowpair64.tcl` is the tiler with `-driver 1` at 2 rows and 64 columns of sram8t, with its ring. It is 365.235 by 5.18 um. The driver column is 15.185 um wide and keeps the sram8t row pitch of 1.14 um, so each driver and its mirror fill a row pair. `magic/cells/rowpair64_netlist.tcl` types its schematic into `build/spice/rowpair64.spice` around the built sram8t subcircuit, with the widths of the sizing table, so LVS compares the drawn drivers with the planned ones.
+
+| Port | Metal | Place |
+|---|---|---|
+| VDD | Metal3 | lower bus |
+| VSS | Metal4 | strap of column 0 |
+| WS0, RS0, WS1, RS1 | Metal1 | pads of the drivers' first stages |
+| BL0..63, BLB0..63, RBL0..63 | Metal2 | over the first cell of each column |
+
+The supplies come first in the port order. With VDD last of 198 ports, ngspice wrote `{vdd}` for VDD in the cell's resistor lines, because the sign-off defines a parameter vdd and appends a `.param` line to every deck. The braced name is a node of its own, so the cell's VDD net was cut from its port, and in the first runs the supply of the drivers sank to 0.52 V within 2 ns while the bench's `supply` still read 1.2 V. In small trials the same happened with VDD 100th of 101 ports and not 99th of 100, nor first of 198.
+
+WL0, RWL0, WL1 and RWL1 are inner nets, labelled in the top cell over the last cell of their row. Magic's R+C extraction keeps the net's name at its label, so `v(xrow.wl0)` in a deck is the far end of WL0. The 128 Q nets carry plain labels as in array8x8.
+
+## Checks
+
+`signoff run signoff/array64.toml` signs rowpair64 off with kit DRC, LVS of 1040 transistors and 198 ports, R+C extraction and the bench wordline_64 at the five corners of the pattern row, which doc/benches.md describes with its results. `make check-layouts` runs the LU.b, guard-ring and wide-metal checks of `checks/` on it, and all three pass. The fault wl_driver_minimum of that configuration draws both output stages at 0.30 um in the layout and in the typed netlist, and must fail wl_rise_64.
+
+We compared the wiring of one row of rowpair64 with the hand estimate of the sizing table once, from the capacitors on each line's pieces in the sign-off's R+C netlist. The extraction also carries the Metal3 from the driver to the array and the driver's output landing, which the estimate leaves out.
+
+| Line | Extracted (fF) | A cell (fF) | Estimate (fF) | Difference |
+|---|---|---|---|---|
+| WL0 | 218.6 | 3.42 | 64 x 3.39 = 217.0 | +0.7% |
+| RWL0 | 138.0 | 2.16 | 64 x 2.36 = 151.0 | -8.6% |
+
+WL0 couples 92.9 fF to VSS and 80.6 fF to RWL0. RWL0 couples 36.5 fF to RWL1 of the mirrored row, 0.57 fF a cell, as in the 8x8. The RWL estimate took the plan's 18.9 fF of the 8x8, which is 8% above the 17.5 fF of our own 8x8 extraction, so the RWL stage is sized with that margin. The comparison with the same lines in the C extraction of array64x64 waits for that cell.
