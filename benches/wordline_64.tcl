@@ -27,9 +27,12 @@ set sense_nmos 0.3
 set sense_pmos 0.6
 set precharge_pmos 1.0
 
-# Time points of the rise, in ns: a point every 50 ps for 2 ns after each rising word-line input
-set sample 0.05
-set span 2.0
+# Time points in ns: every 50 ps for 1 ns after each rising word-line input, then every 100 ps
+# until it falls. The runs of a minimum driver stop on a step too small without the later points,
+# and a cap on the step does not keep them going.
+set fine 0.05
+set span 1.0
+set coarse 0.1
 
 # BITS
 # The checkerboard puts 1 in column 0, as the 8x8 pattern does in row 0
@@ -57,14 +60,18 @@ proc waveform {idle active windows} {
     return "pwl([join $points])"
 }
 
-# The same, with a point every step over the span after each rising edge. Each PWL point is a
-# breakpoint, so the far-end rise is sampled finely without a small step over the whole run.
-proc sampled {windows step span} {
+# The same, with a point every fine step for the span after each rising edge and every coarse step
+# from there to the falling edge. Each PWL point is a breakpoint, so the far-end rise is sampled
+# finely, and the open window is stepped no coarser than the coarse step.
+proc sampled {windows fine span coarse} {
     set points [list 0 0]
     foreach {start end} $windows {
         set rise [expr {$start + $pattern::edge}]
         lappend points [ns $start] 0 [ns $rise] {{vdd}}
-        for {set at [expr {$rise + $step}]} {$at < $rise + $span - 1e-9} {set at [expr {$at + $step}]} {
+        for {set index 1} {$index * $fine < $span - 1e-9} {incr index} {
+            lappend points [ns [expr {$rise + $index * $fine}]] {{vdd}}
+        }
+        for {set at [expr {$rise + $span}]} {$at < $end - 1e-9} {set at [expr {$at + $coarse}]} {
             lappend points [ns $at] {{vdd}}
         }
         lappend points [ns $end] {{vdd}} [ns [expr {$end + $pattern::edge}]] 0
@@ -135,7 +142,7 @@ inverter sense_threshold sense_threshold sense_threshold $sense_nmos $sense_pmos
 # The partner row's inputs stay at 0, so its drivers hold its WL and RWL low
 set high {{vdd}}
 lappend lines "Vdd vdd 0 $high" "Vprecharge precharge_gate 0 [waveform 0 $high $read_windows]" \
-    "Vws$row ws$row 0 [sampled $writes $sample $span]" "Vrs$row rs$row 0 [sampled $read_windows $sample $span]" \
+    "Vws$row ws$row 0 [sampled $writes $fine $span $coarse]" "Vrs$row rs$row 0 [sampled $read_windows $fine $span $coarse]" \
     "Vws$partner ws$partner 0 0" "Vrs$partner rs$partner 0 0"
 for {set column 0} {$column < $columns} {incr column} {
     foreach {name net line} {Vbl_in bl_in bitline_low Vblb_in blb_in bitline_bar_low} {

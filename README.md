@@ -72,6 +72,7 @@ make test
 | `make check-retention-grid` | compares the retention search with hold_8t at 0.45 V |
 | `make bench-pattern` | runs the pattern deck once at ss_cold through `signoff sim` and prints its wall time and points, a benchmark and not a timed test |
 | `make lef-views` | builds the LEF of every cell and copies it into `views/lef/` |
+| `make slices` | builds rowpair64's layout and netlist and the wordline_64 deck, which `signoff/array64.toml` reads |
 | `make check-model` | runs the pattern on the Verilog model and compares every word with the tt pattern run of the last sign-off, or with the file that `WORDS` names |
 | `make check-cace-hold` | compares CACE with `signoff sim` on hold_8t at ff_hot and 0.45 V, and reads the netlist that CACE ran |
 | `make datasheets` | runs the sign-off's rows, then CACE on every cell at every point of its rows, and writes `doc/datasheets/CELL.md` where every figure and verdict agrees with the sign-off's |
@@ -80,7 +81,7 @@ make test
 | `make check-variant-twin` | runs hold_8t at tt on the drawn sizes and on pd060, and fails when the two agree within 1 mV |
 | `make clean` | removes `build/` |
 
-`CACE_JOBS` sets how many simulations run at once in `make datasheets`, 3 by default. CI runs `.ci/run`, which installs what it uses, runs `make views`, `make test`, the whole sign-off, `make check-model`, `make check-variant` and `make study-short`, then prints `signoff/pending` and the wall time of each step.
+`CACE_JOBS` sets how many simulations run at once in `make datasheets`, 3 by default. CI runs `.ci/run`, which installs what it uses, runs `make views`, `make test`, the whole sign-off, `make slices` and the whole sign-off of the slices, `make check-model`, `make check-variant` and `make study-short`, then prints `signoff/pending` and the wall time of each step.
 
 ## Redraw a variant
 
@@ -118,8 +119,10 @@ From the project root we run
 
 ```sh
 signoff run signoff/sram.toml
+make slices
+signoff run signoff/array64.toml
 ```
 
-It checks each cell with the kit's DRC, Magic extraction with netgen LVS and R+C parasitic extraction, applies the faults under `tests/faults/`, and compares the limits with the locked copy. Its lef check judges each committed LEF view against its layout, and its rebuilt check fails on a committed view that differs from a fresh build. Only a last line of `SIGNOFF PASS` means the design is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`, and the design is not signed off.
+The first checks each cell with the kit's DRC, Magic extraction with netgen LVS and R+C parasitic extraction, applies the faults under `tests/faults/`, and compares the limits with the locked copy. The second does the same for the 64-cell slices of the next release, which have a configuration of their own, so that the faults of the first never check them again. Its lef check judges each committed LEF view against its layout, and its rebuilt check fails on a committed view that differs from a fresh build. Only a last line of `SIGNOFF PASS` means the design is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`, and the design is not signed off.
 
 Figures come only from sign-off runs and are quoted with the run that made them, never in this file. The findings of the design review and what covers each are tabled in `doc/design_review.rst`.

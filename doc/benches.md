@@ -179,19 +179,22 @@ The read margin and delay are figures that the sign-off does not simulate again,
 
 We ran `bash .ci/run` on fresh clones with an empty HOME, held to 2 of the machine's 8 cores by `taskset -c 0,1`, while other work loaded the rest of the machine. All three runs ended with exit 0 and SIGNOFF OPEN. The first, of commit 26a9105, ran the tall cells before the CACE comparison and the variant check existed. The second, of commit b367af2, ran the thin cells with every step of the plan. The third, of commit 079787c, ran with the variant datasheets built, beside a `make mc N=1000` on the other 6 cores. In it each pattern run took 98 to 117 s of wall time, 117 s at ss_cold, by the times of the run folders.
 
-| Step | Plan's budget | 26a9105 | b367af2 | 079787c |
-|---|---|---|---|---|
-| installs | 3 min | 12 s | 16 s | 14 s |
-| `make views` | 3 min | 3 s | 3 s | 3 s |
-| `make test`, with the CACE comparison | 6 min | 44 s | 75 s | 77 s |
-| sign-off, checks and benches | 15 min | 581 s, of which spec 561 s | 650 s, of which spec 631 s | 508 s, of which spec 508 s |
-| sign-off, faults | 13 min | 618 s | 585 s | 490 s |
-| `make check-model` | 1 min | 0 s | 0 s | 0 s |
-| `make check-variant` | 3 min | not built | 82 s | 69 s |
-| `make study-short` | 5 min | 138 s | 115 s | 121 s |
-| all | 60 min | 1381 s | 1507 s | 1282 s |
+| Step | Plan's budget | 26a9105 | b367af2 | 079787c | wldriver, alone |
+|---|---|---|---|---|---|
+| installs | 3 min | 12 s | 16 s | 14 s | not run |
+| `make views` | 3 min | 3 s | 3 s | 3 s | not run |
+| `make test`, with the CACE comparison | 6 min | 44 s | 75 s | 77 s | not run |
+| sign-off, checks and benches | 15 min | 581 s, of which spec 561 s | 650 s, of which spec 631 s | 508 s, of which spec 508 s | not run |
+| sign-off, faults | 13 min | 618 s | 585 s | 490 s | not run |
+| `make slices` and `signoff run signoff/array64.toml` | 8 min, with array64x64 | not built | not built | not built | 823 s |
+| `make check-model` | 1 min | 0 s | 0 s | 0 s | not run |
+| `make check-variant` | 3 min | not built | 82 s | 69 s | not run |
+| `make study-short` | 5 min | 138 s | 115 s | 121 s | not run |
+| all | 60 min | 1381 s | 1507 s | 1282 s | not run |
 
 The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 9 minutes, while the other faults share the second core. The second run took 25 minutes and the third 21, against the 60 of the plan.
+
+We timed the new step alone on the wldriver branch, held to cores 0 and 1 by `taskset -c 0,1` while a study loaded the other six. `signoff run signoff/array64.toml` took 823 s and ended SIGNOFF OPEN. DRC, LVS and the R+C extraction of rowpair64 took 71 s, the five wordline_64 runs of the spec phase 401 s and the fault wl_driver_minimum 422 s, its rebuild, checks and five runs. `make slices` takes under 2 s after `make views`. The step alone is 5.7 minutes over the plan's 8 minutes before array64x64 adds its DRC, LVS, C extraction and own checks, so the table of the next release must be recomputed with it. The wordline_64 runs are the cost, about 2300 points each, and the levers are the counts of time points, the coarse points of the open windows first.
 
 ## Word-line bench
 
@@ -216,7 +219,7 @@ Every one of the 128 cells starts at Q = 1 by an `.ic` without uic, and the deck
 | rise | the slowest 10 to 90% rise over the four WL edges of the writes and the four RWL edges of the reads, at the far end of each line |
 | errors | bits read wrong over the four reads, 256 bits, with a sense output below half the supply read as 1 |
 
-Each rise is a measure that starts at the opening of its own cycle, since the edges of one line couple bumps of up to 0.14 V into the other. The WS0 and RS0 sources carry a point every 50 ps for 2 ns after each rising edge. Each point is a breakpoint, so the far ends are sampled finely while the step stays capped at one cycle elsewhere. The deck integrates with Gear. With the trapezoidal rule, the runs of wl_driver_minimum at tt, ss_cold and sf_cold stopped at 23.4 to 24.1 ns on a step too small at a source node of a read stack in row 1, during the slow rise of the second write, and a run that stops catches no fault.
+The measures behind them print each edge's rise, as word_line_rise1 to read_word_line_rise4, and each sampled sense output, as sense_CYCLE_COLUMN, which no row reads. Each rise is a measure that starts at the opening of its own cycle, since the edges of one line couple bumps of up to 0.14 V into the other. The WS0 and RS0 sources carry a point every 50 ps for 1 ns after each rising edge, and every 100 ps from there until the line falls. Each point is a breakpoint, so the far ends are sampled finely, while the step stays capped at one cycle outside the open windows. The deck also integrates with Gear. The runs of wl_driver_minimum, whose word lines rise over 3 to 4 ns, needed both. With the trapezoidal rule and points for the first 2 ns only, its runs at tt, ss_cold and sf_cold stopped on a step too small at 23.4 to 24.1 ns, in the second write. With Gear, its runs at ss_cold and ff_hot stopped at 3.9 and 3.2 ns, in the first write, and a run that stops catches no fault. On the ss_cold run, a cap of 0.2 ns on every step, gmin of 1e-10, itl4 of 100 and reltol of 1e-4 each stopped within 3.9 to 4.7 ns, and rshunt of 1e12 at 23.8 ns, while the points every 100 ps ran to the end. ngspice restarts its integration at first order at each breakpoint, which is the likely reason.
 
 ### Results
 
@@ -224,13 +227,20 @@ The sign-off run of `signoff/array64.toml` read no wrong bit at any of the five 
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| WL rise (ns) | 0.386 | 0.436 | 0.329 | 0.342 | 0.437 |
+| WL rise (ns) | 0.386 | 0.436 | 0.329 | 0.342 | 0.436 |
 | RWL rise (ns) | 0.398 | 0.453 | 0.335 | 0.353 | 0.446 |
 | rise (ns) | 0.398 | 0.453 | 0.335 | 0.353 | 0.446 |
 | errors | 0 | 0 | 0 | 0 | 0 |
-| points | 1685 | 1675 | 1673 | 1675 | 1692 |
+| points | 2339 | 2317 | 2318 | 2327 | 2338 |
 
-One run at ss_cold took 81.8 s of wall time on one core, for 1660 points, run by hand with `/usr/bin/time` on the deck that `signoff sim signoff/array64.toml wordline_64 --corner ss_cold` left. It is under the 2 minutes that the pattern bench keeps to.
+The fault wl_driver_minimum, whose output stages are 0.30 um wide, fails wl_rise_64 at all five corners and still reads every bit right in the 5 ns window.
+
+| Fault figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| rise (ns) | 3.68 | 4.24 | 3.43 | 3.13 | 4.31 |
+| errors | 0 | 0 | 0 | 0 | 0 |
+
+One run at ss_cold took 109.1 s of wall time on one core, for 2318 points, run by hand with `/usr/bin/time` on the ss_cold deck that `signoff run signoff/array64.toml` left. It is under the 2 minutes that the pattern bench keeps to.
 
 ## Deck lint
 
