@@ -183,7 +183,7 @@ We ran `bash .ci/run` on fresh clones with an empty HOME, held to 2 of the machi
 |---|---|---|---|---|---|
 | installs | 3 min | 12 s | 16 s | 14 s | not run |
 | `make views` | 3 min | 3 s | 3 s | 3 s | not run |
-| `make test`, with the CACE comparison | 6 min | 44 s | 75 s | 77 s | not run |
+| `make test`, with the CACE comparison | 6 min | 44 s | 75 s | 77 s | 141 s |
 | sign-off, checks and benches | 15 min | 581 s, of which spec 561 s | 650 s, of which spec 631 s | 508 s, of which spec 508 s | not run |
 | sign-off, faults | 13 min | 618 s | 585 s | 490 s | not run |
 | `make slices` and `signoff run signoff/array64.toml` | 8 min, with array64x64 | not built | not built | not built | 823 s |
@@ -194,7 +194,7 @@ We ran `bash .ci/run` on fresh clones with an empty HOME, held to 2 of the machi
 
 The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 9 minutes, while the other faults share the second core. The second run took 25 minutes and the third 21, against the 60 of the plan.
 
-We timed the new step alone on the wldriver branch, held to cores 0 and 1 by `taskset -c 0,1` while a study loaded the other six. `signoff run signoff/array64.toml` took 823 s and ended SIGNOFF OPEN. DRC, LVS and the R+C extraction of rowpair64 took 71 s, the five wordline_64 runs of the spec phase 401 s and the fault wl_driver_minimum 422 s, its rebuild, checks and five runs. `make slices` takes under 2 s after `make views`. The step alone is 5.7 minutes over the plan's 8 minutes before array64x64 adds its DRC, LVS, C extraction and own checks, so the table of the next release must be recomputed with it. The wordline_64 runs are the cost, about 2300 points each, and the levers are the counts of time points, the coarse points of the open windows first.
+We timed the new step alone on the wldriver branch, held to cores 0 and 1 by `taskset -c 0,1` while a study loaded the other six. `signoff run signoff/array64.toml` took 823 s and ended SIGNOFF OPEN. DRC, LVS and the R+C extraction of rowpair64 took 71 s, the five wordline_64 runs of the spec phase 401 s and the fault wl_driver_minimum 422 s, its rebuild, checks and five runs. `make slices` takes under 2 s after `make views`, and `make test`, now with the layout checks of rowpair64, took 141 s on the same cores after an earlier build. The step alone is 5.7 minutes over the plan's 8 minutes before array64x64 adds its DRC, LVS, C extraction and own checks, so the table of the next release must be recomputed with it. The wordline_64 runs are the cost, about 2300 points each, and the levers are the counts of time points, the coarse points of the open windows first.
 
 ## Word-line bench
 
