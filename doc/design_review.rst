@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings R1 to R12 of "Design review of the nest-cells plan", those of "Review of the array, bench and study work" (R13 to R20), and those of the later reviews that the built parts answer so far, R21 to R24 of "Review of the compact floor plan", R25 to R29 of "Review of the pattern, views and thin-cell work", R30 to R34 of "Review of the variant command", and R37 of "Review of the next release", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
+This table lists the findings R1 to R12 of "Design review of the nest-cells plan", those of "Review of the array, bench and study work" (R13 to R20), and those of the later reviews that the built parts answer so far, R21 to R24 of "Review of the compact floor plan", R25 to R29 of "Review of the pattern, views and thin-cell work", R30 to R34 of "Review of the variant command", and R35, R37 and R39 of "Review of the next release", each with its failing case, the severity the review gives it, our fix or the reason for none, and the test or run that covers it. A cover marked not built yet names the part that is missing and what will cover the finding once that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -182,11 +182,21 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - moderate
      - The rewrite sets ``l=`` of every device to the variant's length as well.
      - The pytest cases ``test_length_variant_netlist``, which checks ``l=0.15u`` on the six devices of sram8t that take the length and the drawn 0.18 um on the two pull-ups, which have a length of their own, and ``test_length_variant_passes_lvs``, which draws both bitcells at a length of 0.15 um and passes them through DRC and LVS, in ``make test``.
+   * - R35
+     - A one-row slice leaves out the coupling of a row's RWL to the RWL of its mirrored partner, about a quarter of its wiring in the 8x8, so a driver sized on such a slice can rise too slowly in the array, which is extracted with C alone.
+     - serious
+     - The row slice rowpair64 is a mirrored pair of 64-cell rows with both rows' drivers. wordline_64 runs on row 0 while the drivers of row 1 hold its lines low. The drivers are sized from the gate and wiring load per cell, with the plan's 18.9 fF of RWL wiring in the 8x8 for the RWL, and the wiring of the slice is compared once with that estimate.
+     - pattern_row64 and wl_rise_64 on the R+C extracted rowpair64 at the five corners of the pattern row in ``signoff run signoff/array64.toml``. In its run on the wldriver branch the slowest far-end rise was 0.453 ns at ss_cold against 1.0 ns, and no bit was read wrong. The extracted RWL0 carries 138.0 fF of wiring, 36.5 fF of it to RWL1, against the 151.0 fF of the estimate, and WL0 218.6 fF against 217.0 fF, as the driver note of ``doc/cells.md`` tables. The comparison with the same lines in the C extraction of array64x64 is not built yet and waits for that cell.
    * - R37
      - The locked pending list held ``sram:faults:*``, so any caught fault, bitline_open among them, could come back to the project's list, and the run would still end SIGNOFF OPEN with exit 0. One row cannot be struck from a wildcard, so the fix of R7 does not reach it.
      - moderate
      - The lock names the three faults that survive and each new fault of the next release by name. Wildcards stand only for parts not built yet, the rows of the 10T cell, the 64x64 slices and the sky130A cells and faults, and give way to names as each part lands. Our ``signoff/pending`` holds no row that the locked list does not allow.
      - The sign-off's lock check, which compares the project with the locked list and passes in every whole sign-off run of ``.ci/run``.
+   * - R39
+     - The plan's budget for the sky130A sign-off lies below its own critical path, and a 64x64 array in ``signoff/sram.toml`` would add its DRC and LVS to every fault copy.
+     - moderate
+     - The slices and the 64x64 array have a configuration of their own, ``signoff/array64.toml``, which ``.ci/run`` runs after the sram sign-off, so the faults of ``signoff/sram.toml`` never check them. Each step's time on 2 cores goes into the budget table of ``doc/benches.md``.
+     - The step times that ``.ci/run`` prints. The array64 step took 823 s alone on 2 cores on the wldriver branch, over the plan's 8 minutes before array64x64 is added, as the budget section of ``doc/benches.md`` says. The sky130A part is not built yet.
 
 Faults
 ------
@@ -242,6 +252,9 @@ The faults planted so far are these.
    * - model_10t_swapped_nodes
      - the 10T model joins Q of its 6T core to its QB port and QB to its Q port
      - ``make check-model-sram10t``, by its message on the first write
+   * - wl_driver_minimum
+     - the word-line driver draws both output stages of each row at 0.30 um, two fingers of Act.a, in the layout and in the typed netlist of rowpair64
+     - spec:wl_rise_64
    * - variant_sizes_dropped
      - the variant builder draws the layouts and writes the netlists without the SIZES overrides, so every variant is the drawn cell and passes LVS
      - ``make check-variant-twin``, by its message that pd060's hold SNM equals the drawn cell's

@@ -286,3 +286,86 @@ The Q and QB nets of the instances are internal. The 64 Q nets carry plain label
 - The pSD of two mirrored pull-up drain heads would be closed across by Magic's GDS writer over the NWell tie, which the height sum prevents.
 - The end caps of the Q gates of back-to-back cells meet across the right edge, which the edge term spaces at Gat.b.
 - The word-line and read word-line pads on the column edges are drawn whole by both neighbours and merge, which is right, since both cells of a row share the line.
+
+# Word-line driver
+
+`wldriver` in `magic/prims/wldriver.tcl` draws the drivers of one row of sram8t. Each line has a two-stage buffer, so WS drives WL and RS drives RWL without inversion. The driver reads the row height and the y of the WL and RWL tracks from the tile entry that `build_sram8t` gives the tiler, so a driver and its mirror about the shared upper edge fit a mirrored row pair. Its output stages are sized from the column count that it is given, from 1 to 64.
+
+## Floor plan
+
+Every device is two fingers. The gates run along x, the sources sit on both row edges and are shared with the mirrored row, and the drain sits at mid-height. From left to right we have:
+
+- the WS pad and the first WL stage, N then P,
+- a well tie on the upper edge, then the WL output stage, P then N, whose output climbs to the WL track in the gap between its islands,
+- a substrate tie on the lower edge, then the RS pad and the first RWL stage, N then P,
+- a well tie on the upper edge, then the RWL output stage, P then N, whose output climbs to the RWL track.
+
+Each drain bar runs on Metal1 at mid-height from the first stage to the gate contact of the output stage. The islands of one type beside each other share their edge strips and one vertical Metal2 supply line over the tie between them. A Metal3 VSS rail on the lower edge joins the VSS lines, as the bitcell's rail does, and a Metal3 VDD rail on the upper edge joins the VDD lines. The VDD rail stops M3.b short of the RWL track, which the mirrored row has on its side of the same edge.
+
+| Port | Metal | Place |
+|---|---|---|
+| WS, RS | Metal1 | pad beside the gate contact of the first stage |
+| WL, RWL | Metal3 | the bitcell's tracks, out to the right edge |
+| VDD | Metal3 | rail on the upper edge |
+| VSS | Metal3 | rail on the lower edge |
+
+At 64 columns one row is 15.185 um wide and 1.14 um high, the sram8t row height, and a mirrored pair is 15.185 by 2.28 um.
+
+## Sizing
+
+The load of a line is its gate capacitance and its wiring, both per cell. The WL carries the two access gates of each cell, and the RWL the upper read gate.
+
+- We took the gate capacitance from an ngspice transient of one sg13_lv_nmos of 0.30 by 0.13 um at tt, with the gate ramped from 0 to 1.2 V and the charge that it took divided by 1.2 V. With source and drain at 0 V it is 0.51 fF, and with the drain at 1.2 V 0.45 fF. We size with 0.51 fF for both devices.
+- The wiring comes from `signoff extract signoff/sram.toml array8x8`, the R+C netlist of the 8x8. WL3 carries 27.1 fF over its 8 cells, 11.1 fF of it to VSS and 10.1 fF to RWL3, so 3.39 fF a cell. RWL3 carries 17.5 fF there, 4.6 fF of it to RWL2. The plan gives 18.9 fF, 6.0 fF of it to RWL2, and we size the RWL with the plan's 2.36 fF a cell.
+- Each line's Metal3 runs 4.8 ohm a cell, from the same netlist.
+
+The output pull-up is 0.02 um wide for each fF of load, rounded up to 10 nm, and the pull-down half of that. The first stage of each line is 1.00 um of PMOS and 0.50 um of NMOS. Every width is at least 0.30 um, two fingers of Act.a.
+
+| Line | Load a cell (fF) | Load at 64 columns (fF) | Pull-up (um) | Pull-down (um) |
+|---|---|---|---|---|
+| WL | 2 x 0.51 + 3.39 = 4.41 | 282.2 | 5.65 | 2.83 |
+| RWL | 0.51 + 2.36 = 2.87 | 183.7 | 3.68 | 1.84 |
+
+We checked the widths with a one-row ngspice estimate in a scratch folder outside the repository. The first stage is driven by a 0.1 ns ramp, and the output stage drives 64 sections of 4.8 ohm and the load of one cell. The rise is the far end's, 10 to 90%, at the five corners of the pattern row. The worst rise, 0.46 ns at fs_hot, leaves more than half of the 1.0 ns of wl_rise_64.
+
+| Line | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| WL rise (ns) | 0.40 | 0.44 | 0.34 | 0.34 | 0.46 |
+| WL fall (ns) | 0.35 | 0.39 | 0.35 | 0.36 | 0.37 |
+| RWL rise (ns) | 0.37 | 0.42 | 0.32 | 0.32 | 0.43 |
+| RWL fall (ns) | 0.34 | 0.39 | 0.34 | 0.36 | 0.36 |
+| WL rise at the least stage, 0.30 um both (ns) | 2.55 | 2.95 | 2.35 | 2.18 | 3.28 |
+
+The last row is the fault wl_driver_minimum of the plan, which wl_rise_64 must catch. The estimate leaves out the driver's own drain and the wiring between the driver and the array, which the extracted row pair carries.
+
+## Driver column of the tiler
+
+`tiler -driver 1` places one driver on the left of each row, mirrored as the bitcell rows are, sized for the array's column count. The driver column keeps 0.33 um from the array's box, pSD.j and pSD.c1 between the N islands of the output stages and the bitcells' substrate ties, and each row's WL, RWL and VSS rail cross that gap on Metal3. The driver's VDD lines run over the ring to the Metal3 buses, and the ring encloses the driver column. WS0.. and RS0.. become the array's row ports, and the tiler returns WL0.. and RWL0.. as inner nets, which the builder labels in the top cell without making them ports. The tiler refuses drivers on a cell whose array needs tie rows, since the driver column has no gap for them.
+
+## Row pair
+
+rowpair64 in `magic/cells/rowpair64.tcl` is the tiler with `-driver 1` at 2 rows and 64 columns of sram8t, with its ring. It is 365.235 by 5.18 um. The driver column is 15.185 um wide and keeps the sram8t row pitch of 1.14 um, so each driver and its mirror fill a row pair. `magic/cells/rowpair64_netlist.tcl` types its schematic into `build/spice/rowpair64.spice` around the built sram8t subcircuit, with the widths of the sizing table, so LVS compares the drawn drivers with the planned ones.
+
+| Port | Metal | Place |
+|---|---|---|
+| VDD | Metal3 | lower bus |
+| VSS | Metal4 | strap of column 0 |
+| WS0, RS0, WS1, RS1 | Metal1 | pads of the drivers' first stages |
+| BL0..63, BLB0..63, RBL0..63 | Metal2 | over the first cell of each column |
+
+The supplies come first in the port order. With VDD last of 198 ports, ngspice wrote `{vdd}` for VDD in the cell's resistor lines, because the sign-off defines a parameter vdd and appends a `.param` line to every deck. The braced name is a node of its own, so the cell's VDD net was cut from its port, and in the first runs the supply of the drivers sank to 0.52 V within 2 ns while the bench's `supply` still read 1.2 V. In small trials the same happened with VDD 100th of 101 ports and not 99th of 100, nor first of 198.
+
+WL0, RWL0, WL1 and RWL1 are inner nets, labelled in the top cell over the last cell of their row. Magic's R+C extraction keeps the net's name at its label, so `v(xrow.wl0)` in a deck is the far end of WL0. The 128 Q nets carry plain labels as in array8x8.
+
+## Checks
+
+`signoff run signoff/array64.toml` signs rowpair64 off with kit DRC, LVS of 1040 transistors and 198 ports, R+C extraction and the bench wordline_64 at the five corners of the pattern row, which doc/benches.md describes with its results. `make check-layouts` runs the LU.b, guard-ring and wide-metal checks of `checks/` on it, and all three pass. The fault wl_driver_minimum of that configuration draws both output stages at 0.30 um in the layout and in the typed netlist, and fails wl_rise_64 at all five corners.
+
+We compared the wiring of one row of rowpair64 with the hand estimate of the sizing table once, from the capacitors on each line's pieces in the sign-off's R+C netlist. The extraction also carries the Metal3 from the driver to the array and the driver's output landing, which the estimate leaves out.
+
+| Line | Extracted (fF) | A cell (fF) | Estimate (fF) | Difference |
+|---|---|---|---|---|
+| WL0 | 218.6 | 3.42 | 64 x 3.39 = 217.0 | +0.7% |
+| RWL0 | 138.0 | 2.16 | 64 x 2.36 = 151.0 | -8.6% |
+
+WL0 couples 92.9 fF to VSS and 80.6 fF to RWL0. RWL0 couples 36.5 fF to RWL1 of the mirrored row, 0.57 fF a cell, as in the 8x8. The RWL estimate took the plan's 18.9 fF of the 8x8, which is 8% above the 17.5 fF of our own 8x8 extraction, so the RWL stage is sized with that margin. The comparison with the same lines in the C extraction of array64x64 waits for that cell.
