@@ -186,7 +186,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - A one-row slice leaves out the coupling of a row's RWL to the RWL of its mirrored partner, about a quarter of its wiring in the 8x8, so a driver sized on such a slice can rise too slowly in the array, which is extracted with C alone.
      - serious
      - The row slice rowpair64 is a mirrored pair of 64-cell rows with both rows' drivers. wordline_64 runs on row 0 while the drivers of row 1 hold its lines low. The drivers are sized from the gate and wiring load per cell, with the plan's 18.9 fF of RWL wiring in the 8x8 for the RWL, and the wiring of the slice is compared once with that estimate.
-     - pattern_row64 and wl_rise_64 on the R+C extracted rowpair64 at the five corners of the pattern row in ``signoff run signoff/array64.toml``. In its run on the wldriver branch the slowest far-end rise was 0.453 ns at ss_cold against 1.0 ns, and no bit was read wrong. The extracted RWL0 carries 138.0 fF of wiring, 36.5 fF of it to RWL1, against the 151.0 fF of the estimate, and WL0 218.6 fF against 217.0 fF, as the driver note of ``doc/cells.md`` tables. The comparison with the same lines in the C extraction of array64x64 is not built yet and waits for that cell.
+     - pattern_row64 and wl_rise_64 on the R+C extracted rowpair64 at the five corners of the pattern row in ``signoff run signoff/array64.toml``. In the CI run of commit 9bcc778 the slowest far-end rise was 0.453 ns at ss_cold against 1.0 ns, and no bit was read wrong. The extracted RWL0 carries 138.0 fF of wiring, 36.5 fF of it to RWL1, against the 151.0 fF of the estimate, and WL0 218.6 fF against 217.0 fF, as the driver note of ``doc/cells.md`` tables. The comparison with the same lines in the C extraction of array64x64 is not built yet and waits for that cell.
    * - R37
      - The locked pending list held ``sram:faults:*``, so any caught fault, bitline_open among them, could come back to the project's list, and the run would still end SIGNOFF OPEN with exit 0. One row cannot be struck from a wildcard, so the fix of R7 does not reach it.
      - moderate
@@ -196,7 +196,7 @@ This table lists the findings R1 to R12 of "Design review of the nest-cells plan
      - The plan's budget for the sky130A sign-off lies below its own critical path, and a 64x64 array in ``signoff/sram.toml`` would add its DRC and LVS to every fault copy.
      - moderate
      - The slices and the 64x64 array have a configuration of their own, ``signoff/array64.toml``, which ``.ci/run`` runs after the sram sign-off, so the faults of ``signoff/sram.toml`` never check them. Each step's time on 2 cores goes into the budget table of ``doc/benches.md``.
-     - The step times that ``.ci/run`` prints. The array64 step took 823 s alone on 2 cores on the wldriver branch, over the plan's 8 minutes before array64x64 is added, as the budget section of ``doc/benches.md`` says. The sky130A part is not built yet.
+     - The step times that ``.ci/run`` prints. The array64 step took 746 s on 2 cores in the CI run of commit 9bcc778, over the plan's 8 minutes before array64x64 is added, as the budget section of ``doc/benches.md`` says. The sky130A part is not built yet.
 
 Faults
 ------

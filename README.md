@@ -1,6 +1,6 @@
 # nest-cells
 
-nest-cells is a Magic Tcl library of SRAM layout primitives for the IHP SG13G2 process, with the bitcells and the array built from them. The binding block is an 8T retention cell, a 6T core of 1.2 V devices with a two-transistor read port on its own word line RWL and read bitline RBL. A plain 6T cell with the same core carries the read-stability rows of the specification, a Schmitt-trigger 10T cell is the next release's retention cell, and an 8x8 array tiled from the 8T carries the transistor-level pattern test.
+nest-cells is a Magic Tcl library of SRAM layout primitives for the IHP SG13G2 process, with the bitcells and the array built from them. The binding block is an 8T retention cell, a 6T core of 1.2 V devices with a two-transistor read port on its own word line RWL and read bitline RBL. A plain 6T cell with the same core carries the read-stability rows of the specification, a Schmitt-trigger 10T cell is the next release's retention cell, and an 8x8 array tiled from the 8T carries the transistor-level pattern test. A row pair of 64 8T cells with its word-line drivers is the first slice of the next release's 64x64 array.
 
 ## Design
 
@@ -8,7 +8,7 @@ We draw every cell under the kit's ordinary logic rules with no memory marker la
 
 | Folder | What it holds |
 |---|---|
-| `magic/prims/` | the primitives xpair, stpair, access, readstack, tapstrap, guardring and tiler, one Tcl proc per file, each painting at an origin and orientation and returning its box and pin centres |
+| `magic/prims/` | the primitives xpair, stpair, access, readstack, tapstrap, wldriver, guardring and tiler, one Tcl proc per file, each painting at an origin and orientation and returning its box and pin centres |
 | `magic/rules/` | the kit's layer names and rule values, the one place that knows the kit |
 | `magic/cells/` | the builders of the cells and `sizes.tcl`, the device sizes of every cell |
 | `xschem/` | the schematic and symbol of each cell, and under `tb/` one testbench sheet per bench |
@@ -28,8 +28,9 @@ Device sizes are parameters of the primitives, set for every cell in `magic/cell
 |---|---|---|---|
 | sram6t | 6 | BL BLB WL Q QB VDD VSS | built |
 | sram8t | 8 | BL BLB WL RWL RBL Q QB VDD VSS | built |
-| sram10t | 10 | BL BLB WL Q QB VDD VSS | built, with its LEF, Verilog model and CACE datasheet; its mismatch runs and study come next |
+| sram10t | 10 | BL BLB WL Q QB VDD VSS | built, with its LEF, Verilog model, CACE datasheet, mismatch runs and study against the 8T |
 | array8x8 | 512 | WL0..7 RWL0..7 BL0..7 BLB0..7 RBL0..7 VDD VSS | built |
+| rowpair64 | 1040 | VDD VSS WS0 RS0 WS1 RS1 BL0..63 BLB0..63 RBL0..63 | built and signed off in `signoff/array64.toml`, without views |
 
 Q and QB are labelled ports, so a bench can force a storage node of the extracted cell without breaking the loop. The read stack of sram8t is two series NMOS from RBL to VSS, gated by RWL and QB, so RBL reads Q directly. In array8x8 the Q and QB nets of the instances are internal, and the 64 Q nets carry plain labels in the top cell under the schematic's names, so a bench can set them by `.ic` even on a faulted layout. The tiler mirrors its columns and rows, joins the VSS rails with vertical Metal4 straps and the VDD lines of the columns with Metal3 buses beyond the ring, and wraps the array in a guard ring, and `doc/cells.md` gives its floor plan.
 

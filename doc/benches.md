@@ -177,24 +177,24 @@ The read margin and delay are figures that the sign-off does not simulate again,
 
 ### CI budget
 
-We ran `bash .ci/run` on fresh clones with an empty HOME, held to 2 of the machine's 8 cores by `taskset -c 0,1`, while other work loaded the rest of the machine. All three runs ended with exit 0 and SIGNOFF OPEN. The first, of commit 26a9105, ran the tall cells before the CACE comparison and the variant check existed. The second, of commit b367af2, ran the thin cells with every step of the plan. The third, of commit 079787c, ran with the variant datasheets built, beside a `make mc N=1000` on the other 6 cores. In it each pattern run took 98 to 117 s of wall time, 117 s at ss_cold, by the times of the run folders.
+We ran `bash .ci/run` on fresh clones with an empty HOME, held to 2 of the machine's 8 cores by `taskset -c 0,1`, while other work loaded the rest of the machine. All four runs ended with exit 0 and SIGNOFF OPEN. The first, of commit 26a9105, ran the tall cells before the CACE comparison and the variant check existed. The second, of commit b367af2, ran the thin cells with every step of the plan. The third, of commit 079787c, ran with the variant datasheets built, beside a `make mc N=1000` on the other 6 cores. In it each pattern run took 98 to 117 s of wall time, 117 s at ss_cold, by the times of the run folders. The fourth, of commit 9bcc778, added the 10T's rows to the sign-off and the variant check, and the slices' sign-off, with the other 6 cores idle.
 
-| Step | Plan's budget | 26a9105 | b367af2 | 079787c | wldriver, alone |
+| Step | Plan's budget | 26a9105 | b367af2 | 079787c | 9bcc778 |
 |---|---|---|---|---|---|
-| installs | 3 min | 12 s | 16 s | 14 s | not run |
-| `make views` | 3 min | 3 s | 3 s | 3 s | not run |
-| `make test`, with the CACE comparison | 6 min | 44 s | 75 s | 77 s | 141 s |
-| sign-off, checks and benches | 15 min | 581 s, of which spec 561 s | 650 s, of which spec 631 s | 508 s, of which spec 508 s | not run |
-| sign-off, faults | 13 min | 618 s | 585 s | 490 s | not run |
-| `make slices` and `signoff run signoff/array64.toml` | 8 min, with array64x64 | not built | not built | not built | 823 s |
-| `make check-model` | 1 min | 0 s | 0 s | 0 s | not run |
-| `make check-variant` | 3 min | not built | 82 s | 69 s | not run |
-| `make study-short` | 5 min | 138 s | 115 s | 121 s | not run |
-| all | 60 min | 1381 s | 1507 s | 1282 s | not run |
+| installs | 3 min | 12 s | 16 s | 14 s | 18 s |
+| `make views` | 3 min | 3 s | 3 s | 3 s | 7 s |
+| `make test`, with the CACE comparison | 6 min | 44 s | 75 s | 77 s | 139 s |
+| sign-off, checks and benches | 15 min | 581 s, of which spec 561 s | 650 s, of which spec 631 s | 508 s, of which spec 508 s | 558 s, of which spec 557 s |
+| sign-off, faults | 13 min | 618 s | 585 s | 490 s | 468 s |
+| `make slices` and `signoff run signoff/array64.toml` | 8 min, with array64x64 | not built | not built | not built | 746 s, of which checks 53 s, spec 341 s and faults 404 s |
+| `make check-model` | 1 min | 0 s | 0 s | 0 s | 0 s |
+| `make check-variant` | 3 min | not built | 82 s | 69 s | 78 s |
+| `make study-short` | 5 min | 138 s | 115 s | 121 s | 127 s |
+| all | 60 min | 1381 s | 1507 s | 1282 s | 2141 s |
 
-The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 9 minutes, while the other faults share the second core. The second run took 25 minutes and the third 21, against the 60 of the plan.
+The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 9 minutes, while the other faults share the second core. The second run took 25 minutes, the third 21 and the fourth 36, against the 60 of the plan.
 
-We timed the new step alone on the wldriver branch, held to cores 0 and 1 by `taskset -c 0,1` while a study loaded the other six. `signoff run signoff/array64.toml` took 823 s and ended SIGNOFF OPEN. DRC, LVS and the R+C extraction of rowpair64 took 71 s, the five wordline_64 runs of the spec phase 401 s and the fault wl_driver_minimum 422 s, its rebuild, checks and five runs. `make slices` takes under 2 s after `make views`, and `make test`, now with the layout checks of rowpair64, took 141 s on the same cores after an earlier build. The step alone is 5.7 minutes over the plan's 8 minutes before array64x64 adds its DRC, LVS, C extraction and own checks, so the table of the next release must be recomputed with it. The wordline_64 runs are the cost, about 2300 points each, and the levers are the counts of time points, the coarse points of the open windows first.
+In the run of commit 9bcc778 `signoff run signoff/array64.toml` took 746 s and ended SIGNOFF OPEN, with pattern_column64 alone open on the pending list. DRC, LVS and the R+C extraction of rowpair64 took 53 s, the five wordline_64 runs of the spec phase 341 s and the fault wl_driver_minimum 404 s, its rebuild, checks and five runs. `make slices` found its outputs built by the layout checks of `make test`. The step alone is 4.4 minutes over the plan's 8 minutes before array64x64 adds its DRC, LVS, C extraction and own checks, so the table of the next release must be recomputed with it. The wordline_64 runs are the cost, about 2300 points each, and the levers are the counts of time points, the coarse points of the open windows first.
 
 ## Word-line bench
 
@@ -223,17 +223,17 @@ The measures behind them print each edge's rise, as word_line_rise1 to read_word
 
 ### Results
 
-The sign-off run of `signoff/array64.toml` read no wrong bit at any of the five corners, and the supply row held 1.2 V at each. The rises are the slowest of each line's four edges, in ns. They lie within 0.035 ns of the one-row estimate in the driver note of doc/cells.md, and the worst, 0.45 ns at ss_cold, leaves more than half of the 1.0 ns of wl_rise_64.
+The sign-off run of `signoff/array64.toml` in the CI run of commit 9bcc778 read no wrong bit at any of the five corners, and the supply row held 1.2 V at each. The rises are the slowest of each line's four edges, in ns. They lie within 0.035 ns of the one-row estimate in the driver note of doc/cells.md, and the worst, 0.45 ns at ss_cold, leaves more than half of the 1.0 ns of wl_rise_64.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| WL rise (ns) | 0.386 | 0.436 | 0.329 | 0.342 | 0.436 |
-| RWL rise (ns) | 0.398 | 0.453 | 0.335 | 0.353 | 0.446 |
-| rise (ns) | 0.398 | 0.453 | 0.335 | 0.353 | 0.446 |
+| WL rise (ns) | 0.386 | 0.436 | 0.329 | 0.342 | 0.437 |
+| RWL rise (ns) | 0.398 | 0.453 | 0.335 | 0.354 | 0.446 |
+| rise (ns) | 0.398 | 0.453 | 0.335 | 0.354 | 0.446 |
 | errors | 0 | 0 | 0 | 0 | 0 |
-| points | 2339 | 2317 | 2318 | 2327 | 2338 |
+| points | 2338 | 2327 | 2322 | 2336 | 2339 |
 
-The fault wl_driver_minimum, whose output stages are 0.30 um wide, fails wl_rise_64 at all five corners and still reads every bit right in the 5 ns window.
+The fault wl_driver_minimum, whose output stages are 0.30 um wide, fails wl_rise_64 at all five corners in the same run and still reads every bit right in the 5 ns window.
 
 | Fault figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|

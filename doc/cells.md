@@ -361,7 +361,7 @@ WL0, RWL0, WL1 and RWL1 are inner nets, labelled in the top cell over the last c
 
 `signoff run signoff/array64.toml` signs rowpair64 off with kit DRC, LVS of 1040 transistors and 198 ports, R+C extraction and the bench wordline_64 at the five corners of the pattern row, which doc/benches.md describes with its results. `make check-layouts` runs the LU.b, guard-ring and wide-metal checks of `checks/` on it, and all three pass. The fault wl_driver_minimum of that configuration draws both output stages at 0.30 um in the layout and in the typed netlist, and fails wl_rise_64 at all five corners.
 
-We compared the wiring of one row of rowpair64 with the hand estimate of the sizing table once, from the capacitors on each line's pieces in the sign-off's R+C netlist. The extraction also carries the Metal3 from the driver to the array and the driver's output landing, which the estimate leaves out.
+We compared the wiring of one row of rowpair64 with the hand estimate of the sizing table once, from the capacitors on each line's pieces in the R+C netlist of rowpair64 that the sign-off extracted in the CI run of commit 9bcc778. The extraction also carries the Metal3 from the driver to the array and the driver's output landing, which the estimate leaves out.
 
 | Line | Extracted (fF) | A cell (fF) | Estimate (fF) | Difference |
 |---|---|---|---|---|
