@@ -45,10 +45,10 @@ build/gds/%.gds: magic/cells/%.tcl $(MAGIC_SOURCES)
 	@grep '^build:' build/log/$*.magic.log
 
 # The array builder redraws its bitcell, so it runs after the bitcell's own build
-build/gds/array8x8.gds: $(ARRAY_PRIMITIVES) magic/cells/sram8t.tcl | build/gds/sram8t.gds
+build/gds/array8x8.gds: $(ARRAY_PRIMITIVES) magic/cells/sram8t.tcl magic/cells/array.tcl | build/gds/sram8t.gds
 
 # The row pair redraws the bitcell too, so it waits for every other build that reads sram8t.mag
-build/gds/rowpair64.gds: $(ARRAY_PRIMITIVES) magic/cells/sram8t.tcl | build/gds/array8x8.gds build/lef/sram8t.lef
+build/gds/rowpair64.gds: $(ARRAY_PRIMITIVES) magic/cells/sram8t.tcl magic/cells/array.tcl | build/gds/array8x8.gds build/lef/sram8t.lef
 
 # LEF
 build/lef/%.lef: build/gds/%.gds magic/lef.tcl magic/lib/rules.tcl magic/rules/$(KIT).tcl

@@ -10,6 +10,7 @@ namespace eval ::pattern {
     variable open 1.0
     variable close 6.0
     variable strobe 5.5
+    namespace export ns waveform
 }
 
 # BITS
@@ -50,6 +51,22 @@ proc ::pattern::cycles {} {
         }
     }
     return $result
+}
+
+# STIMULUS
+proc ::pattern::ns {value} {
+    return [format %.6gn $value]
+}
+
+# A line's level between two instants, as PWL points with the edge starting at each instant
+proc ::pattern::waveform {idle active windows} {
+    variable edge
+    set points [list 0 $idle]
+    foreach {start end} $windows {
+        lappend points [ns $start] $idle [ns [expr {$start + $edge}]] $active \
+            [ns $end] $active [ns [expr {$end + $edge}]] $idle
+    }
+    return "pwl([join $points])"
 }
 
 proc ::pattern::length {} {

@@ -46,19 +46,7 @@ proc bit {word column} {
     error "wordline_64: no word '$word'"
 }
 
-proc ns {value} {
-    return [format %.6gn $value]
-}
-
-# A line's level between two instants, as PWL points with the edge starting at each instant
-proc waveform {idle active windows} {
-    set points [list 0 $idle]
-    foreach {start end} $windows {
-        lappend points [ns $start] $idle [ns [expr {$start + $pattern::edge}]] $active \
-            [ns $end] $active [ns [expr {$end + $pattern::edge}]] $idle
-    }
-    return "pwl([join $points])"
-}
+namespace import ::pattern::ns ::pattern::waveform
 
 # The same, with a point every fine step for the span after each rising edge and every coarse step
 # from there to the falling edge. Each PWL point is a breakpoint, so the far-end rise is sampled

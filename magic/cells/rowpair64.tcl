@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] sram8t.tcl]
+source [file join [file dirname [file normalize [info script]]] array.tcl]
 
 proc build_rowpair64 {} {
     set rows 2
@@ -37,22 +38,7 @@ proc build_rowpair64 {} {
             draw::label $line$index $layer [expr {$x + $far}] $y 0
         }
     }
-    # STORAGE NODES
-    # Plain labels keep the Q names under a layout fault, where LVS matches no net by name
-    set square [rules::get M1.a]
-    dict for {name spec} [dict get $array nodes] {
-        lassign $spec layer x y
-        draw::centred $layer $x $y $square $square
-        draw::label $name $layer $x $y 0
-    }
-    lassign [lindex [dict get $array straps VSS] 0] x y
-    draw::label VSS metal4 $x $y
-    lassign [dict get $array buses VDD] layer x y
-    draw::label VDD $layer $x $y
-
-    lassign [dict get $array bbox] x1 y1 x2 y2
-    dict set array span [expr {$x2 - $x1}]
-    dict set array height [expr {$y2 - $y1}]
+    set array [label_array $array]
     puts "rowpair64: driver column [draw::show [dict get $array driver width]] um wide, sizes [dict get $array driver sizes]"
     return $array
 }

@@ -105,18 +105,7 @@ for {set column 0} {$column < $columns} {incr column} {
 inverter sense_threshold $x -300 sense_threshold sense_threshold $sense_nmos $sense_pmos
 
 # STIMULUS
-# A line's level between two instants, as PWL points with the edge starting at each instant
-proc ns {value} {
-    return [format %.6gn $value]
-}
-proc waveform {idle active windows} {
-    set points [list 0 $idle]
-    foreach {start end} $windows {
-        lappend points [ns $start] $idle [ns [expr {$start + $pattern::edge}]] $active \
-            [ns $end] $active [ns [expr {$end + $pattern::edge}]] $idle
-    }
-    return "pwl([join $points])"
-}
+namespace import ::pattern::ns ::pattern::waveform
 proc window {index} {
     set start [expr {$index * $pattern::cycle}]
     return [list [expr {$start + $pattern::open}] [expr {$start + $pattern::close}]]
