@@ -4,7 +4,7 @@ export KIT ?= ihp-sg13g2
 
 LIBRARY_CELLS := sram6t sram8t sram10t array8x8
 # The 64-column slices have a sign-off of their own and no views
-SLICE_CELLS := rowpair64
+SLICE_CELLS := rowpair64 column64
 MAGIC := magic -dnull -noconsole -norcfile
 XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_BASE := xschem --rcfile $(XSCHEM_RC) -n -s -q -x -r
@@ -50,6 +50,9 @@ build/gds/array8x8.gds: $(ARRAY_PRIMITIVES) magic/cells/sram8t.tcl magic/cells/a
 # The row pair redraws the bitcell too, so it waits for every other build that reads sram8t.mag
 build/gds/rowpair64.gds: $(ARRAY_PRIMITIVES) magic/cells/sram8t.tcl magic/cells/array.tcl | build/gds/array8x8.gds build/lef/sram8t.lef
 
+# The column waits for the row pair, since both redraw the bitcell in build/mag
+build/gds/column64.gds: $(ARRAY_PRIMITIVES) magic/cells/sram8t.tcl magic/cells/array.tcl | build/gds/rowpair64.gds
+
 # LEF
 build/lef/%.lef: build/gds/%.gds magic/lef.tcl magic/lib/rules.tcl magic/rules/$(KIT).tcl
 	@mkdir -p build/log
@@ -84,6 +87,12 @@ build/spice/rowpair64.spice: magic/cells/rowpair64_netlist.tcl build/spice/sram8
 	tclsh $< build/spice/sram8t.spice $@
 	tclsh checks/schematic_sizes.tcl $@ magic/cells/sizes.tcl sram8t
 
+# The column's netlist is typed the same way
+build/spice/column64.spice: magic/cells/column64_netlist.tcl build/spice/sram8t.spice magic/cells/sizes.tcl \
+		checks/schematic_sizes.tcl
+	tclsh $< build/spice/sram8t.spice $@
+	tclsh checks/schematic_sizes.tcl $@ magic/cells/sizes.tcl sram8t
+
 # BENCHES
 # A built deck takes its corner, temperature and supply from the sign-off, so the lint runs on every deck.
 # Each deck carries the cells' schematic subcircuits, so it follows the cells' sheets as well as their symbols.
@@ -105,9 +114,18 @@ build/benches/wordline_64.spice: benches/wordline_64.tcl benches/pattern.tcl ben
 		{ echo "benches/wordline_64.spice differs from the output of $<, see $@.diff"; rm -f $@; exit 1; }
 	python3 checks/deck_lint.py $@
 
+# The bit-line deck likewise
+build/benches/bitline_64.spice: benches/bitline_64.tcl benches/pattern.tcl benches/bitline_64.spice checks/deck_lint.py
+	@mkdir -p build/benches
+	tclsh $< $@
+	@diff benches/bitline_64.spice $@ > $@.diff || \
+		{ echo "benches/bitline_64.spice differs from the output of $<, see $@.diff"; rm -f $@; exit 1; }
+	python3 checks/deck_lint.py $@
+
 # SLICES
 # What signoff/array64.toml reads: the slices' layouts, netlists and decks
-slices: $(SLICE_CELLS:%=build/gds/%.gds) $(SLICE_CELLS:%=build/spice/%.spice) build/benches/wordline_64.spice
+SLICE_BENCHES := wordline_64 bitline_64
+slices: $(SLICE_CELLS:%=build/gds/%.gds) $(SLICE_CELLS:%=build/spice/%.spice) $(SLICE_BENCHES:%=build/benches/%.spice)
 
 # CACE VIEWS
 # A template includes its bench's deck less the cells' own definitions and sources the deck's
