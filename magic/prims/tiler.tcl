@@ -347,8 +347,10 @@ proc tiler {args} {
         }
         set left [tcl::mathfunc::min {*}$xs]
         set right [tcl::mathfunc::max {*}$xs]
+        # Over a single column the bus is no more than its landing, so it grows along x to M3.d
+        set reach [draw::ceil [expr {max($bus_end, [rules::get M3.d] / (4 * $m3) - ($right - $left) / 2.0)}]]
         foreach y $bus_ys {
-            draw::rect metal3 [expr {$left - $bus_end}] [expr {$y - $m3}] [expr {$right + $bus_end}] [expr {$y + $m3}]
+            draw::rect metal3 [expr {$left - $reach}] [expr {$y - $m3}] [expr {$right + $reach}] [expr {$y + $m3}]
         }
         dict set buses $supply [list metal3 [lindex $xs 0] [lindex $bus_ys 0]]
     }

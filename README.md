@@ -31,6 +31,7 @@ Device sizes are parameters of the primitives, set for every cell in `magic/cell
 | sram10t | 10 | BL BLB WL Q QB VDD VSS | built, with its LEF, Verilog model, CACE datasheet, mismatch runs and study against the 8T |
 | array8x8 | 512 | WL0..7 RWL0..7 BL0..7 BLB0..7 RBL0..7 VDD VSS | built |
 | rowpair64 | 1040 | VDD VSS WS0 RS0 WS1 RS1 BL0..63 BLB0..63 RBL0..63 | built and signed off in `signoff/array64.toml`, without views |
+| column64 | 512 | VDD VSS WL0..63 RWL0..63 BL0 BLB0 RBL0 | built and signed off in `signoff/array64.toml`, without views |
 
 Q and QB are labelled ports, so a bench can force a storage node of the extracted cell without breaking the loop. The read stack of sram8t is two series NMOS from RBL to VSS, gated by RWL and QB, so RBL reads Q directly. In array8x8 the Q and QB nets of the instances are internal, and the 64 Q nets carry plain labels in the top cell under the schematic's names, so a bench can set them by `.ic` even on a faulted layout. The tiler mirrors its columns and rows, joins the VSS rails with vertical Metal4 straps and the VDD lines of the columns with Metal3 buses beyond the ring, and wraps the array in a guard ring, and `doc/cells.md` gives its floor plan.
 
@@ -73,7 +74,7 @@ make test
 | `make check-retention-grid` | compares the retention search with hold_8t at 0.45 V |
 | `make bench-pattern` | runs the pattern deck once at ss_cold through `signoff sim` and prints its wall time and points, a benchmark and not a timed test |
 | `make lef-views` | builds the LEF of every cell and copies it into `views/lef/` |
-| `make slices` | builds rowpair64's layout and netlist and the wordline_64 deck, which `signoff/array64.toml` reads |
+| `make slices` | builds the layouts and netlists of rowpair64 and column64 and the wordline_64 and bitline_64 decks, which `signoff/array64.toml` reads |
 | `make check-model` | runs the pattern on the Verilog model and compares every word with the tt pattern run of the last sign-off, or with the file that `WORDS` names |
 | `make check-cace-hold` | compares CACE with `signoff sim` on hold_8t at ff_hot and 0.45 V, and reads the netlist that CACE ran |
 | `make datasheets` | runs the sign-off's rows, then CACE on every cell at every point of its rows, and writes `doc/datasheets/CELL.md` where every figure and verdict agrees with the sign-off's |

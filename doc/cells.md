@@ -369,3 +369,40 @@ We compared the wiring of one row of rowpair64 with the hand estimate of the siz
 | RWL0 | 138.0 | 2.16 | 64 x 2.36 = 151.0 | -8.6% |
 
 WL0 couples 92.9 fF to VSS and 80.6 fF to RWL0. RWL0 couples 36.5 fF to RWL1 of the mirrored row, 0.57 fF a cell, as in the 8x8. The RWL estimate took the plan's 18.9 fF of the 8x8, which is 8% above the 17.5 fF of our own 8x8 extraction, so the RWL stage is sized with that margin. The comparison with the same lines in the C extraction of array64x64 waits for that cell.
+
+# Column
+
+column64 in `magic/cells/column64.tcl` is the tiler at 64 rows and 1 column of sram8t, with its ring and without drivers. It is the slice of one full column of the 64x64 array, and bitline_64 runs on it. `magic/cells/column64_netlist.tcl` types its schematic into `build/spice/column64.spice` around the built sram8t subcircuit.
+
+## Floor plan
+
+Rows alternate between the drawn cell and its mirror about y, as in array8x8, and the single column is the drawn cell. The VSS rails lie on the even multiples of the row height, 33 of them, and one Metal4 strap over the column lands on each rail and on the ring at both ends. The column's Metal2 VDD line crosses the ring to a Metal3 bus below and above it. Over one column a bus would be no more than its Via2 landing, 0.29 by 0.20 um, which fails M3.d, so the tiler grows any bus shorter than that along x to 0.72 um. The buses of array8x8 and rowpair64 are long enough already and do not move.
+
+| Quantity | Value |
+|---|---|
+| cell pitch | 5.44 by 1.14 um |
+| tiled block | 5.44 by 72.96 um |
+| cell with ring and buses | 7.00 by 75.86 um |
+| VSS rails, Metal3 | 33 |
+| tie rows | none |
+
+The tiler puts in no tie row. The side rings are 5.44 um apart, so every N+ point lies within LU.b of one of them, and `checks/latchup.py` finds the largest distance to a working tie at 1.851 um against 20 um.
+
+## Ports
+
+Every port is labelled in the top cell on a copy of its line over one cell. The bit lines are labelled over row 0, so a bench meets them at that end, and row 63 holds the cell farthest from the periphery.
+
+| Port | Metal | Place |
+|---|---|---|
+| VDD | Metal3 | lower bus |
+| VSS | Metal4 | the strap |
+| WL0..63, RWL0..63 | Metal3 | horizontal, over the cell of each row |
+| BL0, BLB0, RBL0 | Metal2 | vertical, over the cell of row 0 |
+
+The supplies come first in the port order, for the reason given under the row pair, since the column has 133 ports. The 64 Q nets carry plain labels as in array8x8.
+
+## Checks
+
+`signoff run signoff/array64.toml` signs column64 off with kit DRC, LVS of 512 transistors and 133 ports, R+C extraction and the bench bitline_64 at the five corners of the pattern row, which doc/benches.md describes with its results. `make check-layouts` runs the LU.b, guard-ring and wide-metal checks on it, and all three pass. No line of the column is wide enough for a wide-metal space rule.
+
+In the R+C netlist, RBL0 carries 17.8 fF of wiring over its 64 cells, BL0 28.0 fF and BLB0 33.5 fF.
