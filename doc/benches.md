@@ -196,6 +196,8 @@ The sign-off's spec phase holds the five pattern runs beside the other benches o
 
 In the run of commit 9bcc778 `signoff run signoff/array64.toml` took 746 s and ended SIGNOFF OPEN, with pattern_column64 alone open on the pending list. DRC, LVS and the R+C extraction of rowpair64 took 53 s, the five wordline_64 runs of the spec phase 341 s and the fault wl_driver_minimum 404 s, its rebuild, checks and five runs. `make slices` found its outputs built by the layout checks of `make test`. The step alone is 4.4 minutes over the plan's 8 minutes before array64x64 adds its DRC, LVS, C extraction and own checks, so the table of the next release must be recomputed with it. The wordline_64 runs are the cost, about 2300 points each, and the levers are the counts of time points, the coarse points of the open windows first.
 
+With column64 and bitline_64 added, `signoff run signoff/array64.toml` on commit 6ae292f took 312 s of wall time on 6 of the machine's cores (`taskset -c 2-7`) and ended SIGNOFF PASS. The sign-off reported 8 s for DRC, 3 s for LVS and 36 s for the extraction of both slices, 152 s for the spec phase and 159 s for the fault, partly side by side. The five bitline_64 runs of about 260 points each add about 2.6 minutes of one core to the step, 39.6 s at ss_cold, against about 9 minutes for the five wordline_64 runs. We have not timed the step on 2 cores, so the table of the next release still needs the CI run of this commit.
+
 ## Word-line bench
 
 wordline_64 runs a trimmed pattern on one row of the R+C extracted rowpair64 through the row's own drivers. `benches/wordline_64.tcl` types the deck `benches/wordline_64.spice` with the cycle of `benches/pattern.tcl`, and `make slices` fails when a fresh run of the script differs from the committed deck, then lints the copy under `build/benches/`.
@@ -241,6 +243,74 @@ The fault wl_driver_minimum, whose output stages are 0.30 um wide, fails wl_rise
 | errors | 0 | 0 | 0 | 0 | 0 |
 
 One run at ss_cold took 109.1 s of wall time on one core, for 2318 points, run by hand with `/usr/bin/time` on the ss_cold deck that `signoff run signoff/array64.toml` left. It is under the 2 minutes that the pattern bench keeps to.
+
+## Bit-line bench
+
+bitline_64 runs a trimmed pattern on the one column of the R+C extracted column64. `benches/bitline_64.tcl` types the deck `benches/bitline_64.spice` with the cycle of `benches/pattern.tcl`, and `make slices` fails when a fresh run of the script differs from the committed deck, then lints the copy under `build/benches/`.
+
+| Bench | Cell | Stimulus | Figures |
+|---|---|---|---|
+| bitline_64 | column64 | 0 and 1 written into rows 0 and 63 and read back while rows 1 to 62 hold the other value, 8 cycles of 10 ns | supply, points, read_delay, near_read_delay, errors |
+
+### Periphery
+
+The column has no word-line drivers, so bench sources of `{vdd}` levels drive its 64 WL and 64 RWL ports, the inputs of this slice. The bit lines meet the periphery at row 0, so row 63 holds the far cell. Everything else is kit transistors at 0.13 um, and the other sources feed only the supply and the gates of the periphery.
+
+| Part | Devices | Drives |
+|---|---|---|
+| write driver | inverter, NMOS 1.0 um, PMOS 2.0 um | BL0 and BLB0, held at VDD outside a write |
+| set-up driver | NMOS 8.0 um to VSS, PMOS 16.0 um to VDD | BL0 low and BLB0 high, only in the write of rows 1 to 62 |
+| precharge | PMOS 1.0 um | RBL0, off only in the read windows |
+| sense inverter | NMOS 0.3 um, PMOS 0.6 um | reads RBL0 |
+| switching point | a sense inverter with its input on its output | the level `sense_threshold` |
+
+The write drivers, precharge and sense inverter have the sizes of the pattern bench.
+
+### Sequence
+
+Every one of the 64 cells starts at Q = 1 by an `.ic` without uic, and the deck ends with status 1 if any does not start above half the supply. A cycle opens at 1 ns and closes at 6 ns, with the strobe at 5.5 ns, as in the pattern bench.
+
+| Cycle | Operation | Rows | Rows 1 to 62 hold |
+|---|---|---|---|
+| 0 | write 0 | 0 | 1 |
+| 1 | read, 0 expected | 0 | 1 |
+| 2 | write 0 | 63 | 1 |
+| 3 | read, 0 expected | 63 | 1 |
+| 4 | write 0 | 1 to 62 | turn to 0 |
+| 5 | write 1 | 0 and 63 | 0 |
+| 6 | read, 1 expected | 0 | 0 |
+| 7 | read, 1 expected | 63 | 0 |
+
+Rows 1 to 62 must turn once between the two halves, and eight cycles leave room for that write only if the writes of 1 into rows 0 and 63 share a cycle, with both word lines open. A read of 1 with the 62 cells at 0 is the case in which their read stacks leak RBL down, and a read of 0 with the 62 cells at 1 leaves the selected cell alone to discharge it.
+
+The write of cycle 4 needs the set-up driver. With the write drivers alone, the 62 cells at Q = 1 pulled BLB0 down to 0.03 V through their access devices and held BL0 at 0.5 V at tt, and none of them turned. With the set-up driver beside them, BLB0 dips to 0.47 V and all 62 cells turn within 0.25 ns. It acts in cycle 4 alone, so the writes of rows 0 and 63 see the pattern bench's drivers.
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| supply | V(vdd) at the cell's VDD pin at time 0 |
+| points | accepted time points |
+| read_delay | from RWL63 rising through half the supply to the sense output rising through it, in the read of 0 from row 63 |
+| near_read_delay | the same for row 0 in cycle 1, which no row reads |
+| errors | bits wrong over the four reads, with a sense output below half the supply read as 1, and cells of rows 1 to 62 on the wrong side of half the supply at any read's strobe, 252 bits in all |
+
+The measures behind errors print each sampled sense output as sense_CYCLE and each held cell as held_CYCLE_ROW. A cell of rows 1 to 62 that loses its value counts, since the reads only test what the locked row describes while those cells hold the other value. pattern_column64 reads `errors` and supply_bitline_64, a row of our own in `signoff/array64.toml`, reads `supply` within 1 mV of 1.2 V. The runs need neither Gear nor extra breakpoints. Each ran to its end in 259 to 263 points.
+
+### Results
+
+The sign-off run of `signoff/array64.toml` on commit 6ae292f read no wrong bit at any of the five corners, and the supply row held 1.2 V at each.
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| errors | 0 | 0 | 0 | 0 | 0 |
+| read_delay (ps) | 430.2 | 458.0 | 417.1 | 431.4 | 431.1 |
+| near_read_delay (ps) | 430.2 | 457.5 | 416.9 | 431.4 | 431.0 |
+| points | 259 | 261 | 261 | 260 | 263 |
+
+The far cell reads within 0.6 ps of the near one. RBL0 is 73 um of Metal2, and its resistance adds nothing that the sense inverter sees beside the charge of the line. As a hand check of the delay, one extracted cell draws 60.5 uA on RBL at tt (see the read bitline above), and RBL0 carries 17.8 fF of wiring and the drains of 64 read stacks, each 0.066 um2 by 0.74 um. With some 0.25 fF of junction and overlap for each drain, the line holds about 35 fF and falls from 1.2 V to the switching point of about 0.62 V in some 335 ps. The second half of the RWL edge and the sense inverter add the rest. The delay is 2.3 times the 185.9 ps of the 8x8 at tt, for 8 times the cells on the line.
+
+One run at ss_cold took 39.6 s of wall time on one core, for 261 points, run by hand with `/usr/bin/time` on the ss_cold deck that `signoff run signoff/array64.toml` left, while `make test` ran on four other cores.
 
 ## Deck lint
 
