@@ -386,7 +386,7 @@ Rows alternate between the drawn cell and its mirror about y, as in array8x8, an
 | VSS rails, Metal3 | 33 |
 | tie rows | none |
 
-The tiler puts in no tie row. The side rings are 5.44 um apart, so every N+ point lies within LU.b of one of them, and `checks/latchup.py` finds the largest distance to a working tie at 1.851 um against 20 um.
+The tiler puts in no tie row. The column is 5.44 um wide, so every N+ point lies within LU.b of a side of the ring, and `checks/latchup.py` finds the largest distance to a working tie at 1.851 um against 20 um.
 
 ## Ports
 
