@@ -12,7 +12,7 @@ switch [llength $argv] {
     }
 }
 source [file join $here pattern.tcl]
-namespace import ::pattern::ns ::pattern::waveform
+namespace import ::pattern::ns ::pattern::waveform ::pattern::sampled
 
 set rows 64
 set near 0
@@ -33,6 +33,13 @@ set precharge_pmos 1.0
 # pulled BLB down to 0.03 V and held BL at 0.5 V at tt, and none of them turned.
 set setup_nmos 8.0
 set setup_pmos 16.0
+
+# Time points in ns after each rising read word line: every fine step for the span, then every coarse
+# step until it falls. With the step capped at one cycle alone, the far cell's read delay at ss_cold
+# came out 458.0 ps against 547.3 ps with every step capped at 10 ps, and with these points 543.8 ps.
+set fine 0.05
+set span 1.0
+set coarse 0.5
 
 # CYCLES
 # As {operation value rows}. Every cell starts at Q = 1, so 0 is written and read in the near and
@@ -119,11 +126,17 @@ set high {{vdd}}
 lappend lines "Vdd vdd 0 $high" "Vprecharge precharge_gate 0 [waveform 0 $high $read_windows]" \
     "Vbl_in bl_in 0 [waveform 0 $high $bitline_low]" "Vblb_in blb_in 0 [waveform 0 $high $bitline_bar_low]" \
     "Vsetup setup 0 [waveform 0 $high $setup]" "Vsetup_bar setup_bar 0 [waveform $high 0 $setup]"
-foreach {name table} {wl word_line rwl read_word_line} {
-    for {set row 0} {$row < $rows} {incr row} {
-        set windows [expr {[dict exists [set $table] $row] ? [dict get [set $table] $row] : {}}]
-        lappend lines "V$name$row $name$row 0 [waveform 0 $high $windows]"
+for {set row 0} {$row < $rows} {incr row} {
+    set windows [expr {[dict exists $word_line $row] ? [dict get $word_line $row] : {}}]
+    lappend lines "Vwl$row wl$row 0 [waveform 0 $high $windows]"
+}
+for {set row 0} {$row < $rows} {incr row} {
+    if {[dict exists $read_word_line $row]} {
+        set waves [sampled [dict get $read_word_line $row] $fine $span $coarse]
+    } else {
+        set waves [waveform 0 $high {}]
     }
+    lappend lines "Vrwl$row rwl$row 0 $waves"
 }
 
 # SETUP

@@ -10,7 +10,7 @@ namespace eval ::pattern {
     variable open 1.0
     variable close 6.0
     variable strobe 5.5
-    namespace export ns waveform
+    namespace export ns waveform sampled
 }
 
 # BITS
@@ -65,6 +65,26 @@ proc ::pattern::waveform {idle active windows} {
     foreach {start end} $windows {
         lappend points [ns $start] $idle [ns [expr {$start + $edge}]] $active \
             [ns $end] $active [ns [expr {$end + $edge}]] $idle
+    }
+    return "pwl([join $points])"
+}
+
+# The same at the supply, with a point every fine step for the span after each rising edge and every
+# coarse step from there to the falling edge. Each PWL point is a breakpoint, so what follows the
+# edge is sampled finely, and the open window is stepped no coarser than the coarse step.
+proc ::pattern::sampled {windows fine span coarse} {
+    variable edge
+    set points [list 0 0]
+    foreach {start end} $windows {
+        set rise [expr {$start + $edge}]
+        lappend points [ns $start] 0 [ns $rise] {{vdd}}
+        for {set index 1} {$index * $fine < $span - 1e-9} {incr index} {
+            lappend points [ns [expr {$rise + $index * $fine}]] {{vdd}}
+        }
+        for {set at [expr {$rise + $span}]} {$at < $end - 1e-9} {set at [expr {$at + $coarse}]} {
+            lappend points [ns $at] {{vdd}}
+        }
+        lappend points [ns $end] {{vdd}} [ns [expr {$end + $edge}]] 0
     }
     return "pwl([join $points])"
 }

@@ -46,26 +46,7 @@ proc bit {word column} {
     error "wordline_64: no word '$word'"
 }
 
-namespace import ::pattern::ns ::pattern::waveform
-
-# The same, with a point every fine step for the span after each rising edge and every coarse step
-# from there to the falling edge. Each PWL point is a breakpoint, so the far-end rise is sampled
-# finely, and the open window is stepped no coarser than the coarse step.
-proc sampled {windows fine span coarse} {
-    set points [list 0 0]
-    foreach {start end} $windows {
-        set rise [expr {$start + $pattern::edge}]
-        lappend points [ns $start] 0 [ns $rise] {{vdd}}
-        for {set index 1} {$index * $fine < $span - 1e-9} {incr index} {
-            lappend points [ns [expr {$rise + $index * $fine}]] {{vdd}}
-        }
-        for {set at [expr {$rise + $span}]} {$at < $end - 1e-9} {set at [expr {$at + $coarse}]} {
-            lappend points [ns $at] {{vdd}}
-        }
-        lappend points [ns $end] {{vdd}} [ns [expr {$end + $pattern::edge}]] 0
-    }
-    return "pwl([join $points])"
-}
+namespace import ::pattern::ns ::pattern::waveform ::pattern::sampled
 
 proc window {index} {
     set start [expr {$index * $pattern::cycle}]
