@@ -196,7 +196,7 @@ The sign-off's spec phase holds the five pattern runs beside the other benches o
 
 In the run of commit 9bcc778 `signoff run signoff/array64.toml` took 746 s and ended SIGNOFF OPEN, with pattern_column64 alone open on the pending list. DRC, LVS and the R+C extraction of rowpair64 took 53 s, the five wordline_64 runs of the spec phase 341 s and the fault wl_driver_minimum 404 s, its rebuild, checks and five runs. `make slices` found its outputs built by the layout checks of `make test`. The step alone is 4.4 minutes over the plan's 8 minutes before array64x64 adds its DRC, LVS, C extraction and own checks, so the table of the next release must be recomputed with it. The wordline_64 runs are the cost, about 2300 points each, and the levers are the counts of time points, the coarse points of the open windows first.
 
-With column64 and bitline_64 added, `signoff run signoff/array64.toml` on commit 6ae292f took 312 s of wall time on 6 of the machine's cores (`taskset -c 2-7`) and ended SIGNOFF PASS. The sign-off reported 8 s for DRC, 3 s for LVS and 36 s for the extraction of both slices, 152 s for the spec phase and 159 s for the fault, partly side by side. The five bitline_64 runs of about 260 points each add about 2.6 minutes of one core to the step, 39.6 s at ss_cold, against about 9 minutes for the five wordline_64 runs. We have not timed the step on 2 cores, so the table of the next release still needs the CI run of this commit.
+With column64 and bitline_64 added, `signoff run signoff/array64.toml` on commit fc0a5ea took 367 s of wall time on 6 of the machine's cores (`taskset -c 2-7`) and ended SIGNOFF PASS. The sign-off reported 9 s for DRC, 4 s for LVS and 35 s for the extraction of both slices, 194 s for the spec phase and 173 s for the fault, partly side by side. The five bitline_64 runs of about 730 points each add about 7.5 minutes of one core to the step, 96.7 s at ss_cold, beside about 9 minutes for the five wordline_64 runs. On the 2 cores of CI that is some 4 more minutes on a step that was already 4.4 minutes over its line. We have not timed the step on 2 cores, so the table of the next release needs the CI run of this commit, and the 50 ps points of the read edges are the first lever to measure there.
 
 ## Word-line bench
 
@@ -295,22 +295,22 @@ The write of cycle 4 needs the set-up driver. With the write drivers alone, the 
 | near_read_delay | the same for row 0 in cycle 1, which no row reads |
 | errors | bits wrong over the four reads, with a sense output below half the supply read as 1, and cells of rows 1 to 62 on the wrong side of half the supply at any read's strobe, 252 bits in all |
 
-The measures behind errors print each sampled sense output as sense_CYCLE and each held cell as held_CYCLE_ROW. A cell of rows 1 to 62 that loses its value counts, since the reads only test what the locked row describes while those cells hold the other value. pattern_column64 reads `errors` and supply_bitline_64, a row of our own in `signoff/array64.toml`, reads `supply` within 1 mV of 1.2 V. The runs need neither Gear nor extra breakpoints. Each ran to its end in 259 to 263 points.
+The measures behind errors print each sampled sense output as sense_CYCLE and each held cell as held_CYCLE_ROW. A cell of rows 1 to 62 that loses its value counts, since the reads only test what the locked row describes while those cells hold the other value. pattern_column64 reads `errors` and supply_bitline_64, a row of our own in `signoff/array64.toml`, reads `supply` within 1 mV of 1.2 V. The RWL sources of the read rows carry a point every 50 ps for 1 ns after each rising edge, and every 0.5 ns from there until the line falls, with the pattern's `sampled` waveform that wordline_64 uses too. Each point is a breakpoint. With the step capped at one cycle alone, the runs took about 260 points and read_delay came out 458.0 ps at ss_cold, while a copy of that deck with every step capped at 10 ps took 8101 points and measured 547.3 ps. With the points every 50 ps it measures 543.8 ps, 0.7% under, and with points every 20 ps 544.0 ps. All of these runs read no wrong bit. No run stopped on a small step, so the deck keeps the trapezoidal rule.
 
 ### Results
 
-The sign-off run of `signoff/array64.toml` on commit 6ae292f read no wrong bit at any of the five corners, and the supply row held 1.2 V at each.
+The sign-off run of `signoff/array64.toml` on commit fc0a5ea read no wrong bit at any of the five corners, and the supply row held 1.2 V at each.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | errors | 0 | 0 | 0 | 0 | 0 |
-| read_delay (ps) | 430.2 | 458.0 | 417.1 | 431.4 | 431.1 |
-| near_read_delay (ps) | 430.2 | 457.5 | 416.9 | 431.4 | 431.0 |
-| points | 259 | 261 | 261 | 260 | 263 |
+| read_delay (ps) | 422.1 | 543.8 | 366.9 | 439.8 | 434.6 |
+| near_read_delay (ps) | 421.5 | 543.2 | 366.4 | 439.2 | 434.0 |
+| points | 726 | 728 | 728 | 727 | 730 |
 
-The far cell reads within 0.6 ps of the near one. RBL0 is 73 um of Metal2, and its resistance adds nothing that the sense inverter sees beside the charge of the line. As a hand check of the delay, one extracted cell draws 60.5 uA on RBL at tt (see the read bitline above), and RBL0 carries 17.8 fF of wiring and the drains of 64 read stacks, each 0.066 um2 by 0.74 um. With some 0.25 fF of junction and overlap for each drain, the line holds about 35 fF and falls from 1.2 V to the switching point of about 0.62 V in some 335 ps. The second half of the RWL edge and the sense inverter add the rest. The delay is 2.3 times the 185.9 ps of the 8x8 at tt, for 8 times the cells on the line.
+The far cell reads within 0.6 ps of the near one. RBL0 is 73 um of Metal2, and its resistance adds nothing that the sense inverter sees beside the charge of the line. As a hand check of the delay, one extracted cell draws 60.5 uA on RBL at tt (see the read bitline above), and RBL0 carries 17.8 fF of wiring and the drains of 64 read stacks, each 0.066 um2 by 0.74 um. With some 0.25 fF of junction and overlap for each drain, the line holds about 35 fF and falls from 1.2 V to the switching point of about 0.62 V in some 335 ps. The second half of the RWL edge and the sense inverter add the rest. The delay is 2.3 times the 185.9 ps of the 8x8 at tt, for 8 times the cells on the line, and it spreads over the corners as the 8x8's does, 1.48 times from ff_hot to ss_cold against 1.55 there.
 
-One run at ss_cold took 39.6 s of wall time on one core, for 261 points, run by hand with `/usr/bin/time` on the ss_cold deck that `signoff run signoff/array64.toml` left, while `make test` ran on four other cores.
+One run at ss_cold took 96.7 s of wall time on one core, for 728 points, run by hand with `/usr/bin/time` on the ss_cold deck that `signoff run signoff/array64.toml` left on commit fc0a5ea, while `make test` ran on four other cores. The points after the read edges cost more than half of it, since the same deck without them took 39.6 s.
 
 ## Deck lint
 
