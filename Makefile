@@ -106,20 +106,12 @@ build/benches/rbl_8t.spice: build/generated/rbl_8t.ok
 
 build/benches/pattern_8x8.spice: build/generated/pattern_8x8.ok xschem/array8x8.sym
 
-# The word-line deck is typed by its script, and the committed deck must equal a fresh one
-build/benches/wordline_64.spice: benches/wordline_64.tcl benches/pattern.tcl benches/wordline_64.spice checks/deck_lint.py
+# The slices' decks are typed by their scripts, and each committed deck must equal a fresh one
+build/benches/%_64.spice: benches/%_64.tcl benches/pattern.tcl benches/%_64.spice checks/deck_lint.py
 	@mkdir -p build/benches
 	tclsh $< $@
-	@diff benches/wordline_64.spice $@ > $@.diff || \
-		{ echo "benches/wordline_64.spice differs from the output of $<, see $@.diff"; rm -f $@; exit 1; }
-	python3 checks/deck_lint.py $@
-
-# The bit-line deck likewise
-build/benches/bitline_64.spice: benches/bitline_64.tcl benches/pattern.tcl benches/bitline_64.spice checks/deck_lint.py
-	@mkdir -p build/benches
-	tclsh $< $@
-	@diff benches/bitline_64.spice $@ > $@.diff || \
-		{ echo "benches/bitline_64.spice differs from the output of $<, see $@.diff"; rm -f $@; exit 1; }
+	@diff benches/$*_64.spice $@ > $@.diff || \
+		{ echo "benches/$*_64.spice differs from the output of $<, see $@.diff"; rm -f $@; exit 1; }
 	python3 checks/deck_lint.py $@
 
 # SLICES

@@ -177,26 +177,26 @@ The read margin and delay are figures that the sign-off does not simulate again,
 
 ### CI budget
 
-We ran `bash .ci/run` on fresh clones with an empty HOME, held to 2 of the machine's 8 cores by `taskset -c 0,1`, while other work loaded the rest of the machine. All four runs ended with exit 0 and SIGNOFF OPEN. The first, of commit 26a9105, ran the tall cells before the CACE comparison and the variant check existed. The second, of commit b367af2, ran the thin cells with every step of the plan. The third, of commit 079787c, ran with the variant datasheets built, beside a `make mc N=1000` on the other 6 cores. In it each pattern run took 98 to 117 s of wall time, 117 s at ss_cold, by the times of the run folders. The fourth, of commit 9bcc778, added the 10T's rows to the sign-off and the variant check, and the slices' sign-off, with the other 6 cores idle.
+We ran `bash .ci/run` on fresh clones with an empty HOME, held to 2 of the machine's 8 cores by `taskset -c 0,1`, while other work loaded the rest of the machine. All five runs ended with exit 0, and the sram sign-off with SIGNOFF OPEN. The first, of commit 26a9105, ran the tall cells before the CACE comparison and the variant check existed. The second, of commit b367af2, ran the thin cells with every step of the plan. The third, of commit 079787c, ran with the variant datasheets built, beside a `make mc N=1000` on the other 6 cores. In it each pattern run took 98 to 117 s of wall time, 117 s at ss_cold, by the times of the run folders. The fourth, of commit 9bcc778, added the 10T's rows to the sign-off and the variant check, and the slices' sign-off, with the other 6 cores idle. The fifth, of commit 4834e6c, added column64 and bitline_64, and its array64 sign-off ended SIGNOFF PASS.
 
-| Step | Plan's budget | 26a9105 | b367af2 | 079787c | 9bcc778 |
-|---|---|---|---|---|---|
-| installs | 3 min | 12 s | 16 s | 14 s | 18 s |
-| `make views` | 3 min | 3 s | 3 s | 3 s | 7 s |
-| `make test`, with the CACE comparison | 6 min | 44 s | 75 s | 77 s | 139 s |
-| sign-off, checks and benches | 15 min | 581 s, of which spec 561 s | 650 s, of which spec 631 s | 508 s, of which spec 508 s | 558 s, of which spec 557 s |
-| sign-off, faults | 13 min | 618 s | 585 s | 490 s | 468 s |
-| `make slices` and `signoff run signoff/array64.toml` | 8 min, with array64x64 | not built | not built | not built | 746 s, of which checks 53 s, spec 341 s and faults 404 s |
-| `make check-model` | 1 min | 0 s | 0 s | 0 s | 0 s |
-| `make check-variant` | 3 min | not built | 82 s | 69 s | 78 s |
-| `make study-short` | 5 min | 138 s | 115 s | 121 s | 127 s |
-| all | 60 min | 1381 s | 1507 s | 1282 s | 2141 s |
+| Step | Plan's budget | 26a9105 | b367af2 | 079787c | 9bcc778 | 4834e6c |
+|---|---|---|---|---|---|---|
+| installs | 3 min | 12 s | 16 s | 14 s | 18 s | 21 s |
+| `make views` | 3 min | 3 s | 3 s | 3 s | 7 s | 7 s |
+| `make test`, with the CACE comparison | 6 min | 44 s | 75 s | 77 s | 139 s | 134 s |
+| sign-off, checks and benches | 15 min | 581 s, of which spec 561 s | 650 s, of which spec 631 s | 508 s, of which spec 508 s | 558 s, of which spec 557 s | 649 s, of which spec 649 s |
+| sign-off, faults | 13 min | 618 s | 585 s | 490 s | 468 s | 482 s |
+| `make slices` and `signoff run signoff/array64.toml` | 8 min, with array64x64 | not built | not built | not built | 746 s, of which checks 53 s, spec 341 s and faults 404 s | 872 s, of which spec 448 s and faults 423 s |
+| `make check-model` | 1 min | 0 s | 0 s | 0 s | 0 s | 0 s |
+| `make check-variant` | 3 min | not built | 82 s | 69 s | 78 s | 86 s |
+| `make study-short` | 5 min | 138 s | 115 s | 121 s | 127 s | 132 s |
+| all | 60 min | 1381 s | 1507 s | 1282 s | 2141 s | 2383 s |
 
-The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 9 minutes, while the other faults share the second core. The second run took 25 minutes, the third 21 and the fourth 36, against the 60 of the plan.
+The sign-off's spec phase holds the five pattern runs beside the other benches on the second core. Its fault phase holds the five pattern runs of bitline_open one after another, about 9 minutes, while the other faults share the second core. The second run took 25 minutes, the third 21, the fourth 36 and the fifth 40, against the 60 of the plan.
 
 In the run of commit 9bcc778 `signoff run signoff/array64.toml` took 746 s and ended SIGNOFF OPEN, with pattern_column64 alone open on the pending list. DRC, LVS and the R+C extraction of rowpair64 took 53 s, the five wordline_64 runs of the spec phase 341 s and the fault wl_driver_minimum 404 s, its rebuild, checks and five runs. `make slices` found its outputs built by the layout checks of `make test`. The step alone is 4.4 minutes over the plan's 8 minutes before array64x64 adds its DRC, LVS, C extraction and own checks, so the table of the next release must be recomputed with it. The wordline_64 runs are the cost, about 2300 points each, and the levers are the counts of time points, the coarse points of the open windows first.
 
-With column64 and bitline_64 added, `signoff run signoff/array64.toml` on commit fc0a5ea took 367 s of wall time on 6 of the machine's cores (`taskset -c 2-7`) and ended SIGNOFF PASS. The sign-off reported 9 s for DRC, 4 s for LVS and 35 s for the extraction of both slices, 194 s for the spec phase and 173 s for the fault, partly side by side. The five bitline_64 runs of about 730 points each add about 7.5 minutes of one core to the step, 96.7 s at ss_cold, beside about 9 minutes for the five wordline_64 runs. On the 2 cores of CI that is some 4 more minutes on a step that was already 4.4 minutes over its line. We have not timed the step on 2 cores, so the table of the next release needs the CI run of this commit, and the 50 ps points of the read edges are the first lever to measure there.
+With column64 and bitline_64 added, `signoff run signoff/array64.toml` on commit fc0a5ea took 367 s of wall time on 6 of the machine's cores (`taskset -c 2-7`) and ended SIGNOFF PASS. The sign-off reported 9 s for DRC, 4 s for LVS and 35 s for the extraction of both slices, 194 s for the spec phase and 173 s for the fault, partly side by side. The five bitline_64 runs of about 730 points each add about 7.5 minutes of one core to the step, 96.7 s at ss_cold, beside about 9 minutes for the five wordline_64 runs. On the 2 cores of CI that is some 4 more minutes on a step that was already 4.4 minutes over its line. In the CI run of commit 4834e6c on 2 cores the step took 872 s, of which the spec phase took 448 s and the fault 423 s, so it stands 6.5 minutes over the plan's 8 minutes before array64x64 is added, and the 50 ps points of the read edges are the first lever to measure.
 
 ## Word-line bench
 
